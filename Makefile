@@ -1,0 +1,35 @@
+# Jetra: characterisation, tests and sign-off
+
+export PDK_ROOT ?= /opt/pdk
+JOBS ?= $(shell nproc)
+LIBRARY := build/lib/jetra_sky130_tt_025C_1v80.lib
+SOURCES := $(wildcard char/*.tcl char/templates/*) $(wildcard cells/*.spice)
+
+.PHONY: run lib test signoff clean
+
+run: lib
+
+lib: $(LIBRARY)
+
+$(LIBRARY): $(SOURCES) build/setup
+	tclsh char/characterise.tcl -jobs $(JOBS)
+
+# Check the tools, and add tcllib's compiled SHA-256, which hashes cache keys
+# about 200 times faster than plain Tcl
+build/setup:
+	@for tool in tclsh ngspice sta yosys stdbuf; do \
+		command -v $$tool > /dev/null || { echo "setup: $$tool is not installed"; exit 1; }; done
+	@test -d $(PDK_ROOT)/sky130A || { echo "setup: PDK_ROOT=$(PDK_ROOT) holds no sky130A"; exit 1; }
+	@echo 'package require sha256; exit [expr {!$$::sha2::accel(critcl)}]' | tclsh || \
+		apt-get install -y -qq tcllib-critcl || \
+		echo "setup: tcllib-critcl is not installed, so cache keys are hashed in plain Tcl, which is slower"
+	@mkdir -p build && touch $@
+
+test: lib
+	tclsh tests/all.tcl
+
+signoff: lib
+	signoff run signoff/jetra.toml
+
+clean:
+	rm -rf build

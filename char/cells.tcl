@@ -1,0 +1,12 @@
+# Cells to characterise
+
+# Each cell names its inputs and gives each output's Liberty function. The
+# netlist is cells/NAME.spice, whose .subckt line gives the ports.
+namespace eval ::char {
+    variable cells {
+        sky130_fd_sc_hd__inv_1 {
+            inputs {A}
+            outputs {Y "(!A)"}
+        }
+    }
+}
