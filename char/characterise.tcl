@@ -1,5 +1,8 @@
 # Characteriser for the project's cells
 
+# Index values are in the library's units, ns and pF. The bound floor, the
+# search's top load, the ramp start and the margin are in seconds and farads,
+# and the guessed drive resistance in ohms.
 namespace eval ::char {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable settings {
@@ -33,19 +36,19 @@ foreach part {header function grid measure cache run liberty cells} {
     source [file join $::char::root char $part.tcl]
 }
 
-# Print a progress line.
+# Print a progress line
 proc ::char::say {text} {
     puts "char: $text"
     flush stdout
 }
 
-# Give a setting.
+# Give a setting
 proc ::char::setting {key} {
     variable settings
     return [dict get $settings $key]
 }
 
-# Read a whole file.
+# Read a whole file
 proc ::char::slurp {path} {
     set channel [open $path r]
     set text [read $channel]
@@ -107,10 +110,8 @@ proc ::char::chains {cell description header context} {
     return $found
 }
 
-# Give one chain.
+# Give one chain
 proc ::char::chain {cell netlist ports pin output in_edge out_edge sense state voltages vdd header context} {
-    variable root
-
     # Supplies and side inputs
     set sources {}
     foreach port $ports {
@@ -527,7 +528,7 @@ proc ::char::lookup {chain ohms context slew load quantity} {
 ################################################################
 # Main
 
-# Characterise every cell and write the Liberty.
+# Characterise every cell and write the Liberty
 proc ::char::main {arguments} {
     variable root
     variable cells
@@ -628,7 +629,7 @@ proc ::char::context {header overrides} {
     return [dict merge $context $overrides]
 }
 
-# Give a cell's Liberty data from its chains.
+# Give a cell's Liberty data from its chains
 proc ::char::cell_data {cell description chains grids maximum ohms context notesVar} {
     upvar 1 $notesVar notes
     set time [dict get $context seconds]
@@ -693,7 +694,7 @@ proc ::char::cell_data {cell description chains grids maximum ohms context notes
     return [dict create name $cell ports [ports [file join [dict get $context netlists] $cell.spice] $cell] inputs $inputs outputs $outputs]
 }
 
-# Give the header comment of the library.
+# Give the header comment of the library
 proc ::char::comment {library kit notes} {
     set lines [list \
         "$library: NLDM timing of the project's own sky130 cells." \

@@ -22,7 +22,7 @@ proc ::char::grid::geometric {first last count} {
     return $points
 }
 
-# Give the midpoint of two grid values.
+# Give the midpoint of two grid values
 proc ::char::grid::middle {low high} {
     return [number [expr {($low + $high) / 2.0}]]
 }

@@ -81,7 +81,7 @@ proc ::char::header::read {path} {
     return $header
 }
 
-# Give an attribute as a number, without quotes.
+# Give an attribute as a number, without quotes
 proc ::char::header::number {header key} {
     set text [string trim [dict get $header $key] {"}]
     if {![string is double -strict $text]} {
@@ -90,12 +90,12 @@ proc ::char::header::number {header key} {
     return $text
 }
 
-# Give the time unit in seconds.
+# Give the time unit in seconds
 proc ::char::header::seconds {header} {
     return [unit [string trim [dict get $header time_unit] {"}] s time_unit]
 }
 
-# Give the capacitance unit in farads.
+# Give the capacitance unit in farads
 proc ::char::header::farads {header} {
     set words [split [dict get $header capacitive_load_unit] ,]
     if {[llength $words] != 2} {
@@ -110,7 +110,7 @@ proc ::char::header::farads {header} {
     return [expr {$scale * [unit 1$name f capacitive_load_unit]}]
 }
 
-# Give the voltage unit in volts.
+# Give the voltage unit in volts
 proc ::char::header::volts {header} {
     return [unit [string trim [dict get $header voltage_unit] {"}] v voltage_unit]
 }
@@ -124,7 +124,7 @@ proc ::char::header::unit {text base key} {
     return [expr {$count * [dict get $prefixes [string tolower $prefix]]}]
 }
 
-# Give a threshold as a fraction of the swing.
+# Give a threshold as a fraction of the swing
 proc ::char::header::fraction {header key} {
     set value [number $header $key]
     if {$value <= 0 || $value >= 100} {
@@ -133,7 +133,7 @@ proc ::char::header::fraction {header key} {
     return [expr {$value / 100.0}]
 }
 
-# Give {name volts} for each voltage_map entry.
+# Give {name volts} for each voltage_map entry
 proc ::char::header::supplies {header} {
     set found {}
     foreach entry [dict get $header voltage_map] {

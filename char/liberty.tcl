@@ -19,7 +19,7 @@ namespace eval ::char::liberty {
     }
 }
 
-# Write a number as the library does.
+# Write a number as the library does
 proc ::char::liberty::number {value} {
     return [format %.10f $value]
 }
@@ -108,7 +108,7 @@ proc ::char::liberty::template {shape} {
     return "del_1_[lindex $shape 0]_[lindex $shape 1]"
 }
 
-# Give the numbers 1 to count.
+# Give the numbers 1 to count
 proc ::char::liberty::counting {count} {
     set numbers {}
     for {set k 1} {$k <= $count} {incr k} {
@@ -117,7 +117,7 @@ proc ::char::liberty::counting {count} {
     return $numbers
 }
 
-# Give one cell group.
+# Give one cell group
 proc ::char::liberty::cell {cell} {
     variable supplies
     set out "    cell (\"[dict get $cell name]\") \{\n"
@@ -168,7 +168,7 @@ proc ::char::liberty::cell {cell} {
     return $out
 }
 
-# Give one table group.
+# Give one table group
 proc ::char::liberty::table {kind table} {
     lassign $table index1 index2 values
     if {[llength $values] != [llength $index1]} {

@@ -3,6 +3,7 @@
 namespace eval ::char::measure {
     variable names {delay transition slew_10_90 charge}
     variable aborted {simulation\(s\) aborted|Timestep too small}
+    variable errors {(?n)^\s*(?:error|fatal)\M.*$}
 }
 
 # Give the ngspice lines that measure one point: the delay from the input's
@@ -35,18 +36,22 @@ proc ::char::measure::lines {id input output source edges levels vdd start stop}
     return $result
 }
 
-# Give a level in volts as text.
+# Give a level in volts as text
 proc ::char::measure::volts {fraction vdd} {
     return [format %.6g [expr {$fraction * $vdd}]]
 }
 
 # Read a log of points. Each point's section begins with the line
 # "jetra begin ID". Gives a dict from each ID to {status values text}, where
-# status is ok, aborted or failed, and text says what failed.
+# status is ok, aborted or failed, and text says what failed. An error line
+# before the first section fails every point, and one inside a section fails
+# its point, even where the result line follows.
 proc ::char::measure::parse {log ids} {
     variable names
     variable aborted
+    variable errors
     set sections [dict create]
+    set preamble ""
     set current ""
     foreach line [split $log \n] {
         if {[regexp {^jetra begin (\S+)\s*$} $line -> id]} {
@@ -56,11 +61,18 @@ proc ::char::measure::parse {log ids} {
         }
         if {$current ne ""} {
             dict append sections $current "$line\n"
+        } else {
+            append preamble "$line\n"
         }
     }
 
     set results [dict create]
+    set before [lindex [regexp -nocase -inline $errors $preamble] 0]
     foreach id $ids {
+        if {$before ne ""} {
+            dict set results $id [list failed {} "ngspice before the first point: [string trim $before]"]
+            continue
+        }
         if {![dict exists $sections $id]} {
             dict set results $id [list failed {} "no output for this point"]
             continue
@@ -70,15 +82,19 @@ proc ::char::measure::parse {log ids} {
             dict set results $id [list aborted {} "ngspice aborted the transient"]
             continue
         }
+        set error [lindex [regexp -nocase -inline $errors $text] 0]
         set lines {}
         foreach line [split $text \n] {
             if {[string first "jetra point $id " $line] == 0} {
                 lappend lines $line
             }
         }
+        if {$error ne ""} {
+            dict set results $id [list failed {} [string trim $error]]
+            continue
+        }
         if {[llength $lines] != 1} {
-            set why [lindex [regexp -all -inline -line {^.*(?:[Ee]rror|failed).*$} $text] 0]
-            dict set results $id [list failed {} [expr {$why eq "" ? "[llength $lines] result lines" : [string trim $why]}]]
+            dict set results $id [list failed {} "[llength $lines] result lines"]
             continue
         }
         set values [dict create]

@@ -81,15 +81,15 @@ namespace eval ::test::measure {
 
     test measure-fall-short-10 {a falling output that ends just above 10% fails} {
         entries [run fall-short {rise fall} $rising "0 1.8 1n 1.8 2n 0.181"] rise
-    } {failed: slew_10_90 is ''}
+    } {failed: Error: measure  jetra_slew_10_90  trig(TARG) : out of interval}
 
     test measure-fall-short-20 {a falling output that ends just above 20% fails on its transition} {
         entries [run fall-short-20 {rise fall} $rising "0 1.8 1n 1.8 2n 0.361"] rise
-    } {failed: transition is ''}
+    } {failed: Error: measure  jetra_transition  trig(TARG) : out of interval}
 
     test measure-fall-short-50 {a falling output that ends just above 50% fails on its delay} {
         entries [run fall-short-50 {rise fall} $rising "0 1.8 1n 1.8 2n 0.901"] rise
-    } {failed: delay is ''}
+    } {failed: Error: measure  jetra_delay  trig(TARG) : out of interval}
 
     test measure-rise-past-90 {a rising output that ends just above 90% is measured} {
         near [lindex [entries [run rise-past {fall rise} $falling "0 0 1n 0 2n 1.621"] fall] 2] [ps [expr {(1.44 / 1.621) * 1e-9}]]
@@ -97,11 +97,11 @@ namespace eval ::test::measure {
 
     test measure-rise-short-90 {a rising output that ends just below 90% fails} {
         entries [run rise-short {fall rise} $falling "0 0 1n 0 2n 1.619"] fall
-    } {failed: slew_10_90 is ''}
+    } {failed: Error: measure  jetra_slew_10_90  trig(TARG) : out of interval}
 
     test measure-rise-short-80 {a rising output that ends just below 80% fails on its transition} {
         entries [run rise-short-80 {fall rise} $falling "0 0 1n 0 2n 1.439"] fall
-    } {failed: transition is ''}
+    } {failed: Error: measure  jetra_transition  trig(TARG) : out of interval}
 
     test measure-input-past {an input that ends just past its threshold is measured from there} {
         near [lindex [entries [run input-past {rise fall} "0 0 0.5n 0 1.5n 0.901" "0 1.8 1n 1.8 2n 0"] rise] 0] [ps [expr {1.5e-9 - (0.5e-9 + 0.9 / 0.901 * 1e-9)}]]
@@ -109,7 +109,7 @@ namespace eval ::test::measure {
 
     test measure-input-short {an input that ends just short of its threshold fails} {
         entries [run input-short {rise fall} "0 0 0.5n 0 1.5n 0.899" "0 1.8 1n 1.8 2n 0"] rise
-    } {failed: delay is ''}
+    } {failed: Error: measure  jetra_delay  trig(TRIG) : out of interval}
 
     test measure-swapped-edge {a rising output measured as falling fails} {
         lindex [run swapped {fall fall} $falling "0 0 1n 0 2n 1.8"] 0
@@ -136,6 +136,14 @@ namespace eval ::test::measure {
     test measure-parse-no-line {a section without its result line fails with ngspice's error} {
         dict get [::char::measure::parse "jetra begin 1:2\nError: measure  jetra_delay  trig : out of interval\n" {1:2}] 1:2
     } {failed {} {Error: measure  jetra_delay  trig : out of interval}}
+
+    test measure-parse-error-line {an error line in a section fails its point even with a result line} {
+        dict get [::char::measure::parse [string map {"meas lines" "Error: no such device or model name cload"} $good] {1:2}] 1:2
+    } {failed {} {Error: no such device or model name cload}}
+
+    test measure-parse-preamble {an error line before the first point fails every point} {
+        dict get [::char::measure::parse "Error: unable to open input file\n$good" {1:2}] 1:2
+    } {failed {} {ngspice before the first point: Error: unable to open input file}}
 
     test measure-parse-garbled {a value that is not a number fails} {
         dict get [::char::measure::parse [string map {2E-11 2.0.1E-11} $good] {1:2}] 1:2

@@ -1,0 +1,220 @@
+Design review
+=============
+
+This table follows each finding of the design review of the architecture to
+the test or run that covers it. A finding whose part is not built yet names
+the step of the order of work that covers it, and its part stands in
+``signoff/pending``. The second table holds the cases of the second review of
+the plan, which were read against the plan and probed where a probe serves.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 26 7 25 20
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - 10-90 slew of an exponential source
+     - ``inv_1`` falling into 25.4 fF from a 23 ps input has a 10-90 to 20-80
+       ratio of 1.43, where any exponential source gives at least 1.547.
+     - high
+     - Every point measures its 10-90 slew in the same run as the Liberty
+       entries, and a side table will carry it beside the Liberty.
+     - The 10-90 measure is tested now (``measure-fall``,
+       ``measure-rise-short-90`` in ``tests/measure.test``). The side table is
+       step 2, its use steps 10 and 11.
+   * - 2
+     - No feasible wire for large fan-out on a weak driver
+     - The AOI21 with 20 sinks of 6.3 fF needs 127 fF against its 90 fF
+       ``max_capacitance``.
+     - medium
+     - The driver is drawn first and drawn again when its sinks do not fit.
+     - Step 6, the generator test with a 23-sink AOI21 net.
+   * - 3
+     - Two Liberty faults sit inside the ``arcs`` bound
+     - A doubled ``inv_4`` length and a NAND2 rise and fall swap move tables
+       by 0.2% to 8.3%.
+     - high
+     - ``[[rebuilt]]`` compares every entry of the committed sample with the
+       rebuilt one within 1% or 0.5 ps.
+     - The ``rebuilt`` check runs in every ``signoff run`` of ``.ci/run``
+       now. The two faults are step 2.
+   * - 4
+     - The SPEF unit fault is invisible
+     - A reader that takes FF as 1e-12 scales the total and every capacitor
+       alike.
+     - high
+     - A reader test on a fixture with hand-known values in every unit, and
+       a reference that never passes through the reader.
+     - Step 5.
+   * - 5
+     - Verilog models without ``specify`` fail ``liberty``
+     - ``assign Y = !A;`` alone gives "(A => Y) has no delay in Verilog".
+     - medium
+     - The characteriser writes a ``specify`` block with one stated table
+       entry, and a test checks which entry.
+     - Step 3. Until then ``[library]`` names no Verilog.
+   * - 6
+     - A missed accuracy class could leave CI green
+     - A path class at 12% moved to a pending row that CI did not read.
+     - high
+     - Accuracy rows are gates from the day their part lands, and CI fails
+       on a pending row that names one.
+     - ``.ci/run`` fails when ``signoff/pending`` names ``spec:accuracy_*``,
+       ``arcs`` or ``reference``. The rows themselves are step 11.
+   * - 7
+     - One ngspice abort kills a whole batch
+     - A 53 ps ramp under ``.tran 1p 12n`` aborted at 3.5 ns and lost 36 of 72
+       measures.
+     - medium
+     - Every transient sets its stop time and maximum step. An aborted point
+       runs once more with a step four times smaller, and a second abort
+       stops the run with the point named.
+     - ``run-abort-once``, ``run-abort-cached``, ``run-abort-twice`` and
+       ``run-crash`` in ``tests/run.test``. The study's runner is step 7.
+   * - 8
+     - The cache key misses what decides a result
+     - A fixed ``fall=1`` in a measure hit the old cache entry.
+     - medium
+     - The key holds the deck header, the cell netlist, both step settings of
+       the point's lines, ``.spiceinit`` and ``ngspice --version``.
+     - ``tests/cache.test`` changes a measure, the step, the rerun step, the
+       options, the model section, the netlist, ``.spiceinit`` and the
+       version, and each misses. The study's cache is step 7.
+   * - 9
+     - Densified characterisation overruns its budget
+     - About 8,000 transients for six cells against 10 minutes on two cores.
+     - high
+     - Steps follow the ramp and the load's time constant, each arc and edge
+       is its own process, and the measured time goes into the README.
+     - The README gives the measured time of ``inv_1``. The six cells are
+       measured in step 2 and 3.
+   * - 10
+     - Fault builds repeat the characterisation
+     - Two Liberty faults re-simulated all six cells inside ``signoff run``.
+     - high
+     - Every point is cached under ``build/cache/char/``, which signoff copies
+       with the project.
+     - ``cache-second-run`` in ``tests/cache.test`` runs the characteriser
+       with ``-cached-only`` and gets the same Liberty. The fault builds are
+       step 2.
+   * - 11
+     - The 5% stage budget is spent twice, and paths get a false floor
+     - Interpolation at 2.5% and EDM at 3.6% give 6.1% before the driver.
+     - medium
+     - Intervals split until bilinear interpolation is within 1% or 0.5 ps.
+       Path figures divide by the ngspice value alone.
+     - ``grid-split-*`` and ``grid-within-*`` in ``tests/grid.test``, and the
+       checks of every table in each ``make``. The shares in the report are
+       step 11, the path figure step 12.
+   * - 12
+     - Steps of the order of work exceed three hours
+     - Step 1 once held five netlists, two faults and the whole
+       characteriser.
+     - medium
+     - Twelve steps, each one part with its own tests.
+     - Every step.
+   * - 13
+     - The reduction falls back on rounding noise
+     - Rounding near convergence raised the error by one unit in the last
+       place.
+     - low
+     - The fallback starts only when the error grows by more than 1e-9 of its
+       value.
+     - Step 9.
+   * - 14
+     - Driver-pin slews from one effective capacitance miss on shielded nets
+     - ``inv_1`` into 1,000 um of met1 gives a far-sink 10-90 slew 11.4% low.
+     - high
+     - A second effective capacitance over the slew window.
+     - Steps 10 and 11.
+   * - 15
+     - The driver model alone spends the 5% on ``inv_8``
+     - ``Rd`` from the 20-80 slope plays back 8.3% late on 3,000 um of met1.
+     - high
+     - The rule for ``Rd`` is chosen by playback on a fit set and judged on
+       other seeds.
+     - Steps 10 and 11.
+   * - 16
+     - The effective-capacitance iteration has no fixed point at grid loads
+     - The effective capacitance alternates between 80.09 and 82.62 fF.
+     - medium
+     - ``Rd`` is held fixed and taken over more than one interval, and a
+       jump across a grid load takes the grid load.
+     - Step 10.
+   * - 17
+     - Commands declared in ``::sta`` are not callable from the prompt
+     - ``jetra_calc`` at the prompt is an invalid command.
+     - medium
+     - The package imports its commands into the global namespace.
+     - Step 10.
+
+Cases from the second review of the plan
+----------------------------------------
+
+Each case below held for the plan. None of their parts is built yet, so each
+stands in ``signoff/pending`` as a ``brief:case`` row that states the rule
+its part must keep.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 24 20
+
+   * - #
+     - Case
+     - How it was shown
+     - Rule for the part
+     - Covered by
+   * - R1
+     - Every generated net loads its driver to one fixed share of
+       ``max_capacitance``, so light nets with slow inputs are never
+       simulated.
+     - Read from the plan, which draws receivers against half of
+       ``max_capacitance`` and gives the wires the rest.
+     - Draw each net's total load logarithmically from one receiver on a
+       short wire up to ``max_capacitance``, and keep a light and a heavy net
+       of every driver with fast and slow inputs in the CI sample.
+     - Step 6, ``brief:case:light_nets``.
+   * - R2
+     - A node without a capacitor gives ``Cnear = 0``, which the plan calls an
+       error.
+     - Worked by hand: a driver pin with no capacitor, 100 ohm and 10 fF give
+       ``y1 = C``, ``y2 = -RC^2``, ``y3 = R^2C^3``, so ``Cfar = C`` and
+       ``Cnear = 0``.
+     - Take a ``Cnear`` within rounding of zero as zero and use the ``C1 = 0``
+       limit of the two-segment response. Commit a case with a driver pin and
+       an inner node without capacitors.
+     - Steps 5 and 8, ``brief:case:zero_cnear``.
+   * - R3
+     - Nets at the design's ports have no defined driver or load.
+     - Read from the plan, whose paths run from input port to output port
+       while a net must be driven by a cell.
+     - An input port is an ideal ramp with its SDC transition, an output port
+       a sink with its SDC load, in Jetra and in the path decks, and every net
+       must be annotated.
+     - Steps 10 and 12, ``brief:case:port_nets``.
+   * - R4
+     - The two-exponential fit has no minimum when three time constants are
+       close.
+     - A least-squares fit of ``x1(1 - exp(-t/y1)) + x2(1 - exp(-t/y2))`` to
+       ``1 - (1 + t + t^2/2)exp(-t)`` in NumPy went to ``y1/y2 = 1.04`` with
+       ``x1 = 35`` and an error integral of 0.0019, falling further as the
+       time constants merged. One exponential alone gives 0.092. No
+       stationary point lies inside the feasible region.
+     - Hold ``y1`` at least 1.01 times ``y2``, accept the constrained minimum
+       there and check the Hessian in the other unknowns. Test three equal
+       time constants.
+     - Step 9, ``brief:case:close_time_constants``.
+   * - R5
+     - The committed 10-90 side table is never compared with the rebuilt one.
+     - Read from the plan, whose ``[[rebuilt]]`` names only ``lib/*.lib``.
+     - A CI test compares the committed and rebuilt side tables at every entry
+       within 1% or 0.5 ps and requires their indexes to equal the Liberty's.
+     - Step 2, ``brief:case:stale_side_table``.

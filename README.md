@@ -1,0 +1,119 @@
+# Jetra
+
+Jetra is a stage delay calculator for RC nets driven by standard cells. It will run as a Tcl 8.6 package inside OpenSTA's `sta` and compute sink delays and slews with the exponential delay metric. Its driving cells are the project's own sky130 cells, written as transistor netlists and characterised with ngspice into NLDM Liberty.
+
+This release holds the first part, the characteriser, on one cell. It writes `build/lib/jetra_sky130_tt_025C_1v80.lib` for `sky130_fd_sc_hd__inv_1` at the typical corner. The calculator, the other five cells and the studies are not built yet, and each stands as a row of `signoff/pending`.
+
+## What you need
+
+| tool | used for |
+|---|---|
+| `tclsh` 8.6 with tcllib | the characteriser and the tests |
+| `ngspice` 45 | every simulation |
+| the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`) | device models and the header of the kit's Liberty |
+| `sta` (OpenSTA) and `yosys` | read the Liberty during sign-off |
+| `signoff` | the project's sign-off command |
+| `make`, `stdbuf` (coreutils) | the two commands and the runner |
+
+The project needs `signoff`. Only its last line `SIGNOFF PASS` means that the Liberty is signed off. `SIGNOFF OPEN`, `PARTIAL` and `FAIL` do not.
+
+The package `tcllib-critcl` makes cache keys about 200 times faster to hash. `make` installs it with `apt-get` where it can, and runs without it otherwise.
+
+## Running
+
+You set up and run everything with two commands from the project's root.
+
+| command | does |
+|---|---|
+| `make` | checks the tools and characterises the library into `build/lib/` |
+| `make test` | builds the library if needed, then runs `tests/all.tcl`, which ends with `N passed, N failed` |
+
+`make signoff` runs `signoff run signoff/jetra.toml` on the built library. `make JOBS=N` sets the number of ngspice processes that run at once. It defaults to the number of cores.
+
+A second `make` on an unchanged tree simulates nothing. Every point's measurements are kept under `build/cache/char/`, so the characteriser finds each of them again, and `make` itself sees the library as up to date.
+
+You can run the characteriser directly.
+
+| option of `tclsh char/characterise.tcl` | meaning |
+|---|---|
+| `-jobs N` | ngspice processes at once |
+| `-cells LIST` | characterise only these cells of `char/cells.tcl` |
+| `-out FILE` | write the Liberty here instead of `build/lib/` |
+| `-cache DIR`, `-runs DIR` | the measurement cache and the run folders |
+| `-cached-only` | fail instead of simulating a point that the cache lacks |
+
+## How the library is made
+
+Each cell is a netlist in `cells/` written from `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8`, with the ports in the kit's order and the drain and source areas and perimeters of the kit's xschem device symbols. `char/cells.tcl` gives each cell's inputs and Liberty function. The arcs and their timing senses follow from the function alone.
+
+The characteriser reads the units, thresholds, derate, nominal conditions, operating conditions, `default_max_transition` and voltage maps from the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` and writes them unchanged into its own header. The input edge is a straight ramp whose full swing lasts the 20-80 slew divided by 0.6.
+
+A chain is one input pin, output pin and output edge of a cell. Each chain runs as one ngspice process per pass, from the deck template `char/templates/arc.sp`, which loads the models once and loops over its points with `alter`, `tran`, `meas` and `echo`. Every transient sets its stop time and maximum step from the input ramp and the load's time constant. A point whose transient aborts runs once more with a step four times smaller, and a point that aborts twice, a failed measure, an error line or a missing result stops the run with the cell, arc and point named.
+
+| Liberty item | measured as |
+|---|---|
+| `cell_rise`, `cell_fall` | input crossing `input_threshold_pct` to output crossing `output_threshold_pct` |
+| `rise_transition`, `fall_transition` | output between the slew thresholds, divided by `slew_derate_from_library` |
+| `rise_capacitance`, `fall_capacitance` | charge into the pin over the swing, at the middle slew of the first grid and the lightest load |
+| `capacitance` | the mean of the two |
+| `timing_sense` | from the function |
+| `max_capacitance` | the largest load at which the transition stays within `default_max_transition` |
+
+The search for `max_capacitance` simulates every chain at the first and last grid slew. Its first pass spans 0.5 fF to 10 pF, and each of its three passes takes 20 loads between the ends of the bracket, so the bracket ends under 0.2% wide. The written value is the bracket's lower end.
+
+Each table starts on a 7 by 7 grid, geometric in `input_net_transition` from 0.01 ns to `default_max_transition` and in `total_output_net_capacitance` from 0.5 fF to `max_capacitance`. Every pass simulates the midpoint of each interval along each axis and the centre of each cell of the table. An interval whose midpoint misses bilinear interpolation by more than 1% or 0.5 ps, whichever is larger, is split in half. A centre that misses where neither of its intervals split splits both. Splitting stops after three passes, and the Liberty's header comment lists each table's size, the points added and any intervals split in the last pass that were not checked again.
+
+A point's cache key is the SHA-256 of the deck header, the cell netlist, the point's lines under both step settings, `.spiceinit` and `ngspice --version`. A change to any of them simulates the point again.
+
+## Results
+
+The figures below come from one run of `.ci/run` on a clean clone of commit `RUN_COMMIT`, limited to two cores with `taskset -c 0,1`, on this machine on 2026-12-19. The kit median error is signoff's `kit_median_error_tt_plain_pct`. The worst arc error is the largest of |table − ngspice| / ngspice over the delay and slew items of the `arcs` check in `build/signoff/jetra/report.json`.
+
+| cell | kit median error | worst arc error | table grids after splitting |
+|---|---|---|---|
+| `sky130_fd_sc_hd__inv_1` | KIT_MEDIAN | WORST_ARC | RISE_GRID (rise), FALL_GRID (fall) |
+
+| step of that run | time on two cores |
+|---|---|
+| characterisation of `inv_1` (POINTS points) | CHAR_TIME |
+| whole `.ci/run` | CI_TIME |
+
+The cell's pull-up is `pfet_01v8`, where the kit's cells use `pfet_01v8_hvt`, so its rise arcs are faster than the kit's.
+
+## Tests
+
+`make test` runs every `tests/*.test` file in one `tclsh` process. No test may be skipped, and a skipped test counts as failed.
+
+| file | holds |
+|---|---|
+| `header.test` | the kit header's values and units, and a header that lacks each key or garbles a unit |
+| `function.test` | arcs, side states and senses from Liberty functions |
+| `measure.test` | the measures in ngspice on known waveforms, just past and just short of each threshold, and logs that are missing, failed, aborted or garbled |
+| `grid.test` | bilinear interpolation off the grid and in the last interval, and the splitting rule just past and just inside 1% and 0.5 ps |
+| `search.test` | the `max_capacitance` bracket, a load just past it, and the worst of unequal curves in both orders |
+| `cache.test` | keys that change with a measure, step, option, model line, netlist, `.spiceinit` or ngspice version, and a second run that simulates nothing |
+| `run.test` | the runner's worker count and statuses, and the abort rerun with a stand-in simulator |
+| `capacitance.test` | a known 2 fF capacitor measured by the same bench within 1% |
+| `liberty.test` | the writer, the written library's header and grids, and `max_capacitance` against a second simulation |
+
+## Sign-off
+
+`signoff/jetra.toml` includes the locked `signoff/jetra.limits.toml`, gives the tt corner its Liberty, names the cells and their netlists in `[library]`, and holds the committed sample `lib/jetra_sky130_tt_025C_1v80.lib` to the rebuilt one within 1% or 0.5 ps with `[[rebuilt]]`. The committed sample is written by the characteriser and says so in its header comment. After a change that moves the tables, you copy the built library over it.
+
+`signoff/pending` lists what is not met or not built yet. CI prints it, and fails if a row there names signoff's `arcs` or `reference` check or an accuracy row.
+
+## Continuous integration
+
+`.ci/run` installs the Debian packages that it uses, runs with an empty `HOME`, calls `make test`, runs `signoff run signoff/jetra.toml` whole, and prints `signoff/pending`.
+
+## Repository layout
+
+| path | contents |
+|---|---|
+| `cells/` | the cell netlists |
+| `char/` | the characteriser, its deck templates and the Liberty writer |
+| `lib/` | the committed Liberty sample |
+| `signoff/` | the sign-off configuration, the locked limits and the open items |
+| `tests/` | the tests, their stand-in simulator and `cases/` with the test capacitor |
+| `doc/design_review.rst` | each finding of the design review with the test or run that covers it |
+| `.ci/run` | the CI script |
