@@ -185,9 +185,9 @@ its part must keep.
    * - R2
      - A node without a capacitor gives ``Cnear = 0``, which the plan calls an
        error.
-     - Worked by hand: a driver pin with no capacitor, 100 ohm and 10 fF give
-       ``y1 = C``, ``y2 = -RC^2``, ``y3 = R^2C^3``, so ``Cfar = C`` and
-       ``Cnear = 0``.
+     - From the plan's moment rules, a driver pin with no capacitor, then
+       100 ohm and 10 fF, gives ``y1 = C``, ``y2 = -RC^2`` and
+       ``y3 = R^2C^3``. Then ``Cfar = y2^2/y3 = C`` and ``Cnear = 0``.
      - Take a ``Cnear`` within rounding of zero as zero and use the ``C1 = 0``
        limit of the two-segment response. Commit a case with a driver pin and
        an inner node without capacitors.
