@@ -13,6 +13,21 @@ proc ::char::cache::key {parts} {
     return [::sha2::sha256 -hex $text]
 }
 
+# Give one SHA-256 over the contents of files. sha256sum reads them, since
+# the model files and the simulator run to megabytes.
+proc ::char::cache::files {paths} {
+    foreach path $paths {
+        if {![file readable $path]} {
+            error "$path cannot be read for the cache key"
+        }
+    }
+    set sums {}
+    foreach line [split [exec sha256sum {*}$paths] \n] {
+        lappend sums [lindex $line 0]
+    }
+    return [key $sums]
+}
+
 # Give the stored value of a key, or the empty string.
 proc ::char::cache::get {folder key} {
     set path [file join $folder [string range $key 0 1] $key]

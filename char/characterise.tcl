@@ -139,7 +139,8 @@ proc ::char::chain {cell netlist ports pin output in_edge out_edge sense state v
         @INPUT_NODE@ [string tolower $pin] @INPUT_START@ [spice $start] \
         @PORTS@ [string tolower $ports] @OUTPUT_NODE@ [string tolower $output]]
     set template [string map $map [dict get $context template]]
-    set digest [::char::cache::key [list $template [slurp $netlist] [dict get $context spiceinit] [dict get $context version]]]
+    set digest [::char::cache::key [list $template [slurp $netlist] [dict get $context spiceinit] \
+        [dict get $context version] [dict get $context simulator] [dict get $context kit]]]
 
     set levels [list \
         [::char::header::fraction $header input_threshold_pct_$in_edge] \
@@ -441,9 +442,14 @@ proc ::char::worst {loads pass} {
     foreach chain $chains {
         set name [dict get $chain name]
         set transition [dict get [entries $chain [lindex [dict get $search slews] 0] $at [dict get $ohms $name] $context] transition]
+        set seconds [expr {$transition * [dict get $context derate]}]
         lassign [dict get $chain levels] - - lower upper
-        set span [expr {log((1 - $lower) / (1 - $upper))}]
-        dict set search ohms $name [format %.3g [expr {$transition / ($farads * $span)}]]
+        if {[dict get $chain out_edge] eq "rise"} {
+            set span [expr {log((1 - $lower) / (1 - $upper))}]
+        } else {
+            set span [expr {log($upper / $lower)}]
+        }
+        dict set search ohms $name [format %.3g [expr {$seconds / ($farads * $span)}]]
     }
     return $worst
 }
@@ -618,6 +624,8 @@ proc ::char::context {header overrides} {
         template [slurp [file join $root char templates arc.sp]] \
         spiceinit [slurp [file join $root char templates spiceinit]] \
         version [exec ngspice --version] \
+        simulator [::char::cache::files [list [auto_execok ngspice]]] \
+        kit [::char::cache::files [kit_files]] \
         netlists [file join $root cells] \
         seconds [::char::header::seconds $header] \
         farads [::char::header::farads $header] \
@@ -627,6 +635,31 @@ proc ::char::context {header overrides} {
         workers 1 \
         cached_only 0]
     return [dict merge $context $overrides]
+}
+
+# Give the kit files that decide a simulation: the model library, the files
+# that its section includes, and the kit's build record where it has one.
+proc ::char::kit_files {} {
+    set library [file join $::env(PDK_ROOT) [setting models]]
+    set found [list $library]
+    set inside 0
+    foreach line [split [slurp $library] \n] {
+        if {[regexp "^\\.lib\\s+[setting section]\\s*\$" $line]} {
+            set inside 1
+        } elseif {$inside && [regexp {^\.endl} $line]} {
+            break
+        } elseif {$inside && [regexp {^\.include\s+"?([^"\s]+)"?} $line -> path]} {
+            lappend found [file join [file dirname $library] $path]
+        }
+    }
+    if {!$inside} {
+        error "$library has no section [setting section]"
+    }
+    set record [file join $::env(PDK_ROOT) sky130A .config nodeinfo.json]
+    if {[file exists $record]} {
+        lappend found $record
+    }
+    return $found
 }
 
 # Give a cell's Liberty data from its chains
@@ -672,9 +705,10 @@ proc ::char::cell_data {cell description chains grids maximum ohms context notes
         set entries [entries $chain $slew [lindex $index2 0] $resistance $context]
         set capacitance [expr {[dict get $entries capacitance] / $farads}]
         set in_edge [dict get $chain in_edge]
-        if {![dict exists $inputs $pin $in_edge] || [dict get $inputs $pin $in_edge] < $capacitance} {
-            dict set inputs $pin $in_edge $capacitance
+        if {[dict exists $inputs $pin $in_edge]} {
+            error "$cell: two tables give the $in_edge capacitance of $pin"
         }
+        dict set inputs $pin $in_edge $capacitance
     }
 
     foreach pin [dict get $description inputs] {

@@ -77,17 +77,21 @@ Findings of the design review
      - Every transient sets its stop time and maximum step. An aborted point
        runs once more with a step four times smaller, and a second abort
        stops the run with the point named.
-     - ``run-abort-once``, ``run-abort-cached``, ``run-abort-twice`` and
-       ``run-crash`` in ``tests/run.test``. The study's runner is step 7.
+     - ``run-abort-once``, ``run-abort-cached``, ``run-abort-twice``,
+       ``run-crash`` and ``run-exit-status`` in ``tests/run.test``. The
+       study's runner is step 7.
    * - 8
      - The cache key misses what decides a result
      - A fixed ``fall=1`` in a measure hit the old cache entry.
      - medium
      - The key holds the deck header, the cell netlist, both step settings of
-       the point's lines, ``.spiceinit`` and ``ngspice --version``.
+       the point's lines, ``.spiceinit``, ``ngspice --version``, the
+       ``ngspice`` executable, the model files of the section and the kit's
+       build record.
      - ``tests/cache.test`` changes a measure, the step, the rerun step, the
-       options, the model section, the netlist, ``.spiceinit`` and the
-       version, and each misses. The study's cache is step 7.
+       options, the model section, the model files, the netlist,
+       ``.spiceinit``, the version and the executable, and each misses. The
+       study's cache is step 7.
    * - 9
      - Densified characterisation overruns its budget
      - About 8,000 transients for six cells against 10 minutes on two cores.

@@ -80,6 +80,24 @@ namespace eval ::test::cache {
         expr {[key {} {version "ngspice-46"}] ne $base}
     } 1
 
+    test cache-kit {changed model files miss the cache} {
+        expr {[key {} {kit 0123}] ne $base}
+    } 1
+
+    test cache-simulator {another ngspice binary misses the cache} {
+        expr {[key {} {simulator 0123}] ne $base}
+    } 1
+
+    test cache-kit-files {the model section's files and the kit's build record enter the key} {
+        set files [::char::kit_files]
+        list [llength $files] [file tail [lindex $files 0]] [file tail [lindex $files end]] \
+            [expr {[file join $::env(PDK_ROOT) sky130A libs.tech combined continuous models_fet.spice] in $files}]
+    } {15 sky130.lib.spice nodeinfo.json 1}
+
+    test cache-unreadable {a file that cannot be read for a key fails} -body {
+        ::char::cache::files [list [file join $folder absent.spice]]
+    } -returnCodes error -match glob -result {*cannot be read for the cache key*}
+
     test cache-folder {the run and cache folders do not enter the key} {
         expr {[key {} [dict create runs [file join $folder elsewhere] cache [file join $folder other]]] eq $base}
     } 1

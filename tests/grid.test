@@ -71,10 +71,10 @@ namespace eval ::test::grid {
         ::char::grid::refine {0.01 0.02 0.04 0.08} {0 2}
     } {0.01 0.015 0.02 0.04 0.06 0.08}
 
-    # Give a bilinear surface with one point raised by a share of its value
+    # Give a bilinear surface with the listed points raised by a share of their value
     proc surface {raised share slew load quantity} {
         set value [expr {(200 + 30 * $slew + 5 * $load + $slew * $load) * 1e-12}]
-        if {[list $slew $load] eq $raised} {
+        if {[list $slew $load] in $raised} {
             set value [expr {$value * (1 + $share)}]
         }
         return $value
@@ -85,20 +85,24 @@ namespace eval ::test::grid {
         load {2 30} {} {1}
     } {
         test grid-split-$kind-past "a $kind check just past 1% splits only its interval" {
-            lrange [::char::grid::splits $index1 $index2 [list [namespace current]::surface $point -0.0102] {delay} 0.01 0.5e-12] 0 1
+            lrange [::char::grid::splits $index1 $index2 [list [namespace current]::surface [list $point] -0.0102] {delay} 0.01 0.5e-12] 0 1
         } [list $slews $loads]
 
         test grid-split-$kind-inside "a $kind check just inside 1% splits nothing" {
-            ::char::grid::splits $index1 $index2 [list [namespace current]::surface $point -0.0098] {delay} 0.01 0.5e-12
+            ::char::grid::splits $index1 $index2 [list [namespace current]::surface [list $point] -0.0098] {delay} 0.01 0.5e-12
         } {{} {} {}}
     }
 
     test grid-split-centre {a centre that alone misses splits both of its intervals} {
-        lrange [::char::grid::splits $index1 $index2 [list [namespace current]::surface {3 30} 0.0102] {delay transition} 0.01 0.5e-12] 0 1
+        lrange [::char::grid::splits $index1 $index2 [list [namespace current]::surface {{3 30}} 0.0102] {delay transition} 0.01 0.5e-12] 0 1
     } {1 1}
 
+    test grid-split-centre-explained {a centre whose slew interval splits already does not split its load interval} {
+        lrange [::char::grid::splits $index1 $index2 [list [namespace current]::surface {{3 20} {3 30}} 0.0102] {delay} 0.01 0.5e-12] 0 1
+    } {1 {}}
+
     test grid-split-misses {each miss names its check, quantity and error} {
-        set miss [lindex [lindex [::char::grid::splits $index1 $index2 [list [namespace current]::surface {1.5 40} 0.02] {transition} 0.01 0.5e-12] 2] 0]
+        set miss [lindex [lindex [::char::grid::splits $index1 $index2 [list [namespace current]::surface {{1.5 40}} 0.02] {transition} 0.01 0.5e-12] 2] 0]
         list [lrange $miss 0 3] [format %.4f [expr {[lindex $miss 4] / [surface {} 0 1.5 40 transition]}]]
     } {{slew 0 2 transition} -0.0200}
 

@@ -3,8 +3,8 @@
 # It reads a deck that the characteriser wrote and answers each point as
 # ngspice does. Points named in JETRA_STUB_ABORT abort in a folder whose
 # name does not end in -rerun, those in JETRA_STUB_ABORT_ALWAYS abort in
-# every folder, and JETRA_STUB_CRASH makes it stop with status 3 and no
-# abort message. The abort lines are those that ngspice 45 printed for a
+# every folder, JETRA_STUB_CRASH makes it stop with status 3 and no abort
+# message, and JETRA_STUB_EXIT gives the exit status after a normal run. The abort lines are those that ngspice 45 printed for a
 # transient whose step fell below its minimum.
 
 set deck [lindex $argv end]
@@ -44,5 +44,8 @@ foreach line $lines {
     if {[string match "meas tran jetra_delay *" $line]} {
         set previous $line
     }
+}
+if {[info exists env(JETRA_STUB_EXIT)]} {
+    exit $env(JETRA_STUB_EXIT)
 }
 exit $failed

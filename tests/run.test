@@ -40,12 +40,22 @@ namespace eval ::test::run {
     }
 
     test run-batch {jobs run at most two at a time, each with its log and status} {
+        set shared [file join $folder batch running]
+        file mkdir $shared
         set jobs {}
-        foreach name {one two three} code {0 0 4} {
+        foreach name {one two three four} code {0 0 4 0} {
             set place [file join $folder batch $name]
             file mkdir $place
             set channel [open [file join $place deck.sp] w]
-            puts $channel "puts \"ran $name\"; exit $code"
+            puts $channel [string map [list @SHARED@ $shared @NAME@ $name @CODE@ $code] {
+                set mark [file join {@SHARED@} @NAME@]
+                close [open $mark w]
+                puts "running [llength [glob -directory {@SHARED@} *]]"
+                after 500
+                file delete $mark
+                puts "ran @NAME@"
+                exit @CODE@
+            }]
             close $channel
             lappend jobs [dict create folder $place deck deck.sp name $name]
         }
@@ -56,11 +66,16 @@ namespace eval ::test::run {
         } finally {
             set ::char::run::simulator $saved
         }
-        set channel [open [file join $folder batch three deck.log] r]
-        set log [string trim [read $channel]]
-        close $channel
-        list [lsort -stride 2 $status] $log
-    } {{one 0 three 4 two 0} {ran three}}
+        set peak 0
+        foreach name {one two three four} {
+            set channel [open [file join $folder batch $name deck.log] r]
+            set log [read $channel]
+            close $channel
+            regexp {running (\d+)} $log -> count
+            set peak [expr {max($peak, $count)}]
+        }
+        list [lsort -stride 2 $status] [expr {$peak <= 2}] [string trim [lindex [split [string trim $log] \n] end]]
+    } {{four 0 one 0 three 4 two 0} 1 {ran four}}
 
     test run-workers {a worker count of zero fails} -body {
         ::char::run::batch {} 0
@@ -112,6 +127,13 @@ namespace eval ::test::run {
             ::char::simulate [list [list [lindex $chains 0] 0.05 0.001 1000]] crash crash $context
         }
     } -returnCodes error -match glob -result {*at slew 0.05, load 0.001: no output for this point (see */crash/deck.log)}
+
+    test run-exit-status {a deck that measures every point and still exits with an error fails} -body {
+        lassign [chains status] chains context
+        with_stub {JETRA_STUB_EXIT 3} {
+            ::char::simulate [list [list [lindex $chains 0] 0.05 0.001 1000]] status status $context
+        }
+    } -returnCodes error -match glob -result {*ngspice exited with status 3 (see */status/deck.log)}
 
     test run-cached-only {a point missing from the cache fails when only the cache may be used} -body {
         lassign [chains only] chains context

@@ -31,11 +31,11 @@ namespace eval ::test::search {
         list [expr {$low <= $exact && $exact < $high}] [expr {$high / $low < 1.002}]
     } {1 1}
 
-    test search-just-past {a load just past max_capacitance exceeds the limit, and max_capacitance does not} {
+    test search-just-past {the transition at max_capacitance is within the limit, and 0.2% past it over} {
         lassign [::char::narrow 0.0005 10 20 3 [list [namespace current]::linear {*}$curve] $limit] low high
-        set past [expr {$exact * 1.002}]
-        list [expr {[lindex [linear {*}$curve [list $low] 0] 0] <= $limit}] [expr {[lindex [linear {*}$curve [list $past] 0] 0] > $limit}] [expr {$past > $low}]
-    } {1 1 1}
+        lassign [linear {*}$curve [list $low [expr {$low * 1.002}]] 0] at past
+        list [expr {$at <= $limit}] [expr {$past > $limit}]
+    } {1 1}
 
     test search-limit-equal {a load whose transition equals the limit is within it} {
         lassign [::char::narrow 0.25 4 3 1 [list [namespace current]::linear 0 1e-9] 1e-9] low high
@@ -90,8 +90,8 @@ namespace eval ::test::search {
             foreach {chain slew load value} $values {
                 dict set table "$chain $slew $load" $value
             }
-            set ::char::search [dict create chains {{name a cell x levels {0.5 0.5 0.2 0.8}} {name b cell x levels {0.5 0.5 0.2 0.8}}} \
-                context {seconds 1e-9 farads 1e-12} limit 2.5e-9 slews {0.01 1.5} ohms {a 1 b 1}]
+            set ::char::search [dict create chains {{name a cell x out_edge rise levels {0.5 0.5 0.2 0.8}} {name b cell x out_edge fall levels {0.5 0.5 0.2 0.8}}} \
+                context {seconds 1e-9 farads 1e-12 derate 1.0} limit 2.5e-9 slews {0.01 1.5} ohms {a 1 b 1}]
             stand_in $table {::char::worst {1 2} 1}
         } {3e-9 4e-9}
     }

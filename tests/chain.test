@@ -1,0 +1,99 @@
+# Chains, their measures and the tables they fill
+
+namespace eval ::test::chain {
+    namespace import ::tcltest::test
+    variable kit [::char::header::read [file join $::env(PDK_ROOT) [::char::setting kit_lib]]]
+
+    # A header with unequal rise and fall thresholds and a derate of 0.5
+    variable header [dict merge $kit {
+        input_threshold_pct_rise 40.0 input_threshold_pct_fall 60.0
+        output_threshold_pct_rise 45.0 output_threshold_pct_fall 55.0
+        slew_lower_threshold_pct_rise 10.0 slew_lower_threshold_pct_fall 30.0
+        slew_upper_threshold_pct_rise 90.0 slew_upper_threshold_pct_fall 70.0
+        slew_derate_from_library 0.5
+    }]
+    variable context [::char::context $header {}]
+    variable chains [::char::chains sky130_fd_sc_hd__inv_1 {inputs {A} outputs {Y "(!A)"}} $header $context]
+
+    test chain-edges {an inverter has a rising and a falling chain with opposite input edges} {
+        lmap chain $chains {list [dict get $chain in_edge] [dict get $chain out_edge] [dict get $chain sense]}
+    } {{fall rise negative_unate} {rise fall negative_unate}}
+
+    test chain-levels {each chain takes the input threshold of its input edge and the output thresholds of its output edge} {
+        lmap chain $chains {dict get $chain levels}
+    } {{0.6 0.45 0.1 0.9} {0.4 0.55 0.3 0.7}}
+
+    test chain-ramp {the ramp lasts the slew times the derate over the input edge's slew thresholds} {
+        lmap chain $chains {dict get $chain ramp_share}
+    } {1.25 0.625}
+
+    test chain-lines {a point's ramp, load, stop time, step and measures} {
+        set lines [::char::lines [lindex $chains 1] 0.1 0.001 1000 400 $context]
+        lrange $lines 0 5
+    } [list {echo "jetra begin 0.1:0.001"} {alter @vin[pwl] = [ 0 0 2e-11 0 8.25e-11 1.8 ]} {alter cload c=1e-15} \
+        {tran 1.6625e-13 1.925e-10 0 1.6625e-13} \
+        {meas tran jetra_delay trig v(a) val=0.72 RISE=1 targ v(y) val=0.99 FALL=1} \
+        {meas tran jetra_transition trig v(y) val=1.26 FALL=1 targ v(y) val=0.54 FALL=1}]
+
+    test chain-falling-input {a falling input ramps down from the supply} {
+        lindex [::char::lines [lindex $chains 0] 0.1 0.001 1000 400 $context] 1
+    } {alter @vin[pwl] = [ 0 1.8 2e-11 1.8 1.45e-10 0 ]}
+
+    test chain-sources {the deck ties the supplies and wells from the voltage map} {
+        regexp -all -inline {vsupply_\S+ \S+ 0 \S+} [dict get [lindex $chains 0] template]
+    } {{vsupply_vgnd vgnd 0 0.0000000000} {vsupply_vnb vnb 0 0.0000000000} {vsupply_vpb vpb 0 1.8000000000} {vsupply_vpwr vpwr 0 1.8000000000}}
+
+    test chain-side-input {a NAND2 chain holds its other input at its sensitising level} {
+        set netlists [file join $::root build test chain]
+        file mkdir $netlists
+        set channel [open [file join $netlists test_nand2.spice] w]
+        puts $channel ".subckt test_nand2 A B VGND VNB VPB VPWR Y\n.ends"
+        close $channel
+        set nand [::char::chains test_nand2 {inputs {A B} outputs {Y "(!(A & B))"}} $kit [dict merge $context [dict create netlists $netlists]]]
+        list [llength $nand] [regexp -all -inline {vside_\S+ \S+ 0 \S+} [dict get [lindex $nand 0] template]] \
+            [regexp -all -inline {vside_\S+ \S+ 0 \S+} [dict get [lindex $nand 2] template]]
+    } {4 {{vside_b b 0 1.8}} {{vside_a a 0 1.8}}}
+
+    test chain-many-states {an arc with more than one sensitising side state is refused} -body {
+        set netlists [file join $::root build test chain]
+        set channel [open [file join $netlists test_a21oi.spice] w]
+        puts $channel ".subckt test_a21oi A1 A2 B1 VGND VNB VPB VPWR Y\n.ends"
+        close $channel
+        ::char::chains test_a21oi {inputs {A1 A2 B1} outputs {Y "(!((A1&A2) | B1))"}} $kit [dict merge $context [dict create netlists $netlists]]
+    } -returnCodes error -result {test_a21oi: B1 to Y has 3 sensitising side states, and only one is characterised yet}
+
+    # Fill the tables from stand-in measurements that tell every quantity and edge apart
+    proc stand_in {body} {
+        rename ::char::entries ::test::chain::entries
+        proc ::char::entries {chain slew load ohms context} {
+            set rising [expr {[dict get $chain out_edge] eq "rise"}]
+            set sum [expr {($slew + $load) * 1e-9}]
+            dict create delay [expr {($rising ? 1 : 2) * $sum}] transition [expr {($rising ? 3 : 4) * $sum}] \
+                capacitance [expr {([dict get $chain in_edge] eq "rise" ? 5 : 6) * 1e-15}]
+        }
+        try {
+            return [uplevel 1 $body]
+        } finally {
+            rename ::char::entries {}
+            rename ::test::chain::entries ::char::entries
+        }
+    }
+
+    test chain-tables {delays and transitions of each edge land in their own tables, and capacitances by input edge} {
+        set grids [dict create]
+        set ohms [dict create]
+        foreach chain $chains {
+            dict set grids [dict get $chain name] {index1 {0.01 1.5} index2 {0.0005 0.1} passes 1 unchecked 0}
+            dict set ohms [dict get $chain name] 1000
+        }
+        set notes {}
+        set data [stand_in {::char::cell_data sky130_fd_sc_hd__inv_1 {inputs {A} outputs {Y "(!A)"}} $chains $grids 0.1 $ohms $context notes}]
+        set timing [lindex [dict get $data outputs Y timings] 0]
+        set found {}
+        foreach kind {cell_rise rise_transition cell_fall fall_transition} {
+            lappend found $kind [format %.4f [lindex [dict get $timing tables $kind] 2 0 0]]
+        }
+        set loads [lmap {edge farads} [dict get $data inputs A] {list $edge [format %.4f $farads]}]
+        list $found $loads [dict get $data outputs Y max_capacitance] [lmap note $notes {lrange $note 0 5}]
+    } {{cell_rise 0.0105 rise_transition 0.0315 cell_fall 0.0210 fall_transition 0.0420} {{fall 0.0060} {rise 0.0050}} 0.1 {{sky130_fd_sc_hd__inv_1 A Y rise 2 2} {sky130_fd_sc_hd__inv_1 A Y fall 2 2}}}
+}

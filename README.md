@@ -10,7 +10,7 @@ This release holds the first part, the characteriser, on one cell. It writes `bu
 |---|---|
 | `tclsh` 8.6 with tcllib | the characteriser and the tests |
 | `ngspice` 45 | every simulation |
-| the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`) | device models and the header of the kit's Liberty |
+| the sky130A kit under `$PDK_ROOT` | device models and the header of the kit's Liberty |
 | `sta` (OpenSTA) and `yosys` | read the Liberty during sign-off |
 | `signoff` | the project's sign-off command |
 | `make`, `stdbuf` (coreutils) | the two commands and the runner |
@@ -28,11 +28,11 @@ You set up and run everything with two commands from the project's root.
 | `make` | checks the tools and characterises the library into `build/lib/` |
 | `make test` | builds the library if needed, then runs `tests/all.tcl`, which ends with `N passed, N failed` |
 
-`make signoff` runs `signoff run signoff/jetra.toml` on the built library. `make JOBS=N` sets the number of ngspice processes that run at once. It defaults to the number of cores.
+`make signoff` runs `signoff run signoff/jetra.toml` on the built library. `make JOBS=N` sets the number of ngspice processes that run at once. It defaults to the number of cores. The Makefile sets `PDK_ROOT` to `/opt/pdk` where you have not set it.
 
 A second `make` on an unchanged tree simulates nothing. Every point's measurements are kept under `build/cache/char/`, so the characteriser finds each of them again, and `make` itself sees the library as up to date.
 
-You can run the characteriser directly.
+You can also run the characteriser directly, with `PDK_ROOT` set.
 
 | option of `tclsh char/characterise.tcl` | meaning |
 |---|---|
@@ -46,7 +46,7 @@ You can run the characteriser directly.
 
 Each cell is a netlist in `cells/` written from `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8`, with the ports in the kit's order and the drain and source areas and perimeters of the kit's xschem device symbols. `char/cells.tcl` gives each cell's inputs and Liberty function. The arcs and their timing senses follow from the function alone.
 
-The characteriser reads the units, thresholds, derate, nominal conditions, operating conditions, `default_max_transition` and voltage maps from the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` and writes them unchanged into its own header. The input edge is a straight ramp whose full swing lasts the 20-80 slew divided by 0.6.
+The characteriser reads the units, thresholds, derate, nominal conditions, operating conditions and `default_max_transition` from the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` and writes them unchanged into its own header. It also copies the kit's voltage maps of the four supplies that the cells use, `VGND`, `VNB`, `VPB` and `VPWR`. The input edge is a straight ramp whose full swing lasts the 20-80 slew divided by 0.6.
 
 A chain is one input pin, output pin and output edge of a cell. Each chain runs as one ngspice process per pass, from the deck template `char/templates/arc.sp`, which loads the models once and loops over its points with `alter`, `tran`, `meas` and `echo`. Every transient sets its stop time and maximum step from the input ramp and the load's time constant. A point whose transient aborts runs once more with a step four times smaller, and a point that aborts twice, a failed measure, an error line or a missing result stops the run with the cell, arc and point named.
 
@@ -63,7 +63,7 @@ The search for `max_capacitance` simulates every chain at the first and last gri
 
 Each table starts on a 7 by 7 grid, geometric in `input_net_transition` from 0.01 ns to `default_max_transition` and in `total_output_net_capacitance` from 0.5 fF to `max_capacitance`. Every pass simulates the midpoint of each interval along each axis and the centre of each cell of the table. An interval whose midpoint misses bilinear interpolation by more than 1% or 0.5 ps, whichever is larger, is split in half. A centre that misses where neither of its intervals split splits both. Splitting stops after three passes, and the Liberty's header comment lists each table's size, the points added and any intervals split in the last pass that were not checked again.
 
-A point's cache key is the SHA-256 of the deck header, the cell netlist, the point's lines under both step settings, `.spiceinit` and `ngspice --version`. A change to any of them simulates the point again.
+A point's cache key is the SHA-256 of the deck header, the cell netlist, the point's lines under both step settings, `.spiceinit`, `ngspice --version`, the `ngspice` executable, the model files that the `tt` section includes and the kit's `nodeinfo.json`. A change to any of them simulates the point again. The project's own folder is not in the key, so a copy of the project finds the same entries.
 
 ## Results
 
@@ -88,11 +88,12 @@ The cell's pull-up is `pfet_01v8`, where the kit's cells use `pfet_01v8_hvt`, so
 |---|---|
 | `header.test` | the kit header's values and units, and a header that lacks each key or garbles a unit |
 | `function.test` | arcs, side states and senses from Liberty functions |
+| `chain.test` | each chain's thresholds, ramp, step, stop time and sources under a header with unequal rise and fall thresholds, and the tables that its measurements fill |
 | `measure.test` | the measures in ngspice on known waveforms, just past and just short of each threshold, and logs that are missing, failed, aborted or garbled |
 | `grid.test` | bilinear interpolation off the grid and in the last interval, and the splitting rule just past and just inside 1% and 0.5 ps |
 | `search.test` | the `max_capacitance` bracket, a load just past it, and the worst of unequal curves in both orders |
 | `cache.test` | keys that change with a measure, step, option, model line, netlist, `.spiceinit` or ngspice version, and a second run that simulates nothing |
-| `run.test` | the runner's worker count and statuses, and the abort rerun with a stand-in simulator |
+| `run.test` | the runner's worker limit, logs and statuses, and the abort rerun, a crash and an exit status with a stand-in simulator |
 | `capacitance.test` | a known 2 fF capacitor measured by the same bench within 1% |
 | `liberty.test` | the writer, the written library's header and grids, and `max_capacitance` against a second simulation |
 
@@ -104,7 +105,7 @@ The cell's pull-up is `pfet_01v8`, where the kit's cells use `pfet_01v8_hvt`, so
 
 ## Continuous integration
 
-`.ci/run` installs the Debian packages that it uses, runs with an empty `HOME`, calls `make test`, runs `signoff run signoff/jetra.toml` whole, and prints `signoff/pending`.
+`.ci/run` installs the Debian packages that it uses (`tcl`, `tcllib`, `tcllib-critcl`, `make`, `coreutils`) and stops if `ngspice`, `sta`, `yosys`, `iverilog` or `signoff` is missing, since those are the machine's own builds. It runs with an empty `HOME`, calls `make test`, runs `signoff run signoff/jetra.toml` whole, and prints `signoff/pending`.
 
 ## Repository layout
 
