@@ -67,18 +67,18 @@ A point's cache key is the SHA-256 of the deck header, the cell netlist, the poi
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit `RUN_COMMIT`, limited to two cores with `taskset -c 0,1`, on this machine on 2026-12-19. The kit median error is signoff's `kit_median_error_tt_plain_pct`. The worst arc error is the largest of |table − ngspice| / ngspice over the delay and slew items of the `arcs` check in `build/signoff/jetra/report.json`.
+The figures below come from one run of `.ci/run` on a clean clone of commit `499562a`, limited to two cores with `taskset -c 0,1`, on this machine on 2026-12-19. The kit median error is signoff's `kit_median_error_tt_plain_pct`. The worst arc error is the largest of |table − ngspice| / ngspice over the delay and slew items of the `arcs` check in `build/signoff/jetra/report.json`.
 
-| cell | kit median error | worst arc error | table grids after splitting |
-|---|---|---|---|
-| `sky130_fd_sc_hd__inv_1` | KIT_MEDIAN | WORST_ARC | RISE_GRID (rise), FALL_GRID (fall) |
+| cell | kit median error | worst arc error | `max_capacitance` | table grids after splitting (slews by loads) |
+|---|---|---|---|---|
+| `sky130_fd_sc_hd__inv_1` | 4.56% | 0.63% | 176.9 fF | 20 by 22 (rise), 17 by 21 (fall) |
 
 | step of that run | time on two cores |
 |---|---|
-| characterisation of `inv_1` (POINTS points) | CHAR_TIME |
-| whole `.ci/run` | CI_TIME |
+| characterisation of `inv_1` (3,274 transients with the check points and the `max_capacitance` search, none from the cache) | 115 s |
+| whole `.ci/run` | 145 s |
 
-The cell's pull-up is `pfet_01v8`, where the kit's cells use `pfet_01v8_hvt`, so its rise arcs are faster than the kit's.
+The worst arc error is the fall slew between grid points, 41.96 ps in the table against 42.23 ps in signoff's ngspice run. The two rise tables, `cell_rise` and `rise_transition`, share one grid, which grew from 7 by 7 to 440 points, and the two fall tables grew to 357. No interval split in the last pass was left unchecked. The cell's pull-up is `pfet_01v8`, where the kit's cells use `pfet_01v8_hvt`, so its rise arcs are faster than the kit's.
 
 ## Tests
 
