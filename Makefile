@@ -3,15 +3,16 @@
 export PDK_ROOT ?= /opt/pdk
 JOBS ?= $(shell nproc)
 LIBRARY := build/lib/jetra_sky130_tt_025C_1v80.lib
+SIDE_TABLE := build/lib/jetra_sky130_tt_025C_1v80.slew_10_90.tcl
 SOURCES := $(wildcard char/*.tcl char/templates/*) $(wildcard cells/*.spice)
 
 .PHONY: run lib test signoff clean
 
 run: lib
 
-lib: $(LIBRARY)
+lib: $(LIBRARY) $(SIDE_TABLE)
 
-$(LIBRARY): $(SOURCES) build/setup
+$(LIBRARY) $(SIDE_TABLE) &: $(SOURCES) build/setup
 	tclsh char/characterise.tcl -jobs $(JOBS)
 
 # Check the tools, and add tcllib's compiled SHA-256, which hashes cache keys

@@ -8,5 +8,21 @@ namespace eval ::char {
             inputs {A}
             outputs {Y "(!A)"}
         }
+        sky130_fd_sc_hd__inv_2 {
+            inputs {A}
+            outputs {Y "(!A)"}
+        }
+        sky130_fd_sc_hd__inv_4 {
+            inputs {A}
+            outputs {Y "(!A)"}
+        }
+        sky130_fd_sc_hd__inv_8 {
+            inputs {A}
+            outputs {Y "(!A)"}
+        }
+        sky130_fd_sc_hd__nand2_1 {
+            inputs {A B}
+            outputs {Y "(!(A & B))"}
+        }
     }
 }

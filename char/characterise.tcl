@@ -32,7 +32,7 @@ namespace eval ::char {
     variable counts {simulated 0 cached 0}
 }
 
-foreach part {header function grid measure cache run liberty cells} {
+foreach part {header function grid measure cache run liberty side cells} {
     source [file join $::char::root char $part.tcl]
 }
 
@@ -601,17 +601,24 @@ proc ::char::main {arguments} {
         lappend written [cell_data $cell $description $chains $grids $maximum $ohms $context notes]
     }
 
-    # Write the library
+    # Write the library and its side table
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     set comment [comment $library $kit $notes]
-    set text [::char::liberty::text $library $header $written $comment]
-    file mkdir [file dirname $out]
-    set channel [open $out.part w]
+    set side [::char::side::path $out]
+    write $out [::char::liberty::text $library $header $written $comment]
+    write $side [::char::side::text $library $header $written [file tail $out]]
+    say "wrote $out and $side"
+    say "[dict get $counts simulated] points simulated, [dict get $counts cached] from the cache, in [format %.1f $seconds] s"
+}
+
+# Write a file whole. It is renamed into place, so an error never leaves a
+# partial file.
+proc ::char::write {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path.part w]
     puts -nonewline $channel $text
     close $channel
-    file rename -force $out.part $out
-    say "wrote $out"
-    say "[dict get $counts simulated] points simulated, [dict get $counts cached] from the cache, in [format %.1f $seconds] s"
+    file rename -force $path.part $path
 }
 
 # Give what every deck and key of a run shares: the model and template
@@ -669,6 +676,7 @@ proc ::char::cell_data {cell description chains grids maximum ohms context notes
     set farads [dict get $context farads]
     set outputs [dict create]
     set inputs [dict create]
+    set side [dict create]
 
     foreach chain $chains {
         set name [dict get $chain name]
@@ -679,16 +687,20 @@ proc ::char::cell_data {cell description chains grids maximum ohms context notes
         set unchecked [dict get $grids $name unchecked]
         set delays {}
         set transitions {}
+        set slews {}
         foreach x $index1 {
             set delay_row {}
             set transition_row {}
+            set slew_row {}
             foreach y $index2 {
                 set entries [entries $chain $x $y $resistance $context]
                 lappend delay_row [expr {[dict get $entries delay] / $time}]
                 lappend transition_row [expr {[dict get $entries transition] / $time}]
+                lappend slew_row [expr {[dict get $entries slew_10_90] / $time}]
             }
             lappend delays $delay_row
             lappend transitions $transition_row
+            lappend slews $slew_row
         }
         set pin [dict get $chain pin]
         set output [dict get $chain output]
@@ -696,6 +708,7 @@ proc ::char::cell_data {cell description chains grids maximum ohms context notes
         set key "$pin $output"
         dict set tables $key cell_$edge [list $index1 $index2 $delays]
         dict set tables $key ${edge}_transition [list $index1 $index2 $transitions]
+        dict set side $output $pin ${edge}_transition [list $index1 $index2 $slews]
         dict set senses $key [dict get $chain sense]
         lappend notes [format "%-26s %-3s %-3s %-4s %5d %5d %5d %6d %9d" $cell $pin $output $edge \
             [llength $index1] [llength $index2] [expr {[llength $index1] * [llength $index2] - [setting points] ** 2}] $passes $unchecked]
@@ -725,7 +738,8 @@ proc ::char::cell_data {cell description chains grids maximum ohms context notes
         }
         dict set outputs $output [dict create function $function max_capacitance $maximum timings $timings]
     }
-    return [dict create name $cell ports [ports [file join [dict get $context netlists] $cell.spice] $cell] inputs $inputs outputs $outputs]
+    return [dict create name $cell ports [ports [file join [dict get $context netlists] $cell.spice] $cell] \
+        inputs $inputs outputs $outputs slew_10_90 $side]
 }
 
 # Give the header comment of the library

@@ -189,3 +189,198 @@ proc ::char::liberty::table {kind table} {
     append out "                \}\n"
     return $out
 }
+
+################################################################
+# Reading tables back
+
+# Split Liberty text into tokens: quoted strings, punctuation and words.
+# Comments and line continuations are dropped first.
+proc ::char::liberty::tokens {text} {
+    regsub -all {/\*.*?\*/} $text " " text
+    regsub -all {\\\n} $text " " text
+    if {[string first "/*" $text] >= 0} {
+        error "a comment is not closed"
+    }
+    return [regexp -all -inline {"[^"]*"|[(){}:;,]|[^\s(){}:;,"]+} $text]
+}
+
+# Parse the statements from token at up to the closing brace of the group or
+# the end. Each statement is {simple NAME VALUE}, {complex NAME ARGUMENTS} or
+# {group NAME ARGUMENTS BODY}. Gives the statements and the next token.
+proc ::char::liberty::statements {tokens at inside} {
+    set found {}
+    set count [llength $tokens]
+    while {$at < $count} {
+        set name [lindex $tokens $at]
+        if {$name eq "\}"} {
+            if {!$inside} {
+                error "a closing brace has no group"
+            }
+            return [list $found [expr {$at + 1}]]
+        }
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_.]*$} $name]} {
+            error "'$name' stands where an attribute or group name should"
+        }
+        set next [lindex $tokens [expr {$at + 1}]]
+        if {$next eq ":"} {
+            set value [lindex $tokens [expr {$at + 2}]]
+            if {$value eq "" || [lindex $tokens [expr {$at + 3}]] ne ";"} {
+                error "the attribute $name has no value ended by a semicolon"
+            }
+            lappend found [list simple $name [string trim $value {"}]]
+            incr at 4
+            continue
+        }
+        if {$next ne "("} {
+            error "the attribute or group $name is followed by '$next'"
+        }
+
+        # Read the arguments up to the closing parenthesis
+        set arguments {}
+        set at [expr {$at + 2}]
+        while {1} {
+            if {$at >= $count} {
+                error "the arguments of $name are not closed"
+            }
+            set token [lindex $tokens $at]
+            incr at
+            if {$token eq ")"} {
+                break
+            }
+            if {$token in {( \{ \} : ;}} {
+                error "the arguments of $name hold '$token'"
+            }
+            if {$token ne ","} {
+                lappend arguments [string trim $token {"}]
+            }
+        }
+        set after [lindex $tokens $at]
+        if {$after eq ";"} {
+            lappend found [list complex $name $arguments]
+            incr at
+        } elseif {$after eq "\{"} {
+            lassign [statements $tokens [expr {$at + 1}] 1] body at
+            lappend found [list group $name $arguments $body]
+        } else {
+            error "$name (...) is followed by '$after'"
+        }
+    }
+    if {$inside} {
+        error "a group is not closed at the end of the text"
+    }
+    return [list $found $at]
+}
+
+# Give a list of numbers from the arguments of index_1, index_2 or values.
+proc ::char::liberty::numbers {arguments what} {
+    set found {}
+    foreach argument $arguments {
+        set row {}
+        foreach word [split $argument ,] {
+            set word [string trim $word]
+            if {![string is double -strict $word]} {
+                error "$what holds '$word', which is not a number"
+            }
+            lappend row $word
+        }
+        lappend found $row
+    }
+    return $found
+}
+
+# Check one table {index_1 I index_2 J values V}: rising indexes, and one row
+# for each point of index_1 with one entry for each point of index_2.
+proc ::char::liberty::check {table what} {
+    foreach key {index_1 index_2 values} {
+        if {![dict exists $table $key]} {
+            error "$what has no $key"
+        }
+    }
+    foreach key {index_1 index_2} {
+        set index [dict get $table $key]
+        if {[llength $index] < 1} {
+            error "$what has an empty $key"
+        }
+        foreach low [lrange $index 0 end-1] high [lrange $index 1 end] {
+            if {$high <= $low} {
+                error "$what has $key values that do not rise: $low then $high"
+            }
+        }
+    }
+    set values [dict get $table values]
+    if {[llength $values] != [llength [dict get $table index_1]]} {
+        error "$what has [llength $values] rows for [llength [dict get $table index_1]] points of index_1"
+    }
+    foreach row $values {
+        if {[llength $row] != [llength [dict get $table index_2]]} {
+            error "$what has a row of [llength $row] entries for [llength [dict get $table index_2]] points of index_2"
+        }
+    }
+}
+
+# Read the timing tables of a Liberty text. Gives a dict from cell, output
+# pin, related pin and table kind (cell_rise, rise_transition, cell_fall,
+# fall_transition) to {index_1 I index_2 J values V}, each table with its
+# own indexes. A garbled text, a table without its indexes and two timing
+# groups for one pin pair fail.
+proc ::char::liberty::tables {text} {
+    lassign [statements [tokens $text] 0 0] top
+    set libraries [lsearch -all -inline -index 1 [lsearch -all -inline -index 0 $top group] library]
+    if {[llength $libraries] != 1} {
+        error "the text holds [llength $libraries] library groups"
+    }
+    set found [dict create]
+    foreach cell [lindex $libraries 0 3] {
+        lassign $cell kind name arguments body
+        if {$kind ne "group" || $name ne "cell"} {
+            continue
+        }
+        set cell_name [lindex $arguments 0]
+        foreach pin $body {
+            lassign $pin kind name arguments pin_body
+            if {$kind ne "group" || $name ne "pin"} {
+                continue
+            }
+            set pin_name [lindex $arguments 0]
+            foreach timing $pin_body {
+                lassign $timing kind name - timing_body
+                if {$kind ne "group" || $name ne "timing"} {
+                    continue
+                }
+                set related ""
+                foreach item $timing_body {
+                    if {[lrange $item 0 1] eq {simple related_pin}} {
+                        set related [lindex $item 2]
+                    }
+                }
+                set where "$cell_name $pin_name"
+                if {$related eq ""} {
+                    error "a timing group of $where has no related_pin"
+                }
+                if {[dict exists $found $cell_name $pin_name $related]} {
+                    error "$where has two timing groups related to $related"
+                }
+                dict set found $cell_name $pin_name $related {}
+                foreach item $timing_body {
+                    lassign $item kind table_kind - table_body
+                    if {$kind ne "group" || $table_kind ni {cell_rise rise_transition cell_fall fall_transition}} {
+                        continue
+                    }
+                    set what "$where $related $table_kind"
+                    set table [dict create]
+                    foreach entry $table_body {
+                        lassign $entry entry_kind key arguments
+                        if {$entry_kind eq "complex" && $key in {index_1 index_2}} {
+                            dict set table $key [lindex [numbers $arguments "$what $key"] 0]
+                        } elseif {$entry_kind eq "complex" && $key eq "values"} {
+                            dict set table values [numbers $arguments "$what values"]
+                        }
+                    }
+                    check $table $what
+                    dict set found $cell_name $pin_name $related $table_kind $table
+                }
+            }
+        }
+    }
+    return $found
+}

@@ -26,10 +26,16 @@ Findings of the design review
        ratio of 1.43, where any exponential source gives at least 1.547.
      - high
      - Every point measures its 10-90 slew in the same run as the Liberty
-       entries, and a side table will carry it beside the Liberty.
-     - The 10-90 measure is tested now (``measure-fall``,
-       ``measure-rise-short-90`` in ``tests/measure.test``). The side table is
-       step 2, its use steps 10 and 11.
+       entries, and the characteriser writes it into a side table beside the
+       Liberty, with the indexes of the Liberty's table of the same arc and
+       edge.
+     - The 10-90 measure is tested in ``measure-fall`` and
+       ``measure-rise-short-90`` (``tests/measure.test``). ``waveform-slews``
+       (``tests/waveform.test``) reruns one ``inv_1`` point of each edge and
+       holds the side table's 10-90 and the Liberty's 20-80 slew to the
+       waveform read sample by sample within 0.5%. ``chain-tables`` checks
+       which table each measurement fills. Its use in the calculator is steps
+       10 and 11.
    * - 2
      - No feasible wire for large fan-out on a weak driver
      - The AOI21 with 20 sinks of 6.3 fF needs 127 fF against its 90 fF
@@ -43,9 +49,11 @@ Findings of the design review
        by 0.2% to 8.3%.
      - high
      - ``[[rebuilt]]`` compares every entry of the committed sample with the
-       rebuilt one within 1% or 0.5 ps.
-     - The ``rebuilt`` check runs in every ``signoff run`` of ``.ci/run``
-       now. The two faults are step 2.
+       rebuilt one within 1% or 0.5 ps, and both faults name that check.
+     - The ``[[fault]]`` entries ``nand2_rise_fall_swapped`` and
+       ``inv_4_length_doubled`` in ``signoff/jetra.toml``, with their patches
+       in ``tests/faults/``, each caught by ``rebuilt`` in every
+       ``signoff run`` of ``.ci/run``.
    * - 4
      - The SPEF unit fault is invisible
      - A reader that takes FF as 1e-12 scales the total and every capacitor
@@ -98,8 +106,8 @@ Findings of the design review
      - high
      - Steps follow the ramp and the load's time constant, each arc and edge
        is its own process, and the measured time goes into the README.
-     - The README gives the measured time of ``inv_1``. The six cells are
-       measured in step 2 and 3.
+     - The README gives the measured time of the five cells of step 2 on two
+       cores. The AOI21 is measured in step 3.
    * - 10
      - Fault builds repeat the characterisation
      - Two Liberty faults re-simulated all six cells inside ``signoff run``.
@@ -107,8 +115,9 @@ Findings of the design review
      - Every point is cached under ``build/cache/char/``, which signoff copies
        with the project.
      - ``cache-second-run`` in ``tests/cache.test`` runs the characteriser
-       with ``-cached-only`` and gets the same Liberty. The fault builds are
-       step 2.
+       with ``-cached-only`` and gets the same Liberty. The NAND2 fault builds
+       its library with ``-cached-only``, so it cannot simulate, and the X4
+       fault simulates ``inv_4`` alone. The README gives both builds' times.
    * - 11
      - The 5% stage budget is spent twice, and paths get a false floor
      - Interpolation at 2.5% and EDM at 3.6% give 6.1% before the driver.
@@ -163,9 +172,9 @@ Findings of the design review
 Cases from the second review of the plan
 ----------------------------------------
 
-Each case below held for the plan. None of their parts is built yet, so each
-stands in ``signoff/pending`` as a ``brief:case`` row that states the rule
-its part must keep.
+Each case below held for the plan. A case whose part is not built yet stands
+in ``signoff/pending`` as a ``brief:case`` row that states the rule its part
+must keep.
 
 .. list-table::
    :header-rows: 1
@@ -221,4 +230,6 @@ its part must keep.
      - Read from the plan, whose ``[[rebuilt]]`` names only ``lib/*.lib``.
      - A CI test compares the committed and rebuilt side tables at every entry
        within 1% or 0.5 ps and requires their indexes to equal the Liberty's.
-     - Step 2, ``brief:case:stale_side_table``.
+     - ``side-rebuilt``, ``side-committed-indexes`` and
+       ``side-built-indexes`` in ``tests/side.test``, with the comparison's
+       own tests just past 1% and 0.5 ps in both orders.

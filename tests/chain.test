@@ -69,6 +69,7 @@ namespace eval ::test::chain {
             set rising [expr {[dict get $chain out_edge] eq "rise"}]
             set sum [expr {($slew + $load) * 1e-9}]
             dict create delay [expr {($rising ? 1 : 2) * $sum}] transition [expr {($rising ? 3 : 4) * $sum}] \
+                slew_10_90 [expr {($rising ? 7 : 8) * $sum}] \
                 capacitance [expr {([dict get $chain in_edge] eq "rise" ? 5 : 6) * 1e-15}]
         }
         try {
@@ -79,7 +80,7 @@ namespace eval ::test::chain {
         }
     }
 
-    test chain-tables {delays and transitions of each edge land in their own tables, and capacitances by input edge} {
+    test chain-tables {delays, transitions and 10-90 slews of each edge land in their own tables, and capacitances by input edge} {
         set grids [dict create]
         set ohms [dict create]
         foreach chain $chains {
@@ -93,7 +94,10 @@ namespace eval ::test::chain {
         foreach kind {cell_rise rise_transition cell_fall fall_transition} {
             lappend found $kind [format %.4f [lindex [dict get $timing tables $kind] 2 0 0]]
         }
+        foreach kind {rise_transition fall_transition} {
+            lappend found 10_90_$kind [format %.4f [lindex [dict get $data slew_10_90 Y A $kind] 2 0 0]]
+        }
         set loads [lmap {edge farads} [dict get $data inputs A] {list $edge [format %.4f $farads]}]
         list $found $loads [dict get $data outputs Y max_capacitance] [lmap note $notes {lrange $note 0 5}]
-    } {{cell_rise 0.0105 rise_transition 0.0315 cell_fall 0.0210 fall_transition 0.0420} {{fall 0.0060} {rise 0.0050}} 0.1 {{sky130_fd_sc_hd__inv_1 A Y rise 2 2} {sky130_fd_sc_hd__inv_1 A Y fall 2 2}}}
+    } {{cell_rise 0.0105 rise_transition 0.0315 cell_fall 0.0210 fall_transition 0.0420 10_90_rise_transition 0.0735 10_90_fall_transition 0.0840} {{fall 0.0060} {rise 0.0050}} 0.1 {{sky130_fd_sc_hd__inv_1 A Y rise 2 2} {sky130_fd_sc_hd__inv_1 A Y fall 2 2}}}
 }

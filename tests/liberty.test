@@ -58,6 +58,63 @@ namespace eval ::test::liberty {
         ::char::liberty::cell [dict replace $cell ports {A VGND VPWR Y}]
     } -returnCodes error -match glob -result {*has no port VNB*}
 
+    test liberty-read-back {the reader gives each written table with its indexes and values} {
+        set tables [::char::liberty::tables [::char::liberty::text lib $header [list $cell] "comment"]]
+        set table [dict get $tables test_cell Y A cell_fall]
+        list [dict keys [dict get $tables test_cell Y A]] \
+            [lmap value [dict get $table index_2] {expr {double($value)}}] \
+            [lmap value [lindex [dict get $table values] 1] {expr {double($value)}}]
+    } {{cell_rise rise_transition cell_fall fall_transition} {0.0005 0.002 0.01} {0.03 0.04 0.07}}
+
+    # Give the test library with one change to its text
+    proc changed {from to} {
+        variable header
+        variable cell
+        set text [::char::liberty::text lib $header [list $cell] "comment"]
+        if {[string first $from $text] < 0} {
+            error "the test library has no '$from'"
+        }
+        return [::char::liberty::tables [string map [list $from $to] $text]]
+    }
+
+    test liberty-read-semicolon {an attribute without its semicolon fails} -body {
+        changed {related_pin : "A";} {related_pin : "A"}
+    } -returnCodes error -match glob -result {*related_pin has no value ended by a semicolon}
+
+    test liberty-read-unclosed {a group left open fails} -body {
+        changed "    \}
+\}
+" "    \}
+"
+    } -returnCodes error -match glob -result {*not closed at the end*}
+
+    test liberty-read-word {a value that is not a number fails} -body {
+        changed 0.0700000000 0.07O0000000
+    } -returnCodes error -match glob -result {*values holds '0.07O0000000', which is not a number}
+
+    test liberty-read-short-row {a row of the wrong length fails} -body {
+        changed {"0.0300000000, 0.0400000000, 0.0700000000"} {"0.0300000000, 0.0400000000"}
+    } -returnCodes error -match glob -result {*row of 2 entries for 3 points of index_2}
+
+    test liberty-read-no-index {a table without its own index_1 fails} -body {
+        changed {index_1 ("0.0100000000, 0.1000000000");} {}
+    } -returnCodes error -match glob -result {*cell_rise has no index_1}
+
+    test liberty-read-falling-index {an index that does not rise fails} -body {
+        changed {index_2 ("0.0005000000, 0.0020000000, 0.0100000000");} {index_2 ("0.0005000000, 0.0200000000, 0.0100000000");}
+    } -returnCodes error -match glob -result {*index_2 values that do not rise: 0.0200000000 then 0.0100000000}
+
+    test liberty-read-two-timings {two timing groups of one pin pair fail} -body {
+        variable header
+        set twice [dict replace $cell outputs [dict create Y [dict create function "(!A)" max_capacitance 0.01 \
+            timings [lrepeat 2 [lindex [dict get $cell outputs Y timings] 0]]]]]
+        ::char::liberty::tables [::char::liberty::text lib $header [list $twice] "comment"]
+    } -returnCodes error -match glob -result {*test_cell Y has two timing groups related to A}
+
+    test liberty-read-comment {a comment left open fails} -body {
+        ::char::liberty::tables "library (lib) \{ /* open \}"
+    } -returnCodes error -match glob -result {*comment is not closed*}
+
     # The library that the characteriser wrote
     variable text ""
     if {[file exists $built]} {
@@ -76,48 +133,69 @@ namespace eval ::test::liberty {
             [regexp {nom_voltage : 1.8000000000;} $text] [regexp {operating_conditions \("tt_025C_1v80"\)} $text]
     } {1 1 1 1 1 1}
 
-    test liberty-built-grids {every table starts on the first grid point and ends at its limits} {
-        set maximum [lindex [all {max_capacitance : \S+;} $text] 0]
-        regexp {max_capacitance : (\S+);} $maximum -> maximum
+    test liberty-built-grids {every table of every cell starts on the first grid point and ends at its limits} {
+        set tables [::char::liberty::tables $text]
         set wrong {}
-        foreach {- first last} [regexp -all -inline {index_1 \("(\d\.\d{10}),[^"]*, (\d\.\d{10})"\)} $text] {
-            if {$first != 0.01 || $last != 1.5} {
-                lappend wrong "index_1 $first to $last"
+        set count 0
+        foreach body [lrange [split [string map [list "\n    cell (\"" \u0001] $text] \u0001] 1 end] {
+            regexp {^(\w+)"} $body -> name
+            regexp {max_capacitance : (\S+);} $body -> maximum
+            dict for {pin related_pins} [dict get $tables $name] {
+                dict for {related kinds} $related_pins {
+                    dict for {kind table} $kinds {
+                        incr count
+                        set index1 [dict get $table index_1]
+                        set index2 [dict get $table index_2]
+                        if {[lindex $index1 0] != 0.01 || [lindex $index1 end] != 1.5} {
+                            lappend wrong "$name $kind index_1 [lindex $index1 0] to [lindex $index1 end]"
+                        }
+                        if {[lindex $index2 0] != 0.0005 || [lindex $index2 end] != $maximum} {
+                            lappend wrong "$name $kind index_2 [lindex $index2 0] to [lindex $index2 end]"
+                        }
+                    }
+                }
             }
         }
-        foreach {- first last} [regexp -all -inline {index_2 \("(\d\.\d{10}),[^"]*, (\d\.\d{10})"\)} $text] {
-            if {$first != 0.0005 || $last != $maximum} {
-                lappend wrong "index_2 $first to $last"
-            }
-        }
-        list [llength [all {index_1 \("\d\.\d{10}} $text]] $wrong
-    } {4 {}}
+        list $count $wrong
+    } {24 {}}
 
-    # Measure the inverter again at max_capacitance and just past it, with a
-    # fresh cache and another drive resistance, so the step differs
+    # Measure every cell again at max_capacitance and just past it, with a
+    # fresh cache and a step from another drive resistance. The resistance
+    # puts the time constant at max_capacitance near 354 ps for every cell.
     test liberty-max-capacitance {a second simulation holds the transition at max_capacitance within the limit, and 0.2% past it over} {
         array unset ::char::results
-        regexp {max_capacitance : (\S+);} $text -> maximum
         set context [::char::context $header [dict create cache [file join $folder cache] runs [file join $folder runs] workers 2]]
-        set chains [::char::chains sky130_fd_sc_hd__inv_1 {inputs {A} outputs {Y "(!A)"}} $header $context]
-        set past [::char::grid::number [expr {$maximum * 1.002}]]
         set requests {}
-        foreach chain $chains {
-            foreach slew {0.01 1.5} {
-                foreach load [list $maximum $past] {
-                    lappend requests [list $chain $slew $load 2000]
+        set loads {}
+        foreach body [lrange [split [string map [list "\n    cell (\"" \u0001] $text] \u0001] 1 end] {
+            regexp {^(\w+)"} $body -> name
+            regexp {max_capacitance : (\S+);} $body -> maximum
+            set past [::char::grid::number [expr {$maximum * 1.002}]]
+            set ohms [format %.4g [expr {354e-12 / ($maximum * 1e-12)}]]
+            set chains($name) [::char::chains $name [dict get $::char::cells $name] $header $context]
+            dict set loads $name [list $maximum $past $ohms]
+            foreach chain $chains($name) {
+                foreach slew {0.01 1.5} {
+                    foreach load [list $maximum $past] {
+                        lappend requests [list $chain $slew $load $ohms]
+                    }
                 }
             }
         }
         ::char::simulate $requests again again $context
-        foreach load [list $maximum $past] {
-            set worst($load) 0
-            foreach chain $chains {
-                foreach slew {0.01 1.5} {
-                    set worst($load) [expr {max($worst($load), [dict get [::char::entries $chain $slew $load 2000 $context] transition])}]
+        set found {}
+        dict for {name values} $loads {
+            lassign $values maximum past ohms
+            foreach load [list $maximum $past] {
+                set worst($load) 0
+                foreach chain $chains($name) {
+                    foreach slew {0.01 1.5} {
+                        set worst($load) [expr {max($worst($load), [dict get [::char::entries $chain $slew $load $ohms $context] transition])}]
+                    }
                 }
             }
+            lappend found $name [expr {$worst($maximum) <= 1.5e-9}] [expr {$worst($past) > 1.5e-9}]
         }
-        list [expr {$worst($maximum) <= 1.5e-9}] [expr {$worst($past) > 1.5e-9}]
-    } {1 1}
+        set found
+    } [concat {*}[lmap name [dict keys $::char::cells] {list $name 1 1}]]
 }
