@@ -457,19 +457,23 @@ proc ::char::worst {loads pass} {
 ################################################################
 # Grids and their splitting
 
-# Build each chain's grid, then split intervals pass by pass. Gives for each
-# chain a dict of index1, index2, done, passes and unchecked, the count of
-# intervals split in the last pass and not checked again.
+# Build each chain's grid, then split intervals pass by pass. A grid that
+# still splits in the last pass is checked once more, without splitting, so
+# every table's remaining misses are measured. Gives for each chain a dict of
+# index1, index2, done, passes, misses (the checks of the final grid outside
+# the bound) and worst ({seconds fraction}, the largest miss and the largest
+# share of its simulated value among them).
 proc ::char::densify {chains maximum ohms header context} {
     set slews [::char::grid::geometric [setting first_slew] [::char::header::number $header default_max_transition] [setting points]]
     set loads [::char::grid::geometric [setting first_load] $maximum [setting points]]
     set grids [dict create]
     foreach chain $chains {
-        dict set grids [dict get $chain name] [dict create index1 $slews index2 $loads done 0 passes 0 unchecked 0]
+        dict set grids [dict get $chain name] [dict create index1 $slews index2 $loads done 0 passes 0 misses 0 worst {0 0}]
     }
     set cell [dict get [lindex $chains 0] cell]
 
-    for {set pass 1} {$pass <= [setting passes]} {incr pass} {
+    for {set pass 1} {$pass <= [setting passes] + 1} {incr pass} {
+        set final [expr {$pass > [setting passes]}]
         set requests {}
         set open {}
         foreach chain $chains {
@@ -494,33 +498,51 @@ proc ::char::densify {chains maximum ohms header context} {
         if {$open eq {}} {
             break
         }
-        simulate $requests "$cell grid pass $pass" grid$pass $context
+        simulate $requests [expr {$final ? "$cell final check" : "$cell grid pass $pass"}] grid$pass $context
 
         foreach chain $open {
             set name [dict get $chain name]
             set index1 [dict get $grids $name index1]
             set index2 [dict get $grids $name index2]
-            dict set grids $name passes $pass
             set lookup [list ::char::lookup $chain [dict get $ohms $name] $context]
             lassign [::char::grid::splits $index1 $index2 $lookup {delay transition} [setting share] [setting floor]] slews_split loads_split misses
+            if {!$final} {
+                dict set grids $name passes $pass
+            }
+            set step [expr {$final ? "final check" : "pass $pass"}]
             if {$slews_split eq {} && $loads_split eq {}} {
-                say "$name: pass $pass: [llength $index1] x [llength $index2], every check within its bound"
+                say "$name: $step: [llength $index1] x [llength $index2], every check within its bound"
                 dict set grids $name done 1
                 continue
             }
+
+            # Find the worst miss in seconds and as a share of the simulated value
+            foreach check [::char::grid::checks $index1 $index2] {
+                lassign $check kind i j x y
+                set points([list $kind $i $j]) [list $x $y]
+            }
             set worst 0
+            set share 0
             foreach miss $misses {
                 lassign $miss kind i j quantity error
+                set simulated [{*}$lookup {*}$points([list $kind $i $j]) $quantity]
                 set worst [expr {max($worst, abs($error))}]
+                set share [expr {max($share, abs($error / $simulated))}]
+            }
+            array unset points
+            set text "[llength $misses] checks missed (worst [format %.2f [expr {$worst * 1e12}]] ps, [format %.2f [expr {$share * 100}]]%)"
+            if {$final} {
+                say "$name: $step: $text, and the grid stays [llength $index1] x [llength $index2]"
+                dict set grids $name done 1
+                dict set grids $name misses [llength $misses]
+                dict set grids $name worst [list $worst $share]
+                continue
             }
             set index1 [::char::grid::refine $index1 $slews_split]
             set index2 [::char::grid::refine $index2 $loads_split]
-            say "$name: pass $pass: [llength $misses] checks missed (worst [format %.2f [expr {$worst * 1e12}]] ps), now [llength $index1] x [llength $index2]"
+            say "$name: $step: $text, now [llength $index1] x [llength $index2]"
             dict set grids $name index1 $index1
             dict set grids $name index2 $index2
-            if {$pass == [setting passes]} {
-                dict set grids $name unchecked [expr {[llength $slews_split] + [llength $loads_split]}]
-            }
         }
     }
     return $grids
@@ -684,7 +706,8 @@ proc ::char::cell_data {cell description chains grids maximum ohms context notes
         set index1 [dict get $grids $name index1]
         set index2 [dict get $grids $name index2]
         set passes [dict get $grids $name passes]
-        set unchecked [dict get $grids $name unchecked]
+        set misses [dict get $grids $name misses]
+        lassign [dict get $grids $name worst] worst share
         set delays {}
         set transitions {}
         set slews {}
@@ -710,8 +733,9 @@ proc ::char::cell_data {cell description chains grids maximum ohms context notes
         dict set tables $key ${edge}_transition [list $index1 $index2 $transitions]
         dict set side $output $pin ${edge}_transition [list $index1 $index2 $slews]
         dict set senses $key [dict get $chain sense]
-        lappend notes [format "%-26s %-3s %-3s %-4s %5d %5d %5d %6d %9d" $cell $pin $output $edge \
-            [llength $index1] [llength $index2] [expr {[llength $index1] * [llength $index2] - [setting points] ** 2}] $passes $unchecked]
+        lappend notes [format "%-26s %-3s %-3s %-4s %5d %5d %5d %6d %6d %8.2f %6.2f" $cell $pin $output $edge \
+            [llength $index1] [llength $index2] [expr {[llength $index1] * [llength $index2] - [setting points] ** 2}] $passes \
+            $misses [expr {$worst * 1e12}] [expr {$share * 100}]]
 
         # Take the pin capacitance at the middle slew of the first grid and the lightest load
         set slew [lindex [::char::grid::geometric [setting first_slew] [lindex $index1 end] [setting points]] [expr {[setting points] / 2}]]
@@ -753,9 +777,11 @@ proc ::char::comment {library kit notes} {
         "[setting first_slew] ns to default_max_transition and in total_output_net_capacitance from" \
         "[setting first_load] pF to max_capacitance. Intervals whose midpoints miss bilinear" \
         "interpolation by more than [expr {[setting share] * 100}]% or [expr {[setting floor] * 1e12}] ps are split, in at most [setting passes] passes." \
-        "Split in the last pass counts intervals split then and not checked again." \
+        "A grid that still split in the last pass is checked once more without splitting." \
+        "Misses counts the checks of the written grid still outside that bound, and worst" \
+        "gives the largest of them in ps and as a share of the simulated value." \
         "" \
-        [format "%-26s %-3s %-3s %-4s %5s %5s %5s %6s %9s" cell pin out edge slews loads added passes "split in last pass"]]
+        [format "%-26s %-3s %-3s %-4s %5s %5s %5s %6s %6s %8s %6s" cell pin out edge slews loads added passes misses "worst ps" "%"]]
     return [join [concat $lines $notes] \n]
 }
 

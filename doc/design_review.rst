@@ -124,8 +124,9 @@ Findings of the design review
      - medium
      - Intervals split until bilinear interpolation is within 1% or 0.5 ps.
        Path figures divide by the ngspice value alone.
-     - ``grid-split-*`` and ``grid-within-*`` in ``tests/grid.test``, and the
-       checks of every table in each ``make``. The shares in the report are
+     - ``grid-split-*``, ``grid-within-*`` and ``grid-final-check-*`` in
+       ``tests/grid.test``, and the checks of every table in each ``make``,
+       whose misses after the last pass the Liberty's header comment counts. The shares in the report are
        step 11, the path figure step 12.
    * - 12
      - Steps of the order of work exceed three hours

@@ -84,7 +84,7 @@ namespace eval ::test::chain {
         set grids [dict create]
         set ohms [dict create]
         foreach chain $chains {
-            dict set grids [dict get $chain name] {index1 {0.01 1.5} index2 {0.0005 0.1} passes 1 unchecked 0}
+            dict set grids [dict get $chain name] {index1 {0.01 1.5} index2 {0.0005 0.1} passes 1 misses 0 worst {0 0}}
             dict set ohms [dict get $chain name] 1000
         }
         set notes {}

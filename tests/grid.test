@@ -109,4 +109,43 @@ namespace eval ::test::grid {
     test grid-split-surface {an exact bilinear surface splits nothing} {
         ::char::grid::splits $index1 $index2 [list [namespace current]::surface {} 0] {delay transition} 0.01 0.5e-12
     } {{} {} {}}
+
+    # Densify a stand-in chain on a 2 x 2 grid with one splitting pass. The
+    # surface is quadratic in slew, so the final check still misses, and the
+    # two surfaces put the largest miss and the largest share of the
+    # simulated value first in one and last in the other.
+    proc densify {surface} {
+        set saved $::char::settings
+        set ::char::settings [dict merge $::char::settings {points 2 passes 1}]
+        rename ::char::simulate ::test::grid::simulate
+        rename ::char::entries ::test::grid::entries
+        proc ::char::simulate {requests label stage context} {}
+        proc ::char::entries [list chain slew load ohms context] [list \
+            expr "\[dict create delay \[expr {($surface) * 1e-9}\] transition \[expr {($surface) * 1e-9}\]\]"]
+        try {
+            set grids [::char::densify [list [dict create name test cell test]] 0.1 {test 1000} {default_max_transition 1.5} {}]
+            set grid [dict get $grids test]
+            lassign [dict get $grid worst] worst share
+            return [list [dict get $grid passes] [dict get $grid index1] [dict get $grid index2] [dict get $grid misses] \
+                [format %.2f [expr {$worst * 1e12}]] [format %.2f [expr {$share * 100}]]]
+        } finally {
+            rename ::char::simulate {}
+            rename ::char::entries {}
+            rename ::test::grid::simulate ::char::simulate
+            rename ::test::grid::entries ::char::entries
+            set ::char::settings $saved
+        }
+    }
+
+    test grid-final-check-first {the final check counts the misses of the written grid and keeps the worst found first} {
+        densify {$slew ** 2 * (1 + $load)}
+    } {1 {0.01 0.755 1.5} {0.0005 0.1} 12 152.63 94.84}
+
+    test grid-final-check-last {the final check keeps the worst found last} {
+        densify {(1.51 - $slew) ** 2 * (1.1 - $load)}
+    } {1 {0.01 0.755 1.5} {0.0005 0.1} 12 152.56 94.84}
+
+    test grid-final-check-within {a grid within its bound after its passes needs no final check} {
+        densify {1 + $slew + 2 * $load}
+    } {1 {0.01 1.5} {0.0005 0.1} 0 0.00 0.00}
 }

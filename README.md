@@ -2,7 +2,7 @@
 
 Jetra is a stage delay calculator for RC nets driven by standard cells. It will run as a Tcl 8.6 package inside OpenSTA's `sta` and compute sink delays and slews with the exponential delay metric. Its driving cells are the project's own sky130 cells, written as transistor netlists and characterised with ngspice into NLDM Liberty.
 
-This release holds the first part, the characteriser, on one cell. It writes `build/lib/jetra_sky130_tt_025C_1v80.lib` for `sky130_fd_sc_hd__inv_1` at the typical corner. The calculator, the other five cells and the studies are not built yet, and each stands as a row of `signoff/pending`.
+This release holds the characteriser and five of the six driving cells, `sky130_fd_sc_hd__inv_1`, `inv_2`, `inv_4`, `inv_8` and `nand2_1`, at the typical corner. It writes the Liberty `build/lib/jetra_sky130_tt_025C_1v80.lib` and, beside it, a side table of 10-90 output slews. The AOI21, the Verilog models, the calculator and the studies are not built yet, and each stands as a row of `signoff/pending`.
 
 ## What you need
 
@@ -25,7 +25,7 @@ You set up and run everything with two commands from the project's root.
 
 | command | does |
 |---|---|
-| `make` | checks the tools and characterises the library into `build/lib/` |
+| `make` | checks the tools and characterises the library and its side table into `build/lib/` |
 | `make test` | builds the library if needed, then runs `tests/all.tcl`, which ends with `N passed, N failed` |
 
 `make signoff` runs `signoff run signoff/jetra.toml` on the built library. `make JOBS=N` sets the number of ngspice processes that run at once. It defaults to the number of cores. The Makefile sets `PDK_ROOT` to `/opt/pdk` where you have not set it.
@@ -38,13 +38,23 @@ You can also run the characteriser directly, with `PDK_ROOT` set.
 |---|---|
 | `-jobs N` | ngspice processes at once |
 | `-cells LIST` | characterise only these cells of `char/cells.tcl` |
-| `-out FILE` | write the Liberty here instead of `build/lib/` |
+| `-out FILE` | write the Liberty here instead of `build/lib/`, and the side table beside it |
 | `-cache DIR`, `-runs DIR` | the measurement cache and the run folders |
 | `-cached-only` | fail instead of simulating a point that the cache lacks |
 
 ## How the library is made
 
-Each cell is a netlist in `cells/` written from `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8`, with the ports in the kit's order and the drain and source areas and perimeters of the kit's xschem device symbols. `char/cells.tcl` gives each cell's inputs and Liberty function. The arcs and their timing senses follow from the function alone.
+Each cell is a netlist in `cells/` written from `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8`, with the ports in the kit's order and the drain and source areas and perimeters of the kit's xschem device symbols. `char/cells.tcl` gives each cell's inputs and Liberty function. The arcs, their timing senses and the side input levels that sensitise them follow from the function alone.
+
+| cell | function | devices (W/L in um) |
+|---|---|---|
+| `sky130_fd_sc_hd__inv_1` | `Y = !A` | nfet 0.65/0.15, pfet 1.00/0.15 |
+| `sky130_fd_sc_hd__inv_2` | `Y = !A` | nfet and pfet of 2 fingers of the `inv_1` sizes |
+| `sky130_fd_sc_hd__inv_4` | `Y = !A` | nfet and pfet of 4 fingers |
+| `sky130_fd_sc_hd__inv_8` | `Y = !A` | nfet and pfet of 8 fingers |
+| `sky130_fd_sc_hd__nand2_1` | `Y = !(A & B)` | series nfets 0.65/0.15 with A next to Y, parallel pfets 1.00/0.15 |
+
+The inverters write their fingers as one device with `nf` fingers, so a diffusion that two fingers share is counted once. The NAND2's devices each carry their own diffusion, as a schematic netlist of the kit does. Its arc from A is simulated with B held high, and its arc from B with A held high.
 
 The characteriser reads the units, thresholds, derate, nominal conditions, operating conditions and `default_max_transition` from the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` and writes them unchanged into its own header. It also copies the kit's voltage maps of the four supplies that the cells use, `VGND`, `VNB`, `VPB` and `VPWR`. The input edge is a straight ramp whose full swing lasts the 20-80 slew divided by 0.6.
 
@@ -61,7 +71,19 @@ A chain is one input pin, output pin and output edge of a cell. Each chain runs 
 
 The search for `max_capacitance` simulates every chain at the first and last grid slew. Its first pass spans 0.5 fF to 10 pF, and each of its three passes takes 20 loads between the ends of the bracket, so the bracket ends under 0.2% wide. The written value is the bracket's lower end.
 
-Each table starts on a 7 by 7 grid, geometric in `input_net_transition` from 0.01 ns to `default_max_transition` and in `total_output_net_capacitance` from 0.5 fF to `max_capacitance`. Every pass simulates the midpoint of each interval along each axis and the centre of each cell of the table. An interval whose midpoint misses bilinear interpolation by more than 1% or 0.5 ps, whichever is larger, is split in half. A centre that misses where neither of its intervals split splits both. Splitting stops after three passes, and the Liberty's header comment lists each table's size, the points added and any intervals split in the last pass that were not checked again.
+Each table starts on a 7 by 7 grid, geometric in `input_net_transition` from 0.01 ns to `default_max_transition` and in `total_output_net_capacitance` from 0.5 fF to `max_capacitance`. Every pass simulates the midpoint of each interval along each axis and the centre of each cell of the table. An interval whose midpoint misses bilinear interpolation by more than 1% or 0.5 ps, whichever is larger, is split in half. A centre that misses where neither of its intervals split splits both. Splitting stops after three passes. A grid that still split in the third pass is then checked once more at every midpoint and centre, without splitting, so that every written table has been checked against the bound. The Liberty's header comment lists each table's size, the points added, the checks of the written grid that still miss and the worst of them.
+
+## The 10-90 side table
+
+The Liberty holds output slews only between its own thresholds, 20% and 80%. The calculator also needs the 10-90 slew, which cannot be derived from the 20-80 one, so the characteriser writes the 10% to 90% time of every table point, from the same runs, into `build/lib/jetra_sky130_tt_025C_1v80.slew_10_90.tcl`. The file is a Tcl dict after its comment lines.
+
+| key | holds |
+|---|---|
+| `library`, `time_unit`, `capacitive_load_unit` | the Liberty's name and units |
+| `slew_lower_threshold_pct`, `slew_upper_threshold_pct` | 10 and 90 |
+| `cells` | cell, output pin, related pin, then `rise_transition` and `fall_transition`, each a dict of `index_1`, `index_2` and `values` |
+
+Each table has the indexes of the Liberty table of the same cell, pins and name, and its values are in the library's time unit, not derated. `::char::side::read` in `char/side.tcl` reads the file and fails on a garbled dict, a missing table or a row that does not fit its indexes.
 
 A point's cache key is the SHA-256 of the deck header, the cell netlist, the point's lines under both step settings, `.spiceinit`, `ngspice --version`, the `ngspice` executable, the model files that the `tt` section includes and the kit's `nodeinfo.json`. A change to any of them simulates the point again. The project's own folder is not in the key, so a copy of the project finds the same entries.
 
@@ -88,18 +110,27 @@ The worst arc error is the fall slew between grid points, 41.96 ps in the table 
 |---|---|
 | `header.test` | the kit header's values and units, and a header that lacks each key or garbles a unit |
 | `function.test` | arcs, side states and senses from Liberty functions |
-| `chain.test` | each chain's thresholds, ramp, step, stop time and sources under a header with unequal rise and fall thresholds, and the tables that its measurements fill |
+| `chain.test` | each chain's thresholds, ramp, step, stop time and sources under a header with unequal rise and fall thresholds, the NAND2's side inputs, and the tables, side tables included, that its measurements fill |
 | `measure.test` | the measures in ngspice on known waveforms, just past and just short of each threshold, and logs that are missing, failed, aborted or garbled |
 | `grid.test` | bilinear interpolation off the grid and in the last interval, and the splitting rule just past and just inside 1% and 0.5 ps |
 | `search.test` | the `max_capacitance` bracket, a load just past it, and the worst of unequal curves in both orders |
 | `cache.test` | keys that change with a measure, step, option, model line, netlist, `.spiceinit` or ngspice version, and a second run that simulates nothing |
 | `run.test` | the runner's worker limit, logs and statuses, and the abort rerun, a crash and an exit status with a stand-in simulator |
 | `capacitance.test` | a known 2 fF capacitor measured by the same bench within 1% |
-| `liberty.test` | the writer, the written library's header and grids, and `max_capacitance` against a second simulation |
+| `liberty.test` | the writer, the table reader on garbled texts, the written library's header and the grids of every cell, and each cell's `max_capacitance` against a second simulation |
+| `side.test` | the side table's writer and reader, the comparison just past 1% and 0.5 ps in both orders, the side tables' indexes against the Liberty's, and the committed side table against the rebuilt one within 1% or 0.5 ps at every entry |
+| `waveform.test` | one `inv_1` point of each edge run again, its output read sample by sample, and its 10-90 and 20-80 slews against the side table and the Liberty within 0.5% |
 
 ## Sign-off
 
-`signoff/jetra.toml` includes the locked `signoff/jetra.limits.toml`, gives the tt corner its Liberty, names the cells and their netlists in `[library]`, and holds the committed sample `lib/jetra_sky130_tt_025C_1v80.lib` to the rebuilt one within 1% or 0.5 ps with `[[rebuilt]]`. The committed sample is written by the characteriser and says so in its header comment. After a change that moves the tables, you copy the built library over it.
+`signoff/jetra.toml` includes the locked `signoff/jetra.limits.toml`, gives the tt corner its Liberty, names the cells and their netlists in `[library]`, and holds the committed sample `lib/jetra_sky130_tt_025C_1v80.lib` to the rebuilt one within 1% or 0.5 ps with `[[rebuilt]]`. The committed sample and its side table are written by the characteriser and say so in their header comments. After a change that moves the tables, you copy both built files from `build/lib/` over them. `[[rebuilt]]` names only the Liberty, and `side-rebuilt` in `tests/side.test` holds the side table to the same bound.
+
+Two planted faults are patches in `tests/faults/`, each applied by `signoff` to a copy of the project. Both move tables by more than signoff's `arcs` check can be relied on to see at the points that it draws, so both are caught by `rebuilt`, which compares every entry.
+
+| fault | patch touches | build in the copy | caught by |
+|---|---|---|---|
+| `nand2_rise_fall_swapped` | the Liberty writer swaps the whole rise and fall groups of the NAND2's A arc | `tclsh char/characterise.tcl -cached-only`, which fails rather than simulate | `rebuilt` |
+| `inv_4_length_doubled` | the `inv_4` pull-down nfet at l = 0.30 | `tclsh char/characterise.tcl`, which simulates `inv_4` alone | `rebuilt` |
 
 `signoff/pending` lists what is not met or not built yet. CI prints it, and fails if a row there names signoff's `arcs` or `reference` check or an accuracy row.
 
@@ -113,8 +144,8 @@ The worst arc error is the fall slew between grid points, 41.96 ps in the table 
 |---|---|
 | `cells/` | the cell netlists |
 | `char/` | the characteriser, its deck templates and the Liberty writer |
-| `lib/` | the committed Liberty sample |
+| `lib/` | the committed Liberty sample and its 10-90 side table |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `tests/` | the tests, their stand-in simulator and `cases/` with the test capacitor |
+| `tests/` | the tests, their stand-in simulator, `cases/` with the test capacitor and `faults/` with the planted faults |
 | `doc/design_review.rst` | each finding of the design review with the test or run that covers it |
 | `.ci/run` | the CI script |
