@@ -627,8 +627,9 @@ proc ::char::main {arguments} {
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     set comment [comment $library $kit $notes]
     set side [::char::side::path $out]
-    write $out [::char::liberty::text $library $header $written $comment]
-    write $side [::char::side::text $library $header $written [file tail $out]]
+    set text [::char::liberty::text $library $header $written $comment]
+    write $out $text
+    write $side [::char::side::text $library $header $written [file tail $out] $text]
     say "wrote $out and $side"
     say "[dict get $counts simulated] points simulated, [dict get $counts cached] from the cache, in [format %.1f $seconds] s"
 }

@@ -194,14 +194,48 @@ proc ::char::liberty::table {kind table} {
 # Reading tables back
 
 # Split Liberty text into tokens: quoted strings, punctuation and words.
-# Comments and line continuations are dropped first.
+# Comments outside strings and line continuations are dropped first.
 proc ::char::liberty::tokens {text} {
-    regsub -all {/\*.*?\*/} $text " " text
-    regsub -all {\\\n} $text " " text
-    if {[string first "/*" $text] >= 0} {
-        error "a comment is not closed"
+    set kept ""
+    set at 0
+    set comment -1
+    while {1} {
+        set quote [string first \" $text $at]
+
+        # Look for the next comment again only once the last one found is passed
+        if {$comment >= 0 && $comment < $at} {
+            set comment [string first "/*" $text $at]
+        } elseif {$at == 0} {
+            set comment [string first "/*" $text]
+        }
+        if {$quote < 0 && $comment < 0} {
+            append kept [string range $text $at end]
+            break
+        }
+        if {$comment >= 0 && ($quote < 0 || $comment < $quote)} {
+            set end [string first "*/" $text [expr {$comment + 2}]]
+            if {$end < 0} {
+                error "a comment is not closed"
+            }
+            append kept [string range $text $at [expr {$comment - 1}]] " "
+            set at [expr {$end + 2}]
+        } else {
+            set end [string first \" $text [expr {$quote + 1}]]
+            if {$end < 0} {
+                error "a string is not closed"
+            }
+            append kept [string range $text $at $end]
+            set at [expr {$end + 1}]
+        }
     }
-    return [regexp -all -inline {"[^"]*"|[(){}:;,]|[^\s(){}:;,"]+} $text]
+    regsub -all {\\\n} $kept " " kept
+    return [regexp -all -inline {"[^"]*"|[(){}:;,]|[^\s(){}:;,"]+} $kept]
+}
+
+# Tell whether a word is a decimal number, which NaN, Inf and hexadecimal
+# words are not, though Tcl reads them as doubles.
+proc ::char::liberty::decimal {word} {
+    return [regexp {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$} $word]
 }
 
 # Parse the statements from token at up to the closing brace of the group or
@@ -278,7 +312,7 @@ proc ::char::liberty::numbers {arguments what} {
         set row {}
         foreach word [split $argument ,] {
             set word [string trim $word]
-            if {![string is double -strict $word]} {
+            if {![decimal $word]} {
                 error "$what holds '$word', which is not a number"
             }
             lappend row $word
@@ -341,6 +375,9 @@ proc ::char::liberty::tables {text} {
             if {$kind ne "group" || $name ne "pin"} {
                 continue
             }
+            if {[llength $arguments] != 1} {
+                error "a pin group of $cell_name names [llength $arguments] pins, where one is read here"
+            }
             set pin_name [lindex $arguments 0]
             foreach timing $pin_body {
                 lassign $timing kind name - timing_body
@@ -367,13 +404,24 @@ proc ::char::liberty::tables {text} {
                         continue
                     }
                     set what "$where $related $table_kind"
+                    if {[dict exists $found $cell_name $pin_name $related $table_kind]} {
+                        error "$what is given twice"
+                    }
                     set table [dict create]
                     foreach entry $table_body {
                         lassign $entry entry_kind key arguments
-                        if {$entry_kind eq "complex" && $key in {index_1 index_2}} {
-                            dict set table $key [lindex [numbers $arguments "$what $key"] 0]
-                        } elseif {$entry_kind eq "complex" && $key eq "values"} {
+                        if {$entry_kind ne "complex" || $key ni {index_1 index_2 values}} {
+                            continue
+                        }
+                        if {[dict exists $table $key]} {
+                            error "$what has two $key"
+                        }
+                        if {$key eq "values"} {
                             dict set table values [numbers $arguments "$what values"]
+                        } elseif {[llength $arguments] != 1} {
+                            error "$what has $key of [llength $arguments] strings, where one is read"
+                        } else {
+                            dict set table $key [lindex [numbers $arguments "$what $key"] 0]
                         }
                     }
                     check $table $what

@@ -1,5 +1,7 @@
 # 10-90 side table beside the Liberty
 
+package require sha256
+
 namespace eval ::char::side {
     variable kinds {rise_transition fall_transition}
 }
@@ -12,8 +14,9 @@ proc ::char::side::path {liberty} {
 # Give the side table text. cells is a list of dicts with the keys name and
 # slew_10_90, which maps output pin, related pin and table kind to
 # {index_1 index_2 values} in library units. liberty names the Liberty file
-# written from the same runs. The file is a Tcl dict after its comment lines.
-proc ::char::side::text {library header cells liberty} {
+# written from the same runs, and liberty_text is its text, whose SHA-256
+# ties the pair. The file is a Tcl dict after its comment lines.
+proc ::char::side::text {library header cells liberty liberty_text} {
     variable kinds
     set out ""
     foreach line [list \
@@ -26,6 +29,7 @@ proc ::char::side::text {library header cells liberty} {
         append out "# $line\n"
     }
     append out "library $library\n"
+    append out "liberty_sha256 [::sha2::sha256 -hex $liberty_text]\n"
     append out "time_unit [list [string trim [dict get $header time_unit] {"}]]\n"
     lassign [split [dict get $header capacitive_load_unit] ,] scale name
     append out "capacitive_load_unit [list [list [string trim $scale] [string trim $name { \"}]]]\n"
@@ -85,9 +89,15 @@ proc ::char::side::read {path} {
     if {![string is list $body] || [llength $body] % 2 != 0} {
         error "side table $path is not a Tcl dict"
     }
-    foreach key {library time_unit capacitive_load_unit slew_lower_threshold_pct slew_upper_threshold_pct cells} {
+    set keys {library liberty_sha256 time_unit capacitive_load_unit slew_lower_threshold_pct slew_upper_threshold_pct cells}
+    foreach key $keys {
         if {![dict exists $body $key]} {
             error "side table $path has no $key"
+        }
+    }
+    foreach key [dict keys $body] {
+        if {$key ni $keys} {
+            error "side table $path has the unknown key $key"
         }
     }
     if {[dict get $body slew_lower_threshold_pct] != 10 || [dict get $body slew_upper_threshold_pct] != 90} {
@@ -100,7 +110,7 @@ proc ::char::side::read {path} {
                 set tables [nested $tables "side table $path: $cell $pin $related"]
                 foreach kind [dict keys $tables] {
                     if {$kind ni $kinds} {
-                        error "side table $path: $cell $pin $related has the table $kind"
+                        error "side table $path: $cell $pin $related has the unknown table $kind"
                     }
                 }
                 foreach kind $kinds {
@@ -115,7 +125,7 @@ proc ::char::side::read {path} {
                         }
                     }
                     foreach value [concat [dict get $table index_1] [dict get $table index_2] {*}[dict get $table values]] {
-                        if {![string is double -strict $value]} {
+                        if {![::char::liberty::decimal $value]} {
                             error "$what holds '$value', which is not a number"
                         }
                     }
@@ -138,13 +148,19 @@ proc ::char::side::nested {value what} {
 }
 
 # Compare two sets of tables of the same form, cell to pin to related pin to
-# kind to table. Every table of either must be in the other, with equal
-# indexes, and every entry must agree within share of the first's value or
-# within floor, whichever is larger. With floor and share empty only the
-# indexes are compared. Gives the differences, one text each.
-proc ::char::side::compare {first second share floor} {
+# kind to table. first is the reference and second the one held to it, and
+# names calls them in the messages. Every table of either must be in the
+# other, with equal indexes, and every entry of second must lie within share
+# of the first's value or within floor, whichever is larger. With share and
+# floor both empty only the indexes are compared. Gives the differences, one
+# text each.
+proc ::char::side::compare {first second share floor {names {first second}}} {
+    if {!(($share eq "" && $floor eq "") || ([::char::liberty::decimal $share] && [::char::liberty::decimal $floor]))} {
+        error "the comparison needs a share and a floor that are both numbers or both empty, not '$share' and '$floor'"
+    }
+    lassign $names first_name second_name
     set differences {}
-    foreach {one other word} [list $first $second "the second" $second $first "the first"] {
+    foreach {one other word} [list $first $second $second_name $second $first $first_name] {
         dict for {cell pins} $one {
             dict for {pin related_pins} $pins {
                 dict for {related tables} $related_pins {

@@ -34,8 +34,9 @@ Findings of the design review
        (``tests/waveform.test``) reruns one ``inv_1`` point of each edge and
        holds the side table's 10-90 and the Liberty's 20-80 slew to the
        waveform read sample by sample within 0.5%. ``chain-tables`` checks
-       which table each measurement fills. Its use in the calculator is steps
-       10 and 11.
+       which table each measurement fills, and ``side-measured``
+       (``tests/side.test``) reads every written entry back from the
+       measurement cache. Its use in the calculator is steps 10 and 11.
    * - 2
      - No feasible wire for large fan-out on a weak driver
      - The AOI21 with 20 sinks of 6.3 fF needs 127 fF against its 90 fF
@@ -231,6 +232,9 @@ must keep.
      - Read from the plan, whose ``[[rebuilt]]`` names only ``lib/*.lib``.
      - A CI test compares the committed and rebuilt side tables at every entry
        within 1% or 0.5 ps and requires their indexes to equal the Liberty's.
-     - ``side-rebuilt``, ``side-committed-indexes`` and
-       ``side-built-indexes`` in ``tests/side.test``, with the comparison's
-       own tests just past 1% and 0.5 ps in both orders.
+     - ``side-rebuilt``, ``side-committed-indexes``, ``side-built-indexes``,
+       ``side-committed-pair`` and ``side-built-pair`` in ``tests/side.test``.
+       Each side table names the SHA-256 of the Liberty written with it, so a
+       side table left from another build fails the pair tests. The
+       comparison's own tests put an entry just past and just inside 1% and
+       0.5 ps, in both orders.

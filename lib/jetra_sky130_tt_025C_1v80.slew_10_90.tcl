@@ -4,6 +4,7 @@
 # of the same cell and pins. Its values are the output's time from 10% to 90% of the
 # swing, not derated, in the library's time_unit.
 library jetra_sky130_tt_025C_1v80
+liberty_sha256 ee2a6f4ccec1ef061a6476ab5210e364576bbe7816d77056a8255d67c1c6d053
 time_unit 1ns
 capacitive_load_unit {1.0000000000 pf}
 slew_lower_threshold_pct 10

@@ -60,11 +60,17 @@ namespace eval ::test::liberty {
 
     test liberty-read-back {the reader gives each written table with its indexes and values} {
         set tables [::char::liberty::tables [::char::liberty::text lib $header [list $cell] "comment"]]
-        set table [dict get $tables test_cell Y A cell_fall]
+        set read_table [dict get $tables test_cell Y A cell_fall]
         list [dict keys [dict get $tables test_cell Y A]] \
-            [lmap value [dict get $table index_2] {expr {double($value)}}] \
-            [lmap value [lindex [dict get $table values] 1] {expr {double($value)}}]
+            [lmap value [dict get $read_table index_2] {expr {double($value)}}] \
+            [lmap value [lindex [dict get $read_table values] 1] {expr {double($value)}}]
     } {{cell_rise rise_transition cell_fall fall_transition} {0.0005 0.002 0.01} {0.03 0.04 0.07}}
+
+    # Give the test library's cell_rise group
+    proc cell_rise_text {} {
+        variable table
+        return [::char::liberty::table cell_rise $table]
+    }
 
     # Give the test library with one change to its text
     proc changed {from to} {
@@ -110,6 +116,39 @@ namespace eval ::test::liberty {
             timings [lrepeat 2 [lindex [dict get $cell outputs Y timings] 0]]]]]
         ::char::liberty::tables [::char::liberty::text lib $header [list $twice] "comment"]
     } -returnCodes error -match glob -result {*test_cell Y has two timing groups related to A}
+
+    test liberty-read-two-tables {a table given twice in one timing group fails} -body {
+        changed {                cell_fall ("del_1_2_3")} "[cell_rise_text]                cell_fall (\"del_1_2_3\")"
+    } -returnCodes error -match glob -result {*test_cell Y A cell_rise is given twice}
+
+    test liberty-read-index-strings {an index of two strings fails} -body {
+        changed {index_1 ("0.0100000000, 0.1000000000");} {index_1 ("0.0100000000", "0.1000000000");}
+    } -returnCodes error -match glob -result {*index_1 of 2 strings, where one is read}
+
+    test liberty-read-equal-index {an index with a repeated point fails} -body {
+        changed {index_2 ("0.0005000000, 0.0020000000, 0.0100000000");} {index_2 ("0.0005000000, 0.0020000000, 0.0020000000");}
+    } -returnCodes error -match glob -result {*index_2 values that do not rise: 0.0020000000 then 0.0020000000}
+
+    test liberty-read-missing-row {a table with a row too few fails} -body {
+        changed "\", \\\n                        \"0.0300000000, 0.0400000000, 0.0700000000\");" "\");"
+    } -returnCodes error -match glob -result {*has 1 rows for 2 points of index_1}
+
+    test liberty-read-nan {a value that Tcl reads as a double but is no number fails} -body {
+        changed 0.0700000000 NaN
+    } -returnCodes error -match glob -result {*values holds 'NaN', which is not a number}
+
+    test liberty-read-pin-names {a pin group that names two pins fails} -body {
+        changed {pin ("Y") } {pin ("Y", "Z") }
+    } -returnCodes error -match glob -result {*names 2 pins, where one is read here}
+
+    test liberty-read-comment-in-string {a comment mark inside a string is text, and comments on both sides of it are dropped} {
+        set tables [changed {related_pin : "A";} {/* one */ related_pin : "A"; pg_function : "/*"; /* two */}]
+        dict keys [dict get $tables test_cell Y]
+    } A
+
+    test liberty-read-open-string {a string left open fails} -body {
+        changed {related_pin : "A";} {related_pin : "A;}
+    } -returnCodes error -match glob -result {*string is not closed*}
 
     test liberty-read-comment {a comment left open fails} -body {
         ::char::liberty::tables "library (lib) \{ /* open \}"

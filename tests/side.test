@@ -28,7 +28,7 @@ namespace eval ::test::side {
     proc written {} {
         variable header
         variable cell
-        return [::char::side::text lib $header [list $cell] lib.lib]
+        return [::char::side::text lib $header [list $cell] lib.lib "library text"]
     }
 
     # Give one table of the test cell as {index_1 I index_2 J values V}
@@ -56,16 +56,25 @@ namespace eval ::test::side {
     test side-write-read {a written side table reads back with its indexes, values and units} {
         set read [::char::side::read [save back.tcl [written]]]
         set table [dict get $read cells test_cell Y A fall_transition]
-        list [dict get $read library] [dict get $read time_unit] [dict get $read capacitive_load_unit] \
+        list [dict get $read library] [expr {[dict get $read liberty_sha256] eq [::sha2::sha256 -hex "library text"]}] \
+            [dict get $read time_unit] [dict get $read capacitive_load_unit] \
             [lmap value [dict get $table index_1] {expr {double($value)}}] \
             [lmap row [dict get $table values] {lmap value $row {expr {double($value)}}}] \
             [lmap value [lindex [dict get $read cells test_cell Y A rise_transition values] 1] {expr {double($value)}}]
-    } {lib 1ns {1.0000000000 pf} {0.01 0.1 1.5} {{0.012 0.052} {0.032 0.072} {0.2 0.4}} {0.031 0.041 0.071}}
+    } {lib 1 1ns {1.0000000000 pf} {0.01 0.1 1.5} {{0.012 0.052} {0.032 0.072} {0.2 0.4}} {0.031 0.041 0.071}}
 
     test side-comment {the comment lines come first, name the Liberty and are skipped on reading} {
         set lines [split [written] \n]
         list [lindex $lines 0] [string match "*same ngspice runs as lib.lib.*" [lindex $lines 1]] [lindex $lines 5]
     } {{# lib: 10-90 output slews of the project's own sky130 cells.} 1 {library lib}}
+
+    test side-unknown-key {a side table with a key it does not define fails} -body {
+        ::char::side::read [save key.tcl "[written]extra 1\n"]
+    } -returnCodes error -match glob -result {*has the unknown key extra}
+
+    test side-unknown-kind {a table of a kind the side table does not hold fails} -body {
+        ::char::side::read [save kind.tcl [string map {fall_transition cell_fall} [written]]]
+    } -returnCodes error -match glob -result {*has the unknown table cell_fall}
 
     test side-missing-file {a missing side table fails} -body {
         ::char::side::read [file join $folder none.tcl]
@@ -92,12 +101,21 @@ namespace eval ::test::side {
         ::char::side::read [save short.tcl [string map {{0.0310000000 0.0410000000 0.0710000000} {0.0310000000 0.0410000000}} [written]]]
     } -returnCodes error -match glob -result {*row of 2 entries for 3 points of index_2}
 
-    test side-thresholds {a side table of other thresholds fails} -body {
+    test side-thresholds {a side table of another lower threshold fails} -body {
         ::char::side::read [save thresholds.tcl [string map {{slew_lower_threshold_pct 10} {slew_lower_threshold_pct 20}} [written]]]
     } -returnCodes error -match glob -result {*from 20% to 90%, not 10% to 90%}
 
+    test side-upper-threshold {a side table of another upper threshold fails} -body {
+        ::char::side::read [save upper.tcl [string map {{slew_upper_threshold_pct 90} {slew_upper_threshold_pct 80}} [written]]]
+    } -returnCodes error -match glob -result {*from 10% to 80%, not 10% to 90%}
+
+    test side-nan {a value that Tcl reads as a double but is no number fails} -body {
+        ::char::side::read [save nan.tcl [string map {0.0710000000 NaN} [written]]]
+    } -returnCodes error -match glob -result {*holds 'NaN', which is not a number}
+
     test side-no-cells {a side table without its cells fails} -body {
-        ::char::side::read [save nocells.tcl "library lib time_unit 1ns capacitive_load_unit {1 pf} slew_lower_threshold_pct 10 slew_upper_threshold_pct 90\n"]
+        set text [written]
+        ::char::side::read [save nocells.tcl [string range $text 0 [expr {[string first "cells \{" $text] - 1}]]]
     } -returnCodes error -match glob -result {*has no cells}
 
     test side-compare-equal {equal tables give no difference} {
@@ -118,6 +136,15 @@ namespace eval ::test::side {
             [::char::side::compare [tables 0 0 0.01149] [tables] 0.01 0.0005]
     } {1 1 {} {}}
 
+    test side-compare-reference {the share is taken of the first value, which is the reference} {
+        list [llength [::char::side::compare [tables] [tables 1 2 0.071715] 0.01 0.0005]] \
+            [llength [::char::side::compare [tables 1 2 0.071715] [tables] 0.01 0.0005]]
+    } {1 0}
+
+    test side-compare-bad-bound {a share without a floor fails} -body {
+        ::char::side::compare [tables] [tables] 0.01 ""
+    } -returnCodes error -match glob -result {*both numbers or both empty*}
+
     test side-compare-names-entry {a difference names the table and the point} {
         ::char::side::compare [tables] [tables 1 2 0.08] 0.01 0.0005
     } {{test_cell Y A rise_transition at (0.1, 0.01): 0.071 against 0.08}}
@@ -126,8 +153,8 @@ namespace eval ::test::side {
         set one [tables]
         set other [tables]
         dict unset other test_cell Y A fall_transition
-        list [::char::side::compare $one $other 0.01 0.0005] [::char::side::compare $other $one 0.01 0.0005]
-    } {{{test_cell Y A fall_transition is missing from the second}} {{test_cell Y A fall_transition is missing from the first}}}
+        list [::char::side::compare $one $other 0.01 0.0005 {committed rebuilt}] [::char::side::compare $other $one 0.01 0.0005 {committed rebuilt}]
+    } {{{test_cell Y A fall_transition is missing from rebuilt}} {{test_cell Y A fall_transition is missing from committed}}}
 
     test side-compare-index {an index point that differs fails even with equal values} {
         set other [tables]
@@ -173,8 +200,74 @@ namespace eval ::test::side {
         set old [::char::side::read [::char::side::path $committed]]
         set new [::char::side::read [::char::side::path $built]]
         list [dict get $old time_unit] [dict get $new time_unit] \
-            [::char::side::compare [dict get $old cells] [dict get $new cells] 0.01 [floor $new]]
+            [::char::side::compare [dict get $old cells] [dict get $new cells] 0.01 [floor $new] {committed rebuilt}]
     } {1ns 1ns {}}
+
+    # Give what ties a side table to the Liberty beside it: whether it names
+    # that Liberty's SHA-256, and whether its units are the Liberty's.
+    proc pair {liberty} {
+        set channel [open $liberty r]
+        set text [read $channel]
+        close $channel
+        set side [::char::side::read [::char::side::path $liberty]]
+        set units [::char::header::read $liberty]
+        list [expr {[dict get $side liberty_sha256] eq [::sha2::sha256 -hex $text]}] \
+            [expr {[::char::header::unit [dict get $side time_unit] s time_unit] == [::char::header::seconds $units]}] \
+            [expr {[::char::header::unit "[lindex [dict get $side capacitive_load_unit] 0][lindex [dict get $side capacitive_load_unit] 1]" f capacitive_load_unit] == [::char::header::farads $units]}]
+    }
+
+    test side-built-pair {the built side table names the built Liberty's SHA-256 and has its units} {
+        pair $built
+    } {1 1 1}
+
+    test side-committed-pair {the committed side table names the committed Liberty's SHA-256 and has its units} {
+        pair $committed
+    } {1 1 1}
+
+    # Read every entry of the built tables back from the measurement cache.
+    # The drive resistances come from the cached search, so each point's key
+    # is that of the run, and nothing is simulated. An entry may differ by
+    # half the last digit that the files write.
+    test side-measured {every delay, transition and 10-90 entry of the built files equals its cached measurement} -body {
+        set context [::char::context $header [dict create cached_only 1]]
+        set tables [liberty $built]
+        set side [dict get [::char::side::read [::char::side::path $built]] cells]
+        set seconds [::char::header::seconds $header]
+        set wrong {}
+        set count 0
+        foreach cell [dict keys $::char::cells] {
+            set chains [::char::chains $cell [dict get $::char::cells $cell] $header $context]
+            lassign [::char::search $chains $header $context] maximum ohms
+            foreach chain $chains {
+                set edge [dict get $chain out_edge]
+                set where [list $cell [dict get $chain output] [dict get $chain pin]]
+                set delays [dict get $tables {*}$where cell_$edge]
+                set transitions [dict get $tables {*}$where ${edge}_transition]
+                set slews [dict get $side {*}$where ${edge}_transition]
+                set resistance [dict get $ohms [dict get $chain name]]
+                set requests {}
+                foreach x [dict get $delays index_1] {
+                    foreach y [dict get $delays index_2] {
+                        lappend requests [list $chain [::char::grid::number $x] [::char::grid::number $y] $resistance]
+                    }
+                }
+                ::char::simulate $requests "$cell read back" readback $context
+                foreach x [dict get $delays index_1] delay_row [dict get $delays values] transition_row [dict get $transitions values] slew_row [dict get $slews values] {
+                    foreach y [dict get $delays index_2] delay $delay_row transition $transition_row slew $slew_row {
+                        set entries [::char::entries $chain [::char::grid::number $x] [::char::grid::number $y] $resistance $context]
+                        foreach {name written} [list delay $delay transition $transition slew_10_90 $slew] {
+                            incr count
+                            if {abs($written * $seconds - [dict get $entries $name]) > 0.51e-10 * $seconds} {
+                                lappend wrong "$where $edge $name at ($x, $y): $written against [dict get $entries $name]"
+                            }
+                        }
+                    }
+                }
+            }
+        }
+        puts "side: $count entries read back from the cache"
+        lrange $wrong 0 4
+    } -result {}
 
     test side-built-cells {the built side table holds every cell of char/cells.tcl} {
         expr {[lsort [dict keys [dict get [::char::side::read [::char::side::path $built]] cells]]] eq [lsort [dict keys $::char::cells]]}

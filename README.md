@@ -73,6 +73,8 @@ The search for `max_capacitance` simulates every chain at the first and last gri
 
 Each table starts on a 7 by 7 grid, geometric in `input_net_transition` from 0.01 ns to `default_max_transition` and in `total_output_net_capacitance` from 0.5 fF to `max_capacitance`. Every pass simulates the midpoint of each interval along each axis and the centre of each cell of the table. An interval whose midpoint misses bilinear interpolation by more than 1% or 0.5 ps, whichever is larger, is split in half. A centre that misses where neither of its intervals split splits both. Splitting stops after three passes. A grid that still split in the third pass is then checked once more at every midpoint and centre, without splitting, so that every written table has been checked against the bound. The Liberty's header comment lists each table's size, the points added, the checks of the written grid that still miss and the worst of them.
 
+A point's cache key is the SHA-256 of the deck header, the cell netlist, the point's lines under both step settings, `.spiceinit`, `ngspice --version`, the `ngspice` executable, the model files that the `tt` section includes and the kit's `nodeinfo.json`. A change to any of them simulates the point again. The project's own folder is not in the key, so a copy of the project finds the same entries.
+
 ## The 10-90 side table
 
 The Liberty holds output slews only between its own thresholds, 20% and 80%. The calculator also needs the 10-90 slew, which cannot be derived from the 20-80 one, so the characteriser writes the 10% to 90% time of every table point, from the same runs, into `build/lib/jetra_sky130_tt_025C_1v80.slew_10_90.tcl`. The file is a Tcl dict after its comment lines.
@@ -80,27 +82,40 @@ The Liberty holds output slews only between its own thresholds, 20% and 80%. The
 | key | holds |
 |---|---|
 | `library`, `time_unit`, `capacitive_load_unit` | the Liberty's name and units |
+| `liberty_sha256` | the SHA-256 of the Liberty written from the same runs |
 | `slew_lower_threshold_pct`, `slew_upper_threshold_pct` | 10 and 90 |
 | `cells` | cell, output pin, related pin, then `rise_transition` and `fall_transition`, each a dict of `index_1`, `index_2` and `values` |
 
-Each table has the indexes of the Liberty table of the same cell, pins and name, and its values are in the library's time unit, not derated. `::char::side::read` in `char/side.tcl` reads the file and fails on a garbled dict, a missing table or a row that does not fit its indexes.
-
-A point's cache key is the SHA-256 of the deck header, the cell netlist, the point's lines under both step settings, `.spiceinit`, `ngspice --version`, the `ngspice` executable, the model files that the `tt` section includes and the kit's `nodeinfo.json`. A change to any of them simulates the point again. The project's own folder is not in the key, so a copy of the project finds the same entries.
+Each table has the indexes of the Liberty table of the same cell, pins and name, and its values are in the library's time unit, not derated. `::char::side::read` in `char/side.tcl` reads the file and fails on a garbled dict, an unknown key, a missing table or a row that does not fit its indexes. A side table whose `liberty_sha256` is not that of the Liberty beside it is from another build, and the tests fail on it.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit `499562a`, limited to two cores with `taskset -c 0,1`, on this machine on 2026-12-19. The kit median error is signoff's `kit_median_error_tt_plain_pct`. The worst arc error is the largest of |table − ngspice| / ngspice over the delay and slew items of the `arcs` check in `build/signoff/jetra/report.json`.
+The figures below come from one run of `.ci/run` on a clean clone of commit `98376dc`, limited to two cores with `taskset -c 0,1`, on this machine on 2026-12-20. That run ended in `SIGNOFF PASS`, with 164 tests passed and none failed.
+
+The kit median error of a cell is the median, over the cell's entries in signoff's `build/signoff/jetra/models/reference.tt.csv`, of |own − kit| / kit. Over all five cells it is 6.71%, which is signoff's `kit_median_error_tt_plain_pct` against its bound of 25%. The worst arc error is the largest of |table − ngspice| / ngspice over the cell's delay and slew items of the `arcs` check in `build/signoff/jetra/report.json`, which draws one grid point and one point between grid points of each table.
 
 | cell | kit median error | worst arc error | `max_capacitance` | table grids after splitting (slews by loads) |
 |---|---|---|---|---|
 | `sky130_fd_sc_hd__inv_1` | 4.56% | 0.63% | 176.9 fF | 20 by 22 (rise), 17 by 21 (fall) |
+| `sky130_fd_sc_hd__inv_2` | 4.69% | 2.55% | 354.1 fF | 17 by 21 (rise), 18 by 22 (fall) |
+| `sky130_fd_sc_hd__inv_4` | 9.57% | 0.57% | 708.8 fF | 20 by 20 (rise), 21 by 24 (fall) |
+| `sky130_fd_sc_hd__inv_8` | 13.61% | 0.66% | 1417.4 fF | 27 by 22 (rise), 23 by 22 (fall) |
+| `sky130_fd_sc_hd__nand2_1` | 6.09% | 0.55% | 175.4 fF | A: 18 by 22 (rise), 19 by 21 (fall). B: 19 by 20 (rise), 16 by 20 (fall) |
+
+Every check point of every written grid is within 1% or 0.5 ps of its simulation. The `inv_4` and `inv_8` grids still split in their third pass and passed the final check. The worst arc error of `inv_2` is the fall slew between grid points at a 16.5 ps input and 4.1 fF, 12.11 ps in the table against 11.81 ps in signoff's ngspice run. That is 0.30 ps, inside both the grid's 0.5 ps floor and signoff's 2 ps. Every other worst arc error is a slew between grid points.
+
+The cells' pull-ups are `pfet_01v8`, where the kit's cells use `pfet_01v8_hvt`, so their rise arcs are faster than the kit's. The median signed difference of `cell_rise` from the kit grows with the drive, from −7.8% on `inv_1` to −31.6% on `inv_8`, while `cell_fall` stays within 5.1% of the kit on every cell. That is why `inv_4` and `inv_8` are furthest from the kit.
 
 | step of that run | time on two cores |
 |---|---|
-| characterisation of `inv_1` (3,274 transients with the check points and the `max_capacitance` search, none from the cache) | 115 s |
-| whole `.ci/run` | 145 s |
+| characterisation of the five cells (20,692 transients with the check points and the `max_capacitance` search, none from the cache) | 489 s |
+| `make test` after the library was built | 72 s |
+| `signoff run`, with both fault builds | 166 s |
+| the NAND2 fault's build, from the cache alone | 11 s |
+| the X4 fault's build, `inv_4` characterised again (3,688 transients) | 147 s |
+| whole `.ci/run` | 727 s |
 
-The worst arc error is the fall slew between grid points, 41.96 ps in the table against 42.23 ps in signoff's ngspice run. The two rise tables, `cell_rise` and `rise_transition`, share one grid, which grew from 7 by 7 to 440 points, and the two fall tables grew to 357. No interval split in the last pass was left unchecked. The cell's pull-up is `pfet_01v8`, where the kit's cells use `pfet_01v8_hvt`, so its rise arcs are faster than the kit's.
+The two fault builds run side by side inside `signoff run`.
 
 ## Tests
 
@@ -112,20 +127,20 @@ The worst arc error is the fall slew between grid points, 41.96 ps in the table 
 | `function.test` | arcs, side states and senses from Liberty functions |
 | `chain.test` | each chain's thresholds, ramp, step, stop time and sources under a header with unequal rise and fall thresholds, the NAND2's side inputs, and the tables, side tables included, that its measurements fill |
 | `measure.test` | the measures in ngspice on known waveforms, just past and just short of each threshold, and logs that are missing, failed, aborted or garbled |
-| `grid.test` | bilinear interpolation off the grid and in the last interval, and the splitting rule just past and just inside 1% and 0.5 ps |
+| `grid.test` | bilinear interpolation off the grid and in the last interval, the splitting rule just past and just inside 1% and 0.5 ps, and the final check's count and worst of its misses, found first and last |
 | `search.test` | the `max_capacitance` bracket, a load just past it, and the worst of unequal curves in both orders |
 | `cache.test` | keys that change with a measure, step, option, model line, netlist, `.spiceinit` or ngspice version, and a second run that simulates nothing |
 | `run.test` | the runner's worker limit, logs and statuses, and the abort rerun, a crash and an exit status with a stand-in simulator |
 | `capacitance.test` | a known 2 fF capacitor measured by the same bench within 1% |
-| `liberty.test` | the writer, the table reader on garbled texts, the written library's header and the grids of every cell, and each cell's `max_capacitance` against a second simulation |
-| `side.test` | the side table's writer and reader, the comparison just past 1% and 0.5 ps in both orders, the side tables' indexes against the Liberty's, and the committed side table against the rebuilt one within 1% or 0.5 ps at every entry |
+| `liberty.test` | the writer, the table reader on garbled, repeated and malformed tables, the written library's header and the grids of every cell, and each cell's `max_capacitance` against a second simulation |
+| `side.test` | the side table's writer and reader, the comparison just past 1% and 0.5 ps in both orders, each side table's indexes, SHA-256 and units against the Liberty beside it, every written entry against the cached measurement, and the committed side table against the rebuilt one within 1% or 0.5 ps at every entry |
 | `waveform.test` | one `inv_1` point of each edge run again, its output read sample by sample, and its 10-90 and 20-80 slews against the side table and the Liberty within 0.5% |
 
 ## Sign-off
 
 `signoff/jetra.toml` includes the locked `signoff/jetra.limits.toml`, gives the tt corner its Liberty, names the cells and their netlists in `[library]`, and holds the committed sample `lib/jetra_sky130_tt_025C_1v80.lib` to the rebuilt one within 1% or 0.5 ps with `[[rebuilt]]`. The committed sample and its side table are written by the characteriser and say so in their header comments. After a change that moves the tables, you copy both built files from `build/lib/` over them. `[[rebuilt]]` names only the Liberty, and `side-rebuilt` in `tests/side.test` holds the side table to the same bound.
 
-Two planted faults are patches in `tests/faults/`, each applied by `signoff` to a copy of the project. Both move tables by more than signoff's `arcs` check can be relied on to see at the points that it draws, so both are caught by `rebuilt`, which compares every entry.
+Two planted faults are patches in `tests/faults/`, each applied by `signoff` to a copy of the project. The `arcs` check sees a table only at the points that it draws, within 5% or 2 ps, so a fault that moves a table by a few percent can pass it. Both faults therefore name `rebuilt`, which compares every entry of the committed sample.
 
 | fault | patch touches | build in the copy | caught by |
 |---|---|---|---|
