@@ -355,8 +355,8 @@ proc ::char::liberty::check {table what} {
 # Read the timing tables of a Liberty text. Gives a dict from cell, output
 # pin, related pin and table kind (cell_rise, rise_transition, cell_fall,
 # fall_transition) to {index_1 I index_2 J values V}, each table with its
-# own indexes. A garbled text, a table without its indexes and two timing
-# groups for one pin pair fail.
+# own indexes. A garbled text, a table without its indexes, a table given
+# twice and two timing groups for one pin pair fail.
 proc ::char::liberty::tables {text} {
     lassign [statements [tokens $text] 0 0] top
     set libraries [lsearch -all -inline -index 1 [lsearch -all -inline -index 0 $top group] library]

@@ -72,11 +72,12 @@ proc ::char::side::numbers {values} {
     return [join [lmap value $values {::char::liberty::number $value}]]
 }
 
-# Read a side table file. Gives a dict of library, time_unit,
-# capacitive_load_unit, the two thresholds and cells, which maps cell,
-# output pin, related pin and table kind to {index_1 I index_2 J values V}.
-# A missing file, a garbled dict, a missing key and a table whose shape
-# does not fit its indexes fail.
+# Read a side table file. Gives a dict of library, liberty_sha256,
+# time_unit, capacitive_load_unit, the two thresholds and cells, which maps
+# cell, output pin, related pin and table kind to
+# {index_1 I index_2 J values V}. A missing file, a garbled dict, a missing
+# or unknown key, other thresholds and a table whose shape does not fit its
+# indexes fail.
 proc ::char::side::read {path} {
     variable kinds
     if {![file readable $path]} {

@@ -127,8 +127,8 @@ Findings of the design review
        Path figures divide by the ngspice value alone.
      - ``grid-split-*``, ``grid-within-*`` and ``grid-final-check-*`` in
        ``tests/grid.test``, and the checks of every table in each ``make``,
-       whose misses after the last pass the Liberty's header comment counts. The shares in the report are
-       step 11, the path figure step 12.
+       whose misses after the last pass the Liberty's header comment counts.
+       The shares in the report are step 11, the path figure step 12.
    * - 12
      - Steps of the order of work exceed three hours
      - Step 1 once held five netlists, two faults and the whole
