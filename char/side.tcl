@@ -205,7 +205,7 @@ proc ::char::side::compare {first second share floor {names {first second}}} {
                     }
                     foreach row [dict get $table values] other_row [dict get $against values] x [dict get $table index_1] {
                         foreach a $row b $other_row y [dict get $table index_2] {
-                            if {abs($a - $b) > max($share * abs($a), $floor)} {
+                            if {![::char::grid::within $a $b $share $floor]} {
                                 lappend differences "$what at ($x, $y): $a against $b"
                             }
                         }

@@ -172,13 +172,22 @@ namespace eval ::test::liberty {
             [regexp {nom_voltage : 1.8000000000;} $text] [regexp {operating_conditions \("tt_025C_1v80"\)} $text]
     } {1 1 1 1 1 1}
 
+    # Give each cell of a library text with its max_capacitance
+    proc maxima {text} {
+        set found [dict create]
+        foreach body [lrange [split [string map [list "\n    cell (\"" \u0001] $text] \u0001] 1 end] {
+            regexp {^(\w+)"} $body -> name
+            regexp {max_capacitance : (\S+);} $body -> maximum
+            dict set found $name $maximum
+        }
+        return $found
+    }
+
     test liberty-built-grids {every table of every cell starts on the first grid point and ends at its limits} {
         set tables [::char::liberty::tables $text]
         set wrong {}
         set count 0
-        foreach body [lrange [split [string map [list "\n    cell (\"" \u0001] $text] \u0001] 1 end] {
-            regexp {^(\w+)"} $body -> name
-            regexp {max_capacitance : (\S+);} $body -> maximum
+        dict for {name maximum} [maxima $text] {
             dict for {pin related_pins} [dict get $tables $name] {
                 dict for {related kinds} $related_pins {
                     dict for {kind table} $kinds {
@@ -206,9 +215,7 @@ namespace eval ::test::liberty {
         set context [::char::context $header [dict create cache [file join $folder cache] runs [file join $folder runs] workers 2]]
         set requests {}
         set loads {}
-        foreach body [lrange [split [string map [list "\n    cell (\"" \u0001] $text] \u0001] 1 end] {
-            regexp {^(\w+)"} $body -> name
-            regexp {max_capacitance : (\S+);} $body -> maximum
+        dict for {name maximum} [maxima $text] {
             set past [::char::grid::number [expr {$maximum * 1.002}]]
             set ohms [format %.4g [expr {354e-12 / ($maximum * 1e-12)}]]
             set chains($name) [::char::chains $name [dict get $::char::cells $name] $header $context]
