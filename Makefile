@@ -5,14 +5,15 @@ JOBS ?= $(shell nproc)
 LIBRARY := build/lib/jetra_sky130_tt_025C_1v80.lib
 SIDE_TABLE := build/lib/jetra_sky130_tt_025C_1v80.slew_10_90.tcl
 SOURCES := $(wildcard char/*.tcl char/templates/*) $(wildcard cells/*.spice)
+VERILOG := $(patsubst cells/%.spice,build/verilog/%.v,$(wildcard cells/*.spice))
 
-.PHONY: run lib test signoff clean
+.PHONY: run lib test signoff map clean
 
 run: lib
 
-lib: $(LIBRARY) $(SIDE_TABLE)
+lib: $(LIBRARY) $(SIDE_TABLE) $(VERILOG)
 
-$(LIBRARY) $(SIDE_TABLE) &: $(SOURCES) build/setup
+$(LIBRARY) $(SIDE_TABLE) $(VERILOG) &: $(SOURCES) build/setup
 	tclsh char/characterise.tcl -jobs $(JOBS)
 
 # Check the tools, and add tcllib's compiled SHA-256, which hashes cache keys
@@ -31,6 +32,12 @@ test: lib
 
 signoff: lib
 	signoff run signoff/jetra.toml
+
+# Map the comparator onto the committed Liberty. Each run gets a TMPDIR of
+# its own, because Yosys keys its ABC copy of a Liberty by the path alone.
+map:
+	@folder=$$(mktemp -d /tmp/yosys.XXXXXX) && TMPDIR=$$folder yosys -q -s designs/comparator/map.ys; \
+		status=$$?; rm -rf $$folder; exit $$status
 
 clean:
 	rm -rf build

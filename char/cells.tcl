@@ -24,5 +24,9 @@ namespace eval ::char {
             inputs {A B}
             outputs {Y "(!(A & B))"}
         }
+        sky130_fd_sc_hd__a21oi_1 {
+            inputs {A1 A2 B1}
+            outputs {Y "(!((A1 & A2) | B1))"}
+        }
     }
 }

@@ -32,7 +32,7 @@ namespace eval ::char {
     variable counts {simulated 0 cached 0}
 }
 
-foreach part {header function grid measure cache run liberty side cells} {
+foreach part {header function grid measure cache run liberty side verilog cells} {
     source [file join $::char::root char $part.tcl]
 }
 
@@ -93,25 +93,25 @@ proc ::char::chains {cell description header context} {
             if {$sense eq "non_unate"} {
                 error "$cell: $pin to $output is non_unate, which is not characterised yet"
             }
-            if {[llength $states] != 1} {
-                error "$cell: $pin to $output has [llength $states] sensitising side states, and only one is characterised yet"
-            }
-            set state [lindex $states 0]
             foreach out_edge {rise fall} {
                 if {$sense eq "positive_unate"} {
                     set in_edge $out_edge
                 } else {
                     set in_edge [expr {$out_edge eq "rise" ? "fall" : "rise"}]
                 }
-                lappend found [chain $cell $netlist $ports $pin $output $in_edge $out_edge $sense $state $voltages $vdd $header $context]
+                foreach state $states {
+                    lappend found [chain $cell $netlist $ports $pin $output $in_edge $out_edge $sense $state [llength $states] $voltages $vdd $header $context]
+                }
             }
         }
     }
     return $found
 }
 
-# Give one chain
-proc ::char::chain {cell netlist ports pin output in_edge out_edge sense state voltages vdd header context} {
+# Give one chain. A chain of an arc with several sensitising side states
+# names its state, and every chain names the table that it shares with the
+# arc's other states.
+proc ::char::chain {cell netlist ports pin output in_edge out_edge sense state count voltages vdd header context} {
     # Supplies and side inputs
     set sources {}
     foreach port $ports {
@@ -150,8 +150,16 @@ proc ::char::chain {cell netlist ports pin output in_edge out_edge sense state v
     set ramp_share [expr {[::char::header::number $header slew_derate_from_library] / \
         ([::char::header::fraction $header slew_upper_threshold_pct_$in_edge] - [::char::header::fraction $header slew_lower_threshold_pct_$in_edge])}]
 
+    set table "$cell $pin $in_edge $output $out_edge"
+    set name $table
+    set folder "$cell/$pin-$output-$out_edge"
+    if {$count > 1} {
+        set held [lmap {port level} $state {string cat $port = $level}]
+        append name " at [join $held { }]"
+        append folder "-[join $held -]"
+    }
     return [dict create \
-        name "$cell $pin $in_edge $output $out_edge" folder "$cell/$pin-$output-$out_edge" \
+        name $name table $table folder $folder state $state \
         cell $cell pin $pin output $output in_edge $in_edge out_edge $out_edge sense $sense \
         netlist $netlist template $template digest $digest levels $levels ramp_share $ramp_share vdd $vdd]
 }
@@ -213,6 +221,49 @@ proc ::char::entries {chain slew load ohms context} {
         error "[dict get $chain name] at slew $slew, load $load was not simulated"
     }
     return $results($key)
+}
+
+# Give the entries of a table point: each quantity's largest value over the
+# side states of the table's chains. Each quantity takes its own slowest
+# state, so a table never holds a state faster than another one allows.
+proc ::char::slowest {measured} {
+    if {[llength $measured] == 0} {
+        error "a table point has no measured side state"
+    }
+    set quantities [lsort [dict keys [lindex $measured 0]]]
+    set result [dict create]
+    foreach entries $measured {
+        if {[lsort [dict keys $entries]] ne $quantities} {
+            error "side states measured [lsort [dict keys $entries]] against $quantities"
+        }
+        dict for {quantity value} $entries {
+            if {![string is double -strict $value]} {
+                error "side state measured $quantity as '$value', which is not a number"
+            }
+            if {![dict exists $result $quantity] || $value > [dict get $result $quantity]} {
+                dict set result $quantity $value
+            }
+        }
+    }
+    return $result
+}
+
+# Give the entries of a table point from the chains of its side states.
+proc ::char::point {group ohms slew load context} {
+    set measured {}
+    foreach chain $group {
+        lappend measured [entries $chain $slew $load [dict get $ohms [dict get $chain name]] $context]
+    }
+    return [slowest $measured]
+}
+
+# Give the chains grouped by the table that they share, in their order.
+proc ::char::groups {chains} {
+    set groups [dict create]
+    foreach chain $chains {
+        dict lappend groups [dict get $chain table] $chain
+    }
+    return $groups
 }
 
 # Simulate every request {chain slew load ohms} that the cache lacks. Each
@@ -457,18 +508,20 @@ proc ::char::worst {loads pass} {
 ################################################################
 # Grids and their splitting
 
-# Build each chain's grid, then split intervals pass by pass. A grid that
-# still splits in the last pass is checked once more, without splitting, so
-# every table's remaining misses are measured. Gives for each chain a dict of
-# index1, index2, done, passes, misses (the checks of the final grid outside
-# the bound) and worst ({seconds fraction}, the largest miss and the largest
-# share of its simulated value among them).
+# Build each table's grid, then split intervals pass by pass. A table of
+# several side states simulates each of them at every point and is split on
+# their slowest. A grid that still splits in the last pass is checked once
+# more, without splitting, so every table's remaining misses are measured.
+# Gives for each table a dict of index1, index2, done, passes, misses (the
+# checks of the final grid outside the bound) and worst ({seconds fraction},
+# the largest miss and the largest share of its simulated value among them).
 proc ::char::densify {chains maximum ohms header context} {
     set slews [::char::grid::geometric [setting first_slew] [::char::header::number $header default_max_transition] [setting points]]
     set loads [::char::grid::geometric [setting first_load] $maximum [setting points]]
+    set groups [groups $chains]
     set grids [dict create]
-    foreach chain $chains {
-        dict set grids [dict get $chain name] [dict create index1 $slews index2 $loads done 0 passes 0 misses 0 worst {0 0}]
+    foreach table [dict keys $groups] {
+        dict set grids $table [dict create index1 $slews index2 $loads done 0 passes 0 misses 0 worst {0 0}]
     }
     set cell [dict get [lindex $chains 0] cell]
 
@@ -476,23 +529,27 @@ proc ::char::densify {chains maximum ohms header context} {
         set final [expr {$pass > [setting passes]}]
         set requests {}
         set open {}
-        foreach chain $chains {
-            set name [dict get $chain name]
-            if {[dict get $grids $name done]} {
+        dict for {table group} $groups {
+            if {[dict get $grids $table done]} {
                 continue
             }
-            set index1 [dict get $grids $name index1]
-            set index2 [dict get $grids $name index2]
-            lappend open $chain
-            set resistance [dict get $ohms $name]
+            set index1 [dict get $grids $table index1]
+            set index2 [dict get $grids $table index2]
+            lappend open $table
+            set wanted {}
             foreach x $index1 {
                 foreach y $index2 {
-                    lappend requests [list $chain $x $y $resistance]
+                    lappend wanted [list $x $y]
                 }
             }
             foreach check [::char::grid::checks $index1 $index2] {
-                lassign $check - - - x y
-                lappend requests [list $chain $x $y $resistance]
+                lappend wanted [lrange $check 3 4]
+            }
+            foreach chain $group {
+                set resistance [dict get $ohms [dict get $chain name]]
+                foreach point $wanted {
+                    lappend requests [list $chain {*}$point $resistance]
+                }
             }
         }
         if {$open eq {}} {
@@ -500,19 +557,18 @@ proc ::char::densify {chains maximum ohms header context} {
         }
         simulate $requests [expr {$final ? "$cell final check" : "$cell grid pass $pass"}] grid$pass $context
 
-        foreach chain $open {
-            set name [dict get $chain name]
-            set index1 [dict get $grids $name index1]
-            set index2 [dict get $grids $name index2]
-            set lookup [list ::char::lookup $chain [dict get $ohms $name] $context]
+        foreach table $open {
+            set index1 [dict get $grids $table index1]
+            set index2 [dict get $grids $table index2]
+            set lookup [list ::char::lookup [dict get $groups $table] $ohms $context]
             lassign [::char::grid::splits $index1 $index2 $lookup {delay transition} [setting share] [setting floor]] slews_split loads_split misses
             if {!$final} {
-                dict set grids $name passes $pass
+                dict set grids $table passes $pass
             }
             set step [expr {$final ? "final check" : "pass $pass"}]
             if {$slews_split eq {} && $loads_split eq {}} {
-                say "$name: $step: [llength $index1] x [llength $index2], every check within its bound"
-                dict set grids $name done 1
+                say "$table: $step: [llength $index1] x [llength $index2], every check within its bound"
+                dict set grids $table done 1
                 continue
             }
 
@@ -532,25 +588,26 @@ proc ::char::densify {chains maximum ohms header context} {
             array unset points
             set text "[llength $misses] checks missed (worst [format %.2f [expr {$worst * 1e12}]] ps, [format %.2f [expr {$share * 100}]]%)"
             if {$final} {
-                say "$name: $step: $text, and the grid stays [llength $index1] x [llength $index2]"
-                dict set grids $name done 1
-                dict set grids $name misses [llength $misses]
-                dict set grids $name worst [list $worst $share]
+                say "$table: $step: $text, and the grid stays [llength $index1] x [llength $index2]"
+                dict set grids $table done 1
+                dict set grids $table misses [llength $misses]
+                dict set grids $table worst [list $worst $share]
                 continue
             }
             set index1 [::char::grid::refine $index1 $slews_split]
             set index2 [::char::grid::refine $index2 $loads_split]
-            say "$name: $step: $text, now [llength $index1] x [llength $index2]"
-            dict set grids $name index1 $index1
-            dict set grids $name index2 $index2
+            say "$table: $step: $text, now [llength $index1] x [llength $index2]"
+            dict set grids $table index1 $index1
+            dict set grids $table index2 $index2
         }
     }
     return $grids
 }
 
-# Give one measured quantity of a chain, for the splitting rule.
-proc ::char::lookup {chain ohms context slew load quantity} {
-    return [dict get [entries $chain $slew $load $ohms $context] $quantity]
+# Give one measured quantity of a table point, the slowest over the chains
+# of its side states, for the splitting rule.
+proc ::char::lookup {group ohms context slew load quantity} {
+    return [dict get [point $group $ohms $slew $load $context] $quantity]
 }
 
 ################################################################
@@ -564,25 +621,29 @@ proc ::char::main {arguments} {
     set started [clock milliseconds]
 
     # Read the arguments
-    set options [dict create -jobs "" -out "" -cache "" -runs "" -cells "" -cached-only 0]
+    set options [dict create -jobs "" -out "" -verilog "" -cache "" -runs "" -cells "" -cached-only 0]
     while {[llength $arguments] > 0} {
         set arguments [lassign $arguments option]
         switch -- $option {
             -cached-only { dict set options -cached-only 1 }
-            -jobs - -out - -cache - -runs - -cells {
+            -jobs - -out - -verilog - -cache - -runs - -cells {
                 if {[llength $arguments] == 0} {
                     error "$option needs a value"
                 }
                 set arguments [lassign $arguments value]
                 dict set options $option $value
             }
-            default { error "unknown option $option; use -jobs N, -out FILE, -cache DIR, -runs DIR, -cells LIST or -cached-only" }
+            default { error "unknown option $option; use -jobs N, -out FILE, -verilog DIR, -cache DIR, -runs DIR, -cells LIST or -cached-only" }
         }
     }
     set library [setting library]
     set out [dict get $options -out]
     if {$out eq ""} {
         set out [file join $root build lib $library.lib]
+    }
+    set models [dict get $options -verilog]
+    if {$models eq ""} {
+        set models [file join $root build verilog]
     }
     set workers [dict get $options -jobs]
     if {$workers eq ""} {
@@ -616,21 +677,26 @@ proc ::char::main {arguments} {
         }
         set description [dict get $cells $cell]
         set chains [chains $cell $description $header $context]
-        say "$cell: [llength $chains] tables"
+        say "$cell: [llength $chains] chains for [dict size [groups $chains]] tables"
         lassign [search $chains $header $context] maximum ohms
         say "$cell: max_capacitance [format %.4g [expr {$maximum * [dict get $context farads] * 1e15}]] fF"
         set grids [densify $chains $maximum $ohms $header $context]
         lappend written [cell_data $cell $description $chains $grids $maximum $ohms $context notes]
     }
 
-    # Write the library and its side table
+    # Write the library, its side table and the Verilog models
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     set comment [comment $library $kit $notes]
     set side [::char::side::path $out]
     set text [::char::liberty::text $library $header $written $comment]
     write $out $text
     write $side [::char::side::text $library $header $written [file tail $out] $text]
-    say "wrote $out and $side"
+    set time_unit [string trim [dict get $header time_unit] {"}]
+    set supplies [dict keys [::char::header::supplies $header]]
+    foreach cell $written {
+        write [file join $models [dict get $cell name].v] [::char::verilog::text $cell $library $time_unit $supplies]
+    }
+    say "wrote $out, $side and [llength $written] Verilog models in $models"
     say "[dict get $counts simulated] points simulated, [dict get $counts cached] from the cache, in [format %.1f $seconds] s"
 }
 
@@ -692,7 +758,10 @@ proc ::char::kit_files {} {
     return $found
 }
 
-# Give a cell's Liberty data from its chains
+# Give a cell's Liberty data from its chains. A table of several side
+# states holds their slowest at every point, and so do the pin capacitances.
+# Each output also names the point of its Verilog delays, the middle point
+# of the starting grid on each axis, which every table of the output holds.
 proc ::char::cell_data {cell description chains grids maximum ohms context notesVar} {
     upvar 1 $notesVar notes
     set time [dict get $context seconds]
@@ -701,14 +770,13 @@ proc ::char::cell_data {cell description chains grids maximum ohms context notes
     set inputs [dict create]
     set side [dict create]
 
-    foreach chain $chains {
-        set name [dict get $chain name]
-        set resistance [dict get $ohms $name]
-        set index1 [dict get $grids $name index1]
-        set index2 [dict get $grids $name index2]
-        set passes [dict get $grids $name passes]
-        set misses [dict get $grids $name misses]
-        lassign [dict get $grids $name worst] worst share
+    dict for {table group} [groups $chains] {
+        set chain [lindex $group 0]
+        set index1 [dict get $grids $table index1]
+        set index2 [dict get $grids $table index2]
+        set passes [dict get $grids $table passes]
+        set misses [dict get $grids $table misses]
+        lassign [dict get $grids $table worst] worst share
         set delays {}
         set transitions {}
         set slews {}
@@ -717,7 +785,7 @@ proc ::char::cell_data {cell description chains grids maximum ohms context notes
             set transition_row {}
             set slew_row {}
             foreach y $index2 {
-                set entries [entries $chain $x $y $resistance $context]
+                set entries [point $group $ohms $x $y $context]
                 lappend delay_row [expr {[dict get $entries delay] / $time}]
                 lappend transition_row [expr {[dict get $entries transition] / $time}]
                 lappend slew_row [expr {[dict get $entries slew_10_90] / $time}]
@@ -734,13 +802,13 @@ proc ::char::cell_data {cell description chains grids maximum ohms context notes
         dict set tables $key ${edge}_transition [list $index1 $index2 $transitions]
         dict set side $output $pin ${edge}_transition [list $index1 $index2 $slews]
         dict set senses $key [dict get $chain sense]
-        lappend notes [format "%-26s %-3s %-3s %-4s %5d %5d %5d %6d %6d %8.2f %6.2f" $cell $pin $output $edge \
+        lappend notes [format "%-26s %-3s %-3s %-4s %6d %5d %5d %5d %6d %6d %8.2f %6.2f" $cell $pin $output $edge [llength $group] \
             [llength $index1] [llength $index2] [expr {[llength $index1] * [llength $index2] - [setting points] ** 2}] $passes \
             $misses [expr {$worst * 1e12}] [expr {$share * 100}]]
 
         # Take the pin capacitance at the middle slew of the first grid and the lightest load
         set slew [lindex [::char::grid::geometric [setting first_slew] [lindex $index1 end] [setting points]] [expr {[setting points] / 2}]]
-        set entries [entries $chain $slew [lindex $index2 0] $resistance $context]
+        set entries [point $group $ohms $slew [lindex $index2 0] $context]
         set capacitance [expr {[dict get $entries capacitance] / $farads}]
         set in_edge [dict get $chain in_edge]
         if {[dict exists $inputs $pin $in_edge]} {
@@ -754,6 +822,7 @@ proc ::char::cell_data {cell description chains grids maximum ohms context notes
             error "$cell: pin $pin has no measured rise and fall capacitance"
         }
     }
+    set middle [expr {[setting points] / 2}]
     dict for {output function} [dict get $description outputs] {
         set timings {}
         foreach pin [dict get $description inputs] {
@@ -761,7 +830,10 @@ proc ::char::cell_data {cell description chains grids maximum ohms context notes
                 lappend timings [dict create related_pin $pin timing_sense [dict get $senses "$pin $output"] tables [dict get $tables "$pin $output"]]
             }
         }
-        dict set outputs $output [dict create function $function max_capacitance $maximum timings $timings]
+        set stated [list \
+            [lindex [::char::grid::geometric [setting first_slew] [lindex $index1 end] [setting points]] $middle] \
+            [lindex [::char::grid::geometric [setting first_load] $maximum [setting points]] $middle]]
+        dict set outputs $output [dict create function $function max_capacitance $maximum timings $timings stated $stated]
     }
     return [dict create name $cell ports [ports [file join [dict get $context netlists] $cell.spice] $cell] \
         inputs $inputs outputs $outputs slew_10_90 $side]
@@ -779,10 +851,12 @@ proc ::char::comment {library kit notes} {
         "[setting first_load] pF to max_capacitance. Intervals whose midpoints miss bilinear" \
         "interpolation by more than [expr {[setting share] * 100}]% or [expr {[setting floor] * 1e12}] ps are split, in at most [setting passes] passes." \
         "A grid that still split in the last pass is checked once more without splitting." \
+        "States counts the sensitising side states of a table, which holds their slowest" \
+        "at every point." \
         "Misses counts the checks of the written grid still outside that bound, and worst" \
         "gives the largest of them in ps and as a share of the simulated value." \
         "" \
-        [format "%-26s %-3s %-3s %-4s %5s %5s %5s %6s %6s %8s %6s" cell pin out edge slews loads added passes misses "worst ps" "%"]]
+        [format "%-26s %-3s %-3s %-4s %6s %5s %5s %5s %6s %6s %8s %6s" cell pin out edge states slews loads added passes misses "worst ps" "%"]]
     return [join [concat $lines $notes] \n]
 }
 

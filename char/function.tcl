@@ -2,37 +2,46 @@
 
 namespace eval ::char::function {}
 
-# Translate a Liberty function such as "(!A & B) | C" into a Tcl expression
-# over the array v. The operators read are ! for not, & and * for and, | and
-# + for or, and ^ for exclusive or.
-proc ::char::function::expression {text} {
-    set result ""
-    set pins {}
+# Split a Liberty function such as "(!A & B) | C" into its pin names, the
+# constants 0 and 1, and its operators: ! for not, & and * for and, | and +
+# for or, ^ for exclusive or, and parentheses.
+proc ::char::function::tokens {text} {
+    set found {}
     set rest [string trim $text]
     while {$rest ne ""} {
         if {[regexp {^\s+} $rest space]} {
             set rest [string range $rest [string length $space] end]
             continue
         }
-        if {[regexp {^[A-Za-z_][A-Za-z0-9_]*} $rest name]} {
-            append result "\$v($name)"
-            if {$name ni $pins} {
-                lappend pins $name
-            }
-        } elseif {[regexp {^[01]} $rest name]} {
-            append result $name
-        } else {
-            set name [string index $rest 0]
-            switch -- $name {
-                ! { append result "!" }
-                & - * { append result " && " }
-                | - + { append result " || " }
-                ^ { append result " ^ " }
-                ( - ) { append result $name }
-                default { error "function '$text' holds '$name', which is not read here" }
-            }
+        if {![regexp {^(?:[A-Za-z_][A-Za-z0-9_]*|[01]|[!&*|+^()])} $rest token]} {
+            error "function '$text' holds '[string index $rest 0]', which is not read here"
         }
-        set rest [string range $rest [string length $name] end]
+        lappend found $token
+        set rest [string range $rest [string length $token] end]
+    }
+    return $found
+}
+
+# Translate a Liberty function into a Tcl expression over the array v. Gives
+# the expression and the pins that it names.
+proc ::char::function::expression {text} {
+    set result ""
+    set pins {}
+    foreach token [tokens $text] {
+        if {[regexp {^[A-Za-z_]} $token]} {
+            append result "\$v($token)"
+            if {$token ni $pins} {
+                lappend pins $token
+            }
+            continue
+        }
+        switch -- $token {
+            ! { append result "!" }
+            & - * { append result " && " }
+            | - + { append result " || " }
+            ^ { append result " ^ " }
+            default { append result $token }
+        }
     }
     return [list $result $pins]
 }

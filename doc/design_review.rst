@@ -69,7 +69,13 @@ Findings of the design review
      - medium
      - The characteriser writes a ``specify`` block with one stated table
        entry, and a test checks which entry.
-     - Step 3. Until then ``[library]`` names no Verilog.
+     - ``verilog-built-entries`` (``tests/verilog.test``) finds each
+       ``specify`` delay of every built model in its table and requires that
+       it stands at the stated point and nowhere else, and
+       ``verilog-stated-entry`` checks the choice on a stand-in cell whose
+       entries all differ. ``[library]`` names the models in ``lib/verilog/``,
+       so signoff's ``liberty`` check holds each delay within its tables'
+       range in every ``signoff run`` of ``.ci/run``.
    * - 6
      - A missed accuracy class could leave CI green
      - A path class at 12% moved to a pending row that CI did not read.
@@ -107,8 +113,8 @@ Findings of the design review
      - high
      - Steps follow the ramp and the load's time constant, each arc and edge
        is its own process, and the measured time goes into the README.
-     - The README gives the measured time of the five cells of step 2 on two
-       cores. The AOI21 is measured in step 3.
+     - The README gives the measured time of the six cells on two cores, with
+       the run that measured it.
    * - 10
      - Fault builds repeat the characterisation
      - Two Liberty faults re-simulated all six cells inside ``signoff run``.
@@ -116,9 +122,10 @@ Findings of the design review
      - Every point is cached under ``build/cache/char/``, which signoff copies
        with the project.
      - ``cache-second-run`` in ``tests/cache.test`` runs the characteriser
-       with ``-cached-only`` and gets the same Liberty. The NAND2 fault builds
-       its library with ``-cached-only``, so it cannot simulate, and the X4
-       fault simulates ``inv_4`` alone. The README gives both builds' times.
+       with ``-cached-only`` and gets the same Liberty. The NAND2 and AOI21
+       faults build their library with ``-cached-only``, so they cannot
+       simulate, and the X4 fault simulates ``inv_4`` alone. The README gives
+       each build's time.
    * - 11
      - The 5% stage budget is spent twice, and paths get a false floor
      - Interpolation at 2.5% and EDM at 3.6% give 6.1% before the driver.

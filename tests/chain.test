@@ -54,13 +54,60 @@ namespace eval ::test::chain {
             [regexp -all -inline {vside_\S+ \S+ 0 \S+} [dict get [lindex $nand 2] template]]
     } {4 {{vside_b b 0 1.8}} {{vside_a a 0 1.8}}}
 
-    test chain-many-states {an arc with more than one sensitising side state is refused} -body {
+    # Give the chains of a stand-in AOI21 netlist
+    proc a21oi {} {
+        variable kit
+        variable context
         set netlists [file join $::root build test chain]
+        file mkdir $netlists
         set channel [open [file join $netlists test_a21oi.spice] w]
         puts $channel ".subckt test_a21oi A1 A2 B1 VGND VNB VPB VPWR Y\n.ends"
         close $channel
         ::char::chains test_a21oi {inputs {A1 A2 B1} outputs {Y "(!((A1&A2) | B1))"}} $kit [dict merge $context [dict create netlists $netlists]]
-    } -returnCodes error -result {test_a21oi: B1 to Y has 3 sensitising side states, and only one is characterised yet}
+    }
+
+    test chain-side-states {each side state of the AOI21's B1 arc is a chain of its own, with its own sources, name and key, and all share the arc's table} {
+        set b1 [lmap chain [a21oi] {
+            if {[dict get $chain pin] ne "B1" || [dict get $chain out_edge] ne "fall"} continue
+            set chain
+        }]
+        set digests [lsort -unique [lmap chain $b1 {dict get $chain digest}]]
+        list [llength [a21oi]] [llength $digests] [lsort -unique [lmap chain $b1 {dict get $chain table}]] \
+            [lmap chain $b1 {dict get $chain name}] \
+            [lmap chain $b1 {regexp -all -inline {vside_\S+ \S+ 0 \S+} [dict get $chain template]}]
+    } {10 3 {{test_a21oi B1 rise Y fall}} {{test_a21oi B1 rise Y fall at A1=0 A2=0} {test_a21oi B1 rise Y fall at A1=1 A2=0} {test_a21oi B1 rise Y fall at A1=0 A2=1}} {{{vside_a1 a1 0 0} {vside_a2 a2 0 0}} {{vside_a1 a1 0 1.8} {vside_a2 a2 0 0}} {{vside_a1 a1 0 0} {vside_a2 a2 0 1.8}}}}
+
+    test chain-one-state-name {an arc with one sensitising side state keeps the table's name for its chain} {
+        set a1 [lindex [a21oi] 0]
+        list [dict get $a1 name] [dict get $a1 table] [dict get $a1 folder]
+    } {{test_a21oi A1 fall Y rise} {test_a21oi A1 fall Y rise} test_a21oi/A1-Y-rise}
+
+    test chain-state-folders {each side state runs in its own folder} {
+        lsort [lmap chain [a21oi] {dict get $chain folder}]
+    } {test_a21oi/A1-Y-fall test_a21oi/A1-Y-rise test_a21oi/A2-Y-fall test_a21oi/A2-Y-rise test_a21oi/B1-Y-fall-A1=0-A2=0 test_a21oi/B1-Y-fall-A1=0-A2=1 test_a21oi/B1-Y-fall-A1=1-A2=0 test_a21oi/B1-Y-rise-A1=0-A2=0 test_a21oi/B1-Y-rise-A1=0-A2=1 test_a21oi/B1-Y-rise-A1=1-A2=0}
+
+    # Slowest side state of a table point
+    test chain-slowest-both-orders {each quantity takes its largest value over the states, whichever state comes first} {
+        set first {delay 2e-11 transition 5e-11 slew_10_90 7e-11 capacitance 2e-15}
+        set second {delay 3e-11 transition 4e-11 slew_10_90 8e-11 capacitance 1e-15}
+        list [::char::slowest [list $first $second]] [::char::slowest [list $second $first]]
+    } {{delay 3e-11 transition 5e-11 slew_10_90 8e-11 capacitance 2e-15} {delay 3e-11 transition 5e-11 slew_10_90 8e-11 capacitance 2e-15}}
+
+    test chain-slowest-three {the slowest of three states is found in the middle} {
+        dict get [::char::slowest {{delay 1} {delay 3} {delay 2}}] delay
+    } 3
+
+    test chain-slowest-none {a table point without a measured state fails} -body {
+        ::char::slowest {}
+    } -returnCodes error -result {a table point has no measured side state}
+
+    test chain-slowest-missing {a state that lacks a quantity fails} -body {
+        ::char::slowest {{delay 1 transition 2} {delay 2}}
+    } -returnCodes error -match glob -result {side states measured delay against delay transition}
+
+    test chain-slowest-garbled {a state with a value that is not a number fails} -body {
+        ::char::slowest {{delay 1} {delay 2x}}
+    } -returnCodes error -match glob -result {*delay as '2x', which is not a number}
 
     # Fill the tables from stand-in measurements that tell every quantity and edge apart
     proc stand_in {body} {
@@ -98,6 +145,51 @@ namespace eval ::test::chain {
             lappend found 10_90_$kind [format %.4f [lindex [dict get $data slew_10_90 Y A $kind] 2 0 0]]
         }
         set loads [lmap {edge farads} [dict get $data inputs A] {list $edge [format %.4f $farads]}]
-        list $found $loads [dict get $data outputs Y max_capacitance] [lmap note $notes {lrange $note 0 5}]
-    } {{cell_rise 0.0105 rise_transition 0.0315 cell_fall 0.0210 fall_transition 0.0420 10_90_rise_transition 0.0735 10_90_fall_transition 0.0840} {{fall 0.0060} {rise 0.0050}} 0.1 {{sky130_fd_sc_hd__inv_1 A Y rise 2 2} {sky130_fd_sc_hd__inv_1 A Y fall 2 2}}}
+        list $found $loads [dict get $data outputs Y max_capacitance] [lmap note $notes {lrange $note 0 6}]
+    } {{cell_rise 0.0105 rise_transition 0.0315 cell_fall 0.0210 fall_transition 0.0420 10_90_rise_transition 0.0735 10_90_fall_transition 0.0840} {{fall 0.0060} {rise 0.0050}} 0.1 {{sky130_fd_sc_hd__inv_1 A Y rise 1 2 2} {sky130_fd_sc_hd__inv_1 A Y fall 1 2 2}}}
+}
+
+namespace eval ::test::chain {
+    # Fill the tables from stand-in measurements in which a different side
+    # state is slowest at different points, and the delay and the transition
+    # of one point can come from different states. The state's weight is the
+    # A1 level plus twice the A2 level.
+    proc stand_in_states {body} {
+        rename ::char::entries ::test::chain::entries
+        proc ::char::entries {chain slew load ohms context} {
+            set state [dict get $chain state]
+            set weight [expr {([dict exists $state A1] ? [dict get $state A1] : 0) + 2 * ([dict exists $state A2] ? [dict get $state A2] : 0)}]
+            dict create delay [expr {($slew * (1 + $weight) + $load * (3 - $weight)) * 1e-9}] \
+                transition [expr {($load * 2 * (1 + $weight) + $slew * (3 - $weight)) * 1e-9}] \
+                slew_10_90 [expr {($slew + $load) * (1 + $weight) * 1e-9}] \
+                capacitance [expr {(1 + $weight) * 1e-15}]
+        }
+        try {
+            return [uplevel 1 $body]
+        } finally {
+            rename ::char::entries {}
+            rename ::test::chain::entries ::char::entries
+        }
+    }
+
+    test chain-tables-slowest {a table of several side states holds the slowest of them at each point, quantity by quantity} {
+        set chains [a21oi]
+        set grids [dict create]
+        set ohms [dict create]
+        foreach chain $chains {
+            dict set grids [dict get $chain table] {index1 {0.01 1.5} index2 {0.0005 0.1} passes 1 misses 0 worst {0 0}}
+            dict set ohms [dict get $chain name] 1000
+        }
+        set notes {}
+        set a21oi_context [dict merge $context [dict create netlists [file join $::root build test chain]]]
+        set data [stand_in_states {::char::cell_data test_a21oi {inputs {A1 A2 B1} outputs {Y "(!((A1&A2) | B1))"}} $chains $grids 0.1 $ohms $a21oi_context notes}]
+        set timing [lindex [dict get $data outputs Y timings] 2]
+        set found [list [dict get $timing related_pin]]
+        foreach kind {cell_fall fall_transition} {
+            lappend found $kind [lmap row [lindex [dict get $timing tables $kind] 2] {lmap value $row {format %.4f $value}}]
+        }
+        lappend found 10_90 [lmap row [lindex [dict get $data slew_10_90 Y B1 fall_transition] 2] {lmap value $row {format %.4f $value}}]
+        set loads [lmap {edge farads} [dict get $data inputs B1] {list $edge [format %.4f $farads]}]
+        list $found $loads [lmap note $notes {lrange $note 0 4}]
+    } {{B1 cell_fall {{0.0305 0.3100} {4.5005 4.6000}} fall_transition {{0.0310 0.6100} {4.5010 4.7000}} 10_90 {{0.0315 0.3300} {4.5015 4.8000}}} {{fall 0.0030} {rise 0.0030}} {{test_a21oi A1 Y rise 1} {test_a21oi A1 Y fall 1} {test_a21oi A2 Y rise 1} {test_a21oi A2 Y fall 1} {test_a21oi B1 Y rise 3} {test_a21oi B1 Y fall 3}}}
 }

@@ -114,7 +114,7 @@ namespace eval ::test::grid {
     # surface is quadratic in slew, so the final check still misses, and the
     # two surfaces put the largest miss and the largest share of the
     # simulated value first in one and last in the other.
-    proc densify {surface} {
+    proc densify {surface {chains {{name test table test cell test}}} {ohms {test 1000}}} {
         set saved $::char::settings
         set ::char::settings [dict merge $::char::settings {points 2 passes 1}]
         rename ::char::simulate ::test::grid::simulate
@@ -123,7 +123,7 @@ namespace eval ::test::grid {
         proc ::char::entries [list chain slew load ohms context] [list \
             expr "\[dict create delay \[expr {($surface) * 1e-9}\] transition \[expr {($surface) * 1e-9}\]\]"]
         try {
-            set grids [::char::densify [list [dict create name test cell test]] 0.1 {test 1000} {default_max_transition 1.5} {}]
+            set grids [::char::densify $chains 0.1 $ohms {default_max_transition 1.5} {}]
             set grid [dict get $grids test]
             lassign [dict get $grid worst] worst share
             return [list [dict get $grid passes] [dict get $grid index1] [dict get $grid index2] [dict get $grid misses] \
@@ -148,4 +148,11 @@ namespace eval ::test::grid {
     test grid-final-check-within {a grid within its bound after its passes needs no final check} {
         densify {1 + $slew + 2 * $load}
     } {1 {0.01 1.5} {0.0005 0.1} 0 0.00 0.00}
+
+    # Each side state alone is a plane, which needs no splitting, but the
+    # slowest of the two bends where they cross, at a slew of 0.755 ns.
+    test grid-states-slowest {a table of two side states is split where their slowest bends} {
+        densify {[dict get $chain name] eq "high" ? 1 + $slew : 2.51 - $slew} \
+            {{name low table test cell test} {name high table test cell test}} {low 1000 high 1000}
+    } {1 {0.01 0.755 1.5} {0.0005 0.1} 0 0.00 0.00}
 }

@@ -205,7 +205,7 @@ namespace eval ::test::liberty {
             }
         }
         list $count $wrong
-    } {24 {}}
+    } {36 {}}
 
     # Measure every cell again at max_capacitance and just past it, with a
     # fresh cache and a step from another drive resistance. The resistance

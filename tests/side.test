@@ -226,8 +226,9 @@ namespace eval ::test::side {
 
     # Read every entry of the built tables back from the measurement cache.
     # The drive resistances come from the cached search, so each point's key
-    # is that of the run, and nothing is simulated. An entry may differ by
-    # half the last digit that the files write.
+    # is that of the run, and nothing is simulated. A table of several side
+    # states must hold the slowest of their cached measurements. An entry may
+    # differ by half the last digit that the files write.
     test side-measured {every delay, transition and 10-90 entry of the built files equals its cached measurement} -body {
         set context [::char::context $header [dict create cached_only 1]]
         set tables [liberty $built]
@@ -238,27 +239,32 @@ namespace eval ::test::side {
         foreach cell [dict keys $::char::cells] {
             set chains [::char::chains $cell [dict get $::char::cells $cell] $header $context]
             lassign [::char::search $chains $header $context] maximum ohms
-            foreach chain $chains {
+            dict for {table group} [::char::groups $chains] {
+                set chain [lindex $group 0]
                 set edge [dict get $chain out_edge]
                 set where [list $cell [dict get $chain output] [dict get $chain pin]]
                 set delays [dict get $tables {*}$where cell_$edge]
                 set transitions [dict get $tables {*}$where ${edge}_transition]
                 set slews [dict get $side {*}$where ${edge}_transition]
-                set resistance [dict get $ohms [dict get $chain name]]
                 set requests {}
-                foreach x [dict get $delays index_1] {
-                    foreach y [dict get $delays index_2] {
-                        lappend requests [list $chain [::char::grid::number $x] [::char::grid::number $y] $resistance]
+                foreach state $group {
+                    foreach x [dict get $delays index_1] {
+                        foreach y [dict get $delays index_2] {
+                            lappend requests [list $state [::char::grid::number $x] [::char::grid::number $y] [dict get $ohms [dict get $state name]]]
+                        }
                     }
                 }
                 ::char::simulate $requests "$cell read back" readback $context
                 foreach x [dict get $delays index_1] delay_row [dict get $delays values] transition_row [dict get $transitions values] slew_row [dict get $slews values] {
                     foreach y [dict get $delays index_2] delay $delay_row transition $transition_row slew $slew_row {
-                        set entries [::char::entries $chain [::char::grid::number $x] [::char::grid::number $y] $resistance $context]
+                        set measured [lmap state $group {
+                            ::char::entries $state [::char::grid::number $x] [::char::grid::number $y] [dict get $ohms [dict get $state name]] $context
+                        }]
                         foreach {name written} [list delay $delay transition $transition slew_10_90 $slew] {
                             incr count
-                            if {abs($written * $seconds - [dict get $entries $name]) > 0.51e-10 * $seconds} {
-                                lappend wrong "$where $edge $name at ($x, $y): $written against [dict get $entries $name]"
+                            set slowest [tcl::mathfunc::max {*}[lmap entries $measured {dict get $entries $name}]]
+                            if {abs($written * $seconds - $slowest) > 0.51e-10 * $seconds} {
+                                lappend wrong "$where $edge $name at ($x, $y): $written against $slowest"
                             }
                         }
                     }

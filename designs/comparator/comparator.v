@@ -1,0 +1,13 @@
+// 4-bit magnitude comparator
+
+module comparator (a, b, greater, equal, less);
+    input [3:0] a;
+    input [3:0] b;
+    output greater;
+    output equal;
+    output less;
+
+    assign greater = a > b;
+    assign equal = a == b;
+    assign less = a < b;
+endmodule

@@ -1,0 +1,18 @@
+// sky130_fd_sc_hd__inv_1: function and one delay for each arc
+// Written by char/characterise.tcl from the project's ngspice runs. Do not edit.
+// The delays to Y are the cell_rise and cell_fall entries of jetra_sky130_tt_025C_1v80 at
+// input_net_transition 0.122474 and total_output_net_capacitance 0.00940479, in the
+// library's units, the middle point of the starting grid on each axis.
+
+`timescale 1ns / 1fs
+
+module sky130_fd_sc_hd__inv_1 (A, Y);
+    input A;
+    output Y;
+
+    assign Y = (~A);
+
+    specify
+        (A => Y) = (0.1109490000, 0.0821016000);
+    endspecify
+endmodule

@@ -2,7 +2,7 @@
 
 Jetra is a stage delay calculator for RC nets driven by standard cells. It will run as a Tcl 8.6 package inside OpenSTA's `sta` and compute sink delays and slews with the exponential delay metric. Its driving cells are the project's own sky130 cells, written as transistor netlists and characterised with ngspice into NLDM Liberty.
 
-This release holds the characteriser and five of the six driving cells, `sky130_fd_sc_hd__inv_1`, `inv_2`, `inv_4`, `inv_8` and `nand2_1`, at the typical corner. It writes the Liberty `build/lib/jetra_sky130_tt_025C_1v80.lib` and, beside it, a side table of 10-90 output slews. The AOI21, the Verilog models, the calculator and the studies are not built yet, and each stands as a row of `signoff/pending`.
+This release holds the characteriser and the six driving cells, `sky130_fd_sc_hd__inv_1`, `inv_2`, `inv_4`, `inv_8`, `nand2_1` and `a21oi_1`, at the typical corner. It writes the Liberty `build/lib/jetra_sky130_tt_025C_1v80.lib`, a side table of 10-90 output slews beside it, and a Verilog model of each cell in `build/verilog/`. A 4-bit magnitude comparator in `designs/` is mapped onto the Liberty by Yosys and proved equal to its RTL. The calculator and the studies are not built yet, and each stands as a row of `signoff/pending`.
 
 ## What you need
 
@@ -11,7 +11,7 @@ This release holds the characteriser and five of the six driving cells, `sky130_
 | `tclsh` 8.6 with tcllib | the characteriser and the tests |
 | `ngspice` 45 | every simulation |
 | the sky130A kit under `$PDK_ROOT` | device models and the header of the kit's Liberty |
-| `sta` (OpenSTA) and `yosys` | read the Liberty during sign-off |
+| `sta` (OpenSTA) and `yosys` | read the Liberty during sign-off, and `yosys` maps the comparator and proves it |
 | `signoff` | the project's sign-off command |
 | `make`, `stdbuf` (coreutils) | the two commands and the runner |
 
@@ -28,7 +28,7 @@ You set up and run everything with two commands from the project's root.
 | `make` | checks the tools and characterises the library and its side table into `build/lib/` |
 | `make test` | builds the library if needed, then runs `tests/all.tcl`, which ends with `N passed, N failed` |
 
-`make signoff` runs `signoff run signoff/jetra.toml` on the built library. `make JOBS=N` sets the number of ngspice processes that run at once. It defaults to the number of cores. The Makefile sets `PDK_ROOT` to `/opt/pdk` where you have not set it.
+`make signoff` runs `signoff run signoff/jetra.toml` on the built library. `make map` maps the comparator again onto the committed Liberty, as described under [Mapping a design](#mapping-a-design). `make JOBS=N` sets the number of ngspice processes that run at once. It defaults to the number of cores. The Makefile sets `PDK_ROOT` to `/opt/pdk` where you have not set it.
 
 A second `make` on an unchanged tree simulates nothing. Every point's measurements are kept under `build/cache/char/`, so the characteriser finds each of them again, and `make` itself sees the library as up to date.
 
@@ -39,6 +39,7 @@ You can also run the characteriser directly, with `PDK_ROOT` set.
 | `-jobs N` | ngspice processes at once |
 | `-cells LIST` | characterise only these cells of `char/cells.tcl` |
 | `-out FILE` | write the Liberty here instead of `build/lib/`, and the side table beside it |
+| `-verilog DIR` | write the Verilog models here instead of `build/verilog/` |
 | `-cache DIR`, `-runs DIR` | the measurement cache and the run folders |
 | `-cached-only` | fail instead of simulating a point that the cache lacks |
 
@@ -53,12 +54,13 @@ Each cell is a netlist in `cells/` written from `sky130_fd_pr__nfet_01v8` and `s
 | `sky130_fd_sc_hd__inv_4` | `Y = !A` | nfet and pfet of 4 fingers |
 | `sky130_fd_sc_hd__inv_8` | `Y = !A` | nfet and pfet of 8 fingers |
 | `sky130_fd_sc_hd__nand2_1` | `Y = !(A & B)` | series nfets 0.65/0.15 with A next to Y, parallel pfets 1.00/0.15 |
+| `sky130_fd_sc_hd__a21oi_1` | `Y = !((A1 & A2) \| B1)` | series nfets 0.65/0.15 for A1 (next to Y) and A2 beside an nfet for B1, parallel pfets 1.00/0.15 for A1 and A2 in series with a pfet for B1 |
 
-The inverters write their fingers as one device with `nf` fingers, so a diffusion that two fingers share is counted once. The NAND2's devices each carry their own diffusion, as a schematic netlist of the kit does. Its arc from A is simulated with B held high, and its arc from B with A held high.
+The inverters write their fingers as one device with `nf` fingers, so a diffusion that two fingers share is counted once. The NAND2's and the AOI21's devices each carry their own diffusion, as a schematic netlist of the kit does.
 
 The characteriser reads the units, thresholds, derate, nominal conditions, operating conditions and `default_max_transition` from the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` and writes them unchanged into its own header. It also copies the kit's voltage maps of the four supplies that the cells use, `VGND`, `VNB`, `VPB` and `VPWR`. The input edge is a straight ramp whose full swing lasts the 20-80 slew divided by 0.6.
 
-A chain is one input pin, output pin and output edge of a cell. Each chain runs as one ngspice process per pass, from the deck template `char/templates/arc.sp`, which loads the models once and loops over its points with `alter`, `tran`, `meas` and `echo`. Every transient sets its stop time and maximum step from the input ramp and the load's time constant. A point whose transient aborts runs once more with a step four times smaller, and a point that aborts twice, a failed measure, an error line or a missing result stops the run with the cell, arc and point named.
+A chain is one input pin, output pin, output edge and side state of a cell. Each chain runs as one ngspice process per pass, from the deck template `char/templates/arc.sp`, which loads the models once and loops over its points with `alter`, `tran`, `meas` and `echo`. Every transient sets its stop time and maximum step from the input ramp and the load's time constant. A point whose transient aborts runs once more with a step four times smaller, and a point that aborts twice, a failed measure, an error line or a missing result stops the run with the cell, arc and point named.
 
 | Liberty item | measured as |
 |---|---|
@@ -75,6 +77,20 @@ Each table starts on a 7 by 7 grid, geometric in `input_net_transition` from 0.0
 
 A point's cache key is the SHA-256 of the deck header, the cell netlist, the point's lines under both step settings, `.spiceinit`, `ngspice --version`, the `ngspice` executable, the model files that the `tt` section includes and the kit's `nodeinfo.json`. A change to any of them simulates the point again. The project's own folder is not in the key, so a copy of the project finds the same entries.
 
+## Side states
+
+An arc of a multi-input cell is simulated at every side state that makes it sensitive, that is every level of the other inputs at which the output follows the pin. The characteriser finds these states from the function.
+
+| arc | side states simulated |
+|---|---|
+| NAND2 `A` to `Y` | `B` high |
+| NAND2 `B` to `Y` | `A` high |
+| AOI21 `A1` to `Y` | `A2` high, `B1` low |
+| AOI21 `A2` to `Y` | `A1` high, `B1` low |
+| AOI21 `B1` to `Y` | `A1` and `A2` low, `A1` high alone, `A2` high alone |
+
+Each state of an arc and edge runs as a chain of its own. The arc's table holds, at every point, the largest delay over its states, and its transition table and its 10-90 side table likewise hold their largest values, each taken on its own. The splitting rule and its final check work on these slowest values, so a grid is split where the slowest state changes. The pin capacitances are the largest over the states too. The tables carry no `when`, and signoff's `arcs` check requires such a table to give the slowest state that it allows. The Liberty's header comment gives the number of states of each table.
+
 ## The 10-90 side table
 
 The Liberty holds output slews only between its own thresholds, 20% and 80%. The calculator also needs the 10-90 slew, which cannot be derived from the 20-80 one, so the characteriser writes the 10% to 90% time of every table point, from the same runs, into `build/lib/jetra_sky130_tt_025C_1v80.slew_10_90.tcl`. The file is a Tcl dict after its comment lines.
@@ -87,6 +103,31 @@ The Liberty holds output slews only between its own thresholds, 20% and 80%. The
 | `cells` | cell, output pin, related pin, then `rise_transition` and `fall_transition`, each a dict of `index_1`, `index_2` and `values` |
 
 Each table has the indexes of the Liberty table of the same cell, pins and name, and its values are in the library's time unit, not derated. `::char::side::read` in `char/side.tcl` reads the file and fails on a garbled dict, an unknown key, a missing table or a row that does not fit its indexes. A side table whose `liberty_sha256` is not that of the Liberty beside it is from another build, and the tests fail on it.
+
+## Verilog models
+
+The characteriser writes a Verilog model of each cell into `build/verilog/CELL.v`, and the committed copies are in `lib/verilog/`. A model has the cell's signal ports in netlist order, without the supplies, an `assign` of the Liberty function, and a `specify` block with one path for each timing arc.
+
+Each path's rise and fall delays are one stated entry of the arc's `cell_rise` and `cell_fall` tables, the entry at the middle point of the starting 7 by 7 grid on each axis. That point is an `input_net_transition` of 0.122474 ns and the `total_output_net_capacitance` that lies geometrically midway between 0.5 fF and the output's `max_capacitance`. Splitting only adds points, so every table of the output holds it. The delay is written exactly as the Liberty writes the entry, and each model's header comment names the point. Signoff's `liberty` check requires each `specify` delay to lie within its tables' range, and `verilog-built-entries` in `tests/verilog.test` finds each delay in its table and requires that it stands at the stated point and nowhere else.
+
+## Mapping a design
+
+`designs/comparator/comparator.v` is a 4-bit magnitude comparator with the outputs `greater`, `equal` and `less`. The Yosys script `designs/comparator/map.ys` reads it, runs `synth -flatten` and maps it with `abc -liberty` onto the committed sample `lib/jetra_sky130_tt_025C_1v80.lib`, then writes the mapped netlist `designs/comparator/comparator.mapped.v`, which is committed. `make map` runs the script again.
+
+ABC's default script for a Liberty maps with `&nf`, which crashed with a segmentation fault on this library. It crashed in the same way on the kit's own Liberty limited to `inv_1`, `nand2_1` and `a21oi_1`, and ran once the kit's `buf_1` was added, so the cause appears to be the missing buffer. The script therefore passes ABC its default script with `map` in place of `&nf`.
+
+Yosys 0.69 keeps ABC's converted copy of a Liberty under `TMPDIR`, keyed by the file's path alone. After a cell of a library was renamed in place, ABC still mapped onto the old name. `make map` and the tests therefore give each Yosys run a fresh `TMPDIR` of its own.
+
+The counts below are those of the committed netlist, which `make map` wrote and `mapping-again` in `tests/mapping.test` writes again on every test run.
+
+| cell | instances in the mapped comparator |
+|---|---|
+| `sky130_fd_sc_hd__inv_1` | 16 |
+| `sky130_fd_sc_hd__nand2_1` | 17 |
+| `sky130_fd_sc_hd__a21oi_1` | 3 |
+| all | 36 |
+
+The cells have no layout, so the Liberty gives them no `area`. `tests/mapping.test` reads the mapped netlist with Yosys against the Liberty and fails on any cell type that the Liberty lacks. It then proves the netlist equal to the RTL with a miter and Yosys's SAT solver, with the cells' functions taken from the Verilog models in `lib/verilog/`, and maps the RTL again to check that the committed script gives the committed netlist.
 
 ## Results
 
@@ -125,27 +166,30 @@ The two fault builds run side by side inside `signoff run`.
 |---|---|
 | `header.test` | the kit header's values and units, and a header that lacks each key or garbles a unit |
 | `function.test` | arcs, side states and senses from Liberty functions |
-| `chain.test` | each chain's thresholds, ramp, step, stop time and sources under a header with unequal rise and fall thresholds, the NAND2's side inputs, and the tables, side tables included, that its measurements fill |
+| `chain.test` | each chain's thresholds, ramp, step, stop time and sources under a header with unequal rise and fall thresholds, the side inputs of the NAND2 and of each AOI21 state, the slowest of unequal states in both orders, and the tables, side tables included, that the measurements fill, with a different state slowest at different points |
 | `measure.test` | the measures in ngspice on known waveforms, just past and just short of each threshold, and logs that are missing, failed, aborted or garbled |
-| `grid.test` | bilinear interpolation off the grid and in the last interval, the splitting rule just past and just inside 1% and 0.5 ps, and the final check's count and worst of its misses, found first and last |
+| `grid.test` | bilinear interpolation off the grid and in the last interval, the splitting rule just past and just inside 1% and 0.5 ps, the final check's count and worst of its misses, found first and last, and a split where the slowest of two side states bends |
 | `search.test` | the `max_capacitance` bracket, a load just past it, and the worst of unequal curves in both orders |
 | `cache.test` | keys that change with a measure, step, option, model line, netlist, `.spiceinit` or ngspice version, and a second run that simulates nothing |
 | `run.test` | the runner's worker limit, logs and statuses, and the abort rerun, a crash and an exit status with a stand-in simulator |
 | `capacitance.test` | a known 2 fF capacitor measured by the same bench within 1% |
 | `liberty.test` | the writer, the table reader on garbled, repeated and malformed tables, the written library's header and the grids of every cell, and each cell's `max_capacitance` against a second simulation |
-| `side.test` | the side table's writer and reader, the comparison just past 1% and 0.5 ps in both orders, each side table's indexes, SHA-256 and units against the Liberty beside it, every written entry against the cached measurement, and the committed side table against the rebuilt one within 1% or 0.5 ps at every entry |
+| `side.test` | the side table's writer and reader, the comparison just past 1% and 0.5 ps in both orders, each side table's indexes, SHA-256 and units against the Liberty beside it, every written entry against the cached measurement, the slowest of its states where it has several, and the committed side table against the rebuilt one within 1% or 0.5 ps at every entry |
+| `verilog.test` | the Verilog writer's ports, function and chosen entries on a stand-in cell, a table that lacks the point, and each delay of every built model found at the stated point of its table |
+| `mapping.test` | the mapped comparator's cell types against the Liberty, the SAT proof against the RTL, a foreign or undefined cell, a missing or cut netlist, a netlist with two outputs swapped, and the committed script mapping the RTL again |
 | `waveform.test` | one `inv_1` point of each edge run again, its output read sample by sample, and its 10-90 and 20-80 slews against the side table and the Liberty within 0.5% |
 
 ## Sign-off
 
-`signoff/jetra.toml` includes the locked `signoff/jetra.limits.toml`, gives the tt corner its Liberty, names the cells and their netlists in `[library]`, and holds the committed sample `lib/jetra_sky130_tt_025C_1v80.lib` to the rebuilt one within 1% or 0.5 ps with `[[rebuilt]]`. The committed sample and its side table are written by the characteriser and say so in their header comments. After a change that moves the tables, you copy both built files from `build/lib/` over them. `[[rebuilt]]` names only the Liberty, and `side-rebuilt` in `tests/side.test` holds the side table to the same bound.
+`signoff/jetra.toml` includes the locked `signoff/jetra.limits.toml`, gives the tt corner its Liberty, and names the cells, their netlists and their committed Verilog models in `[library]`. With `[[rebuilt]]` it holds the committed sample `lib/jetra_sky130_tt_025C_1v80.lib` to the rebuilt one within 1% or 0.5 ps, and each model in `lib/verilog/` to the rebuilt one text for text. The committed sample, its side table and the models are written by the characteriser and say so in their header comments. After a change that moves the tables, you copy the built files from `build/lib/` and `build/verilog/` over them. `[[rebuilt]]` does not name the side table, and `side-rebuilt` in `tests/side.test` holds it to the Liberty's bound.
 
-Two planted faults are patches in `tests/faults/`, each applied by `signoff` to a copy of the project. The `arcs` check sees a table only at the points that it draws, within 5% or 2 ps, so a fault that moves a table by a few percent can pass it. Both faults therefore name `rebuilt`, which compares every entry of the committed sample.
+Three planted faults are patches in `tests/faults/`, each applied by `signoff` to a copy of the project. The `arcs` check sees a table only at the points that it draws, within 5% or 2 ps, so a fault that moves a table by a few percent can pass it. The two faults that move tables therefore name `rebuilt`, which compares every entry of the committed sample. The wrong timing sense leaves every table as it was, and signoff's `liberty` check finds a sense that does not fit the function.
 
 | fault | patch touches | build in the copy | caught by |
 |---|---|---|---|
 | `nand2_rise_fall_swapped` | the Liberty writer swaps the whole rise and fall groups of the NAND2's A arc | `tclsh char/characterise.tcl -cached-only`, which fails rather than simulate | `rebuilt` |
 | `inv_4_length_doubled` | the `inv_4` pull-down nfet at l = 0.30 | `tclsh char/characterise.tcl`, which simulates `inv_4` alone | `rebuilt` |
+| `a21oi_timing_sense` | the Liberty writer gives the AOI21's B1 arc `positive_unate` | `tclsh char/characterise.tcl -cached-only` | `liberty` |
 
 `signoff/pending` lists what is not met or not built yet. CI prints it, and fails if a row there names signoff's `arcs` or `reference` check or an accuracy row.
 
@@ -158,8 +202,9 @@ Two planted faults are patches in `tests/faults/`, each applied by `signoff` to 
 | path | contents |
 |---|---|
 | `cells/` | the cell netlists |
-| `char/` | the characteriser, its deck templates and the Liberty writer |
-| `lib/` | the committed Liberty sample and its 10-90 side table |
+| `char/` | the characteriser, its deck templates, and the Liberty and Verilog writers |
+| `lib/` | the committed Liberty sample, its 10-90 side table and the Verilog models in `verilog/` |
+| `designs/` | the comparator's RTL, its Yosys script and mapped netlist, and `mapping.tcl` with the checks of a mapped netlist |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `tests/` | the tests, their stand-in simulator, `cases/` with the test capacitor and `faults/` with the planted faults |
 | `doc/design_review.rst` | each finding of the design review with the test or run that covers it |
