@@ -33,11 +33,9 @@ test: lib
 signoff: lib
 	signoff run signoff/jetra.toml
 
-# Map the comparator onto the committed Liberty. Each run gets a TMPDIR of
-# its own, because Yosys keys its ABC copy of a Liberty by the path alone.
+# Map the comparator onto the committed Liberty
 map:
-	@folder=$$(mktemp -d /tmp/yosys.XXXXXX) && TMPDIR=$$folder yosys -q -s designs/comparator/map.ys; \
-		status=$$?; rm -rf $$folder; exit $$status
+	tclsh designs/mapping.tcl
 
 clean:
 	rm -rf build

@@ -237,7 +237,7 @@ proc ::char::slowest {measured} {
             error "side states measured [lsort [dict keys $entries]] against $quantities"
         }
         dict for {quantity value} $entries {
-            if {![string is double -strict $value]} {
+            if {![::char::liberty::decimal $value]} {
                 error "side state measured $quantity as '$value', which is not a number"
             }
             if {![dict exists $result $quantity] || $value > [dict get $result $quantity]} {
@@ -512,16 +512,17 @@ proc ::char::worst {loads pass} {
 # several side states simulates each of them at every point and is split on
 # their slowest. A grid that still splits in the last pass is checked once
 # more, without splitting, so every table's remaining misses are measured.
-# Gives for each table a dict of index1, index2, done, passes, misses (the
-# checks of the final grid outside the bound) and worst ({seconds fraction},
-# the largest miss and the largest share of its simulated value among them).
+# Gives for each table a dict of index1, index2, starting (the two indexes of
+# the starting grid), done, passes, misses (the checks of the final grid
+# outside the bound) and worst ({seconds fraction}, the largest miss and the
+# largest share of its simulated value among them).
 proc ::char::densify {chains maximum ohms header context} {
     set slews [::char::grid::geometric [setting first_slew] [::char::header::number $header default_max_transition] [setting points]]
     set loads [::char::grid::geometric [setting first_load] $maximum [setting points]]
     set groups [groups $chains]
     set grids [dict create]
     foreach table [dict keys $groups] {
-        dict set grids $table [dict create index1 $slews index2 $loads done 0 passes 0 misses 0 worst {0 0}]
+        dict set grids $table [dict create index1 $slews index2 $loads starting [list $slews $loads] done 0 passes 0 misses 0 worst {0 0}]
     }
     set cell [dict get [lindex $chains 0] cell]
 
@@ -689,12 +690,14 @@ proc ::char::main {arguments} {
     set comment [comment $library $kit $notes]
     set side [::char::side::path $out]
     set text [::char::liberty::text $library $header $written $comment]
-    write $out $text
-    write $side [::char::side::text $library $header $written [file tail $out] $text]
+    set side_text [::char::side::text $library $header $written [file tail $out] $text]
     set time_unit [string trim [dict get $header time_unit] {"}]
     set supplies [dict keys [::char::header::supplies $header]]
-    foreach cell $written {
-        write [file join $models [dict get $cell name].v] [::char::verilog::text $cell $library $time_unit $supplies]
+    set model_texts [lmap cell $written {::char::verilog::text $cell $library $time_unit $supplies}]
+    write $out $text
+    write $side $side_text
+    foreach cell $written model_text $model_texts {
+        write [file join $models [dict get $cell name].v] $model_text
     }
     say "wrote $out, $side and [llength $written] Verilog models in $models"
     say "[dict get $counts simulated] points simulated, [dict get $counts cached] from the cache, in [format %.1f $seconds] s"
@@ -806,8 +809,10 @@ proc ::char::cell_data {cell description chains grids maximum ohms context notes
             [llength $index1] [llength $index2] [expr {[llength $index1] * [llength $index2] - [setting points] ** 2}] $passes \
             $misses [expr {$worst * 1e12}] [expr {$share * 100}]]
 
-        # Take the pin capacitance at the middle slew of the first grid and the lightest load
-        set slew [lindex [::char::grid::geometric [setting first_slew] [lindex $index1 end] [setting points]] [expr {[setting points] / 2}]]
+        # Take the pin capacitance at the middle slew of the starting grid and the lightest load
+        lassign [dict get $grids $table starting] starting1 starting2
+        set slew [lindex $starting1 [expr {[llength $starting1] / 2}]]
+        dict set stated $output [list $slew [lindex $starting2 [expr {[llength $starting2] / 2}]]]
         set entries [point $group $ohms $slew [lindex $index2 0] $context]
         set capacitance [expr {[dict get $entries capacitance] / $farads}]
         set in_edge [dict get $chain in_edge]
@@ -822,7 +827,6 @@ proc ::char::cell_data {cell description chains grids maximum ohms context notes
             error "$cell: pin $pin has no measured rise and fall capacitance"
         }
     }
-    set middle [expr {[setting points] / 2}]
     dict for {output function} [dict get $description outputs] {
         set timings {}
         foreach pin [dict get $description inputs] {
@@ -830,10 +834,7 @@ proc ::char::cell_data {cell description chains grids maximum ohms context notes
                 lappend timings [dict create related_pin $pin timing_sense [dict get $senses "$pin $output"] tables [dict get $tables "$pin $output"]]
             }
         }
-        set stated [list \
-            [lindex [::char::grid::geometric [setting first_slew] [lindex $index1 end] [setting points]] $middle] \
-            [lindex [::char::grid::geometric [setting first_load] $maximum [setting points]] $middle]]
-        dict set outputs $output [dict create function $function max_capacitance $maximum timings $timings stated $stated]
+        dict set outputs $output [dict create function $function max_capacitance $maximum timings $timings stated [dict get $stated $output]]
     }
     return [dict create name $cell ports [ports [file join [dict get $context netlists] $cell.spice] $cell] \
         inputs $inputs outputs $outputs slew_10_90 $side]

@@ -2,16 +2,18 @@
 
 namespace eval ::char::verilog {}
 
-# Translate a Liberty function into a Verilog expression
+# Translate a Liberty function into a Verilog expression. Liberty binds ^
+# before & before |, where Verilog binds & before ^, so and and or are
+# written as Verilog's && and ||, which bind after ^ as Liberty's do.
 proc ::char::verilog::expression {text} {
     set result ""
     foreach token [::char::function::tokens $text] {
         switch -- $token {
             0 { append result "1'b0" }
             1 { append result "1'b1" }
-            ! { append result "~" }
-            & - * { append result " & " }
-            | - + { append result " | " }
+            ! { append result "!" }
+            & - * { append result " && " }
+            | - + { append result " || " }
             ^ { append result " ^ " }
             default { append result $token }
         }

@@ -26,7 +26,7 @@ proc ::mapping::run {arguments} {
 }
 
 # Run a Yosys script in a folder of its own and give its log. A non-zero
-# exit fails with the end of the log.
+# exit fails with what Yosys printed, which under -q is its error.
 proc ::mapping::yosys {folder lines} {
     file mkdir $folder
     set script [file join $folder script.ys]
@@ -36,11 +36,7 @@ proc ::mapping::yosys {folder lines} {
     close $channel
     file delete $log
     if {[catch {run [list -q -l $log -s $script]} output]} {
-        set tail [string trim $output]
-        if {$tail eq "" && [file exists $log]} {
-            set tail [join [lrange [split [string trim [slurp $log]] \n] end-5 end] \n]
-        }
-        error "yosys failed on $script: $tail"
+        error "yosys failed on $script: [string trim $output]"
     }
     return [slurp $log]
 }
@@ -60,7 +56,9 @@ proc ::mapping::library_cells {liberty} {
 # Give the cell types of a mapped netlist's top module with their counts.
 # Yosys reads the netlist against the Liberty's cells, so an undefined type
 # fails there, and a type that the netlist defines itself or that Yosys
-# made fails here.
+# made fails here. A module that the netlist gives the name of a library
+# cell replaces the Liberty's empty one, so any module but the top that
+# is not empty fails too.
 proc ::mapping::cells {netlist top liberty folder} {
     foreach path [list $netlist $liberty] {
         if {![file readable $path]} {
@@ -79,6 +77,11 @@ proc ::mapping::cells {netlist top liberty folder} {
         error "$netlist has no module $top"
     }
     set library [library_cells $liberty]
+    dict for {name module} $modules {
+        if {$name ne $top && !([dict exists $module attributes blackbox] && [dict get $module attributes blackbox] != 0)} {
+            error "$netlist defines the module $name, where only the library's cells may stand beside $top"
+        }
+    }
     set counts [dict create]
     dict for {instance cell} [dict get $modules $top cells] {
         set type [dict get $cell type]
@@ -117,4 +120,12 @@ proc ::mapping::prove {rtl netlist top models folder} {
         error "the proof of $netlist against $rtl did not finish (see [file join $folder yosys.log])"
     }
     return proved
+}
+
+# Map the comparator again from the project's root
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {::mapping::run [list -q -s designs/comparator/map.ys]} message]} {
+        puts stderr "mapping: error: $message"
+        exit 1
+    }
 }

@@ -109,6 +109,10 @@ namespace eval ::test::chain {
         ::char::slowest {{delay 1} {delay 2x}}
     } -returnCodes error -match glob -result {*delay as '2x', which is not a number}
 
+    test chain-slowest-nan {a first state measured as NaN fails, though Tcl reads it as a double} -body {
+        ::char::slowest {{delay NaN} {delay 2}}
+    } -returnCodes error -match glob -result {*delay as 'NaN', which is not a number}
+
     # Fill the tables from stand-in measurements that tell every quantity and edge apart
     proc stand_in {body} {
         rename ::char::entries ::test::chain::entries
@@ -131,7 +135,7 @@ namespace eval ::test::chain {
         set grids [dict create]
         set ohms [dict create]
         foreach chain $chains {
-            dict set grids [dict get $chain name] {index1 {0.01 1.5} index2 {0.0005 0.1} passes 1 misses 0 worst {0 0}}
+            dict set grids [dict get $chain name] {index1 {0.01 1.5} index2 {0.0005 0.1} starting {{0.01 1.5} {0.0005 0.1}} passes 1 misses 0 worst {0 0}}
             dict set ohms [dict get $chain name] 1000
         }
         set notes {}
@@ -173,16 +177,16 @@ namespace eval ::test::chain {
     }
 
     test chain-tables-slowest {a table of several side states holds the slowest of them at each point, quantity by quantity} {
-        set chains [a21oi]
+        set states [a21oi]
         set grids [dict create]
         set ohms [dict create]
-        foreach chain $chains {
-            dict set grids [dict get $chain table] {index1 {0.01 1.5} index2 {0.0005 0.1} passes 1 misses 0 worst {0 0}}
+        foreach chain $states {
+            dict set grids [dict get $chain table] {index1 {0.01 1.5} index2 {0.0005 0.1} starting {{0.01 1.5} {0.0005 0.1}} passes 1 misses 0 worst {0 0}}
             dict set ohms [dict get $chain name] 1000
         }
         set notes {}
         set a21oi_context [dict merge $context [dict create netlists [file join $::root build test chain]]]
-        set data [stand_in_states {::char::cell_data test_a21oi {inputs {A1 A2 B1} outputs {Y "(!((A1&A2) | B1))"}} $chains $grids 0.1 $ohms $a21oi_context notes}]
+        set data [stand_in_states {::char::cell_data test_a21oi {inputs {A1 A2 B1} outputs {Y "(!((A1&A2) | B1))"}} $states $grids 0.1 $ohms $a21oi_context notes}]
         set timing [lindex [dict get $data outputs Y timings] 2]
         set found [list [dict get $timing related_pin]]
         foreach kind {cell_fall fall_transition} {

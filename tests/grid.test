@@ -155,4 +155,11 @@ namespace eval ::test::grid {
         densify {[dict get $chain name] eq "high" ? 1 + $slew : 2.51 - $slew} \
             {{name low table test cell test} {name high table test cell test}} {low 1000 high 1000}
     } {1 {0.01 0.755 1.5} {0.0005 0.1} 0 0.00 0.00}
+
+    # A curved state that lies below a plane everywhere is never the slowest,
+    # so the grid stays as it started, though the curve alone would split.
+    test grid-states-faster-curve {a table is not split on a state that is never the slowest} {
+        densify {[dict get $chain name] eq "high" ? 2 + $slew : 1 + $slew ** 2 / 3} \
+            {{name low table test cell test} {name high table test cell test}} {low 1000 high 1000}
+    } {1 {0.01 1.5} {0.0005 0.1} 0 0.00 0.00}
 }

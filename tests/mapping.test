@@ -32,11 +32,11 @@ namespace eval ::test::mapping {
         return $path
     }
 
-    test mapping-cells {the mapped netlist uses only cells of the Liberty} {
+    test mapping-cells {the mapped netlist uses only cells of the Liberty, in the counts that the README gives} {
         set counts [::mapping::cells $netlist comparator $liberty [file join $folder cells]]
         puts "mapping: [dict size $counts] cell types, [::tcl::mathop::+ {*}[dict values $counts]] cells: $counts"
-        expr {[dict size $counts] > 0}
-    } 1
+        set counts
+    } {sky130_fd_sc_hd__a21oi_1 3 sky130_fd_sc_hd__inv_1 16 sky130_fd_sc_hd__nand2_1 17}
 
     test mapping-undefined-cell {a cell type that neither the Liberty nor the netlist defines fails} -body {
         ::mapping::cells [altered undefined.v {sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1}] comparator $liberty [file join $folder undefined]
@@ -48,7 +48,16 @@ namespace eval ::test::mapping {
         puts $channel "module own_nand2 (A, B, Y);\n  input A;\n  input B;\n  output Y;\n  assign Y = ~(A & B);\nendmodule"
         close $channel
         ::mapping::cells $path comparator $liberty [file join $folder foreign]
-    } -returnCodes error -match glob -result {*uses own_nand2 (*), which is not a cell of*}
+    } -returnCodes error -match glob -result {*defines the module own_nand2,*}
+
+    test mapping-redefined-cell {a netlist that defines a module under a library cell's name fails} -body {
+        set path [file join $folder redefined.v]
+        file copy -force $netlist $path
+        set channel [open $path a]
+        puts $channel "module sky130_fd_sc_hd__nand2_1 (A, B, Y);\n  input A;\n  input B;\n  output Y;\n  assign Y = A | B;\nendmodule"
+        close $channel
+        ::mapping::cells $path comparator $liberty [file join $folder redefined]
+    } -returnCodes error -match glob -result {*defines the module sky130_fd_sc_hd__nand2_1,*}
 
     test mapping-missing {a missing netlist fails} -body {
         ::mapping::cells [file join $folder none.v] comparator $liberty [file join $folder missing]
@@ -69,7 +78,7 @@ namespace eval ::test::mapping {
 
     test mapping-proof-wrong {a netlist whose greater and less outputs are swapped fails the proof} -body {
         ::mapping::prove $rtl [altered swapped.v {.Y(greater) .Y(swapped) .Y(less) .Y(greater) .Y(swapped) .Y(less)}] comparator $models [file join $folder wrong]
-    } -returnCodes error -match glob -result {yosys failed*}
+    } -returnCodes error -match glob -result {yosys failed*proof did fail*}
 
     test mapping-proof-missing-model {a proof without the cells' models fails} -body {
         ::mapping::prove $rtl $netlist comparator [file join $folder none.v] [file join $folder nomodel]

@@ -20,7 +20,13 @@ namespace eval ::test::verilog {
 
     test verilog-expression {a Liberty function becomes a Verilog expression} {
         list [::char::verilog::expression "(!((A1 & A2) | B1))"] [::char::verilog::expression "A * B + !C ^ 1"]
-    } {{(~((A1 & A2) | B1))} {A & B | ~C ^ 1'b1}}
+    } {{(!((A1 && A2) || B1))} {A && B || !C ^ 1'b1}}
+
+    # Liberty and Verilog's logical operators bind ^ first, where Verilog's
+    # bitwise & would bind before it
+    test verilog-expression-order {an exclusive or keeps Liberty's binding before and} {
+        ::char::verilog::expression "A & B ^ C"
+    } {A && B ^ C}
 
     test verilog-expression-unknown {a function with an operator that is not read fails} -body {
         ::char::verilog::expression "A % B"
@@ -30,7 +36,7 @@ namespace eval ::test::verilog {
         set text [::char::verilog::text $cell lib 1ns $supplies]
         list [regexp -inline {module test_nand2 \([^)]*\);} $text] [regexp -all -inline {(?:input|output) \w+;} $text] \
             [regexp -inline {assign Y = [^;]*;} $text] [regexp -inline {`timescale [^\n]*} $text]
-    } {{{module test_nand2 (A, B, Y);}} {{input A;} {input B;} {output Y;}} {{assign Y = (~(A & B));}} {{`timescale 1ns / 1fs}}}
+    } {{{module test_nand2 (A, B, Y);}} {{input A;} {input B;} {output Y;}} {{assign Y = (!(A && B));}} {{`timescale 1ns / 1fs}}}
 
     test verilog-stated-entry {each delay is the cell_rise and cell_fall entry at the stated point, found in each table's own grid} {
         regexp -all -inline {\(\w+ => Y\) = \([^)]*\);} [::char::verilog::text $cell lib 1ns $supplies]
@@ -49,18 +55,10 @@ namespace eval ::test::verilog {
     # The built models
     variable built [file join $::root build verilog]
 
-    # Read a whole file
-    proc slurp {path} {
-        set channel [open $path r]
-        set text [read $channel]
-        close $channel
-        return $text
-    }
-
     # Give each arc of a model as related pin, output, rise and fall text
     proc arcs {path} {
         set found {}
-        foreach {- related output rise fall} [regexp -all -inline {\((\w+) => (\w+)\) = \(([^,]+), ([^)]+)\);} [slurp $path]] {
+        foreach {- related output rise fall} [regexp -all -inline {\((\w+) => (\w+)\) = \(([^,]+), ([^)]+)\);} [::char::slurp $path]] {
             lappend found [list $related $output $rise $fall]
         }
         return $found
@@ -87,7 +85,7 @@ namespace eval ::test::verilog {
     # middle point of the starting grid and nowhere else in its table. The
     # last load of a table is the output's max_capacitance.
     test verilog-built-entries {every built model gives each Liberty arc once, with its delays found only at the stated point} {
-        set tables [::char::liberty::tables [slurp [file join $::root build lib $library.lib]]]
+        set tables [::char::liberty::tables [::char::slurp [file join $::root build lib $library.lib]]]
         set points [::char::setting points]
         set middle [expr {$points / 2}]
         set slew [lindex [::char::grid::geometric [::char::setting first_slew] [::char::header::number $header default_max_transition] $points] $middle]

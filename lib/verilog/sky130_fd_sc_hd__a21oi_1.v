@@ -12,7 +12,7 @@ module sky130_fd_sc_hd__a21oi_1 (A1, A2, B1, Y);
     input B1;
     output Y;
 
-    assign Y = (~((A1 & A2) | B1));
+    assign Y = (!((A1 && A2) || B1));
 
     specify
         (A1 => Y) = (0.1629040000, 0.1043740000);

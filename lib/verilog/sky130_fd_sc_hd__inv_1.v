@@ -10,7 +10,7 @@ module sky130_fd_sc_hd__inv_1 (A, Y);
     input A;
     output Y;
 
-    assign Y = (~A);
+    assign Y = (!A);
 
     specify
         (A => Y) = (0.1109490000, 0.0821016000);

@@ -10,7 +10,7 @@ module sky130_fd_sc_hd__inv_2 (A, Y);
     input A;
     output Y;
 
-    assign Y = (~A);
+    assign Y = (!A);
 
     specify
         (A => Y) = (0.0935135000, 0.0684628000);

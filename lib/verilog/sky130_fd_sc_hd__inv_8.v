@@ -10,7 +10,7 @@ module sky130_fd_sc_hd__inv_8 (A, Y);
     input A;
     output Y;
 
-    assign Y = (~A);
+    assign Y = (!A);
 
     specify
         (A => Y) = (0.0694996000, 0.0495997000);

@@ -11,7 +11,7 @@ module sky130_fd_sc_hd__nand2_1 (A, B, Y);
     input B;
     output Y;
 
-    assign Y = (~(A & B));
+    assign Y = (!(A && B));
 
     specify
         (A => Y) = (0.1137800000, 0.1078940000);

@@ -106,7 +106,7 @@ Each table has the indexes of the Liberty table of the same cell, pins and name,
 
 ## Verilog models
 
-The characteriser writes a Verilog model of each cell into `build/verilog/CELL.v`, and the committed copies are in `lib/verilog/`. A model has the cell's signal ports in netlist order, without the supplies, an `assign` of the Liberty function, and a `specify` block with one path for each timing arc.
+The characteriser writes a Verilog model of each cell into `build/verilog/CELL.v`, and the committed copies are in `lib/verilog/`. A model has the cell's signal ports in netlist order, without the supplies, an `assign` of the Liberty function, and a `specify` block with one path for each timing arc. The function is written with Verilog's `!`, `&&` and `||`, which bind after `^` as Liberty's operators do, where Verilog's `&` would bind before it.
 
 Each path's rise and fall delays are one stated entry of the arc's `cell_rise` and `cell_fall` tables, the entry at the middle point of the starting 7 by 7 grid on each axis. That point is an `input_net_transition` of 0.122474 ns and the `total_output_net_capacitance` that lies geometrically midway between 0.5 fF and the output's `max_capacitance`. Splitting only adds points, so every table of the output holds it. The delay is written exactly as the Liberty writes the entry, and each model's header comment names the point. Signoff's `liberty` check requires each `specify` delay to lie within its tables' range, and `verilog-built-entries` in `tests/verilog.test` finds each delay in its table and requires that it stands at the stated point and nowhere else.
 
@@ -131,32 +131,36 @@ The cells have no layout, so the Liberty gives them no `area`. `tests/mapping.te
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit `98376dc`, limited to two cores with `taskset -c 0,1`, on this machine on 2026-12-20. That run ended in `SIGNOFF PASS`, with 164 tests passed and none failed.
+The figures below come from one run of `.ci/run` on a clean clone of commit `346c5ac`, limited to two cores with `taskset -c 0,1`, on this machine on 2026-12-20. That run ended in `SIGNOFF PASS`, with 206 tests passed and none failed.
 
-The kit median error of a cell is the median, over the cell's entries in signoff's `build/signoff/jetra/models/reference.tt.csv`, of |own − kit| / kit. Over all five cells it is 6.71%, which is signoff's `kit_median_error_tt_plain_pct` against its bound of 25%. The worst arc error is the largest of |table − ngspice| / ngspice over the cell's delay and slew items of the `arcs` check in `build/signoff/jetra/report.json`, which draws one grid point and one point between grid points of each table.
+The kit median error of a cell is the median, over the cell's entries in signoff's `build/signoff/jetra/models/reference.tt.csv`, of |own − kit| / kit. Over all six cells signoff's `kit_median_error_tt_plain_pct` is 6.52%, against its bound of 25%. The worst arc error is the largest of |table − ngspice| / ngspice over the cell's delay and slew items of the `arcs` check in `build/signoff/jetra/report.json`, which draws one grid point and one point between grid points of each table. Where an arc has several side states, signoff simulates each, and the error is taken against the slowest.
 
 | cell | kit median error | worst arc error | `max_capacitance` | table grids after splitting (slews by loads) |
 |---|---|---|---|---|
 | `sky130_fd_sc_hd__inv_1` | 4.56% | 0.63% | 176.9 fF | 20 by 22 (rise), 17 by 21 (fall) |
-| `sky130_fd_sc_hd__inv_2` | 4.69% | 2.55% | 354.1 fF | 17 by 21 (rise), 18 by 22 (fall) |
-| `sky130_fd_sc_hd__inv_4` | 9.57% | 0.57% | 708.8 fF | 20 by 20 (rise), 21 by 24 (fall) |
-| `sky130_fd_sc_hd__inv_8` | 13.61% | 0.66% | 1417.4 fF | 27 by 22 (rise), 23 by 22 (fall) |
+| `sky130_fd_sc_hd__inv_2` | 4.61% | 2.55% | 354.1 fF | 17 by 21 (rise), 18 by 22 (fall) |
+| `sky130_fd_sc_hd__inv_4` | 9.28% | 0.57% | 708.8 fF | 20 by 20 (rise), 21 by 24 (fall) |
+| `sky130_fd_sc_hd__inv_8` | 12.88% | 0.66% | 1417.4 fF | 27 by 22 (rise), 23 by 22 (fall) |
 | `sky130_fd_sc_hd__nand2_1` | 6.09% | 0.55% | 175.4 fF | A: 18 by 22 (rise), 19 by 21 (fall). B: 19 by 20 (rise), 16 by 20 (fall) |
+| `sky130_fd_sc_hd__a21oi_1` | 5.89% | 0.61% | 85.1 fF | A1: 16 by 14 (rise), 19 by 17 (fall). A2: 13 by 12 (rise), 15 by 12 (fall). B1: 15 by 17 (rise), 19 by 21 (fall) |
 
 Every check point of every written grid is within 1% or 0.5 ps of its simulation. The `inv_4` and `inv_8` grids still split in their third pass and passed the final check. The worst arc error of `inv_2` is the fall slew between grid points at a 16.5 ps input and 4.1 fF, 12.11 ps in the table against 11.81 ps in signoff's ngspice run. That is 0.30 ps, inside both the grid's 0.5 ps floor and signoff's 2 ps. Every other worst arc error is a slew between grid points.
 
-The cells' pull-ups are `pfet_01v8`, where the kit's cells use `pfet_01v8_hvt`, so their rise arcs are faster than the kit's. The median signed difference of `cell_rise` from the kit grows with the drive, from −7.8% on `inv_1` to −31.6% on `inv_8`, while `cell_fall` stays within 5.1% of the kit on every cell. That is why `inv_4` and `inv_8` are furthest from the kit.
+The AOI21's side states differ widely. At the point between grid points that signoff drew for the B1 arc's `cell_rise`, a slew of 262 ps and a load of 31.0 fF, its three states gave 376.6 ps to 490.8 ps in signoff's ngspice runs, and the table holds 490.7 ps. The worst arc error of the AOI21 is the B1 arc's fall slew between grid points, 160.5 ps in the table against 161.4 ps for the slowest state.
+
+The cells' pull-ups are `pfet_01v8`, where the kit's cells use `pfet_01v8_hvt`, so their rise arcs are faster than the kit's. The median signed difference of `cell_rise` from the kit grows with the drive, from −7.8% on `inv_1` to −31.6% on `inv_8`, and is −17.8% on the AOI21, while `cell_fall` stays within 5.1% of the kit on every cell. That is why `inv_4` and `inv_8` are furthest from the kit.
 
 | step of that run | time on two cores |
 |---|---|
-| characterisation of the five cells (20,692 transients with the check points and the `max_capacitance` search, none from the cache) | 489 s |
-| `make test` after the library was built | 72 s |
-| `signoff run`, with both fault builds | 166 s |
-| the NAND2 fault's build, from the cache alone | 11 s |
-| the X4 fault's build, `inv_4` characterised again (3,688 transients) | 147 s |
-| whole `.ci/run` | 727 s |
+| characterisation of the six cells (32,634 transients with the check points and the `max_capacitance` search, none from the cache) | 800 s |
+| `make test` after the library was built | 100 s |
+| `signoff run`, with the three fault builds | 164 s |
+| the NAND2 fault's build, from the cache alone | 17 s |
+| the AOI21 fault's build, from the cache alone | 13 s |
+| the X4 fault's build, `inv_4` characterised again (3,688 transients) | 134 s |
+| whole `.ci/run` | 1064 s |
 
-The two fault builds run side by side inside `signoff run`.
+The three fault builds run side by side inside `signoff run`. The times of `make test` and `signoff run` are taken from the times of the first and last files that each step wrote, and the others from the characteriser's own summary line and from `.ci/run`.
 
 ## Tests
 
@@ -168,15 +172,15 @@ The two fault builds run side by side inside `signoff run`.
 | `function.test` | arcs, side states and senses from Liberty functions |
 | `chain.test` | each chain's thresholds, ramp, step, stop time and sources under a header with unequal rise and fall thresholds, the side inputs of the NAND2 and of each AOI21 state, the slowest of unequal states in both orders, and the tables, side tables included, that the measurements fill, with a different state slowest at different points |
 | `measure.test` | the measures in ngspice on known waveforms, just past and just short of each threshold, and logs that are missing, failed, aborted or garbled |
-| `grid.test` | bilinear interpolation off the grid and in the last interval, the splitting rule just past and just inside 1% and 0.5 ps, the final check's count and worst of its misses, found first and last, and a split where the slowest of two side states bends |
+| `grid.test` | bilinear interpolation off the grid and in the last interval, the splitting rule just past and just inside 1% and 0.5 ps, the final check's count and worst of its misses, found first and last, a split where the slowest of two side states bends, and none on a state that is never the slowest |
 | `search.test` | the `max_capacitance` bracket, a load just past it, and the worst of unequal curves in both orders |
 | `cache.test` | keys that change with a measure, step, option, model line, netlist, `.spiceinit` or ngspice version, and a second run that simulates nothing |
 | `run.test` | the runner's worker limit, logs and statuses, and the abort rerun, a crash and an exit status with a stand-in simulator |
 | `capacitance.test` | a known 2 fF capacitor measured by the same bench within 1% |
 | `liberty.test` | the writer, the table reader on garbled, repeated and malformed tables, the written library's header and the grids of every cell, and each cell's `max_capacitance` against a second simulation |
 | `side.test` | the side table's writer and reader, the comparison just past 1% and 0.5 ps in both orders, each side table's indexes, SHA-256 and units against the Liberty beside it, every written entry against the cached measurement, the slowest of its states where it has several, and the committed side table against the rebuilt one within 1% or 0.5 ps at every entry |
-| `verilog.test` | the Verilog writer's ports, function and chosen entries on a stand-in cell, a table that lacks the point, and each delay of every built model found at the stated point of its table |
-| `mapping.test` | the mapped comparator's cell types against the Liberty, the SAT proof against the RTL, a foreign or undefined cell, a missing or cut netlist, a netlist with two outputs swapped, and the committed script mapping the RTL again |
+| `verilog.test` | the Verilog writer's ports, function, operator order and chosen entries on a stand-in cell, a table that lacks the point, and each delay of every built model found at the stated point of its table |
+| `mapping.test` | the mapped comparator's cell types and counts against the Liberty, the SAT proof against the RTL, a foreign, undefined or redefined cell, a missing or cut netlist, a netlist with two outputs swapped, and the committed script mapping the RTL again |
 | `waveform.test` | one `inv_1` point of each edge run again, its output read sample by sample, and its 10-90 and 20-80 slews against the side table and the Liberty within 0.5% |
 
 ## Sign-off
