@@ -131,7 +131,7 @@ The cells have no layout, so the Liberty gives them no `area`. `tests/mapping.te
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit `346c5ac`, limited to two cores with `taskset -c 0,1`, on this machine on 2026-12-20. That run ended in `SIGNOFF PASS`, with 206 tests passed and none failed.
+The figures below come from one run of `.ci/run` on a clean clone of commit `444326d`, limited to two cores with `taskset -c 0,1`, on this machine on 2026-12-20. That run ended in `SIGNOFF PASS`, with 210 tests passed and none failed.
 
 The kit median error of a cell is the median, over the cell's entries in signoff's `build/signoff/jetra/models/reference.tt.csv`, of |own − kit| / kit. Over all six cells signoff's `kit_median_error_tt_plain_pct` is 6.52%, against its bound of 25%. The worst arc error is the largest of |table − ngspice| / ngspice over the cell's delay and slew items of the `arcs` check in `build/signoff/jetra/report.json`, which draws one grid point and one point between grid points of each table. Where an arc has several side states, signoff simulates each, and the error is taken against the slowest.
 
@@ -152,13 +152,13 @@ The cells' pull-ups are `pfet_01v8`, where the kit's cells use `pfet_01v8_hvt`, 
 
 | step of that run | time on two cores |
 |---|---|
-| characterisation of the six cells (32,634 transients with the check points and the `max_capacitance` search, none from the cache) | 800 s |
-| `make test` after the library was built | 100 s |
-| `signoff run`, with the three fault builds | 164 s |
-| the NAND2 fault's build, from the cache alone | 17 s |
+| characterisation of the six cells (32,634 transients with the check points and the `max_capacitance` search, none from the cache) | 708 s |
+| `make test` after the library was built | 83 s |
+| `signoff run`, with the three fault builds | 149 s |
+| the NAND2 fault's build, from the cache alone | 15 s |
 | the AOI21 fault's build, from the cache alone | 13 s |
-| the X4 fault's build, `inv_4` characterised again (3,688 transients) | 134 s |
-| whole `.ci/run` | 1064 s |
+| the X4 fault's build, `inv_4` characterised again (3,688 transients) | 130 s |
+| whole `.ci/run` | 941 s |
 
 The three fault builds run side by side inside `signoff run`. The times of `make test` and `signoff run` are taken from the times of the first and last files that each step wrote, and the others from the characteriser's own summary line and from `.ci/run`.
 
