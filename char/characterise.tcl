@@ -809,10 +809,12 @@ proc ::char::cell_data {cell description chains grids maximum ohms context notes
             [llength $index1] [llength $index2] [expr {[llength $index1] * [llength $index2] - [setting points] ** 2}] $passes \
             $misses [expr {$worst * 1e12}] [expr {$share * 100}]]
 
-        # Take the pin capacitance at the middle slew of the starting grid and the lightest load
+        # State the middle point of the starting grid
         lassign [dict get $grids $table starting] starting1 starting2
         set slew [lindex $starting1 [expr {[llength $starting1] / 2}]]
         dict set stated $output [list $slew [lindex $starting2 [expr {[llength $starting2] / 2}]]]
+
+        # Take the pin capacitance at that slew and the lightest load
         set entries [point $group $ohms $slew [lindex $index2 0] $context]
         set capacitance [expr {[dict get $entries capacitance] / $farads}]
         set in_edge [dict get $chain in_edge]
