@@ -7,7 +7,7 @@ SIDE_TABLE := build/lib/jetra_sky130_tt_025C_1v80.slew_10_90.tcl
 SOURCES := $(wildcard char/*.tcl char/templates/*) $(wildcard cells/*.spice)
 VERILOG := $(patsubst cells/%.spice,build/verilog/%.v,$(wildcard cells/*.spice))
 
-.PHONY: run lib test signoff map clean
+.PHONY: run lib test signoff map peer clean
 
 run: lib
 
@@ -36,6 +36,27 @@ signoff: lib
 # Map the comparator onto the committed Liberty
 map:
 	tclsh designs/mapping.tcl
+
+# Characterise the cells with CharLib and with Jetra from an empty cache,
+# and compare the two libraries
+PEER := $(CURDIR)/build/peer
+PEER_PYTHON := $(PEER)/venv/bin/python
+
+peer: build/setup $(PEER)/venv/installed
+	$(PEER_PYTHON) tests/peer_launcher.py
+	rm -rf $(PEER)/jetra $(PEER)/charlib
+	tclsh peer/peer.tcl config $(PEER)
+	$(PEER_PYTHON) peer/timed.py $(PEER)/jetra.time $(PEER)/jetra.log \
+		tclsh char/characterise.tcl -jobs $(JOBS) -out $(PEER)/jetra/$(notdir $(LIBRARY)) \
+		-verilog $(PEER)/jetra/verilog -cache $(PEER)/jetra/cache -runs $(PEER)/jetra/runs
+	cd $(PEER)/charlib && PYTHONUNBUFFERED=1 $(PEER_PYTHON) $(CURDIR)/peer/timed.py $(PEER)/charlib.time $(PEER)/charlib.log \
+		$(PEER_PYTHON) $(CURDIR)/peer/run_charlib.py run . --multithreaded
+	tclsh peer/peer.tcl report $(PEER)
+
+$(PEER)/venv/installed:
+	python3 -m venv $(PEER)/venv
+	$(PEER_PYTHON) -m pip install -q charlib==1.0.0 PySpice==1.5
+	touch $@
 
 clean:
 	rm -rf build

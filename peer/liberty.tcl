@@ -1,0 +1,244 @@
+# Liberty reader for the peer comparison
+
+namespace eval ::peer::liberty {}
+
+# Split Liberty text into tokens: strings, punctuation and words. Comments
+# and line continuations are dropped first.
+proc ::peer::liberty::tokens {text} {
+    regsub -all {/\*.*?\*/} $text " " text
+    regsub -all {\\\n} $text " " text
+    return [regexp -all -inline {"[^"]*"|[(){}:;,]|[^\s(){}:;,"]+} $text]
+}
+
+# Give a word or a string without its quotes
+proc ::peer::liberty::bare {token} {
+    if {[string index $token 0] eq "\""} {
+        return [string range $token 1 end-1]
+    }
+    return $token
+}
+
+# Tell whether a token is punctuation
+proc ::peer::liberty::mark {token} {
+    return [regexp {^[(){}:;,]$} $token]
+}
+
+# Parse Liberty text into a group tree. A group is a dict of type, args,
+# attributes (a list of name and value pairs, where a complex attribute's
+# value is its argument list) and groups.
+proc ::peer::liberty::parse {text source} {
+    set tokens [tokens $text]
+    set position 0
+    set outer {}
+    set groups [statements $tokens position $source outer]
+    if {$position != [llength $tokens]} {
+        error "$source: unexpected '[lindex $tokens $position]' after the library group"
+    }
+    if {[llength $groups] != 1 || [dict get [lindex $groups 0] type] ne "library"} {
+        error "$source: holds no single library group"
+    }
+    return [lindex $groups 0]
+}
+
+# Read statements up to a closing brace or the end. Gives the groups, and
+# adds the attributes to the caller's variable attributesName.
+proc ::peer::liberty::statements {tokens positionName source attributesName} {
+    upvar 1 $positionName position
+    upvar 1 $attributesName attributes
+    set groups {}
+    while {$position < [llength $tokens] && [lindex $tokens $position] ne "\}"} {
+        set name [lindex $tokens $position]
+        set next [lindex $tokens [expr {$position + 1}]]
+        if {[mark $name] || $next eq ""} {
+            error "$source: unexpected '$name' where a statement starts"
+        }
+        incr position 2
+
+        # Simple attribute
+        if {$next eq ":"} {
+            set value [lindex $tokens $position]
+            if {$value eq "" || [mark $value] || [lindex $tokens [expr {$position + 1}]] ne ";"} {
+                error "$source: attribute $name has no value ended by ';'"
+            }
+            incr position 2
+            lappend attributes $name [bare $value]
+            continue
+        }
+        if {$next ne "("} {
+            error "$source: '$name' is followed by '$next'"
+        }
+
+        # Arguments of a group or complex attribute
+        set arguments {}
+        while {1} {
+            set token [lindex $tokens $position]
+            incr position
+            if {$token eq ")"} {
+                break
+            }
+            if {$token eq "" || ([mark $token] && $token ne ",")} {
+                error "$source: the arguments of $name are not closed"
+            }
+            if {$token ne ","} {
+                lappend arguments [bare $token]
+            }
+        }
+
+        # Complex attribute or group
+        set after [lindex $tokens $position]
+        incr position
+        if {$after eq ";"} {
+            lappend attributes $name $arguments
+        } elseif {$after eq "\{"} {
+            set inner {}
+            set children [statements $tokens position $source inner]
+            if {[lindex $tokens $position] ne "\}"} {
+                error "$source: group $name ([join $arguments ,]) is not closed"
+            }
+            incr position
+            lappend groups [dict create type $name args $arguments attributes $inner groups $children]
+        } else {
+            error "$source: $name (...) is followed by '$after'"
+        }
+    }
+    return $groups
+}
+
+# Give the value of a group's attribute, or fail
+proc ::peer::liberty::attribute {group name source} {
+    foreach {key value} [dict get $group attributes] {
+        if {$key eq $name} {
+            return $value
+        }
+    }
+    error "$source: [dict get $group type] [dict get $group args] has no $name"
+}
+
+# Give the child groups of a type
+proc ::peer::liberty::children {group type} {
+    set found {}
+    foreach child [dict get $group groups] {
+        if {[dict get $child type] eq $type} {
+            lappend found $child
+        }
+    }
+    return $found
+}
+
+# Give a unit attribute in seconds or farads. Liberty writes "1ns" and
+# (1, pf), and both forms are read.
+proc ::peer::liberty::unit {value kind source} {
+    set text [string tolower [join $value ""]]
+    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 "" 1}
+    if {![regexp {^([0-9.]+)([fpnum]?)(s|f)$} $text -> number prefix letter]
+            || ($kind eq "time" && $letter ne "s") || ($kind eq "capacitance" && $letter ne "f")} {
+        error "$source: unknown $kind unit '[join $value ,]'"
+    }
+    return [expr {$number * [dict get $scales $prefix]}]
+}
+
+# Give a list of numbers from a Liberty index or value string
+proc ::peer::liberty::numbers {text what source} {
+    set result {}
+    foreach item [split $text ,] {
+        set item [string trim $item]
+        if {![string is double -strict $item]} {
+            error "$source: $what holds '$item', which is not a number"
+        }
+        lappend result $item
+    }
+    return $result
+}
+
+# Read the timing tables of a library file. Gives a dict with the slew
+# share (the slew thresholds' span, 0.6 for 20-80), the time and
+# capacitance units, default_max_transition, max_capacitance keyed by
+# {cell pin}, and tables keyed by {cell pin related_pin edge quantity},
+# each a dict of index_1, index_2 and values (rows by index_1). Times are in
+# seconds and capacitances in farads.
+proc ::peer::liberty::library {path} {
+    if {![file readable $path]} {
+        error "$path: cannot be read"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set library [parse $text $path]
+
+    # Units and slew thresholds
+    set seconds [unit [attribute $library time_unit $path] time $path]
+    set farads [unit [attribute $library capacitive_load_unit $path] capacitance $path]
+    set shares {}
+    foreach edge {rise fall} {
+        set upper [attribute $library slew_upper_threshold_pct_$edge $path]
+        set lower [attribute $library slew_lower_threshold_pct_$edge $path]
+        lappend shares [expr {([numbers $upper slew_upper_threshold_pct_$edge $path]
+            - [numbers $lower slew_lower_threshold_pct_$edge $path]) / 100.0}]
+    }
+    if {[lindex $shares 0] != [lindex $shares 1]} {
+        error "$path: rise and fall slew thresholds differ"
+    }
+
+    # Tables of every timing group
+    set names {
+        cell_rise {rise delay} cell_fall {fall delay}
+        rise_transition {rise transition} fall_transition {fall transition}
+    }
+    set tables [dict create]
+    set maxima [dict create]
+    foreach cell [children $library cell] {
+        set cell_name [lindex [dict get $cell args] 0]
+        foreach pin [children $cell pin] {
+            set pin_name [lindex [dict get $pin args] 0]
+            if {![catch {attribute $pin max_capacitance $path} maximum]} {
+                set maximum [numbers $maximum "$cell_name $pin_name max_capacitance" $path]
+                dict set maxima [list $cell_name $pin_name] [expr {$maximum * $farads}]
+            }
+            foreach timing [children $pin timing] {
+                set related [attribute $timing related_pin $path]
+                foreach table [dict get $timing groups] {
+                    set type [dict get $table type]
+                    if {![dict exists $names $type]} {
+                        continue
+                    }
+                    set key [list $cell_name $pin_name $related {*}[dict get $names $type]]
+                    if {[dict exists $tables $key]} {
+                        error "$path: $key is given twice"
+                    }
+                    dict set tables $key [table $table $key $seconds $farads $path]
+                }
+            }
+        }
+    }
+
+    # Library limits
+    set transition ""
+    if {![catch {attribute $library default_max_transition $path} value]} {
+        set transition [expr {[numbers $value default_max_transition $path] * $seconds}]
+    }
+    return [dict create share [lindex $shares 0] seconds $seconds farads $farads \
+        default_max_transition $transition max_capacitance $maxima tables $tables]
+}
+
+# Read one table group into seconds and farads, and check its shape
+proc ::peer::liberty::table {group key seconds farads source} {
+    set where "$source: $key"
+    set index1 [numbers [lindex [attribute $group index_1 $where] 0] index_1 $where]
+    set index2 [numbers [lindex [attribute $group index_2 $where] 0] index_2 $where]
+    set rows [attribute $group values $where]
+    if {[llength $rows] != [llength $index1]} {
+        error "$where: [llength $rows] rows of values for [llength $index1] index_1 values"
+    }
+    set values {}
+    foreach row $rows {
+        set numbers [numbers $row values $where]
+        if {[llength $numbers] != [llength $index2]} {
+            error "$where: a row of [llength $numbers] values for [llength $index2] index_2 values"
+        }
+        lappend values [lmap number $numbers {expr {$number * $seconds}}]
+    }
+    return [dict create \
+        index_1 [lmap value $index1 {expr {$value * $seconds}}] \
+        index_2 [lmap value $index2 {expr {$value * $farads}}] \
+        values $values]
+}

@@ -14,6 +14,7 @@ This release holds the characteriser and the six driving cells, `sky130_fd_sc_hd
 | `sta` (OpenSTA) and `yosys` | read the Liberty during sign-off, and `yosys` maps the comparator and proves it |
 | `signoff` | the project's sign-off command |
 | `make`, `stdbuf` (coreutils) | the two commands and the runner |
+| `python3` with `venv` and `pip` | only `make peer`, which installs CharLib and PySpice from PyPI |
 
 The project needs `signoff`. Only its last line `SIGNOFF PASS` means that the Liberty is signed off. `SIGNOFF OPEN`, `PARTIAL` and `FAIL` do not.
 
@@ -28,7 +29,7 @@ You set up and run everything with two commands from the project's root.
 | `make` | checks the tools and characterises the library and its side table into `build/lib/` |
 | `make test` | builds the library if needed, then runs `tests/all.tcl`, which ends with `N passed, N failed` |
 
-`make signoff` runs `signoff run signoff/jetra.toml` on the built library. `make map` maps the comparator again onto the committed Liberty, as described under [Mapping a design](#mapping-a-design). `make JOBS=N` sets the number of ngspice processes that run at once. It defaults to the number of cores. The Makefile sets `PDK_ROOT` to `/opt/pdk` where you have not set it.
+`make signoff` runs `signoff run signoff/jetra.toml` on the built library. `make peer` characterises the cells with CharLib as well and compares the two libraries, as described under [Peer characterisation](#peer-characterisation). `make map` maps the comparator again onto the committed Liberty, as described under [Mapping a design](#mapping-a-design). `make JOBS=N` sets the number of ngspice processes that run at once. It defaults to the number of cores. The Makefile sets `PDK_ROOT` to `/opt/pdk` where you have not set it.
 
 A second `make` on an unchanged tree simulates nothing. Every point's measurements are kept under `build/cache/char/`, so the characteriser finds each of them again, and `make` itself sees the library as up to date.
 
