@@ -7,7 +7,7 @@ SIDE_TABLE := build/lib/jetra_sky130_tt_025C_1v80.slew_10_90.tcl
 SOURCES := $(wildcard char/*.tcl char/templates/*) $(wildcard cells/*.spice)
 VERILOG := $(patsubst cells/%.spice,build/verilog/%.v,$(wildcard cells/*.spice))
 
-.PHONY: run lib test signoff map peer clean
+.PHONY: run lib test signoff map peer peer-test clean
 
 run: lib
 
@@ -42,8 +42,7 @@ map:
 PEER := $(CURDIR)/build/peer
 PEER_PYTHON := $(PEER)/venv/bin/python
 
-peer: build/setup $(PEER)/venv/installed
-	$(PEER_PYTHON) tests/peer_launcher.py
+peer: build/setup peer-test
 	rm -rf $(PEER)/jetra $(PEER)/charlib
 	tclsh peer/peer.tcl config $(PEER)
 	$(PEER_PYTHON) peer/timed.py $(PEER)/jetra.time $(PEER)/jetra.log \
@@ -52,6 +51,10 @@ peer: build/setup $(PEER)/venv/installed
 	cd $(PEER)/charlib && PYTHONUNBUFFERED=1 $(PEER_PYTHON) $(CURDIR)/peer/timed.py $(PEER)/charlib.time $(PEER)/charlib.log \
 		$(PEER_PYTHON) $(CURDIR)/peer/run_charlib.py run . --multithreaded
 	tclsh peer/peer.tcl report $(PEER)
+
+# Test the CharLib launcher in the peer's environment
+peer-test: $(PEER)/venv/installed
+	$(PEER_PYTHON) tests/peer_launcher.py
 
 $(PEER)/venv/installed:
 	python3 -m venv $(PEER)/venv

@@ -191,7 +191,9 @@ proc ::peer::position {index value what} {
 # Compare the tables of the two libraries. Every table of each must be in
 # the other, and every point of CharLib's must be a point of Jetra's. Gives
 # a row a table, with the signed differences of CharLib from Jetra in
-# percent and seconds, their median and the worst by magnitude.
+# percent of Jetra's magnitude and in seconds, their median and the worst
+# by magnitude. A delay can be negative where a slow input meets a light
+# load, so the share is of the magnitude, and a zero value fails.
 proc ::peer::compare {jetra charlib} {
     set share [dict get $jetra share]
     set theirs [dict create]
@@ -220,10 +222,10 @@ proc ::peer::compare {jetra charlib} {
             foreach load [dict get $table index_2] value $row {
                 set j [position [dict get $ours index_2] $load "$key: the load"]
                 set reference [lindex [dict get $ours values] $i $j]
-                if {$reference <= 0} {
-                    error "$key: Jetra's value at [format %.6g $slew] s and [format %.6g $load] F is not positive"
+                if {$reference == 0} {
+                    error "$key: Jetra's value at [format %.6g $slew] s and [format %.6g $load] F is zero"
                 }
-                lappend shares [expr {100.0 * ($value - $reference) / $reference}]
+                lappend shares [expr {100.0 * ($value - $reference) / abs($reference)}]
                 lappend differences [expr {$value - $reference}]
                 lappend points [list $slew $load]
             }
@@ -290,15 +292,15 @@ proc ::peer::arc {key} {
 }
 
 # Give the report's text
-proc ::peer::report {rows costs run} {
+proc ::peer::report {rows costs run writer} {
     variable causes
     set listed [setting listed]
     set lines [list \
         "# CharLib peer comparison" \
         "" \
-        "This report is written by \`make peer\` (peer/peer.tcl) from the run of $run. Do not edit it by hand." \
+        "This report is written by \`make peer\` (peer/peer.tcl). Its libraries and times come from the run of $run, and the comparison that wrote it is that of $writer. Do not edit it by hand." \
         "" \
-        "CharLib characterises the six cells of \`cells/\` with the same models, starting grid, thresholds and input ramp as Jetra's characteriser, and each of CharLib's table entries is compared with Jetra's entry at the same input slew and load. A difference is CharLib's value less Jetra's, as a share of Jetra's. Worst is the difference of largest magnitude, and the slew and load columns give its point. The comparison does not gate." \
+        "CharLib characterises the six cells of \`cells/\` with the same models, starting grid, thresholds and input ramp as Jetra's characteriser, and each of CharLib's table entries is compared with Jetra's entry at the same input slew and load. A difference is CharLib's value less Jetra's, as a share of the magnitude of Jetra's. Worst is the difference of largest magnitude, and the slew and load columns give its point. The comparison does not gate." \
         "" \
         "## Differences by table" \
         "" \
@@ -373,7 +375,7 @@ proc ::peer::write_report {folder} {
     set run [string trim [read $channel]]
     close $channel
     set path [file join $folder peer.md]
-    write $path [report $rows $costs $run]
+    write $path [report $rows $costs $run [run_name]]
     puts "peer: compared [llength $rows] tables, wrote $path"
 }
 

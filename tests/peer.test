@@ -198,6 +198,16 @@ library (peer_test) {
         list [round [dict get $row worst]] [lmap value [dict get $row at] {round $value}]
     } {-9.09091 {1e-11 5e-16}}
 
+    # A negative Jetra delay of -10 ps against CharLib's -11 ps is -10% of
+    # its magnitude, and a zero value fails
+    test peer-compare-negative {a negative delay is compared as a share of its magnitude, and a zero one fails} {
+        set negative [string map {{"0.0100000000, 0.0200000000"} {"-0.0100000000, 0.0200000000"}} $jetra]
+        set theirs [string map {{"0.010100, 0.019400"} {"-0.011000, 0.019400"}} $charlib]
+        set row [row [::peer::compare [library negative $negative] [library theirs $theirs]] {test_inv Y A rise delay}]
+        set zero [string map {{"0.0100000000, 0.0200000000"} {"0.0, 0.0200000000"}} $jetra]
+        list [round [dict get $row worst]] [catch {::peer::compare [library zero $zero] [library charlib $charlib]} message] $message
+    } {-10 1 {test_inv Y A rise delay: Jetra's value at 1e-11 s and 5e-16 F is zero}}
+
     test peer-compare-swapped-edges {rise and fall delays swapped in CharLib's library show as large differences} {
         set swapped [string map {cell_rise cell_fall cell_fall cell_rise} $charlib]
         set row [row [::peer::compare [library jetra $jetra] [library swapped $swapped]] {test_inv Y A rise delay}]
@@ -260,7 +270,7 @@ library (peer_test) {
         set rows [list \
             [dict create key {cell_a Y A rise delay} points 4 median 1.0 worst 5.01 worst_seconds 1e-12 at {1e-11 1e-15}] \
             [dict create key {cell_b Y A fall delay} points 4 median 1.0 worst -4.99 worst_seconds -1e-12 at {1e-11 1e-15}]]
-        set text [::peer::report $rows {Jetra {10 2.0 1.0} CharLib {5 50.0 20.0}} "commit test on 2 cores"]
+        set text [::peer::report $rows {Jetra {10 2.0 1.0} CharLib {5 50.0 20.0}} "commit test on 2 cores" "commit writer"]
         regexp -all -inline -line {^- .*$} $text
     } {{- cell_a, A to Y, rise delay, worst 5.01%. Not explained yet.}}
 
@@ -268,13 +278,13 @@ library (peer_test) {
         set rows [list [dict create key {cell_a Y A rise delay} points 4 median 1.0 worst -7.5 worst_seconds 1e-12 at {1e-11 1e-15}]]
         set saved $::peer::causes
         set ::peer::causes {{cell_a A rise delay} {The cause.}}
-        set text [::peer::report $rows {Jetra {10 2.0 1.0} CharLib {5 50.0 20.0}} "commit test on 2 cores"]
+        set text [::peer::report $rows {Jetra {10 2.0 1.0} CharLib {5 50.0 20.0}} "commit test on 2 cores" "commit writer"]
         set ::peer::causes $saved
         regexp -all -inline -line {^- .*$} $text
     } {{- cell_a, A to Y, rise delay, worst -7.50%. The cause.}}
 
     test peer-report-cpu {the CPU table gives each characteriser's seconds a simulation} {
-        set text [::peer::report {} {Jetra {10 2.0 1.0} CharLib {5 50.0 20.0}} "commit test on 2 cores"]
+        set text [::peer::report {} {Jetra {10 2.0 1.0} CharLib {5 50.0 20.0}} "commit test on 2 cores" "commit writer"]
         regexp -all -inline -line {^\| (?:Jetra|CharLib) .*$} $text
     } {{| Jetra | 10 | 2 | 0.2 | 1 |} {| CharLib | 5 | 50 | 10 | 20 |}}
 
@@ -326,8 +336,8 @@ library (peer_test) {
         set channel [open [file join $place peer.md]]
         set text [read $channel]
         close $channel
-        list [regexp -inline {from the run of [^.]*\.} $text] [regexp -all -inline -line {^- .*$} $text]
-    } {{{from the run of commit test on 2 cores.}} {{- test_inv, A to Y, rise delay, worst 10.00%. Not explained yet.} {- test_inv, A to Y, rise transition, worst -9.09%. Not explained yet.}}}
+        list [regexp -inline {from the run of [^,]*,} $text] [regexp -all -inline -line {^- .*$} $text]
+    } {{{from the run of commit test on 2 cores,}} {{- test_inv, A to Y, rise delay, worst 10.00%. Not explained yet.} {- test_inv, A to Y, rise transition, worst -9.09%. Not explained yet.}}}
 
     test peer-write-report-unnamed {a peer folder without its run name fails} -body {
         ::peer::write_report [peer_folder unnamed 0]

@@ -163,9 +163,50 @@ The cells' pull-ups are `pfet_01v8`, where the kit's cells use `pfet_01v8_hvt`, 
 
 The three fault builds run side by side inside `signoff run`. The times of `make test` and `signoff run` are taken from the times of the first and last files that each step wrote, and the others from the characteriser's own summary line and from `.ci/run`.
 
+## Peer characterisation
+
+`make peer` characterises the six cells a second time with CharLib, an open characteriser in Python, and compares its library with Jetra's, table by table. It runs outside CI, because CharLib took 104 minutes on this machine's eight cores in the run below, and the comparison does not gate.
+
+| step of `make peer` | does |
+|---|---|
+| `peer-test` | creates `build/peer/venv` with CharLib 1.0.0 and PySpice 1.5 from PyPI, and runs `tests/peer_launcher.py` in it |
+| `tclsh peer/peer.tcl config build/peer` | writes CharLib's configuration, a wrapper netlist for each cell and `.spiceinit` into `build/peer/charlib/`, and names the run in `build/peer/run.txt` |
+| `tclsh char/characterise.tcl` with an empty cache in `build/peer/jetra/` | characterises the cells with Jetra from scratch, under `peer/timed.py` |
+| `peer/run_charlib.py run . --multithreaded` in `build/peer/charlib/` | characterises the cells with CharLib, one process a cell, under `peer/timed.py` |
+| `tclsh peer/peer.tcl report build/peer` | compares the two libraries and writes `build/peer/peer.md` |
+
+CharLib gets the same inputs as Jetra's characteriser. It loads `libs.tech/combined/sky130.lib.spice` at `tt` with the project's `.spiceinit`, measures delay at 50% and transition between 20% and 80% at 25 °C and 1.8 V, and drives each input with a straight ramp. Its slews are each cell's starting 7 by 7 grid of `input_net_transition`, divided by 0.6 because CharLib's slew index is the whole 0 to 100% ramp, and its loads are the cell's starting grid of `total_output_net_capacitance`. Every one of CharLib's points is therefore a point of Jetra's table. Jetra's splitting adds points that CharLib does not simulate. CharLib connects only its supply and ground, so each cell runs inside a wrapper that ties `VPB` to `VPWR` and `VNB` to `VGND`.
+
+The comparison in `peer/peer.tcl` reads both libraries with its own Liberty reader, `peer/liberty.tcl`, and fails on a table that either library lacks, a CharLib point that is not a point of Jetra's table, a unit that it does not know or a garbled table. For each cell, arc, output edge and table it gives the median and the worst difference, where a difference is CharLib's value less Jetra's as a share of Jetra's, and the worst is the one of largest magnitude. It gives the CPU time of each characteriser, its own process with every child, for the whole characterisation of the six cells. Each table whose worst difference is over 5% is listed with one sentence on its measured cause from `peer/causes.tcl`, or as not explained yet.
+
+### Packages
+
+CharLib's own instructions ask for a modified PySpice from a git repository, which is not on PyPI, so the peer uses PySpice 1.5, the version that PyPI serves. With it, CharLib 1.0.0 cannot run as shipped, and `peer/run_charlib.py` starts CharLib with three changes that leave its decks, steps and measures as CharLib writes them.
+
+| problem with the served packages | what `peer/run_charlib.py` does |
+|---|---|
+| PySpice 1.5 returns no `.meas` results from its shared ngspice, so CharLib stops at its first delay | reads the measures from ngspice's output |
+| ngspice 45 loads `sky130.lib.spice` more slowly with each circuit that a process has loaded, 12 s, 38 s, 60 s and 86 s for the first four in one process here, and PySpice loads every point as a new circuit | runs every analysis in a child forked from a process that has loaded none |
+| CharLib takes a function's operands in the order of a Python set, which changes from run to run, and pairs them with its stored test vectors for `a`, `b`, `c`, so an AOI21 arc ran at a side state that does not sensitise it | sorts the operands, which pairs `A1`, `A2`, `B1` with `a`, `b`, `c` |
+
+`tests/peer_launcher.py` tests these changes with stand-in simulators: measures read, failed and absent, a result that crosses from the child, a failure and a crash in the child, and the AOI21's test vectors, each of which must sensitise its arc.
+
+### Results
+
+The committed report `doc/peer.md` comes from one `make peer` on a clean clone of commit `f6a9c8e` with an empty `HOME`, on this machine's eight cores. Its comparison step stopped there on a negative delay of Jetra's `inv_2` at a 1.5 ns input and 0.5 fF, which that commit's comparison refused. The comparison now takes each difference as a share of the magnitude of Jetra's value, and the report was written by it from that run's libraries, logs and times, as its first lines say.
+
+Over the 36 tables, 1,764 points in all, the median difference of every table lies within 0.07%. Every delay table's worst difference is within 0.7% but two. The AOI21's B1 fall delay differs by −3.5% at a 1.5 ns input, and the `inv_4` fall delay by 0.03 ps at a point where Jetra's delay is −0.46 ps, which is −6.6% of it. Six tables differ by more than 5% at a point, and `doc/peer.md` gives each its measured cause. Five are transitions at the lightest loads, where the output edge lasts one or two of CharLib's steps of 4.17 ps. CharLib's own deck for each of those points, run again at a step of 0.1 ps, gives Jetra's value within 0.1 ps. The remaining one is the `inv_4` delay above, whose source is not explained yet.
+
+| characteriser | simulations | CPU | CPU a simulation | wall, eight cores |
+|---|---|---|---|---|
+| Jetra, from an empty cache | 32,634 transients | 2,530 s | 0.078 s | 854 s |
+| CharLib | 1,087 transients and AC analyses | 13,543 s | 12.5 s | 6,239 s |
+
+CharLib spends about 160 times Jetra's CPU on each simulation, because every point loads the models afresh, where Jetra loads them once for each chain's deck. It simulates 1,087 points where Jetra simulates 32,634, since Jetra also checks and splits its grid and searches for `max_capacitance`.
+
 ## Tests
 
-`make test` runs every `tests/*.test` file in one `tclsh` process. No test may be skipped, and a skipped test counts as failed.
+`make test` runs every `tests/*.test` file in one `tclsh` process. No test may be skipped, and a skipped test counts as failed. `make peer-test` runs `tests/peer_launcher.py` in the peer's virtual environment, as described under [Peer characterisation](#peer-characterisation).
 
 | file | holds |
 |---|---|
@@ -183,6 +224,7 @@ The three fault builds run side by side inside `signoff run`. The times of `make
 | `verilog.test` | the Verilog writer's ports, function, operator order and chosen entries on a stand-in cell, a table that lacks the point, and each delay of every built model found at the stated point of its table |
 | `mapping.test` | the mapped comparator's cell types and counts against the Liberty, the SAT proof against the RTL, a foreign, undefined or redefined cell, a missing or cut netlist, a netlist with two outputs swapped, and the committed script mapping the RTL again |
 | `waveform.test` | one `inv_1` point of each edge run again, its output read sample by sample, and its 10-90 and 20-80 slews against the side table and the Liberty within 0.5% |
+| `peer.test` | the peer's Liberty reader on both libraries' forms and on missing, garbled, repeated and cut tables and units, the comparison's median and worst against a hand calculation, the worst of unequal values in both orders and signs, a missing or extra arc, a slew index taken as the Liberty's, a point just inside and just past the grid's tolerance, the report's list just past and just inside 5%, and garbled logs and times |
 
 ## Sign-off
 
@@ -200,7 +242,7 @@ Three planted faults are patches in `tests/faults/`, each applied by `signoff` t
 
 ## Continuous integration
 
-`.ci/run` installs the Debian packages that it uses (`tcl`, `tcllib`, `tcllib-critcl`, `make`, `coreutils`) and stops if `ngspice`, `sta`, `yosys`, `iverilog` or `signoff` is missing, since those are the machine's own builds. It runs with an empty `HOME`, calls `make test`, runs `signoff run signoff/jetra.toml` whole, and prints `signoff/pending`.
+`.ci/run` installs the Debian packages that it uses (`tcl`, `tcllib`, `tcllib-critcl`, `make`, `coreutils`) and stops if `ngspice`, `sta`, `yosys`, `iverilog` or `signoff` is missing, since those are the machine's own builds. It runs with an empty `HOME`, calls `make test` and `make peer-test`, which installs CharLib and PySpice from PyPI into `build/peer/venv`, runs `signoff run signoff/jetra.toml` whole, and prints `signoff/pending`. The peer run itself, `make peer`, is not part of CI, because it takes over an hour and its comparison does not gate.
 
 ## Repository layout
 
@@ -210,7 +252,9 @@ Three planted faults are patches in `tests/faults/`, each applied by `signoff` t
 | `char/` | the characteriser, its deck templates, and the Liberty and Verilog writers |
 | `lib/` | the committed Liberty sample, its 10-90 side table and the Verilog models in `verilog/` |
 | `designs/` | the comparator's RTL, its Yosys script and mapped netlist, and `mapping.tcl` with the checks of a mapped netlist |
+| `peer/` | the CharLib launcher, the comparison with its Liberty reader, the measured causes of differences and the CPU timer |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `tests/` | the tests, their stand-in simulator, `cases/` with the test capacitor and `faults/` with the planted faults |
 | `doc/design_review.rst` | each finding of the design review with the test or run that covers it |
+| `doc/peer.md` | a copy of `build/peer/peer.md`, the report of the last full peer run, written by `make peer` |
 | `.ci/run` | the CI script |
