@@ -62,7 +62,15 @@ Findings of the design review
      - high
      - A reader test on a fixture with hand-known values in every unit, and
        a reference that never passes through the reader.
-     - Step 5.
+     - ``spef-units-units_ns_pf_ohm.spef``, ``spef-units-units_ps_ff_kohm.spef``
+       and ``spef-units-units_multiplied.spef`` (``tests/spef.test``) read
+       hand-written SPEF in NS, PS, PF, FF, OHM and KOHM, with unit multipliers
+       of 1, 2 and 10, against farads, ohms and seconds written in the test.
+       ``spef-fixture-openroad-sta`` holds every net of the routed fixture to
+       the wire capacitance that OpenSTA's ``report_net`` prints after its own
+       ``read_spef``. The ``[[fault]]`` ``spef_capacitance_scaled`` reads PF
+       and FF 1000 times too large and must fail the unit tests in every
+       ``signoff run``. The generator's own reference is step 6.
    * - 5
      - Verilog models without ``specify`` fail ``liberty``
      - ``assign Y = !A;`` alone gives "(A => Y) has no delay in Verilog".
@@ -213,7 +221,14 @@ must keep.
      - Take a ``Cnear`` within rounding of zero as zero and use the ``C1 = 0``
        limit of the two-segment response. Commit a case with a driver pin and
        an inner node without capacitors.
-     - Steps 5 and 8, ``brief:case:zero_cnear``.
+     - The committed case ``tests/cases/spef/zero_cnear.spef`` has a driver
+       pin and an inner node without capacitors, and
+       ``moments-zero-cnear-case`` (``tests/moments.test``) requires both to
+       give ``Cnear`` zero without an error. ``moments-pi-invariant`` asserts
+       ``Cnear`` zero within rounding at every node without its own capacitor
+       whose downstream has a single time constant, and positive elsewhere,
+       on every tree of ``tests/cases/`` and of the routed fixture. The
+       response's ``C1 = 0`` limit is step 8, ``brief:case:zero_cnear``.
    * - R3
      - Nets at the design's ports have no defined driver or load.
      - Read from the plan, whose paths run from input port to output port

@@ -6,9 +6,16 @@ set tests [file dirname [file normalize [info script]]]
 set root [file dirname $tests]
 source [file join $root char characterise.tcl]
 proc ::char::say {text} {}
+lappend auto_path $root
+package require jetra
 
+# Run the named test files, or every one
 tcltest::configure -verbose {start pass error skip} -singleproc 1 -testdir $tests
-foreach file [lsort [glob -directory $tests *.test]] {
+set files [lsort [glob -directory $tests *.test]]
+if {[llength $argv] > 0} {
+    set files [lmap name $argv {file join $tests $name}]
+}
+foreach file $files {
     puts "== [file tail $file]"
     source $file
 }

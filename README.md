@@ -2,7 +2,7 @@
 
 Jetra is a stage delay calculator for RC nets driven by standard cells. It will run as a Tcl 8.6 package inside OpenSTA's `sta` and compute sink delays and slews with the exponential delay metric. Its driving cells are the project's own sky130 cells, written as transistor netlists and characterised with ngspice into NLDM Liberty.
 
-This release holds the characteriser and the six driving cells, `sky130_fd_sc_hd__inv_1`, `inv_2`, `inv_4`, `inv_8`, `nand2_1` and `a21oi_1`, at the typical corner. It writes the Liberty `build/lib/jetra_sky130_tt_025C_1v80.lib`, a side table of 10-90 output slews beside it, and a Verilog model of each cell in `build/verilog/`. A 4-bit magnitude comparator in `designs/` is mapped onto the Liberty by Yosys and proved equal to its RTL. The calculator and the studies are not built yet, and each stands as a row of `signoff/pending`.
+This release holds the characteriser and the six driving cells, `sky130_fd_sc_hd__inv_1`, `inv_2`, `inv_4`, `inv_8`, `nand2_1` and `a21oi_1`, at the typical corner. It writes the Liberty `build/lib/jetra_sky130_tt_025C_1v80.lib`, a side table of 10-90 output slews beside it, and a Verilog model of each cell in `build/verilog/`. A 4-bit magnitude comparator in `designs/` is mapped onto the Liberty by Yosys and proved equal to its RTL. `make peer` characterises the same cells with CharLib and compares the two libraries. Of the calculator, the package `jetra/` holds the SPEF reader, the RC trees and their admittance moments, π models, Elmore delays and two-segment driver-pin models. The rest of the calculator and the studies are not built yet, and each stands as a row of `signoff/pending`.
 
 ## What you need
 
@@ -29,7 +29,7 @@ You set up and run everything with two commands from the project's root.
 | `make` | checks the tools and characterises the library and its side table into `build/lib/` |
 | `make test` | builds the library if needed, then runs `tests/all.tcl`, which ends with `N passed, N failed` |
 
-`make signoff` runs `signoff run signoff/jetra.toml` on the built library. `make peer` characterises the cells with CharLib as well and compares the two libraries, as described under [Peer characterisation](#peer-characterisation). `make map` maps the comparator again onto the committed Liberty, as described under [Mapping a design](#mapping-a-design). `make JOBS=N` sets the number of ngspice processes that run at once. It defaults to the number of cores. The Makefile sets `PDK_ROOT` to `/opt/pdk` where you have not set it.
+`make signoff` runs `signoff run signoff/jetra.toml` on the built library. `make bench` times the calculator's numerical core on the routed fixture, as described under [The calculator's numerical core](#the-calculators-numerical-core). `make peer` characterises the cells with CharLib as well and compares the two libraries, as described under [Peer characterisation](#peer-characterisation). `make map` maps the comparator again onto the committed Liberty, as described under [Mapping a design](#mapping-a-design). `make JOBS=N` sets the number of ngspice processes that run at once. It defaults to the number of cores. The Makefile sets `PDK_ROOT` to `/opt/pdk` where you have not set it.
 
 A second `make` on an unchanged tree simulates nothing. Every point's measurements are kept under `build/cache/char/`, so the characteriser finds each of them again, and `make` itself sees the library as up to date.
 
@@ -130,6 +130,50 @@ The counts below are those of the committed netlist, which `make map` wrote and 
 
 The cells have no layout, so the Liberty gives them no `area`. `tests/mapping.test` reads the mapped netlist with Yosys against the Liberty and fails on any cell type that the Liberty lacks. It then proves the netlist equal to the RTL with a miter and Yosys's SAT solver, with the cells' functions taken from the Verilog models in `lib/verilog/`, and maps the RTL again to check that the committed script gives the committed netlist.
 
+## The calculator's numerical core
+
+`jetra/` is a Tcl package, `package require jetra` with `jetra/` on `auto_path`, that runs in plain `tclsh`. This release holds its first three parts, none of which calls an `sta` command.
+
+| file | does |
+|---|---|
+| `jetra/spef.tcl` | `::jetra::spef::read FILE ?COUPLING?` reads IEEE 1481 SPEF as OpenROAD writes it, into seconds, farads and ohms |
+| `jetra/tree.tcl` | `::jetra::tree::build NAME NET PINS EDGE` gives the RC tree of a net, rooted at its driver |
+| `jetra/moments.tcl` | `::jetra::moments::compute TREE` gives every node's moments `y1` to `y4`, π model and Elmore delay, and `::jetra::moments::two_segment` fits the two-segment model to four moments |
+
+The reader takes the header with `*T_UNIT`, `*C_UNIT`, `*R_UNIT`, `*L_UNIT`, the divider and delimiter, `*NAME_MAP`, `*PORTS`, and each `*D_NET` with its `*CONN`, `*CAP` and `*RES`. A coupling capacitor is grounded at its node on the net and multiplied by a coupling factor, 1.0 unless you give another, as OpenSTA's `read_spef -coupling_reduction_factor` does. A net's driver is a cell output or an input port, and its sinks are cell inputs and output ports. Every fault below is an error that names the file and line, and the reader then gives nothing for the file.
+
+| fault | error |
+|---|---|
+| a file that ends inside a `*D_NET` | the file ends inside it without `*END` |
+| a header without `*T_UNIT`, `*C_UNIT` or `*R_UNIT`, or a unit outside the standard's | the missing or unknown unit |
+| a line that fits no statement of its section | cannot parse the line |
+| a `*NAME_MAP` index that the map lacks | the index |
+| a resistance of zero or less, a negative capacitance | the value |
+| resistors that close a loop, a node that no resistor joins to the driver | the net and node |
+| a `*D_NET` total more than 0.1% from the sum of its capacitors | both values |
+| a net with no driver or with two | the net and its drivers |
+
+The tree builder adds each sink pin's capacitance for the edge from a table that you pass in, `{PIN {rise C fall C}}`, in which an output port is a sink like any pin. A sink that the table lacks is an error.
+
+The moments follow from the leaves to the root. A node's admittance is its own capacitor plus each child's admittance seen through the child's resistor, and parallel branches add moment by moment. With `a1` to `a4` the moments behind a resistor `R`, the moments in front of it are as follows.
+
+| moment | in front of `R` |
+|---|---|
+| `y1` | `a1` |
+| `y2` | `a2 - R a1^2` |
+| `y3` | `a3 - 2 R a1 a2 + R^2 a1^3` |
+| `y4` | `a4 - R (2 a1 a3 + a2^2) + 3 R^2 a1^2 a2 - R^3 a1^4` |
+
+Each node's π model is `Cfar = y2^2/y3`, `Cnear = y1 - Cfar` and `R = -y3^2/y2^3`. A node whose downstream has no resistance has `y2 = y3 = 0` and is marked as a leaf. A `Cnear` within 1e-9 of `y1` of zero is taken as zero, which happens at a node without its own capacitor whose downstream has a single time constant. Any other non-positive element is an error that names the net and node. A node's Elmore delay is its parent's plus its resistor times `y1` at the node.
+
+The two-segment model of the driver pin is `R1` in series, then `C1` to ground, then `R2` and `C2`. Matching its four moments to `y1` to `y4` gives `R1 = (y3^2 - y2 y4) / (y1^2 y4 - 2 y1 y2 y3 + y2^3)`. With `u = -y2 - R1 y1^2` and `v = y3 + 2 R1 y1 y2 + R1^2 y1^3`, it gives `C2 = u^2/v`, `R2 = v^2/u^3` and `C1 = y1 - C2`. These were derived again from the admittance of the network, since the thesis's copy garbles them. A fit with an element of zero or less is returned as failed with its values, and the π model stands for that net. A downstream that is one π model already, such as one resistor between two capacitors, gives `R1` within rounding of zero and is reported so.
+
+### The routed fixture
+
+`tests/fixtures/comparator_registered/` holds the comparator with registered outputs, placed, routed and extracted on the `sky130hd` platform by the machine's OpenROAD flow, which maps it onto the kit's own cells. Its `README.md` gives the command that wrote it. The fixture has 47 nets with parasitics and 143 nodes. `spef-fixture-openroad-sta` in `tests/spef.test` reads the same SPEF with OpenSTA's `read_spef` and compares each net's wire capacitance, as `report_net` prints it, with the sum of Jetra's capacitors. In the test runs of `.ci/run` on clean clones of the commits named under Results, all 47 nets agreed within 0.1%.
+
+`make bench` reads the fixture once and computes every net's tree, moments, π models, Elmore delays and two-segment model 100 times in one `tclsh`, and prints the nodes computed per second. It is a benchmark, not a timed test.
+
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone of commit `444326d`, limited to two cores with `taskset -c 0,1`, on this machine on 2026-12-20. That run ended in `SIGNOFF PASS`, with 210 tests passed and none failed.
@@ -206,7 +250,7 @@ CharLib spends about 160 times Jetra's CPU on each simulation, because every poi
 
 ## Tests
 
-`make test` runs every `tests/*.test` file in one `tclsh` process. No test may be skipped, and a skipped test counts as failed. `make peer-test` runs `tests/peer_launcher.py` in the peer's virtual environment, as described under [Peer characterisation](#peer-characterisation).
+`make test` runs every `tests/*.test` file in one `tclsh` process, and `tclsh tests/all.tcl FILE ...` runs the files that you name. No test may be skipped, and a skipped test counts as failed. `make peer-test` runs `tests/peer_launcher.py` in the peer's virtual environment, as described under [Peer characterisation](#peer-characterisation).
 
 | file | holds |
 |---|---|
@@ -224,19 +268,30 @@ CharLib spends about 160 times Jetra's CPU on each simulation, because every poi
 | `verilog.test` | the Verilog writer's ports, function, operator order and chosen entries on a stand-in cell, a table that lacks the point, and each delay of every built model found at the stated point of its table |
 | `mapping.test` | the mapped comparator's cell types and counts against the Liberty, the SAT proof against the RTL, a foreign, undefined or redefined cell, a missing or cut netlist, a netlist with two outputs swapped, and the committed script mapping the RTL again |
 | `waveform.test` | one `inv_1` point of each edge run again, its output read sample by sample, and its 10-90 and 20-80 slews against the side table and the Liberty within 0.5% |
+| `spef.test` | hand-written SPEF in NS and PS, PF and FF, OHM and KOHM, and unit multipliers of 2 and 10, against values written in the test, the coupling factor, a connection's attributes, every bad input of the reader with its file and line, a total just inside and just past 0.1%, and every net of the routed fixture against OpenSTA's `report_net` |
+| `tree.test` | parents before children and depths on a split, the same tree from the resistors in the other order, sink capacitances by edge, a missing or garbled sink capacitance, an input port as the driver and an output port as a sink |
+| `moments.test` | `y1` against the downstream capacitance, the π model against its moments with the zero-`Cnear` rule, and Elmore against the path sums, at every node of every tree of `tests/cases/` and of the fixture, parallel branches added in both orders, the three-node tree by hand, the two-segment model against its own four moments, a downstream that is one π model already, the committed zero-`Cnear` case, and refused π models |
 | `peer.test` | the peer's Liberty reader on both libraries' forms and on missing, garbled, repeated and cut tables and units, the comparison's median and worst against a hand calculation, the worst of unequal values in both orders and signs, a missing or extra arc, a slew index taken as the Liberty's, a point just inside and just past the grid's tolerance, the report's list just past and just inside 5%, and garbled logs and times |
 
 ## Sign-off
 
 `signoff/jetra.toml` includes the locked `signoff/jetra.limits.toml`, gives the tt corner its Liberty, and names the cells, their netlists and their committed Verilog models in `[library]`. With `[[rebuilt]]` it holds the committed sample `lib/jetra_sky130_tt_025C_1v80.lib` to the rebuilt one within 1% or 0.5 ps, and each model in `lib/verilog/` to the rebuilt one text for text. The committed sample, its side table and the models are written by the characteriser and say so in their header comments. After a change that moves the tables, you copy the built files from `build/lib/` and `build/verilog/` over them. `[[rebuilt]]` does not name the side table, and `side-rebuilt` in `tests/side.test` holds it to the Liberty's bound.
 
-Three planted faults are patches in `tests/faults/`, each applied by `signoff` to a copy of the project. The `arcs` check sees a table only at the points that it draws, within 5% or 2 ps, so a fault that moves a table by a few percent can pass it. The two faults that move tables therefore name `rebuilt`, which compares every entry of the committed sample. The wrong timing sense leaves every table as it was, and signoff's `liberty` check finds a sense that does not fit the function.
+Six planted faults are patches in `tests/faults/`, each applied by `signoff` to a copy of the project. Three are in the characteriser and its netlists. The `arcs` check sees a table only at the points that it draws, within 5% or 2 ps, so a fault that moves a table by a few percent can pass it. The two faults that move tables therefore name `rebuilt`, which compares every entry of the committed sample. The wrong timing sense leaves every table as it was, and signoff's `liberty` check finds a sense that does not fit the function.
 
 | fault | patch touches | build in the copy | caught by |
 |---|---|---|---|
 | `nand2_rise_fall_swapped` | the Liberty writer swaps the whole rise and fall groups of the NAND2's A arc | `tclsh char/characterise.tcl -cached-only`, which fails rather than simulate | `rebuilt` |
 | `inv_4_length_doubled` | the `inv_4` pull-down nfet at l = 0.30 | `tclsh char/characterise.tcl`, which simulates `inv_4` alone | `rebuilt` |
 | `a21oi_timing_sense` | the Liberty writer gives the AOI21's B1 arc `positive_unate` | `tclsh char/characterise.tcl -cached-only` | `liberty` |
+
+The other three are in the calculator's numerical core. Each runs only the test file that must catch it, `tclsh tests/all.tcl FILE`, and signoff requires that the file fails in the copy and prints the failure line of the named test.
+
+| fault | patch touches | command | must print |
+|---|---|---|---|
+| `cnear_cfar_swapped` | the π model gives `Cnear` for `Cfar` and `Cfar` for `Cnear` | `tclsh tests/all.tcl moments.test` | `==== moments-pi-invariant FAILED` |
+| `branch_dropped` | a split keeps its first branch and drops the others | `tclsh tests/all.tcl moments.test` | `==== moments-y1-downstream FAILED` |
+| `spef_capacitance_scaled` | the reader takes PF and FF as 1000 times their size | `tclsh tests/all.tcl spef.test` | `==== spef-units-units_ns_pf_ohm.spef FAILED` |
 
 `signoff/pending` lists what is not met or not built yet. CI prints it, and fails if a row there names signoff's `arcs` or `reference` check or an accuracy row.
 
@@ -252,9 +307,11 @@ Three planted faults are patches in `tests/faults/`, each applied by `signoff` t
 | `char/` | the characteriser, its deck templates, and the Liberty and Verilog writers |
 | `lib/` | the committed Liberty sample, its 10-90 side table and the Verilog models in `verilog/` |
 | `designs/` | the comparator's RTL, its Yosys script and mapped netlist, and `mapping.tcl` with the checks of a mapped netlist |
+| `jetra/` | the calculator's package: `spef.tcl`, `tree.tcl`, `moments.tcl` and `pkgIndex.tcl` |
+| `study/` | `bench.tcl`, the benchmark of the numerical core |
 | `peer/` | the CharLib launcher, the comparison with its Liberty reader, the measured causes of differences and the CPU timer |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `tests/` | the tests, their stand-in simulator, `cases/` with the test capacitor and `faults/` with the planted faults |
+| `tests/` | the tests, their stand-in simulator, `cases/` with the test capacitor and the hand-written SPEF cases, `fixtures/` with the routed comparator, and `faults/` with the planted faults |
 | `doc/design_review.rst` | each finding of the design review with the test or run that covers it |
 | `doc/peer.md` | a copy of `build/peer/peer.md`, the report of the last full peer run, written by `make peer` |
 | `.ci/run` | the CI script |
