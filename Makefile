@@ -7,7 +7,7 @@ SIDE_TABLE := build/lib/jetra_sky130_tt_025C_1v80.slew_10_90.tcl
 SOURCES := $(wildcard char/*.tcl char/templates/*) $(wildcard cells/*.spice)
 VERILOG := $(patsubst cells/%.spice,build/verilog/%.v,$(wildcard cells/*.spice))
 
-.PHONY: run lib test signoff map peer peer-test bench clean
+.PHONY: run lib test signoff map cases peer peer-test bench clean
 
 run: lib
 
@@ -36,6 +36,10 @@ signoff: lib
 # Map the comparator onto the committed Liberty
 map:
 	tclsh designs/mapping.tcl
+
+# Write the committed test cases again from the seed list
+cases:
+	tclsh study/generate.tcl
 
 # Time the SPEF reader, trees and moments on the routed fixture
 bench:

@@ -43,7 +43,12 @@ Findings of the design review
        ``max_capacitance``.
      - medium
      - The driver is drawn first and drawn again when its sinks do not fit.
-     - Step 6, the generator test with a 23-sink AOI21 net.
+     - ``generate-aoi21-drawn-again`` (``tests/generate.test``) draws a
+       23-sink ``met1`` net whose first driver is the AOI21, with 102 fF on
+       the shortest wire against its 85.1 fF, and requires another driver.
+       ``generate-refused`` requires a case that no draw fits to fail with
+       its name, and ``generate-every-seed`` requires a case for every seed
+       of the committed list.
    * - 3
      - Two Liberty faults sit inside the ``arcs`` bound
      - A doubled ``inv_4`` length and a NAND2 rise and fall swap move tables
@@ -186,6 +191,32 @@ Findings of the design review
      - The package imports its commands into the global namespace.
      - Step 10.
 
+Findings of the later rounds
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 26 7 25 20
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - Drawing the load before the sinks makes high fan-out seeds fail
+     - 23 receivers of about 6 fF need 140 fF before any wire, and drawing
+       the load first failed on 11% to 17% of 23-sink seeds.
+     - medium
+     - Receivers first, then the driver, drawn again only when the receivers
+       on the shortest wire exceed its ``max_capacitance``, then the load.
+     - ``study/generate.tcl`` draws in that order. ``generate-every-seed``
+       and ``generate-committed`` (``tests/generate.test``) require a case
+       for every seed of the committed list, written byte for byte as
+       committed, so no seed is dropped for its outcome, and
+       ``generate-aoi21-drawn-again`` covers the redraw.
+
 Cases from the second review of the plan
 ----------------------------------------
 
@@ -211,7 +242,14 @@ must keep.
      - Draw each net's total load logarithmically from one receiver on a
        short wire up to ``max_capacitance``, and keep a light and a heavy net
        of every driver with fast and slow inputs in the CI sample.
-     - Step 6, ``brief:case:light_nets``.
+     - ``generate-ci-sample`` (``tests/generate.test``) requires the CI
+       sample to hold, for every driver, a net below a tenth of its
+       ``max_capacitance`` and one above half, each at an input in the
+       fastest and in the slowest third of its table. Random draws make
+       light nets of the weak drivers rare, so the seed list has strata
+       that name a driver, a load band and an input third, described in the
+       README. ``generate-lightest`` draws a net at the bottom of its band
+       and requires the least load that its receivers allow.
    * - R2
      - A node without a capacitor gives ``Cnear = 0``, which the plan calls an
        error.

@@ -14,7 +14,7 @@ namespace eval ::peer {
 if {[info commands ::char::setting] eq ""} {
     source [file join $::peer::root char characterise.tcl]
 }
-source [file join $::peer::root peer liberty.tcl]
+source [file join $::peer::root jetra liberty.tcl]
 source [file join $::peer::root peer causes.tcl]
 
 # Give a setting
@@ -120,7 +120,7 @@ proc ::peer::write_run {folder library_path} {
     if {![file readable $models]} {
         error "$models: cannot be read"
     }
-    set library [::peer::liberty::library $library_path]
+    set library [::jetra::liberty::library $library_path]
     set run [file join $folder charlib]
     set wrappers [file normalize [file join $run cells]]
     file mkdir $wrappers
@@ -359,8 +359,8 @@ proc ::peer::run_name {} {
 
 # Write the report of a peer folder
 proc ::peer::write_report {folder} {
-    set jetra [::peer::liberty::library [file join $folder jetra [setting library].lib]]
-    set charlib [::peer::liberty::library [file join $folder charlib results [setting peer_library].lib]]
+    set jetra [::jetra::liberty::library [file join $folder jetra [setting library].lib]]
+    set charlib [::jetra::liberty::library [file join $folder charlib results [setting peer_library].lib]]
     set rows [compare $jetra $charlib]
     set costs [dict create]
     foreach {name kind} {Jetra jetra CharLib charlib} {

@@ -113,7 +113,7 @@ library (peer_test) {
         set channel [open $path w]
         puts -nonewline $channel $text
         close $channel
-        return [::peer::liberty::library $path]
+        return [::jetra::liberty::library $path]
     }
 
     # Give a table row of the comparison by key
@@ -145,8 +145,20 @@ library (peer_test) {
         lsort [dict keys [dict get [library charlib $charlib] tables]]
     } {{TEST_INV Y A fall delay} {TEST_INV Y A fall transition} {TEST_INV Y A rise delay} {TEST_INV Y A rise transition}}
 
+    test liberty-read-inputs {an input pin's rise and fall capacitance are read, and its capacitance stands for both where it gives no edge} {
+        set pin {direction : "input";}
+        list [dict get [library edges [string map [list $pin "$pin rise_capacitance : 0.002; fall_capacitance : 0.003;"] $jetra]] inputs] \
+            [dict get [library plain [string map [list $pin "$pin capacitance : 0.004;"] $jetra]] inputs] \
+            [dict get [library bare $jetra] inputs]
+    } {{test_inv {A {rise 2e-15 fall 3e-15}}} {test_inv {A {rise 4e-15 fall 4e-15}}} {}}
+
+    test liberty-read-inputs-garbled {a garbled input capacitance fails} -body {
+        set pin {direction : "input";}
+        library bad [string map [list $pin "$pin rise_capacitance : 0.0o2; fall_capacitance : 0.003;"] $jetra]
+    } -returnCodes error -match glob -result {*test_inv A rise_capacitance holds '0.0o2', which is not a number}
+
     test peer-read-missing {a missing library file fails} -body {
-        ::peer::liberty::library [file join $folder none.lib]
+        ::jetra::liberty::library [file join $folder none.lib]
     } -returnCodes error -match glob -result {*none.lib: cannot be read}
 
     test peer-read-unknown-unit {an unknown time unit fails} -body {

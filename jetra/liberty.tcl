@@ -1,17 +1,17 @@
-# Liberty reader for the peer comparison
+# Liberty reader
 
-namespace eval ::peer::liberty {}
+namespace eval ::jetra::liberty {}
 
 # Split Liberty text into tokens: strings, punctuation and words. Comments
 # and line continuations are dropped first.
-proc ::peer::liberty::tokens {text} {
+proc ::jetra::liberty::tokens {text} {
     regsub -all {/\*.*?\*/} $text " " text
     regsub -all {\\\n} $text " " text
     return [regexp -all -inline {"[^"]*"|[(){}:;,]|[^\s(){}:;,"]+} $text]
 }
 
 # Give a word or a string without its quotes
-proc ::peer::liberty::bare {token} {
+proc ::jetra::liberty::bare {token} {
     if {[string index $token 0] eq "\""} {
         return [string range $token 1 end-1]
     }
@@ -19,14 +19,14 @@ proc ::peer::liberty::bare {token} {
 }
 
 # Tell whether a token is punctuation
-proc ::peer::liberty::mark {token} {
+proc ::jetra::liberty::mark {token} {
     return [regexp {^[(){}:;,]$} $token]
 }
 
 # Parse Liberty text into a group tree. A group is a dict of type, args,
 # attributes (a list of name and value pairs, where a complex attribute's
 # value is its argument list) and groups.
-proc ::peer::liberty::parse {text source} {
+proc ::jetra::liberty::parse {text source} {
     set tokens [tokens $text]
     set position 0
     set outer {}
@@ -42,7 +42,7 @@ proc ::peer::liberty::parse {text source} {
 
 # Read statements up to a closing brace or the end. Gives the groups, and
 # adds the attributes to the caller's variable attributesName.
-proc ::peer::liberty::statements {tokens positionName source attributesName} {
+proc ::jetra::liberty::statements {tokens positionName source attributesName} {
     upvar 1 $positionName position
     upvar 1 $attributesName attributes
     set groups {}
@@ -105,7 +105,7 @@ proc ::peer::liberty::statements {tokens positionName source attributesName} {
 }
 
 # Give the value of a group's attribute, or fail
-proc ::peer::liberty::attribute {group name source} {
+proc ::jetra::liberty::attribute {group name source} {
     foreach {key value} [dict get $group attributes] {
         if {$key eq $name} {
             return $value
@@ -115,7 +115,7 @@ proc ::peer::liberty::attribute {group name source} {
 }
 
 # Give the child groups of a type
-proc ::peer::liberty::children {group type} {
+proc ::jetra::liberty::children {group type} {
     set found {}
     foreach child [dict get $group groups] {
         if {[dict get $child type] eq $type} {
@@ -127,7 +127,7 @@ proc ::peer::liberty::children {group type} {
 
 # Give a unit attribute in seconds or farads. Liberty writes "1ns" and
 # (1, pf), and both forms are read.
-proc ::peer::liberty::unit {value kind source} {
+proc ::jetra::liberty::unit {value kind source} {
     set text [string tolower [join $value ""]]
     set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 "" 1}
     if {![regexp {^([0-9.]+)([fpnum]?)(s|f)$} $text -> number prefix letter]
@@ -138,7 +138,7 @@ proc ::peer::liberty::unit {value kind source} {
 }
 
 # Give a list of numbers from a Liberty index or value string
-proc ::peer::liberty::numbers {text what source} {
+proc ::jetra::liberty::numbers {text what source} {
     set result {}
     foreach item [split $text ,] {
         set item [string trim $item]
@@ -153,10 +153,12 @@ proc ::peer::liberty::numbers {text what source} {
 # Read the timing tables of a library file. Gives a dict with the slew
 # share (the slew thresholds' span, 0.6 for 20-80), the time and
 # capacitance units, default_max_transition, max_capacitance keyed by
-# {cell pin}, and tables keyed by {cell pin related_pin edge quantity},
+# {cell pin}, inputs keyed by cell, each a dict of pin to its rise and fall
+# capacitance (its capacitance where the pin gives no edge, and neither
+# where it gives none), and tables keyed by {cell pin related_pin edge quantity},
 # each a dict of index_1, index_2 and values (rows by index_1). Times are in
 # seconds and capacitances in farads.
-proc ::peer::liberty::library {path} {
+proc ::jetra::liberty::library {path} {
     if {![file readable $path]} {
         error "$path: cannot be read"
     }
@@ -186,10 +188,22 @@ proc ::peer::liberty::library {path} {
     }
     set tables [dict create]
     set maxima [dict create]
+    set inputs [dict create]
     foreach cell [children $library cell] {
         set cell_name [lindex [dict get $cell args] 0]
         foreach pin [children $cell pin] {
             set pin_name [lindex [dict get $pin args] 0]
+            # Input capacitance by edge, or the pin's capacitance for both
+            if {![catch {attribute $pin direction $path} direction] && $direction eq "input"} {
+                foreach edge {rise fall} {
+                    if {[catch {attribute $pin ${edge}_capacitance $path} value]
+                            && [catch {attribute $pin capacitance $path} value]} {
+                        continue
+                    }
+                    set value [numbers $value "$cell_name $pin_name ${edge}_capacitance" $path]
+                    dict set inputs $cell_name $pin_name $edge [expr {$value * $farads}]
+                }
+            }
             if {![catch {attribute $pin max_capacitance $path} maximum]} {
                 set maximum [numbers $maximum "$cell_name $pin_name max_capacitance" $path]
                 dict set maxima [list $cell_name $pin_name] [expr {$maximum * $farads}]
@@ -217,11 +231,11 @@ proc ::peer::liberty::library {path} {
         set transition [expr {[numbers $value default_max_transition $path] * $seconds}]
     }
     return [dict create share [lindex $shares 0] seconds $seconds farads $farads \
-        default_max_transition $transition max_capacitance $maxima tables $tables]
+        default_max_transition $transition max_capacitance $maxima inputs $inputs tables $tables]
 }
 
 # Read one table group into seconds and farads, and check its shape
-proc ::peer::liberty::table {group key seconds farads source} {
+proc ::jetra::liberty::table {group key seconds farads source} {
     set where "$source: $key"
     set index1 [numbers [lindex [attribute $group index_1 $where] 0] index_1 $where]
     set index2 [numbers [lindex [attribute $group index_2 $where] 0] index_2 $where]

@@ -1,0 +1,594 @@
+# Seeded case generator
+
+namespace eval ::study {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable settings {
+        library lib/jetra_sky130_tt_025C_1v80.lib
+        seeds study/seeds.txt
+        cases tests/cases
+        kit sky130A
+        techlef libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+        shortest 1.0
+        weights {0.25 1.0}
+        redraws 10
+        light 0.1
+        heavy 0.5
+    }
+
+    # Wire values in ohms per square, farads per square micron and farads
+    # per micron of edge, and the width in microns. met1's are read from the
+    # kit's technology LEF when the generator runs.
+    variable workloads {
+        thesis018 {sheet 0.04256 area 0.0375e-15 fringe 0.04e-15 width 0.5 counts {3 5 7 10 12 15 20 23}}
+        met1 {layer met1 counts {3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23}}
+    }
+}
+
+foreach part {function cells} {
+    source [file join $::study::root char $part.tcl]
+}
+source [file join $::study::root jetra liberty.tcl]
+
+# Give a setting
+proc ::study::setting {name} {
+    variable settings
+    return [dict get $settings $name]
+}
+
+# Print a progress line
+proc ::study::say {text} {
+    puts "generate: $text"
+    flush stdout
+}
+
+################################################################
+# Inputs
+
+# Read the seed list. A case of the sweep is a line of workload, sink count
+# and seed. A case of a stratum adds its driving cell, its arc's pin, its
+# load band (light or heavy) and its input (fast or slow).
+proc ::study::seeds {path} {
+    variable workloads
+    if {![file readable $path]} {
+        error "$path: cannot be read"
+    }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    set cases {}
+    set number 0
+    set names [dict create]
+    foreach line $lines {
+        incr number
+        set line [string trim [regsub {#.*$} $line ""]]
+        if {$line eq ""} {
+            continue
+        }
+        if {[llength $line] ni {3 7}} {
+            error "$path:$number: '$line' is neither a workload, a sink count and a seed, nor those with a cell, a pin, a load band and an input"
+        }
+        lassign $line workload sinks seed cell pin load input
+        if {![dict exists $workloads $workload]} {
+            error "$path:$number: unknown workload '$workload'; the workloads are [join [dict keys $workloads] {, }]"
+        }
+        if {![string is integer -strict $sinks] || $sinks ni [dict get $workloads $workload counts]} {
+            error "$path:$number: $workload takes the sink counts [join [dict get $workloads $workload counts] {, }], not '$sinks'"
+        }
+        if {![string is integer -strict $seed] || $seed <= 0} {
+            error "$path:$number: the seed '$seed' is not a positive integer"
+        }
+        set spec [dict create workload $workload sinks $sinks seed $seed name [format "s%02d_%d" $sinks $seed]]
+        if {[llength $line] == 7} {
+            if {![dict exists $::char::cells $cell] || $pin ni [dict get $::char::cells $cell inputs]} {
+                error "$path:$number: '$cell $pin' is not a cell and input of char/cells.tcl"
+            }
+            if {$load ni {light heavy} || $input ni {fast slow}} {
+                error "$path:$number: the load band '$load' or input '$input' is not light or heavy and fast or slow"
+            }
+            dict set spec name [format "s%02d_%d_%s_%s" $sinks $seed $load $input]
+            dict set spec cell $cell
+            dict set spec pin $pin
+            dict set spec load $load
+            dict set spec input $input
+        }
+        if {[dict exists $names $workload/[dict get $spec name]]} {
+            error "$path:$number: $workload [dict get $spec name] is listed twice"
+        }
+        dict set names $workload/[dict get $spec name] 1
+        lappend cases $spec
+    }
+    if {[llength $cases] == 0} {
+        error "$path: lists no case"
+    }
+    return $cases
+}
+
+# Give the wire values of a workload. met1's come from the kit's
+# technology LEF: RESISTANCE RPERSQ, CAPACITANCE CPERSQDIST (pF per square
+# micron), EDGECAPACITANCE (pF per micron) and WIDTH.
+proc ::study::wire {workload kit} {
+    variable workloads
+    if {![dict exists $workloads $workload]} {
+        error "unknown workload '$workload'; the workloads are [join [dict keys $workloads] {, }]"
+    }
+    set values [dict get $workloads $workload]
+    if {![dict exists $values layer]} {
+        return $values
+    }
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set path [file join $::env(PDK_ROOT) $kit [setting techlef]]
+    if {![file readable $path]} {
+        error "the kit $kit has no technology LEF at $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set layer [dict get $values layer]
+    if {![regexp "LAYER $layer\\s*\n(.*?)\nEND $layer" $text -> body]} {
+        error "$path: has no layer $layer"
+    }
+    set found [dict create]
+    foreach {key pattern} {
+        sheet {RESISTANCE\s+RPERSQ\s+([0-9.eE+-]+)\s*;}
+        area {CAPACITANCE\s+CPERSQDIST\s+([0-9.eE+-]+)\s*;}
+        fringe {EDGECAPACITANCE\s+([0-9.eE+-]+)\s*;}
+        width {\n\s*WIDTH\s+([0-9.eE+-]+)\s*;}
+    } {
+        if {![regexp $pattern "\n$body" -> value] || ![string is double -strict $value] || $value <= 0} {
+            error "$path: layer $layer has no usable [lindex [split $pattern \\] 0]"
+        }
+        dict set found $key $value
+    }
+    return [dict merge $values [dict create sheet [dict get $found sheet] \
+        area [expr {[dict get $found area] * 1e-12}] fringe [expr {[dict get $found fringe] * 1e-12}] \
+        width [dict get $found width]]]
+}
+
+# Give a wire segment's resistance and capacitance: R = r0 l / w and
+# C = Ca w l + 2 Cf l
+proc ::study::segment {wire length} {
+    set width [dict get $wire width]
+    return [list [expr {[dict get $wire sheet] * $length / $width}] \
+        [expr {[dict get $wire area] * $width * $length + 2.0 * [dict get $wire fringe] * $length}]]
+}
+
+# Give the library's cells for the generator: each input pin's larger
+# capacitance, each arc's slew range and max_capacitance
+proc ::study::library {path} {
+    set liberty [::jetra::liberty::library $path]
+    set cells [dict create]
+    dict for {cell description} $::char::cells {
+        set output [lindex [dict keys [dict get $description outputs]] 0]
+        set function [dict get $description outputs $output]
+        if {![dict exists $liberty max_capacitance [list $cell $output]]} {
+            error "$path: $cell has no max_capacitance on $output"
+        }
+        set arcs [dict create]
+        foreach arc [::char::function::arcs $function [dict get $description inputs]] {
+            set pin [dict get $arc pin]
+            set key [list $cell $output $pin rise delay]
+            if {![dict exists $liberty tables $key]} {
+                error "$path: $cell has no cell_rise from $pin"
+            }
+            set index [dict get $liberty tables $key index_1]
+            dict set arcs $pin [dict create side [lindex [dict get $arc states] 0] \
+                slews [list [lindex $index 0] [lindex $index end]]]
+        }
+        foreach input [dict get $description inputs] {
+            if {![dict exists $liberty inputs $cell $input rise] || ![dict exists $liberty inputs $cell $input fall]} {
+                error "$path: $cell $input has no rise and fall capacitance"
+            }
+        }
+        dict set cells $cell [dict create output $output inputs [dict get $description inputs] \
+            pins [dict get $liberty inputs $cell] arcs $arcs \
+            max_capacitance [dict get $liberty max_capacitance [list $cell $output]] \
+            resistance [resistance $liberty $cell $output [dict keys $arcs]]]
+    }
+    return [dict create liberty $liberty cells $cells]
+}
+
+# Give a driver's resistance: the largest slope of its transition tables
+# against load, between each table's first and last load at its first slew
+proc ::study::resistance {liberty cell output pins} {
+    set slope 0.0
+    foreach pin $pins {
+        foreach edge {rise fall} {
+            set table [dict get $liberty tables [list $cell $output $pin $edge transition]]
+            set loads [dict get $table index_2]
+            set row [lindex [dict get $table values] 0]
+            set slope [expr {max($slope, ([lindex $row end] - [lindex $row 0]) / ([lindex $loads end] - [lindex $loads 0]))}]
+        }
+    }
+    return $slope
+}
+
+################################################################
+# Drawing
+
+# Give a uniform draw in [0, 1)
+proc ::study::draw {} {
+    return [expr {rand()}]
+}
+
+# Give one element of a list, drawn uniformly
+proc ::study::pick {items} {
+    return [lindex $items [expr {int([draw] * [llength $items])}]]
+}
+
+# Draw the receivers of a case. Gives the list and their least load, the
+# larger of each pin's rise and fall capacitance on the shortest wire.
+proc ::study::receivers {cells sinks wire} {
+    set pins {}
+    foreach cell [dict keys $cells] {
+        foreach pin [dict keys [dict get $cells $cell pins]] {
+            lappend pins [list $cell $pin]
+        }
+    }
+    set receivers {}
+    set least 0.0
+    for {set k 1} {$k <= $sinks} {incr k} {
+        lassign [pick $pins] cell pin
+        set load [dict get $cells $cell pins $pin]
+        lappend receivers [dict create instance sink$k cell $cell pin $pin \
+            rise [dict get $load rise] fall [dict get $load fall]]
+        set least [expr {$least + max([dict get $load rise], [dict get $load fall])}]
+    }
+    lassign [segment $wire [setting shortest]] -> shortest
+    return [list $receivers [expr {$least + 2 * $sinks * $shortest}]]
+}
+
+# Give the band of a case's total load as shares of max_capacitance, and
+# of its input slew as shares of the table's range in log scale
+proc ::study::bands {spec} {
+    set load {0.0 1.0}
+    set input {0.0 1.0}
+    if {[dict exists $spec load]} {
+        set load [dict get {light {0.0 0.1} heavy {0.5 1.0}} [dict get $spec load]]
+        set input [dict get {fast {0.0 0.333333} slow {0.666667 1.0}} [dict get $spec input]]
+    }
+    return [list $load $input]
+}
+
+# Draw one case. The receivers come first. A case of the sweep then draws
+# its driver and arc, again while the receivers on the shortest wire exceed
+# its max_capacitance. A case of a stratum names its driver and arc, and
+# draws its receivers again while they exceed the top of its load band.
+# The input slew follows, logarithmically inside the arc's table or the
+# stratum's third of it, then the tree and the segments' weights, and then
+# the total load, logarithmically between the least load and
+# max_capacitance or inside the stratum's band. share, where given,
+# replaces the load's draw.
+proc ::study::case {spec library wire {share ""}} {
+    set cells [dict get $library cells]
+    set sinks [dict get $spec sinks]
+    set title "[dict get $spec workload]/[dict get $spec name]"
+    expr {srand([dict get $spec seed])}
+    lassign [bands $spec] load_band input_band
+    lassign [receivers $cells $sinks $wire] receivers least
+
+    # Driver and arc
+    set refused {}
+    set driver ""
+    for {set attempt 0} {$attempt < [setting redraws]} {incr attempt} {
+        if {[dict exists $spec cell]} {
+            set cell [dict get $spec cell]
+            set pin [dict get $spec pin]
+            set top [expr {[lindex $load_band 1] * [dict get $cells $cell max_capacitance]}]
+            if {$least <= $top} {
+                set driver $cell
+                break
+            }
+            lappend refused receivers
+            lassign [receivers $cells $sinks $wire] receivers least
+            continue
+        }
+        set cell [pick [dict keys $cells]]
+        set pin [pick [dict keys [dict get $cells $cell arcs]]]
+        if {$least <= [dict get $cells $cell max_capacitance]} {
+            set driver $cell
+            break
+        }
+        lappend refused $cell
+    }
+    if {$driver eq ""} {
+        error "$title: no draw of [setting redraws] fits, [format %.4g [expr {$least * 1e15}]] fF on the shortest wire, refused [join $refused {, }]"
+    }
+
+    # Input slew
+    set arc [dict get $cells $driver arcs $pin]
+    lassign [dict get $arc slews] low high
+    lassign $input_band from to
+    set slew [expr {$low * exp(($from + [draw] * ($to - $from)) * log($high / $low))}]
+
+    # Tree: each sink hangs from a new inner node on a segment of its own,
+    # and each inner node hangs from the driver or an earlier inner node
+    set parents {}
+    set inner [list 0]
+    for {set k 1} {$k <= $sinks} {incr k} {
+        lappend parents [list [pick $inner] $k]
+        lappend inner $k
+    }
+    set weights {}
+    lassign [setting weights] least_weight most_weight
+    for {set s 0} {$s < 2 * $sinks} {incr s} {
+        lappend weights [expr {$least_weight + [draw] * ($most_weight - $least_weight)}]
+    }
+
+    # Total load and segment lengths
+    set maximum [dict get $cells $driver max_capacitance]
+    set bottom [expr {max($least, [lindex $load_band 0] * $maximum)}]
+    set top [expr {[lindex $load_band 1] * $maximum}]
+    if {$share eq ""} {
+        set share [draw]
+    }
+    set total [expr {$bottom * exp($share * log($top / $bottom))}]
+    lassign [segment $wire 1.0] -> per_micron
+    set spare [expr {($total - $least) / $per_micron}]
+    set sum [tcl::mathop::+ {*}$weights]
+    set lengths [lmap weight $weights {expr {[setting shortest] + $spare * $weight / $sum}}]
+
+    return [dict create spec $spec driver $driver pin $pin output [dict get $cells $driver output] \
+        side [dict get $arc side] slew $slew receivers $receivers parents $parents lengths $lengths \
+        refused $refused least $least total $total maximum $maximum]
+}
+
+################################################################
+# Writing
+
+# Give a number with six significant digits
+proc ::study::number {value} {
+    return [format %.6g $value]
+}
+
+# Give the nodes, capacitances and resistors of a drawn case, rounded as
+# every file writes them. Node 0 is the driver pin, node k the inner node of
+# sink k, and sink k's pin is its own node.
+proc ::study::network {case wire} {
+    set output [dict get $case output]
+    set names [dict create 0 driver:$output]
+    set capacitance [dict create driver:$output 0.0]
+    set resistors {}
+    set index 0
+    foreach pair [dict get $case parents] receiver [dict get $case receivers] {
+        lassign $pair parent k
+        dict set names $k net:$k
+        set sink [dict get $receiver instance]:[dict get $receiver pin]
+        foreach {from to} [list [dict get $names $parent] net:$k net:$k $sink] {
+            lassign [segment $wire [lindex [dict get $case lengths] $index]] ohms farads
+            incr index
+            lappend resistors [list $from $to [number $ohms]]
+            foreach node [list $from $to] {
+                set before [expr {[dict exists $capacitance $node] ? [dict get $capacitance $node] : 0.0}]
+                dict set capacitance $node [expr {$before + $farads / 2.0}]
+            }
+        }
+    }
+    dict for {node farads} $capacitance {
+        dict set capacitance $node [number $farads]
+    }
+    return [dict create capacitance $capacitance resistors $resistors]
+}
+
+# Give the largest resistance on a path from the driver pin to a sink
+proc ::study::path_resistance {network root} {
+    set path [dict create $root 0.0]
+    set worst 0.0
+    foreach resistor [dict get $network resistors] {
+        lassign $resistor from to ohms
+        dict set path $to [expr {[dict get $path $from] + $ohms}]
+        set worst [expr {max($worst, [dict get $path $to])}]
+    }
+    return $worst
+}
+
+# Give the texts of a case's files
+proc ::study::texts {case library wire} {
+    set spec [dict get $case spec]
+    set name [dict get $spec name]
+    set title "[dict get $spec workload]/$name"
+    set cells [dict get $library cells]
+    set driver [dict get $case driver]
+    set output [dict get $case output]
+    set network [network $case $wire]
+    set wire_capacitance [tcl::mathop::+ 0.0 {*}[dict values [dict get $network capacitance]]]
+    set seconds [dict get $library liberty seconds]
+    set farads [dict get $library liberty farads]
+
+    # Netlist: the port feeds the driver, whose side inputs hold the arc's
+    # first sensitising state, and the receivers' other inputs are tied low
+    set connections [list ".[dict get $case pin](in)" ".$output\(net)"]
+    foreach input [dict get $cells $driver inputs] {
+        if {[dict exists $case side $input]} {
+            lappend connections ".$input\(1'b[dict get $case side $input])"
+        }
+    }
+    set verilog [list "// Case $title, written by study/generate.tcl. Do not edit." \
+        "module case_$name (in);" "    input in;" "    wire net;" \
+        "    $driver driver ([join $connections {, }]);"]
+    foreach receiver [dict get $case receivers] {
+        set cell [dict get $receiver cell]
+        set ports [list ".[dict get $receiver pin]\(net)"]
+        foreach input [dict get $cells $cell inputs] {
+            if {$input ne [dict get $receiver pin]} {
+                lappend ports ".$input\(1'b0)"
+            }
+        }
+        lappend ports ".[dict get $cells $cell output]\()"
+        lappend verilog "    $cell [dict get $receiver instance] ([join $ports {, }]);"
+    }
+    lappend verilog "endmodule" ""
+
+    # SPEF in OpenROAD's layout
+    set map [dict create net *1 driver *2]
+    set index 3
+    foreach receiver [dict get $case receivers] {
+        dict set map [dict get $receiver instance] *$index
+        incr index
+    }
+    set spef [list "*SPEF \"ieee 1481-1999\"" "*DESIGN \"case_$name\"" "*DATE \"written by study/generate.tcl\"" \
+        "*VENDOR \"Jetra\"" "*PROGRAM \"study/generate.tcl\"" "*VERSION \"1\"" \
+        "*DESIGN_FLOW \"NAME_SCOPE LOCAL\" \"PIN_CAP NONE\"" "*DIVIDER /" "*DELIMITER :" "*BUS_DELIMITER \[\]" \
+        "*T_UNIT 1 NS" "*C_UNIT 1 PF" "*R_UNIT 1 OHM" "*L_UNIT 1 HENRY" "" "*NAME_MAP"]
+    dict for {object index} $map {
+        lappend spef "$index $object"
+    }
+    lappend spef "" "*PORTS" "in I" "" "*D_NET *1 [number [expr {$wire_capacitance / 1e-12}]]" "*CONN" \
+        "*I *2:$output O *D $driver"
+    foreach receiver [dict get $case receivers] {
+        lappend spef "*I [dict get $map [dict get $receiver instance]]:[dict get $receiver pin] I *D [dict get $receiver cell]"
+    }
+    lappend spef "*CAP"
+    set count 0
+    dict for {node value} [dict get $network capacitance] {
+        lappend spef "[incr count] [mapped $map $node] [number [expr {$value / 1e-12}]]"
+    }
+    lappend spef "*RES"
+    set count 0
+    foreach resistor [dict get $network resistors] {
+        lassign $resistor from to ohms
+        lappend spef "[incr count] [mapped $map $from] [mapped $map $to] $ohms"
+    }
+    lappend spef "*END" ""
+
+    # Input transition in the library's time unit
+    set sdc [list "# Case $title, written by study/generate.tcl. Do not edit." \
+        "set_input_transition [number [expr {[dict get $case slew] / $seconds}]] \[get_ports in\]" ""]
+
+    # SPICE fragment from the generator's own data
+    set spice [list "* Case $title: the tree of net, written by study/generate.tcl. Do not edit." \
+        "* The driver pin is node driver_$output, and sink k's pin is node sinkk_PIN."]
+    set count 0
+    dict for {node value} [dict get $network capacitance] {
+        lappend spice "c[incr count] [string map {: _} $node] 0 $value"
+    }
+    set count 0
+    foreach resistor [dict get $network resistors] {
+        lassign $resistor from to ohms
+        lappend spice "r[incr count] [string map {: _} $from] [string map {: _} $to] $ohms"
+    }
+    lappend spice ""
+
+    # Case description in farads, ohms and seconds
+    set receivers [lmap receiver [dict get $case receivers] {
+        list instance [dict get $receiver instance] cell [dict get $receiver cell] pin [dict get $receiver pin] \
+            rise [number [dict get $receiver rise]] fall [number [dict get $receiver fall]]
+    }]
+    set path [path_resistance $network driver:$output]
+    set description [list "# Case $title, written by study/generate.tcl. Do not edit." \
+        "name $name" "workload [dict get $spec workload]" "seed [dict get $spec seed]" \
+        "sinks [dict get $spec sinks]" \
+        "driver {cell $driver pin [dict get $case pin] output $output side {[dict get $case side]}}" \
+        "refused {[dict get $case refused]}" \
+        "input_slew [number [dict get $case slew]]" \
+        "receivers {" {*}[lmap receiver $receivers {format "    {%s}" $receiver}] "}" \
+        "wire_capacitance [number $wire_capacitance]" \
+        "total_load [number [dict get $case total]]" \
+        "least_load [number [dict get $case least]]" \
+        "max_capacitance [number [dict get $case maximum]]" \
+        "path_resistance [number $path]" \
+        "driver_resistance [number [dict get $cells $driver resistance]]" ""]
+
+    return [dict create net.v [join $verilog \n] net.spef [join $spef \n] net.sdc [join $sdc \n] \
+        net.sp [join $spice \n] case.tcl [join $description \n]]
+}
+
+# Give a node's name through the SPEF name map
+proc ::study::mapped {map node} {
+    lassign [split $node :] object pin
+    return [dict get $map $object]:$pin
+}
+
+# Write a case's files into its folder, replacing any earlier ones
+proc ::study::write_case {folder texts} {
+    file delete -force $folder
+    file mkdir $folder
+    dict for {name text} $texts {
+        set channel [open [file join $folder $name] w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+}
+
+# Give the summary rows of generated cases, grouped by the keys given:
+# the count, and the ranges of total load over max_capacitance and of path
+# resistance over the driver's resistance
+proc ::study::summary {records keys} {
+    set groups [dict create]
+    foreach record $records {
+        dict lappend groups [lmap key $keys {dict get $record $key}] $record
+    }
+    set rows {}
+    foreach group [lsort -dictionary [dict keys $groups]] {
+        set members [dict get $groups $group]
+        set loads [lmap record $members {expr {[dict get $record total_load] / [dict get $record max_capacitance]}}]
+        set paths [lmap record $members {expr {[dict get $record path_resistance] / [dict get $record driver_resistance]}}]
+        lappend rows [list {*}$group [llength $members] \
+            [tcl::mathfunc::min {*}$loads] [tcl::mathfunc::max {*}$loads] \
+            [tcl::mathfunc::min {*}$paths] [tcl::mathfunc::max {*}$paths]]
+    }
+    return $rows
+}
+
+# Generate every case of the seed list into out
+proc ::study::generate {seeds out kit} {
+    variable root
+    set library [library [file join $root [setting library]]]
+    set specs [seeds $seeds]
+    set wires [dict create]
+    set records {}
+    foreach spec $specs {
+        set workload [dict get $spec workload]
+        if {![dict exists $wires $workload]} {
+            dict set wires $workload [wire $workload $kit]
+        }
+        set case [case $spec $library [dict get $wires $workload]]
+        set texts [texts $case $library [dict get $wires $workload]]
+        write_case [file join $out $workload [dict get $spec name]] $texts
+        set record [dict create workload $workload sinks [dict get $spec sinks] driver [dict get $case driver]]
+        foreach line [split [dict get $texts case.tcl] \n] {
+            if {[regexp {^(total_load|max_capacitance|path_resistance|driver_resistance) (\S+)$} $line -> key value]} {
+                dict set record $key $value
+            }
+        }
+        lappend records $record
+        say [format "%s/%s: %s from %s at %.3g ns, %.3g fF of %.3g fF" $workload [dict get $spec name] \
+            [dict get $case driver] [dict get $case pin] [expr {[dict get $case slew] * 1e9}] \
+            [expr {[dict get $case total] * 1e15}] [expr {[dict get $case maximum] * 1e15}]]
+    }
+
+    # Print the set by workload and sink count, and by driver
+    say "[llength $records] cases written into $out"
+    say [format "%-10s %5s %5s  %-17s %-17s" workload sinks cases "load/max_cap" "path R/driver R"]
+    foreach row [lsort -index 0 [lsort -integer -index 1 [summary $records {workload sinks}]]] {
+        lassign $row workload sinks count low high least most
+        say [format "%-10s %5d %5d  %.3f to %.3f    %.3f to %.3f" $workload $sinks $count $low $high $least $most]
+    }
+    say [format "%-24s %5s  %-17s %-17s" driver cases "load/max_cap" "path R/driver R"]
+    foreach row [summary $records driver] {
+        lassign $row driver count low high least most
+        say [format "%-24s %5d  %.3f to %.3f    %.3f to %.3f" $driver $count $low $high $least $most]
+    }
+    return $records
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set options [dict create -seeds [file join $::study::root [::study::setting seeds]] \
+        -out [file join $::study::root [::study::setting cases]] -kit [::study::setting kit]]
+    set status [catch {
+        set arguments $argv
+        while {[llength $arguments] > 0} {
+            set arguments [lassign $arguments option value]
+            if {![dict exists $options $option] || $value eq ""} {
+                error "usage: tclsh study/generate.tcl ?-seeds FILE? ?-out DIR? ?-kit KIT?"
+            }
+            dict set options $option $value
+        }
+        ::study::generate [dict get $options -seeds] [dict get $options -out] [dict get $options -kit]
+    } message]
+    if {$status} {
+        puts stderr "generate: error: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,12 @@
+// Case met1/s06_575140, written by study/generate.tcl. Do not edit.
+module case_s06_575140 (in);
+    input in;
+    wire net;
+    sky130_fd_sc_hd__inv_2 driver (.A(in), .Y(net));
+    sky130_fd_sc_hd__nand2_1 sink1 (.B(net), .A(1'b0), .Y());
+    sky130_fd_sc_hd__a21oi_1 sink2 (.A2(net), .A1(1'b0), .B1(1'b0), .Y());
+    sky130_fd_sc_hd__inv_1 sink3 (.A(net), .Y());
+    sky130_fd_sc_hd__a21oi_1 sink4 (.A1(net), .A2(1'b0), .B1(1'b0), .Y());
+    sky130_fd_sc_hd__inv_2 sink5 (.A(net), .Y());
+    sky130_fd_sc_hd__inv_4 sink6 (.A(net), .Y());
+endmodule

@@ -1,0 +1,15 @@
+// Case met1/s09_638492, written by study/generate.tcl. Do not edit.
+module case_s09_638492 (in);
+    input in;
+    wire net;
+    sky130_fd_sc_hd__inv_1 driver (.A(in), .Y(net));
+    sky130_fd_sc_hd__a21oi_1 sink1 (.A2(net), .A1(1'b0), .B1(1'b0), .Y());
+    sky130_fd_sc_hd__a21oi_1 sink2 (.B1(net), .A1(1'b0), .A2(1'b0), .Y());
+    sky130_fd_sc_hd__inv_8 sink3 (.A(net), .Y());
+    sky130_fd_sc_hd__nand2_1 sink4 (.B(net), .A(1'b0), .Y());
+    sky130_fd_sc_hd__a21oi_1 sink5 (.A1(net), .A2(1'b0), .B1(1'b0), .Y());
+    sky130_fd_sc_hd__nand2_1 sink6 (.B(net), .A(1'b0), .Y());
+    sky130_fd_sc_hd__a21oi_1 sink7 (.A1(net), .A2(1'b0), .B1(1'b0), .Y());
+    sky130_fd_sc_hd__inv_4 sink8 (.A(net), .Y());
+    sky130_fd_sc_hd__a21oi_1 sink9 (.B1(net), .A1(1'b0), .A2(1'b0), .Y());
+endmodule

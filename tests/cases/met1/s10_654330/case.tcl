@@ -1,0 +1,26 @@
+# Case met1/s10_654330, written by study/generate.tcl. Do not edit.
+name s10_654330
+workload met1
+seed 654330
+sinks 10
+driver {cell sky130_fd_sc_hd__nand2_1 pin B output Y side {A 1}}
+refused {}
+input_slew 1.7313e-10
+receivers {
+    {instance sink1 cell sky130_fd_sc_hd__inv_2 pin A rise 4.285e-15 fall 4.28502e-15}
+    {instance sink2 cell sky130_fd_sc_hd__inv_4 pin A rise 8.56989e-15 fall 8.57006e-15}
+    {instance sink3 cell sky130_fd_sc_hd__nand2_1 pin A rise 2.14268e-15 fall 2.14245e-15}
+    {instance sink4 cell sky130_fd_sc_hd__nand2_1 pin B rise 2.10807e-15 fall 2.07502e-15}
+    {instance sink5 cell sky130_fd_sc_hd__nand2_1 pin B rise 2.10807e-15 fall 2.07502e-15}
+    {instance sink6 cell sky130_fd_sc_hd__a21oi_1 pin A1 rise 2.11211e-15 fall 2.12761e-15}
+    {instance sink7 cell sky130_fd_sc_hd__nand2_1 pin A rise 2.14268e-15 fall 2.14245e-15}
+    {instance sink8 cell sky130_fd_sc_hd__inv_1 pin A rise 2.14251e-15 fall 2.1425e-15}
+    {instance sink9 cell sky130_fd_sc_hd__nand2_1 pin B rise 2.10807e-15 fall 2.07502e-15}
+    {instance sink10 cell sky130_fd_sc_hd__a21oi_1 pin B1 rise 2.14252e-15 fall 2.14247e-15}
+}
+wire_capacitance 1.0887e-14
+total_load 4.07642e-14
+least_load 3.15721e-14
+max_capacitance 1.75393e-13
+path_resistance 26.7681
+driver_resistance 8170.36

@@ -1,0 +1,16 @@
+// Case met1/s10_662249, written by study/generate.tcl. Do not edit.
+module case_s10_662249 (in);
+    input in;
+    wire net;
+    sky130_fd_sc_hd__a21oi_1 driver (.B1(in), .Y(net), .A1(1'b0), .A2(1'b0));
+    sky130_fd_sc_hd__a21oi_1 sink1 (.A1(net), .A2(1'b0), .B1(1'b0), .Y());
+    sky130_fd_sc_hd__a21oi_1 sink2 (.A2(net), .A1(1'b0), .B1(1'b0), .Y());
+    sky130_fd_sc_hd__nand2_1 sink3 (.B(net), .A(1'b0), .Y());
+    sky130_fd_sc_hd__nand2_1 sink4 (.B(net), .A(1'b0), .Y());
+    sky130_fd_sc_hd__nand2_1 sink5 (.A(net), .B(1'b0), .Y());
+    sky130_fd_sc_hd__inv_4 sink6 (.A(net), .Y());
+    sky130_fd_sc_hd__nand2_1 sink7 (.A(net), .B(1'b0), .Y());
+    sky130_fd_sc_hd__inv_8 sink8 (.A(net), .Y());
+    sky130_fd_sc_hd__inv_8 sink9 (.A(net), .Y());
+    sky130_fd_sc_hd__a21oi_1 sink10 (.A2(net), .A1(1'b0), .B1(1'b0), .Y());
+endmodule

@@ -1,0 +1,22 @@
+// Case met1/s16_796872, written by study/generate.tcl. Do not edit.
+module case_s16_796872 (in);
+    input in;
+    wire net;
+    sky130_fd_sc_hd__inv_4 driver (.A(in), .Y(net));
+    sky130_fd_sc_hd__a21oi_1 sink1 (.A2(net), .A1(1'b0), .B1(1'b0), .Y());
+    sky130_fd_sc_hd__a21oi_1 sink2 (.A1(net), .A2(1'b0), .B1(1'b0), .Y());
+    sky130_fd_sc_hd__nand2_1 sink3 (.A(net), .B(1'b0), .Y());
+    sky130_fd_sc_hd__inv_4 sink4 (.A(net), .Y());
+    sky130_fd_sc_hd__nand2_1 sink5 (.A(net), .B(1'b0), .Y());
+    sky130_fd_sc_hd__nand2_1 sink6 (.A(net), .B(1'b0), .Y());
+    sky130_fd_sc_hd__inv_4 sink7 (.A(net), .Y());
+    sky130_fd_sc_hd__inv_4 sink8 (.A(net), .Y());
+    sky130_fd_sc_hd__nand2_1 sink9 (.B(net), .A(1'b0), .Y());
+    sky130_fd_sc_hd__inv_1 sink10 (.A(net), .Y());
+    sky130_fd_sc_hd__inv_8 sink11 (.A(net), .Y());
+    sky130_fd_sc_hd__inv_1 sink12 (.A(net), .Y());
+    sky130_fd_sc_hd__nand2_1 sink13 (.A(net), .B(1'b0), .Y());
+    sky130_fd_sc_hd__inv_1 sink14 (.A(net), .Y());
+    sky130_fd_sc_hd__inv_4 sink15 (.A(net), .Y());
+    sky130_fd_sc_hd__inv_2 sink16 (.A(net), .Y());
+endmodule

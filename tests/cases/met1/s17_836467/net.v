@@ -1,0 +1,23 @@
+// Case met1/s17_836467, written by study/generate.tcl. Do not edit.
+module case_s17_836467 (in);
+    input in;
+    wire net;
+    sky130_fd_sc_hd__inv_8 driver (.A(in), .Y(net));
+    sky130_fd_sc_hd__inv_1 sink1 (.A(net), .Y());
+    sky130_fd_sc_hd__a21oi_1 sink2 (.B1(net), .A1(1'b0), .A2(1'b0), .Y());
+    sky130_fd_sc_hd__a21oi_1 sink3 (.A1(net), .A2(1'b0), .B1(1'b0), .Y());
+    sky130_fd_sc_hd__inv_2 sink4 (.A(net), .Y());
+    sky130_fd_sc_hd__inv_2 sink5 (.A(net), .Y());
+    sky130_fd_sc_hd__inv_4 sink6 (.A(net), .Y());
+    sky130_fd_sc_hd__a21oi_1 sink7 (.B1(net), .A1(1'b0), .A2(1'b0), .Y());
+    sky130_fd_sc_hd__inv_1 sink8 (.A(net), .Y());
+    sky130_fd_sc_hd__a21oi_1 sink9 (.A1(net), .A2(1'b0), .B1(1'b0), .Y());
+    sky130_fd_sc_hd__a21oi_1 sink10 (.A2(net), .A1(1'b0), .B1(1'b0), .Y());
+    sky130_fd_sc_hd__nand2_1 sink11 (.B(net), .A(1'b0), .Y());
+    sky130_fd_sc_hd__inv_1 sink12 (.A(net), .Y());
+    sky130_fd_sc_hd__inv_8 sink13 (.A(net), .Y());
+    sky130_fd_sc_hd__a21oi_1 sink14 (.B1(net), .A1(1'b0), .A2(1'b0), .Y());
+    sky130_fd_sc_hd__a21oi_1 sink15 (.A1(net), .A2(1'b0), .B1(1'b0), .Y());
+    sky130_fd_sc_hd__inv_4 sink16 (.A(net), .Y());
+    sky130_fd_sc_hd__inv_4 sink17 (.A(net), .Y());
+endmodule

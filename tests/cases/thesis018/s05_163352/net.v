@@ -1,0 +1,11 @@
+// Case thesis018/s05_163352, written by study/generate.tcl. Do not edit.
+module case_s05_163352 (in);
+    input in;
+    wire net;
+    sky130_fd_sc_hd__nand2_1 driver (.B(in), .Y(net), .A(1'b1));
+    sky130_fd_sc_hd__a21oi_1 sink1 (.B1(net), .A1(1'b0), .A2(1'b0), .Y());
+    sky130_fd_sc_hd__nand2_1 sink2 (.B(net), .A(1'b0), .Y());
+    sky130_fd_sc_hd__inv_8 sink3 (.A(net), .Y());
+    sky130_fd_sc_hd__nand2_1 sink4 (.B(net), .A(1'b0), .Y());
+    sky130_fd_sc_hd__inv_8 sink5 (.A(net), .Y());
+endmodule

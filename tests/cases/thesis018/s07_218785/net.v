@@ -1,0 +1,13 @@
+// Case thesis018/s07_218785, written by study/generate.tcl. Do not edit.
+module case_s07_218785 (in);
+    input in;
+    wire net;
+    sky130_fd_sc_hd__a21oi_1 driver (.B1(in), .Y(net), .A1(1'b0), .A2(1'b0));
+    sky130_fd_sc_hd__nand2_1 sink1 (.A(net), .B(1'b0), .Y());
+    sky130_fd_sc_hd__inv_1 sink2 (.A(net), .Y());
+    sky130_fd_sc_hd__a21oi_1 sink3 (.A1(net), .A2(1'b0), .B1(1'b0), .Y());
+    sky130_fd_sc_hd__nand2_1 sink4 (.A(net), .B(1'b0), .Y());
+    sky130_fd_sc_hd__a21oi_1 sink5 (.B1(net), .A1(1'b0), .A2(1'b0), .Y());
+    sky130_fd_sc_hd__nand2_1 sink6 (.B(net), .A(1'b0), .Y());
+    sky130_fd_sc_hd__inv_8 sink7 (.A(net), .Y());
+endmodule

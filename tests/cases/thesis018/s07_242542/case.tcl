@@ -1,0 +1,23 @@
+# Case thesis018/s07_242542, written by study/generate.tcl. Do not edit.
+name s07_242542
+workload thesis018
+seed 242542
+sinks 7
+driver {cell sky130_fd_sc_hd__a21oi_1 pin A1 output Y side {A2 1 B1 0}}
+refused {}
+input_slew 6.09965e-11
+receivers {
+    {instance sink1 cell sky130_fd_sc_hd__inv_8 pin A rise 1.71395e-14 fall 1.714e-14}
+    {instance sink2 cell sky130_fd_sc_hd__inv_1 pin A rise 2.14251e-15 fall 2.1425e-15}
+    {instance sink3 cell sky130_fd_sc_hd__a21oi_1 pin B1 rise 2.14252e-15 fall 2.14247e-15}
+    {instance sink4 cell sky130_fd_sc_hd__inv_8 pin A rise 1.71395e-14 fall 1.714e-14}
+    {instance sink5 cell sky130_fd_sc_hd__a21oi_1 pin A2 rise 2.07803e-15 fall 2.059e-15}
+    {instance sink6 cell sky130_fd_sc_hd__inv_4 pin A rise 8.56989e-15 fall 8.57006e-15}
+    {instance sink7 cell sky130_fd_sc_hd__inv_2 pin A rise 4.285e-15 fall 4.28502e-15}
+}
+wire_capacitance 2.7047e-14
+total_load 8.05451e-14
+least_load 5.48806e-14
+max_capacitance 8.5126e-14
+path_resistance 8.95065
+driver_resistance 16458.5

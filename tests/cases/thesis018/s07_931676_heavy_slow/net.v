@@ -1,0 +1,13 @@
+// Case thesis018/s07_931676_heavy_slow, written by study/generate.tcl. Do not edit.
+module case_s07_931676_heavy_slow (in);
+    input in;
+    wire net;
+    sky130_fd_sc_hd__inv_1 driver (.A(in), .Y(net));
+    sky130_fd_sc_hd__nand2_1 sink1 (.B(net), .A(1'b0), .Y());
+    sky130_fd_sc_hd__inv_8 sink2 (.A(net), .Y());
+    sky130_fd_sc_hd__inv_4 sink3 (.A(net), .Y());
+    sky130_fd_sc_hd__nand2_1 sink4 (.A(net), .B(1'b0), .Y());
+    sky130_fd_sc_hd__inv_1 sink5 (.A(net), .Y());
+    sky130_fd_sc_hd__inv_8 sink6 (.A(net), .Y());
+    sky130_fd_sc_hd__a21oi_1 sink7 (.B1(net), .A1(1'b0), .A2(1'b0), .Y());
+endmodule

@@ -1,0 +1,21 @@
+// Case thesis018/s15_345489, written by study/generate.tcl. Do not edit.
+module case_s15_345489 (in);
+    input in;
+    wire net;
+    sky130_fd_sc_hd__nand2_1 driver (.B(in), .Y(net), .A(1'b1));
+    sky130_fd_sc_hd__a21oi_1 sink1 (.A2(net), .A1(1'b0), .B1(1'b0), .Y());
+    sky130_fd_sc_hd__inv_4 sink2 (.A(net), .Y());
+    sky130_fd_sc_hd__nand2_1 sink3 (.B(net), .A(1'b0), .Y());
+    sky130_fd_sc_hd__inv_2 sink4 (.A(net), .Y());
+    sky130_fd_sc_hd__a21oi_1 sink5 (.B1(net), .A1(1'b0), .A2(1'b0), .Y());
+    sky130_fd_sc_hd__inv_8 sink6 (.A(net), .Y());
+    sky130_fd_sc_hd__inv_4 sink7 (.A(net), .Y());
+    sky130_fd_sc_hd__inv_8 sink8 (.A(net), .Y());
+    sky130_fd_sc_hd__inv_2 sink9 (.A(net), .Y());
+    sky130_fd_sc_hd__a21oi_1 sink10 (.A1(net), .A2(1'b0), .B1(1'b0), .Y());
+    sky130_fd_sc_hd__nand2_1 sink11 (.B(net), .A(1'b0), .Y());
+    sky130_fd_sc_hd__inv_8 sink12 (.A(net), .Y());
+    sky130_fd_sc_hd__inv_4 sink13 (.A(net), .Y());
+    sky130_fd_sc_hd__inv_8 sink14 (.A(net), .Y());
+    sky130_fd_sc_hd__nand2_1 sink15 (.B(net), .A(1'b0), .Y());
+endmodule

@@ -1,0 +1,26 @@
+// Case thesis018/s20_995028_heavy_slow, written by study/generate.tcl. Do not edit.
+module case_s20_995028_heavy_slow (in);
+    input in;
+    wire net;
+    sky130_fd_sc_hd__inv_4 driver (.A(in), .Y(net));
+    sky130_fd_sc_hd__a21oi_1 sink1 (.A2(net), .A1(1'b0), .B1(1'b0), .Y());
+    sky130_fd_sc_hd__nand2_1 sink2 (.A(net), .B(1'b0), .Y());
+    sky130_fd_sc_hd__a21oi_1 sink3 (.A1(net), .A2(1'b0), .B1(1'b0), .Y());
+    sky130_fd_sc_hd__inv_4 sink4 (.A(net), .Y());
+    sky130_fd_sc_hd__nand2_1 sink5 (.A(net), .B(1'b0), .Y());
+    sky130_fd_sc_hd__a21oi_1 sink6 (.A1(net), .A2(1'b0), .B1(1'b0), .Y());
+    sky130_fd_sc_hd__inv_8 sink7 (.A(net), .Y());
+    sky130_fd_sc_hd__a21oi_1 sink8 (.B1(net), .A1(1'b0), .A2(1'b0), .Y());
+    sky130_fd_sc_hd__nand2_1 sink9 (.B(net), .A(1'b0), .Y());
+    sky130_fd_sc_hd__inv_4 sink10 (.A(net), .Y());
+    sky130_fd_sc_hd__a21oi_1 sink11 (.A2(net), .A1(1'b0), .B1(1'b0), .Y());
+    sky130_fd_sc_hd__a21oi_1 sink12 (.A2(net), .A1(1'b0), .B1(1'b0), .Y());
+    sky130_fd_sc_hd__inv_2 sink13 (.A(net), .Y());
+    sky130_fd_sc_hd__a21oi_1 sink14 (.A2(net), .A1(1'b0), .B1(1'b0), .Y());
+    sky130_fd_sc_hd__nand2_1 sink15 (.A(net), .B(1'b0), .Y());
+    sky130_fd_sc_hd__inv_8 sink16 (.A(net), .Y());
+    sky130_fd_sc_hd__a21oi_1 sink17 (.B1(net), .A1(1'b0), .A2(1'b0), .Y());
+    sky130_fd_sc_hd__inv_4 sink18 (.A(net), .Y());
+    sky130_fd_sc_hd__a21oi_1 sink19 (.B1(net), .A1(1'b0), .A2(1'b0), .Y());
+    sky130_fd_sc_hd__inv_4 sink20 (.A(net), .Y());
+endmodule

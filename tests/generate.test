@@ -1,0 +1,247 @@
+# Case generator: the committed cases, their readers and the draws
+
+source [file join $::root study generate.tcl]
+
+namespace eval ::test::generate {
+    namespace import ::tcltest::test
+    variable cases [file join $::root tests cases]
+    variable folder [file join $::root build test generate]
+    file delete -force $folder
+    file mkdir $folder
+    variable library [::study::library [file join $::root [::study::setting library]]]
+    variable specs [::study::seeds [file join $::root [::study::setting seeds]]]
+
+    # Give a file's text
+    proc slurp {path} {
+        set channel [open $path]
+        set text [read $channel]
+        close $channel
+        return $text
+    }
+
+    # Give a committed case's description
+    proc description {workload name} {
+        variable cases
+        return [regsub -all -line {^#.*$} [slurp [file join $cases $workload $name case.tcl]] ""]
+    }
+
+    # Give a value rounded for comparison with a hand value
+    proc round {value} {
+        return [format %.6g $value]
+    }
+
+    # Write a seed list into the test folder and give its path
+    proc seed_file {text} {
+        variable folder
+        set path [file join $folder seeds.txt]
+        set channel [open $path w]
+        puts -nonewline $channel $text
+        close $channel
+        return $path
+    }
+
+    puts "generate: regenerating every committed case"
+
+    test generate-committed {every committed case is what the committed seeds give, byte for byte, and no other case is committed} {
+        set out [file join $folder again]
+        ::study::generate [file join $::root [::study::setting seeds]] $out [::study::setting kit]
+        set misses {}
+        foreach spec $specs {
+            set place [file join [dict get $spec workload] [dict get $spec name]]
+            foreach name {net.v net.spef net.sdc net.sp case.tcl} {
+                set committed [file join $cases $place $name]
+                if {![file exists $committed]} {
+                    lappend misses "$place/$name is not committed"
+                } elseif {[slurp $committed] ne [slurp [file join $out $place $name]]} {
+                    lappend misses "$place/$name differs"
+                }
+            }
+        }
+        foreach workload {thesis018 met1} {
+            foreach place [glob -nocomplain -directory [file join $cases $workload] -tails *] {
+                if {![file isdirectory [file join $out $workload $place]]} {
+                    lappend misses "$workload/$place has no seed"
+                }
+            }
+        }
+        set misses
+    } {}
+
+    test generate-ci-sample {every case of the CI sample is committed, and the sample covers what it must} {
+        set listed [lmap line [split [slurp [file join $::root study ci_cases.txt]] \n] {
+            set line [string trim [regsub {#.*$} $line ""]]
+            if {$line eq ""} continue
+            set line
+        }]
+        set misses {}
+        set seen [dict create]
+        foreach place $listed {
+            lassign [split $place /] workload name
+            if {![file exists [file join $cases $place case.tcl]]} {
+                lappend misses "$place is not committed"
+                continue
+            }
+            set case [description $workload $name]
+            set cell [dict get $case driver cell]
+            set share [expr {[dict get $case total_load] / [dict get $case max_capacitance]}]
+            set slew [dict get $case input_slew]
+            lassign [dict get $library cells $cell arcs [dict get $case driver pin] slews] low high
+            set third [expr {log($slew / $low) / log($high / $low)}]
+            dict set seen workload $workload 1
+            dict set seen sinks "$workload [dict get $case sinks]" 1
+            dict set seen arc "$cell [dict get $case driver pin]" 1
+            if {$share < [::study::setting light]} {
+                dict set seen band "$cell light [expr {$third <= 1.0 / 3 ? "fast" : $third >= 2.0 / 3 ? "slow" : "middle"}]" 1
+            } elseif {$share > [::study::setting heavy]} {
+                dict set seen band "$cell heavy [expr {$third <= 1.0 / 3 ? "fast" : $third >= 2.0 / 3 ? "slow" : "middle"}]" 1
+            }
+        }
+        foreach workload {thesis018 met1} {
+            foreach sinks [dict get $::study::workloads $workload counts] {
+                if {![dict exists $seen sinks "$workload $sinks"]} {
+                    lappend misses "no $workload case of $sinks sinks"
+                }
+            }
+        }
+        dict for {cell data} [dict get $library cells] {
+            foreach pin [dict keys [dict get $data arcs]] {
+                if {![dict exists $seen arc "$cell $pin"]} {
+                    lappend misses "no case driven from $cell $pin"
+                }
+            }
+            foreach band {"light fast" "light slow" "heavy fast" "heavy slow"} {
+                if {![dict exists $seen band "$cell $band"]} {
+                    lappend misses "no $band case of $cell"
+                }
+            }
+        }
+        list [llength $listed] $misses
+    } {38 {}}
+
+    test generate-every-seed {every seed of the committed list gives a case} {
+        set missing {}
+        foreach spec $specs {
+            if {![file exists [file join $cases [dict get $spec workload] [dict get $spec name] case.tcl]]} {
+                lappend missing [dict get $spec name]
+            }
+        }
+        list [llength $specs] $missing
+    } {135 {}}
+
+    puts "generate: wire capacitance through Jetra's reader and OpenSTA"
+
+    test generate-spef-reader {every case's wire capacitance through Jetra's SPEF reader equals its case.tcl within 0.1%} {
+        set misses {}
+        foreach spec $specs {
+            set workload [dict get $spec workload]
+            set name [dict get $spec name]
+            set net [dict get [::jetra::spef::read [file join $cases $workload $name net.spef]] nets net]
+            set ours [tcl::mathop::+ 0.0 {*}[dict values [dict get $net capacitance]]]
+            set theirs [dict get [description $workload $name] wire_capacitance]
+            if {abs($ours - $theirs) > 1e-3 * $theirs} {
+                lappend misses "$workload/$name: $ours F against $theirs F"
+            }
+        }
+        set misses
+    } {}
+
+    test generate-openroad-sta {OpenSTA reads every case without an error or warning, and its wire capacitance equals case.tcl within 0.1%} {
+        set misses {}
+        set script [file join $folder read_case.tcl]
+        foreach spec $specs {
+            set workload [dict get $spec workload]
+            set name [dict get $spec name]
+            set place [file join $cases $workload $name]
+            set channel [open $script w]
+            puts $channel [join [list \
+                "read_liberty [file join $::root [::study::setting library]]" \
+                "read_verilog [file join $place net.v]" \
+                "link_design case_$name" \
+                "read_spef [file join $place net.spef]" \
+                "read_sdc [file join $place net.sdc]" \
+                "report_net -digits 10 net"] \n]
+            close $channel
+            set output [exec sta -no_init -exit $script 2>@1]
+            if {[regexp -nocase -line {^.*(warning|error).*$} $output line]} {
+                lappend misses "$workload/$name: $line"
+                continue
+            }
+            if {![regexp -line {^\s*Wire capacitance: ([0-9.]+)(?:-([0-9.]+))?$} $output -> value high]} {
+                lappend misses "$workload/$name: no wire capacitance"
+                continue
+            }
+            if {$high eq ""} {
+                set high $value
+            }
+            set theirs [dict get [description $workload $name] wire_capacitance]
+            foreach end [list $value $high] {
+                if {abs($end * 1e-12 - $theirs) > 1e-3 * $theirs} {
+                    lappend misses "$workload/$name: OpenSTA $end pF against $theirs F"
+                }
+            }
+        }
+        set misses
+    } {}
+
+    puts "generate: draws"
+
+    # The seed 1 draws the AOI21 first for 23 met1 sinks, whose 102 fF on
+    # the shortest wire exceed its 85.1 fF max_capacitance
+    test generate-aoi21-drawn-again {a 23-sink net whose first driver is the AOI21 draws another driver} {
+        set case [::study::case {workload met1 sinks 23 seed 1 name aoi21_first} $library [::study::wire met1 sky130A]]
+        list [lindex [dict get $case refused] 0] [expr {[dict get $case driver] ne "sky130_fd_sc_hd__a21oi_1"}] \
+            [expr {[dict get $case least] > [dict get $library cells sky130_fd_sc_hd__a21oi_1 max_capacitance]}]
+    } {sky130_fd_sc_hd__a21oi_1 1 1}
+
+    test generate-refused {a stratum that no draw of receivers fits fails with the case's name} -body {
+        ::study::case {workload met1 sinks 23 seed 5 name too_light cell sky130_fd_sc_hd__a21oi_1 pin B1 load light input slow} \
+            $library [::study::wire met1 sky130A]
+    } -returnCodes error -match glob -result {met1/too_light: no draw of 10 fits, * fF on the shortest wire, refused receivers, *}
+
+    test generate-lightest {a net drawn at the bottom of its load band has the least load and every segment at the shortest length} {
+        set case [::study::case {workload met1 sinks 5 seed 11 name lightest} $library [::study::wire met1 sky130A] 0.0]
+        set lengths [lsort -unique [lmap length [dict get $case lengths] {round $length}]]
+        list [expr {[dict get $case total] == [dict get $case least]}] $lengths
+    } {1 1}
+
+    puts "generate: segments by hand"
+
+    # met1 from the kit's LEF: 0.125 ohm per square, 25.7784e-6 pF per square
+    # micron, 40.567e-6 pF per micron of edge, 0.14 um wide. A 10 um segment
+    # has 0.125 * 10 / 0.14 = 8.92857 ohm and
+    # 25.7784e-6 * 0.14 * 10 + 2 * 40.567e-6 * 10 = 3.609e-5 + 8.1134e-4 = 8.4743e-4 pF.
+    test generate-segment-met1 {a met1 segment matches the hand calculation from the LEF's values} {
+        lmap value [::study::segment [::study::wire met1 sky130A] 10.0] {round $value}
+    } {8.92857 8.4743e-16}
+
+    # thesis018 from Table 3.1: 0.04256 ohm per square, 0.0375 fF per square
+    # micron, 0.04 fF per micron, 0.5 um wide. A 10 um segment has
+    # 0.04256 * 10 / 0.5 = 0.8512 ohm and 0.0375 * 0.5 * 10 + 2 * 0.04 * 10 = 0.9875 fF.
+    test generate-segment-thesis018 {a thesis018 segment matches the hand calculation from Table 3.1} {
+        lmap value [::study::segment [::study::wire thesis018 sky130A] 10.0] {round $value}
+    } {0.8512 9.875e-16}
+
+    puts "generate: bad inputs"
+
+    test generate-bad-seed-list {a garbled seed list fails with its line} -body {
+        ::study::seeds [seed_file "met1 5 11\nmet1 five 12\n"]
+    } -returnCodes error -match glob -result {*seeds.txt:2: met1 takes the sink counts 3, 4, *, not 'five'}
+
+    test generate-bad-seed-shape {a seed line of the wrong length fails} -body {
+        ::study::seeds [seed_file "met1 5\n"]
+    } -returnCodes error -match glob -result {*seeds.txt:1: 'met1 5' is neither *}
+
+    test generate-unknown-workload {an unknown workload fails} -body {
+        ::study::seeds [seed_file "met2 5 11\n"]
+    } -returnCodes error -match glob -result {*seeds.txt:1: unknown workload 'met2'; the workloads are thesis018, met1}
+
+    test generate-no-kit {a kit that is not there fails} -body {
+        ::study::wire met1 nokit
+    } -returnCodes error -match glob -result {the kit nokit has no technology LEF at *}
+
+    test generate-missing-seed-list {a missing seed list fails} -body {
+        ::study::seeds [file join $folder none.txt]
+    } -returnCodes error -match glob -result {*none.txt: cannot be read}
+}
+
+namespace delete ::test::generate

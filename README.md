@@ -2,7 +2,7 @@
 
 Jetra is a stage delay calculator for RC nets driven by standard cells. It will run as a Tcl 8.6 package inside OpenSTA's `sta` and compute sink delays and slews with the exponential delay metric. Its driving cells are the project's own sky130 cells, written as transistor netlists and characterised with ngspice into NLDM Liberty.
 
-This release holds the characteriser and the six driving cells, `sky130_fd_sc_hd__inv_1`, `inv_2`, `inv_4`, `inv_8`, `nand2_1` and `a21oi_1`, at the typical corner. It writes the Liberty `build/lib/jetra_sky130_tt_025C_1v80.lib`, a side table of 10-90 output slews beside it, and a Verilog model of each cell in `build/verilog/`. A 4-bit magnitude comparator in `designs/` is mapped onto the Liberty by Yosys and proved equal to its RTL. `make peer` characterises the same cells with CharLib and compares the two libraries. Of the calculator, the package `jetra/` holds the SPEF reader, the RC trees and their admittance moments, π models, Elmore delays and two-segment driver-pin models. The rest of the calculator and the studies are not built yet, and each stands as a row of `signoff/pending`.
+This release holds the characteriser and the six driving cells, `sky130_fd_sc_hd__inv_1`, `inv_2`, `inv_4`, `inv_8`, `nand2_1` and `a21oi_1`, at the typical corner. It writes the Liberty `build/lib/jetra_sky130_tt_025C_1v80.lib`, a side table of 10-90 output slews beside it, and a Verilog model of each cell in `build/verilog/`. A 4-bit magnitude comparator in `designs/` is mapped onto the Liberty by Yosys and proved equal to its RTL. `make peer` characterises the same cells with CharLib and compares the two libraries. Of the calculator, the package `jetra/` holds the SPEF reader, the RC trees and their admittance moments, π models, Elmore delays and two-segment driver-pin models. `study/generate.tcl` writes the committed test cases. The rest of the calculator and the studies are not built yet, and each stands as a row of `signoff/pending`.
 
 ## What you need
 
@@ -29,7 +29,7 @@ You set up and run everything with two commands from the project's root.
 | `make` | checks the tools and characterises the library and its side table into `build/lib/` |
 | `make test` | builds the library if needed, then runs `tests/all.tcl`, which ends with `N passed, N failed` |
 
-`make signoff` runs `signoff run signoff/jetra.toml` on the built library. `make bench` times the calculator's numerical core on the routed fixture, as described under [The calculator's numerical core](#the-calculators-numerical-core). `make peer` characterises the cells with CharLib as well and compares the two libraries, as described under [Peer characterisation](#peer-characterisation). `make map` maps the comparator again onto the committed Liberty, as described under [Mapping a design](#mapping-a-design). `make JOBS=N` sets the number of ngspice processes that run at once. It defaults to the number of cores. The Makefile sets `PDK_ROOT` to `/opt/pdk` where you have not set it.
+`make signoff` runs `signoff run signoff/jetra.toml` on the built library. `make cases` writes the committed test cases again, as described under [Test cases](#test-cases). `make bench` times the calculator's numerical core on the routed fixture, as described under [The calculator's numerical core](#the-calculators-numerical-core). `make peer` characterises the cells with CharLib as well and compares the two libraries, as described under [Peer characterisation](#peer-characterisation). `make map` maps the comparator again onto the committed Liberty, as described under [Mapping a design](#mapping-a-design). `make JOBS=N` sets the number of ngspice processes that run at once. It defaults to the number of cores. The Makefile sets `PDK_ROOT` to `/opt/pdk` where you have not set it.
 
 A second `make` on an unchanged tree simulates nothing. Every point's measurements are kept under `build/cache/char/`, so the characteriser finds each of them again, and `make` itself sees the library as up to date.
 
@@ -174,6 +174,86 @@ The two-segment model of the driver pin is `R1` in series, then `C1` to ground, 
 
 `make bench` reads the fixture once and computes every net's tree, moments, π models, Elmore delays and two-segment model 100 times in one `tclsh`, and prints the nodes computed per second. It is a benchmark, not a timed test.
 
+## Test cases
+
+`study/generate.tcl` writes the committed test cases into `tests/cases/WORKLOAD/NAME/` from the seed list `study/seeds.txt`, and `make cases` runs it. Each case is one net, driven by a cell of the committed Liberty sample `lib/jetra_sky130_tt_025C_1v80.lib` and loaded by input pins of its cells. The generator reads the committed sample rather than the build, so the cases do not move when a build differs in its last digits.
+
+| file | holds |
+|---|---|
+| `net.v` | the port `in`, the driver fed from it with its side inputs at the arc's first sensitising state, and the receivers, whose other inputs are tied low |
+| `net.spef` | the net `net` in OpenROAD's layout, with its `*D_NET` total |
+| `net.sdc` | the input transition at `in`, in ns |
+| `net.sp` | the same tree as SPICE resistors and capacitors, written from the generator's own data and never through the SPEF reader |
+| `case.tcl` | a dict of the seed, the workload, the driver and its arc, the input slew, each receiver's cell, pin and pin capacitances, and the net's wire capacitance, total load, least load, `max_capacitance`, largest path resistance and the driver's resistance, in seconds, farads and ohms |
+
+Each wire segment is a π section, `R = r0 l / w` with half of `C = Ca w l + 2 Cf l` at each end.
+
+| workload | `r0` (ohm per square) | `Ca` (fF per square um) | `Cf` (fF per um) | width (um) | sink counts | source |
+|---|---|---|---|---|---|---|
+| `thesis018` | 0.04256 | 0.0375 | 0.04 | 0.5 | 3, 5, 7, 10, 12, 15, 20, 23 | the thesis's Table 3.1, at a width chosen here |
+| `met1` | 0.125 | 0.0257784 | 0.040567 | 0.14 | 3 to 23 | `RESISTANCE RPERSQ`, `CAPACITANCE CPERSQDIST`, `EDGECAPACITANCE` and `WIDTH` of `met1` in the kit's `sky130_fd_sc_hd__nom.tlef`, read when the generator runs |
+
+A case starts with Tcl's `expr srand` at its seed. The receivers are drawn first, uniformly over the library's input pins, and their least load is the larger of each pin's rise and fall capacitance plus every segment at its shortest length of 1 um. The driver and its arc come next, and the driver is drawn again, at most ten times, while that least load exceeds its `max_capacitance`. The input slew is drawn logarithmically inside the arc's table. The tree hangs each sink from a new inner node, and each inner node from the driver or an earlier inner node, both drawn. The total load is drawn logarithmically between the least load and `max_capacitance`, and the segments share the wire that this leaves in proportion to drawn weights.
+
+Light nets of the weaker drivers are rare in such draws. In a probe of 3,000 three-sink `met1` draws, 0.23% were `inv_1` nets below a tenth of its `max_capacitance` with an input below 0.05 ns, and 0.33% were AOI21 nets below a tenth with an input above 0.5 ns. The seed list therefore has a second part, its strata, whose lines name the driver, its arc, a load band and an input third. A stratum draws its receivers first and draws them again, at most ten times, while their least load exceeds the top of its band. It then draws its input slew in its third of the table's range and its load logarithmically inside its band.
+
+| band or third | range |
+|---|---|
+| light | least load to a tenth of `max_capacitance` |
+| heavy | half of `max_capacitance` to `max_capacitance` |
+| fast | lowest third of the table's slews, in log scale |
+| slow | highest third |
+
+The driver's resistance in `case.tcl` is the largest slope of its transition tables against load, between each table's first and last load at its fastest slew.
+
+`study/ci_cases.txt` is the CI sample: the 24 strata cases, one for each driving cell with a light and a heavy net at a fast and a slow input, and the first sweep case at each workload's sink count that the strata leave out, 38 cases in all. They cover both workloads, every sink count and every driving cell and arc.
+
+The generator prints the committed set as it writes it. The tables below are that print of the 135 committed cases, which `generate-committed` writes again and compares byte for byte in every test run.
+
+| workload | sinks | cases | total load / `max_capacitance` | largest path resistance / driver's resistance |
+|---|---:|---:|---|---|
+| `met1` | 3 | 7 | 0.064 to 0.476 | 0.001 to 0.012 |
+| `met1` | 4 | 4 | 0.059 to 0.131 | 0.009 to 0.383 |
+| `met1` | 5 | 5 | 0.022 to 0.668 | 0.007 to 0.532 |
+| `met1` | 6 | 3 | 0.117 to 0.698 | 0.070 to 0.264 |
+| `met1` | 7 | 4 | 0.050 to 0.872 | 0.006 to 0.206 |
+| `met1` | 8 | 3 | 0.055 to 0.857 | 0.013 to 0.169 |
+| `met1` | 9 | 3 | 0.269 to 0.633 | 0.002 to 0.011 |
+| `met1` | 10 | 4 | 0.232 to 0.856 | 0.002 to 0.168 |
+| `met1` | 11 | 3 | 0.119 to 0.538 | 0.002 to 0.188 |
+| `met1` | 12 | 4 | 0.376 to 0.662 | 0.011 to 0.095 |
+| `met1` | 13 | 3 | 0.329 to 0.894 | 0.009 to 2.203 |
+| `met1` | 14 | 3 | 0.424 to 0.984 | 0.001 to 0.437 |
+| `met1` | 15 | 3 | 0.137 to 0.574 | 0.012 to 1.581 |
+| `met1` | 16 | 3 | 0.250 to 0.637 | 0.026 to 0.477 |
+| `met1` | 17 | 3 | 0.531 to 0.700 | 0.005 to 1.285 |
+| `met1` | 18 | 3 | 0.146 to 0.670 | 0.006 to 0.168 |
+| `met1` | 19 | 3 | 0.106 to 0.793 | 0.015 to 1.535 |
+| `met1` | 20 | 4 | 0.373 to 0.956 | 0.005 to 0.656 |
+| `met1` | 21 | 3 | 0.358 to 0.622 | 0.001 to 0.688 |
+| `met1` | 22 | 3 | 0.295 to 0.844 | 0.002 to 0.026 |
+| `met1` | 23 | 4 | 0.210 to 0.973 | 0.005 to 1.240 |
+| `thesis018` | 3 | 11 | 0.015 to 0.761 | 0.000 to 0.551 |
+| `thesis018` | 5 | 8 | 0.046 to 0.719 | 0.000 to 0.073 |
+| `thesis018` | 7 | 7 | 0.060 to 0.946 | 0.000 to 0.043 |
+| `thesis018` | 10 | 7 | 0.175 to 0.980 | 0.000 to 0.272 |
+| `thesis018` | 12 | 7 | 0.238 to 0.994 | 0.000 to 0.136 |
+| `thesis018` | 15 | 6 | 0.067 to 0.999 | 0.000 to 0.011 |
+| `thesis018` | 20 | 7 | 0.473 to 0.936 | 0.001 to 0.154 |
+| `thesis018` | 23 | 7 | 0.249 to 0.955 | 0.001 to 0.090 |
+
+| driver | cases | total load / `max_capacitance` | largest path resistance / driver's resistance |
+|---|---:|---|---|
+| `sky130_fd_sc_hd__a21oi_1` | 16 | 0.088 to 0.994 | 0.000 to 0.013 |
+| `sky130_fd_sc_hd__inv_1` | 18 | 0.064 to 0.973 | 0.000 to 0.036 |
+| `sky130_fd_sc_hd__inv_2` | 26 | 0.060 to 0.872 | 0.000 to 0.264 |
+| `sky130_fd_sc_hd__inv_4` | 19 | 0.016 to 0.881 | 0.001 to 0.477 |
+| `sky130_fd_sc_hd__inv_8` | 32 | 0.015 to 0.980 | 0.004 to 2.203 |
+| `sky130_fd_sc_hd__nand2_1` | 24 | 0.071 to 0.999 | 0.000 to 0.035 |
+
+Every driver has nets below a tenth of its `max_capacitance` and above half of it. The `met1` nets of `inv_8` with 13, 15, 17, 19 and 23 sinks have a path resistance above the driver's, up to 2.2 times it. The `thesis018` wires are wide and of low resistance, so their paths stay below 0.6 of the driver's.
+
+
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone of commit `444326d`, limited to two cores with `taskset -c 0,1`, on this machine on 2026-12-20. That run ended in `SIGNOFF PASS`, with 210 tests passed and none failed.
@@ -221,7 +301,7 @@ The three fault builds run side by side inside `signoff run`. The times of `make
 
 CharLib gets the same inputs as Jetra's characteriser. It loads `libs.tech/combined/sky130.lib.spice` at `tt` with the project's `.spiceinit`, measures delay at 50% and transition between 20% and 80% at 25 °C and 1.8 V, and drives each input with a straight ramp. Its slews are each cell's starting 7 by 7 grid of `input_net_transition`, divided by 0.6 because CharLib's slew index is the whole 0 to 100% ramp, and its loads are the cell's starting grid of `total_output_net_capacitance`. Every one of CharLib's points is therefore a point of Jetra's table. Jetra's splitting adds points that CharLib does not simulate. CharLib connects only its supply and ground, so each cell runs inside a wrapper that ties `VPB` to `VPWR` and `VNB` to `VGND`.
 
-The comparison in `peer/peer.tcl` reads both libraries with its own Liberty reader, `peer/liberty.tcl`, and fails on a table that either library lacks, a CharLib point that is not a point of Jetra's table, a unit that it does not know or a garbled table. For each cell, arc, output edge and table it gives the median and the worst difference, where a difference is CharLib's value less Jetra's as a share of Jetra's, and the worst is the one of largest magnitude. It gives the CPU time of each characteriser, its own process with every child, for the whole characterisation of the six cells. Each table whose worst difference is over 5% is listed with one sentence on its measured cause from `peer/causes.tcl`, or as not explained yet.
+The comparison in `peer/peer.tcl` reads both libraries with the package's Liberty reader, `jetra/liberty.tcl`, and fails on a table that either library lacks, a CharLib point that is not a point of Jetra's table, a unit that it does not know or a garbled table. For each cell, arc, output edge and table it gives the median and the worst difference, where a difference is CharLib's value less Jetra's as a share of Jetra's, and the worst is the one of largest magnitude. It gives the CPU time of each characteriser, its own process with every child, for the whole characterisation of the six cells. Each table whose worst difference is over 5% is listed with one sentence on its measured cause from `peer/causes.tcl`, or as not explained yet.
 
 ### Packages
 
@@ -271,7 +351,8 @@ CharLib spends about 160 times Jetra's CPU on each simulation, because every poi
 | `spef.test` | hand-written SPEF in NS and PS, PF and FF, OHM and KOHM, and unit multipliers of 2 and 10, against values written in the test, the coupling factor, a connection's attributes, every bad input of the reader with its file and line, a total just inside and just past 0.1%, and every net of the routed fixture against OpenSTA's `report_net` |
 | `tree.test` | parents before children and depths on a split, the same tree from the resistors in the other order, sink capacitances by edge, a missing or garbled sink capacitance, an input port as the driver and an output port as a sink |
 | `moments.test` | `y1` against the downstream capacitance, the π model against its moments with the zero-`Cnear` rule, and Elmore against the path sums, at every node of every tree of `tests/cases/` and of the fixture, parallel branches added in both orders, the three-node tree by hand, the two-segment model against its own four moments, a downstream that is one π model already, the committed zero-`Cnear` case, and refused π models |
-| `peer.test` | the peer's Liberty reader on both libraries' forms and on missing, garbled, repeated and cut tables and units, the comparison's median and worst against a hand calculation, the worst of unequal values in both orders and signs, a missing or extra arc, a slew index taken as the Liberty's, a point just inside and just past the grid's tolerance, the report's list just past and just inside 5%, and garbled logs and times |
+| `generate.test` | every committed case written again byte for byte and none without a seed, a case for every seed, the CI sample's coverage, each case's wire capacitance through Jetra's reader and through OpenSTA within 0.1% with OpenSTA reading it without an error or warning, the AOI21 drawn first for 23 sinks and drawn again, a stratum that no draw fits, the lightest load, a `met1` and a `thesis018` segment by hand, and a garbled seed list, an unknown workload and the kit `nokit` |
+| `peer.test` | the Liberty reader `jetra/liberty.tcl` on both libraries' forms, input capacitances by edge or plain, and missing, garbled, repeated and cut tables and units, the comparison's median and worst against a hand calculation, the worst of unequal values in both orders and signs, a missing or extra arc, a slew index taken as the Liberty's, a point just inside and just past the grid's tolerance, the report's list just past and just inside 5%, and garbled logs and times |
 
 ## Sign-off
 
@@ -307,11 +388,11 @@ The other three are in the calculator's numerical core. Each runs only the test 
 | `char/` | the characteriser, its deck templates, and the Liberty and Verilog writers |
 | `lib/` | the committed Liberty sample, its 10-90 side table and the Verilog models in `verilog/` |
 | `designs/` | the comparator's RTL, its Yosys script and mapped netlist, and `mapping.tcl` with the checks of a mapped netlist |
-| `jetra/` | the calculator's package: `spef.tcl`, `tree.tcl`, `moments.tcl` and `pkgIndex.tcl` |
-| `study/` | `bench.tcl`, the benchmark of the numerical core |
-| `peer/` | the CharLib launcher, the comparison with its Liberty reader, the measured causes of differences and the CPU timer |
+| `jetra/` | the calculator's package: `spef.tcl`, `tree.tcl`, `moments.tcl`, the Liberty reader `liberty.tcl` and `pkgIndex.tcl` |
+| `study/` | the case generator `generate.tcl` with its seed list `seeds.txt`, the CI sample `ci_cases.txt`, and `bench.tcl`, the benchmark of the numerical core |
+| `peer/` | the CharLib launcher, the comparison, the measured causes of differences and the CPU timer |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `tests/` | the tests, their stand-in simulator, `cases/` with the test capacitor and the hand-written SPEF cases, `fixtures/` with the routed comparator, and `faults/` with the planted faults |
+| `tests/` | the tests, their stand-in simulator, `cases/` with the test capacitor, the hand-written SPEF cases and the generated cases in `thesis018/` and `met1/`, `fixtures/` with the routed comparator, and `faults/` with the planted faults |
 | `doc/design_review.rst` | each finding of the design review with the test or run that covers it |
 | `doc/peer.md` | a copy of `build/peer/peer.md`, the report of the last full peer run, written by `make peer` |
 | `.ci/run` | the CI script |
