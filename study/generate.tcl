@@ -137,7 +137,7 @@ proc ::study::wire {workload kit} {
         width {\n\s*WIDTH\s+([0-9.eE+-]+)\s*;}
     } {
         if {![regexp $pattern "\n$body" -> value] || ![string is double -strict $value] || $value <= 0} {
-            error "$path: layer $layer has no usable [lindex [split $pattern \\] 0]"
+            error "$path: layer $layer gives no positive $key value"
         }
         dict set found $key $value
     }

@@ -239,6 +239,22 @@ namespace eval ::test::generate {
         ::study::wire met1 nokit
     } -returnCodes error -match glob -result {the kit nokit has no technology LEF at *}
 
+    test generate-garbled-lef {a technology LEF whose met1 lacks its edge capacitance fails} -body {
+        set lef [file join $folder garbled [::study::setting techlef]]
+        file mkdir [file dirname $lef]
+        set channel [open $lef w]
+        puts $channel "LAYER met1\n  TYPE ROUTING ;\n  WIDTH 0.14 ;\n  CAPACITANCE CPERSQDIST 25.7784E-6 ;\n  RESISTANCE RPERSQ 0.125 ;\nEND met1"
+        close $channel
+        set saved $::env(PDK_ROOT)
+        set ::env(PDK_ROOT) $folder
+        set status [catch {::study::wire met1 garbled} message]
+        set ::env(PDK_ROOT) $saved
+        if {$status} {
+            error $message
+        }
+        set message
+    } -returnCodes error -match glob -result {*layer met1 gives no positive fringe value}
+
     test generate-missing-seed-list {a missing seed list fails} -body {
         ::study::seeds [file join $folder none.txt]
     } -returnCodes error -match glob -result {*none.txt: cannot be read}
