@@ -170,9 +170,9 @@ The two-segment model of the driver pin is `R1` in series, then `C1` to ground, 
 
 ### The routed fixture
 
-`tests/fixtures/comparator_registered/` holds the comparator with registered outputs, placed, routed and extracted on the `sky130hd` platform by the machine's OpenROAD flow, which maps it onto the kit's own cells. Its `README.md` gives the command that wrote it. The fixture has 47 nets with parasitics and 143 nodes. `spef-fixture-openroad-sta` in `tests/spef.test` reads the same SPEF with OpenSTA's `read_spef` and compares each net's wire capacitance, as `report_net` prints it, with the sum of Jetra's capacitors. In the test runs of `.ci/run` on clean clones of the commits named under Results, all 47 nets agreed within 0.1%.
+`tests/fixtures/comparator_registered/` holds the comparator with registered outputs, placed, routed and extracted on the `sky130hd` platform by the machine's OpenROAD flow, which maps it onto the kit's own cells. Its `README.md` gives the command that wrote it. The fixture has 47 nets with parasitics and 143 nodes. `spef-fixture-openroad-sta` in `tests/spef.test` reads the same SPEF with OpenSTA's `read_spef` and compares each net's wire capacitance, as `report_net` prints it, with the sum of Jetra's capacitors. In the run of `.ci/run` on a clean clone of commit `6159564`, all 47 nets agreed within 0.1%, so none is listed as a miss.
 
-`make bench` reads the fixture once and computes every net's tree, moments, π models, Elmore delays and two-segment model 100 times in one `tclsh`, and prints the nodes computed per second. It is a benchmark, not a timed test.
+`make bench` reads the fixture once and computes every net's tree, moments, π models, Elmore delays and two-segment model 100 times in one `tclsh`, and prints the nodes computed per second. It is a benchmark, not a timed test. Three runs of its script on a clean clone of commit `6159564`, each pinned to one core while other runs shared the machine, read the 47 nets in 0.058 s and computed 38,183 to 43,581 nodes per second. Of the 47 nets, 32 gave a two-segment model and 15 a failed fit. Each of the 15 has one resistor between two capacitors, a π model already, and its fit gives `R1` within rounding of zero but below it. The fixture has 26 such nets, so for the other 11 rounding left `R1` just above zero, and their two-segment models keep it as a tiny resistor in front of the same π model.
 
 ## Test cases
 
