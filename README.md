@@ -206,9 +206,9 @@ Light nets of the weaker drivers are rare in such draws. In a probe of 3,000 thr
 
 The driver's resistance in `case.tcl` is the largest slope of its transition tables against load, between each table's first and last load at its fastest slew.
 
-`study/ci_cases.txt` is the CI sample: the 24 strata cases, one for each driving cell with a light and a heavy net at a fast and a slow input, and the first sweep case at each workload's sink count that the strata leave out, 38 cases in all. They cover both workloads, every sink count and every driving cell and arc.
+`study/ci_cases.txt` is the CI sample: the 24 strata cases, four for each driving cell, a light and a heavy net each at a fast and a slow input, and the first sweep case at each workload's sink count that the strata leave out, 38 cases in all. They cover both workloads, every sink count and every driving cell and arc.
 
-The generator prints the committed set as it writes it. The tables below are that print of the 135 committed cases, which `generate-committed` writes again and compares byte for byte in every test run.
+The generator prints the committed set as it writes it. The tables below are that print, from the run of `tclsh study/generate.tcl` on this machine that wrote the 135 cases committed in `1bebee9`. `generate-committed` writes them again and compares them byte for byte in every test run.
 
 | workload | sinks | cases | total load / `max_capacitance` | largest path resistance / driver's resistance |
 |---|---:|---:|---|---|
