@@ -7,7 +7,7 @@ SIDE_TABLE := build/lib/jetra_sky130_tt_025C_1v80.slew_10_90.tcl
 SOURCES := $(wildcard char/*.tcl char/templates/*) $(wildcard cells/*.spice)
 VERILOG := $(patsubst cells/%.spice,build/verilog/%.v,$(wildcard cells/*.spice))
 
-.PHONY: run lib test signoff map cases peer peer-test bench clean
+.PHONY: run lib test study signoff map cases peer peer-test bench clean
 
 run: lib
 
@@ -27,8 +27,14 @@ build/setup:
 		echo "setup: tcllib-critcl is not installed, so cache keys are hashed in plain Tcl, which is slower"
 	@mkdir -p build && touch $@
 
+# Run the reference runs of the CI sample, which the tests read, then the tests
 test: lib
+	tclsh study/reference.tcl -jobs $(JOBS) -list study/ci_cases.txt
 	tclsh tests/all.tcl
+
+# Run the ngspice reference runs of every committed case
+study: build/setup
+	tclsh study/reference.tcl -jobs $(JOBS)
 
 signoff: lib
 	signoff run signoff/jetra.toml

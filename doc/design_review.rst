@@ -107,7 +107,11 @@ Findings of the design review
        stops the run with the point named.
      - ``run-abort-once``, ``run-abort-cached``, ``run-abort-twice``,
        ``run-crash`` and ``run-exit-status`` in ``tests/run.test``. The
-       study's runner is step 7.
+       study's runner fixes each workload's stop time and maximum step, and
+       splits an aborting deck until the fragment is named.
+       ``reference-abort-once``, ``reference-abort-twice``,
+       ``reference-crash``, ``reference-missing`` and ``reference-garbled``
+       in ``tests/reference.test`` cover it with a stand-in simulator.
    * - 8
      - The cache key misses what decides a result
      - A fixed ``fall=1`` in a measure hit the old cache entry.
@@ -118,8 +122,13 @@ Findings of the design review
        build record.
      - ``tests/cache.test`` changes a measure, the step, the rerun step, the
        options, the model section, the model files, the netlist,
-       ``.spiceinit``, the version and the executable, and each misses. The
-       study's cache is step 7.
+       ``.spiceinit``, the version and the executable, and each misses. For
+       the study's cache, ``reference-key-changes`` (``tests/reference.test``)
+       changes a tree line, the ramp, a side source, a receiver capacitor, a
+       measure, each step setting, the deck header, the netlist,
+       ``.spiceinit``, the version, the executable and the model files, and
+       ``reference-second-run`` runs the CI sample again and simulates
+       nothing.
    * - 9
      - Densified characterisation overruns its budget
      - About 8,000 transients for six cells against 10 minutes on two cores.
@@ -204,6 +213,53 @@ Findings of the later rounds
      - Severity
      - Fix
      - Covered by
+   * - 23
+     - The study's cache key leaves out the stimulus and the side states
+     - The AOI21's ``B1`` arc gives 478 ps, 636 ps and 656 ps at its three
+       side states, which a key of the tree alone would not tell apart.
+     - high
+     - The key is the exact text of every deck line that the fragment
+       contributes, sources and receiver capacitors included.
+     - ``reference-key-side-state`` (``tests/reference.test``) requires the
+       three ``B1`` states of a committed case to differ only in their side
+       sources and to have three keys. ``reference-key-changes`` changes one
+       side-source level alone and misses the cache, and
+       ``reference-fragments-aoi21`` checks each state's sources.
+   * - 24
+     - The π invariant rejects the zero-``Cnear`` case
+     - ``Cnear`` is +1.6e-30 F or -3.9e-31 F in doubles where it is zero.
+     - medium
+     - The test asserts ``Cnear`` zero within rounding at a node without its
+       own capacitor whose downstream has a single time constant.
+     - ``moments-pi-invariant`` and ``moments-zero-cnear-case`` in
+       ``tests/moments.test``.
+   * - 25
+     - The Elmore bound ties on near sinks
+     - 40 met1 stubs from a zero-time ``PULSE`` under ``.tran 1p`` matched
+       Elmore to the seventh digit, and 24 lay above it.
+     - medium
+     - The step is a PWL edge of 1 fs, and the comparison allows only the
+       printed resolution of the measure.
+     - ``reference-step-edge`` (``tests/reference.test``) checks the 1 fs
+       edge at the driver pin, ``reference-rc-segment`` holds a 50 fs, a
+       50 ps and a 1 ns segment to ``RC ln 2``, ``RC ln 9`` and ``RC ln 4``
+       within 0.5%, and ``reference-elmore-bound`` holds every sink of the
+       CI sample at or below its Elmore delay plus one unit of the sixth
+       printed digit.
+   * - 26
+     - A rerun at the second step setting breaks the study cache
+     - One aborting fragment sent its whole deck to the second setting, under
+       keys that the next run never looked up.
+     - medium
+     - The key holds both settings' lines, an aborting deck is split until
+       the fragment is named, and only that fragment runs at the second
+       setting.
+     - ``reference-abort-once`` (``tests/reference.test``) requires the
+       others to keep the first setting and the named fragment alone to run
+       at the second. ``reference-key-changes`` changes each setting alone
+       and misses the cache. ``reference-batch`` runs one tree alone and
+       inside the sample's largest batch and requires them to agree within
+       0.01%.
    * - 27
      - Drawing the load before the sinks makes high fan-out seeds fail
      - 23 receivers of about 6 fF need 140 fF before any wire, and drawing

@@ -2,7 +2,7 @@
 
 Jetra is a stage delay calculator for RC nets driven by standard cells. It will run as a Tcl 8.6 package inside OpenSTA's `sta` and compute sink delays and slews with the exponential delay metric. Its driving cells are the project's own sky130 cells, written as transistor netlists and characterised with ngspice into NLDM Liberty.
 
-This release holds the characteriser and the six driving cells, `sky130_fd_sc_hd__inv_1`, `inv_2`, `inv_4`, `inv_8`, `nand2_1` and `a21oi_1`, at the typical corner. It writes the Liberty `build/lib/jetra_sky130_tt_025C_1v80.lib`, a side table of 10-90 output slews beside it, and a Verilog model of each cell in `build/verilog/`. A 4-bit magnitude comparator in `designs/` is mapped onto the Liberty by Yosys and proved equal to its RTL. `make peer` characterises the same cells with CharLib and compares the two libraries. Of the calculator, the package `jetra/` holds the SPEF reader, the RC trees and their admittance moments, π models, Elmore delays and two-segment driver-pin models. `study/generate.tcl` writes the committed test cases. The rest of the calculator and the studies are not built yet, and each stands as a row of `signoff/pending`.
+This release holds the characteriser and the six driving cells, `sky130_fd_sc_hd__inv_1`, `inv_2`, `inv_4`, `inv_8`, `nand2_1` and `a21oi_1`, at the typical corner. It writes the Liberty `build/lib/jetra_sky130_tt_025C_1v80.lib`, a side table of 10-90 output slews beside it, and a Verilog model of each cell in `build/verilog/`. A 4-bit magnitude comparator in `designs/` is mapped onto the Liberty by Yosys and proved equal to its RTL. `make peer` characterises the same cells with CharLib and compares the two libraries. Of the calculator, the package `jetra/` holds the SPEF reader, the RC trees and their admittance moments, π models, Elmore delays and two-segment driver-pin models. `study/generate.tcl` writes the committed test cases, and `study/reference.tcl` runs them in ngspice as the reference for every accuracy figure. The rest of the calculator and the studies are not built yet, and each stands as a row of `signoff/pending`.
 
 ## What you need
 
@@ -27,9 +27,9 @@ You set up and run everything with two commands from the project's root.
 | command | does |
 |---|---|
 | `make` | checks the tools and characterises the library and its side table into `build/lib/` |
-| `make test` | builds the library if needed, then runs `tests/all.tcl`, which ends with `N passed, N failed` |
+| `make test` | builds the library if needed, runs the CI sample's reference runs, then runs `tests/all.tcl`, which ends with `N passed, N failed` |
 
-`make signoff` runs `signoff run signoff/jetra.toml` on the built library. `make cases` writes the committed test cases again, as described under [Test cases](#test-cases). `make bench` times the calculator's numerical core on the routed fixture, as described under [The calculator's numerical core](#the-calculators-numerical-core). `make peer` characterises the cells with CharLib as well and compares the two libraries, as described under [Peer characterisation](#peer-characterisation). `make map` maps the comparator again onto the committed Liberty, as described under [Mapping a design](#mapping-a-design). `make JOBS=N` sets the number of ngspice processes that run at once. It defaults to the number of cores. The Makefile sets `PDK_ROOT` to `/opt/pdk` where you have not set it.
+`make signoff` runs `signoff run signoff/jetra.toml` on the built library. `make cases` writes the committed test cases again, as described under [Test cases](#test-cases). `make study` runs every committed case in ngspice, as described under [Reference runs](#reference-runs). `make bench` times the calculator's numerical core on the routed fixture, as described under [The calculator's numerical core](#the-calculators-numerical-core). `make peer` characterises the cells with CharLib as well and compares the two libraries, as described under [Peer characterisation](#peer-characterisation). `make map` maps the comparator again onto the committed Liberty, as described under [Mapping a design](#mapping-a-design). `make JOBS=N` sets the number of ngspice processes that run at once. It defaults to the number of cores. The Makefile sets `PDK_ROOT` to `/opt/pdk` where you have not set it.
 
 A second `make` on an unchanged tree simulates nothing. Every point's measurements are kept under `build/cache/char/`, so the characteriser finds each of them again, and `make` itself sees the library as up to date.
 
@@ -254,6 +254,55 @@ The generator prints the committed set as it writes it. The tables below are tha
 Every driver has nets below a tenth of its `max_capacitance` and above half of it. The `met1` nets of `inv_8` with 13, 15, 17, 19 and 23 sinks have a path resistance above the driver's, up to 2.2 times it. The `thesis018` wires are wide and of low resistance, so their paths stay below 0.6 of the driver's.
 
 
+## Reference runs
+
+`study/reference.tcl` simulates the committed cases in ngspice. Its results are the reference for every accuracy figure of the calculator, so nothing in them passes through Jetra. It reads each case's `case.tcl`, `net.sp` and `net.sdc`, never its SPEF, and it loads the cells' transistor netlists from `cells/` with the kit's models. `make study` runs every committed case, and `make test` runs the CI sample of `study/ci_cases.txt` before its tests. The results stay in `build/`.
+
+| option of `tclsh study/reference.tcl` | meaning |
+|---|---|
+| `-jobs N` | ngspice processes at once, by default the number of cores |
+| `-list FILE` | run only the cases that the file lists, one `WORKLOAD/NAME` a line, instead of every committed case |
+| `-cases DIR`, `-cache DIR`, `-runs DIR`, `-out DIR` | the cases, the cache, the run folders and the results, by default `tests/cases/`, `build/cache/study/`, `build/run/study/` and `build/study/reference/` |
+| `-cached-only` | fail instead of simulating a fragment that the cache lacks |
+
+### Fragments
+
+A fragment is one case's run of one kind at one output edge. Each is a subcircuit of its own, named by a digest of its case, kind, edge and side state, so that its lines are the same in every deck.
+
+| kind | drives | measures, at 50% and between 10% and 90% and 20% and 80% |
+|---|---|---|
+| stage | the driving cell's input with the characteriser's ramp, whose full swing lasts the 20-80 slew of `net.sdc` divided by 0.6, from 20 ps | the delay of the driver pin and of every sink from the input's 50% crossing, and their 10-90 and 20-80 slews |
+| step | the driver pin with a PWL edge of 1 fs, without the cell | the delay of every sink from the step's 50% crossing, and its slews |
+
+In both kinds the tree is the case's `net.sp`, and each receiving pin is a capacitor of its Liberty capacitance for the edge, as `case.tcl` gives it. The step runs use a PWL edge because a zero-time `PULSE` rises over the analysis step, and a short stub then sits at its Elmore delay. An arc with several sensitising side states, such as the AOI21's `B1`, runs once at each. Every node then keeps the largest value of each quantity over the states, the rule by which the Liberty's tables hold the slowest state.
+
+### Decks
+
+The fragments of one kind and analysis are shared out by count among the workers, one deck and one ngspice session each, so a stage deck loads the models once. Each worker has its own run folder under `build/run/study/`, and each ngspice process runs one thread. Every fragment of a deck switches in one shared transient, whose stop time and maximum step are fixed for the workload and never sized from the batch.
+
+| kind | workloads | stop time | maximum step | options |
+|---|---|---|---|---|
+| stage | `met1`, `thesis018` | 10 ns | 0.25 ps | `method=gear reltol=1e-4` |
+| step | `met1`, `thesis018` | 10 ns | 1 ps | `method=gear reltol=1e-6` |
+
+A deck whose transient aborts is split in halves at once, and the halves run again at the first setting until the aborting fragment is named. That fragment alone runs at the second setting, whose maximum step is four times smaller. A fragment that aborts at both settings stops the run with its name. A failed measure, a missing or repeated result, a value that is not a number and an error line in the log also stop the run with the fragment named. No fragment is dropped or given a value.
+
+A fragment's cache key is the SHA-256 of every line that it puts into a deck, under both step settings, with the deck header, the driving cell's netlist, `.spiceinit`, `ngspice --version` and the `ngspice` executable. A stage run adds the model files that the `tt` section includes. Its result is found again whichever batch it falls in, and a second run simulates nothing.
+
+### Results
+
+Each case's results are a Tcl dict in `build/study/reference/WORKLOAD/NAME.tcl`, with its nodes named as in `net.sp` and their `delay`, `slew_10_90` and `slew_20_80` in seconds. `::study::reference::results` reads one.
+
+| key | holds, for each edge |
+|---|---|
+| `stage` | each node's slowest values over the side states |
+| `states` | each side state's own values |
+| `step` | each sink's values from the step runs |
+
+Elmore's delay is an upper bound on the 50% delay of an RC tree from a step. `reference-elmore-bound` therefore holds the Elmore delay of every sink of the CI sample, from the package's moments of the same tree read through its SPEF, at or above the step run's delay, allowing one unit of the sixth printed digit. A sink above it would be a fault in one of the two, and would stay on the list of misses until it is found.
+
+Two tests compare the runs with a second source. `reference-rc-segment` holds three single RC segments, of 50 fs, 50 ps and 1 ns, to `RC ln 2`, `RC ln 9` and `RC ln 4` within 0.5%. `reference-lumped-load` drives one capacitor at the `inv_1` driver pin, at a point that every table of its arc holds, and holds the driver-pin delay and transition of each edge to the table entry within 1% or 0.5 ps.
+
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone of commit `444326d`, limited to two cores with `taskset -c 0,1`, on this machine on 2026-12-20. That run ended in `SIGNOFF PASS`, with 210 tests passed and none failed.
@@ -352,6 +401,7 @@ CharLib spends about 160 times Jetra's CPU on each simulation, because every poi
 | `tree.test` | parents before children and depths on a split, the same tree from the resistors in the other order, sink capacitances by edge, a missing or garbled sink capacitance, an input port as the driver and an output port as a sink |
 | `moments.test` | `y1` against the downstream capacitance, the π model against its moments with the zero-`Cnear` rule, and Elmore against the path sums, at every node of every tree of `tests/cases/` and of the fixture, parallel branches added in both orders, the three-node tree by hand, the two-segment model against its own four moments, a downstream that is one π model already, the committed zero-`Cnear` case, and refused π models |
 | `generate.test` | every committed case written again byte for byte and none without a seed, a case for every seed, the CI sample's coverage, each case's wire capacitance through Jetra's reader and through OpenSTA within 0.1% with OpenSTA reading it without an error or warning, the AOI21 drawn first for 23 sinks and drawn again, a stratum that no draw fits, the lightest load, a `met1` and a `thesis018` segment by hand, and a garbled seed list, an unknown workload and the kit `nokit` |
+| `reference.test` | the slowest side state of unequal values in both orders, the fragments of the AOI21's `B1` arc, the ramp and the 1 fs step, cache keys that change with each line of a fragment, each step setting, the deck header, the netlist, `.spiceinit`, the version and the executable, a second run of the CI sample that simulates nothing, one run alone against its batch within 0.01%, an abort once, an abort twice, a crash, missing and garbled results with a stand-in simulator, the Elmore bound on every sink of the CI sample, the two second sources, and garbled cases and case lists |
 | `peer.test` | the Liberty reader `jetra/liberty.tcl` on both libraries' forms, input capacitances by edge or plain, and missing, garbled, repeated and cut tables and units, the comparison's median and worst against a hand calculation, the worst of unequal values in both orders and signs, a missing or extra arc, a slew index taken as the Liberty's, a point just inside and just past the grid's tolerance, the report's list just past and just inside 5%, and garbled logs and times |
 
 ## Sign-off
@@ -378,7 +428,7 @@ The other three are in the calculator's numerical core. Each runs only the test 
 
 ## Continuous integration
 
-`.ci/run` installs the Debian packages that it uses (`tcl`, `tcllib`, `tcllib-critcl`, `make`, `coreutils`) and stops if `ngspice`, `sta`, `yosys`, `iverilog` or `signoff` is missing, since those are the machine's own builds. It runs with an empty `HOME`, calls `make test` and `make peer-test`, which installs CharLib and PySpice from PyPI into `build/peer/venv`, runs `signoff run signoff/jetra.toml` whole, and prints `signoff/pending`. The peer run itself, `make peer`, is not part of CI, because it takes over an hour and its comparison does not gate.
+`.ci/run` installs the Debian packages that it uses (`tcl`, `tcllib`, `tcllib-critcl`, `make`, `coreutils`) and stops if `ngspice`, `sta`, `yosys`, `iverilog` or `signoff` is missing, since those are the machine's own builds. It runs with an empty `HOME`, calls `make test`, which builds the library and runs the CI sample's reference runs before the tests, and `make peer-test`, which installs CharLib and PySpice from PyPI into `build/peer/venv`, runs `signoff run signoff/jetra.toml` whole, and prints `signoff/pending`. The peer run itself, `make peer`, is not part of CI, because it takes over an hour and its comparison does not gate.
 
 ## Repository layout
 
@@ -389,10 +439,10 @@ The other three are in the calculator's numerical core. Each runs only the test 
 | `lib/` | the committed Liberty sample, its 10-90 side table and the Verilog models in `verilog/` |
 | `designs/` | the comparator's RTL, its Yosys script and mapped netlist, and `mapping.tcl` with the checks of a mapped netlist |
 | `jetra/` | the calculator's package: `spef.tcl`, `tree.tcl`, `moments.tcl`, the Liberty reader `liberty.tcl` and `pkgIndex.tcl` |
-| `study/` | the case generator `generate.tcl` with its seed list `seeds.txt`, the CI sample `ci_cases.txt`, and `bench.tcl`, the benchmark of the numerical core |
+| `study/` | the case generator `generate.tcl` with its seed list `seeds.txt`, the CI sample `ci_cases.txt`, the reference runner `reference.tcl` with its deck templates in `templates/`, and `bench.tcl`, the benchmark of the numerical core |
 | `peer/` | the CharLib launcher, the comparison, the measured causes of differences and the CPU timer |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `tests/` | the tests, their stand-in simulator, `cases/` with the test capacitor, the hand-written SPEF cases and the generated cases in `thesis018/` and `met1/`, `fixtures/` with the routed comparator, and `faults/` with the planted faults |
+| `tests/` | the tests, the stand-in simulators of the characteriser and the reference runner, `cases/` with the test capacitor, the hand-written SPEF cases, the RC segments of the reference runner and the generated cases in `thesis018/` and `met1/`, `fixtures/` with the routed comparator, and `faults/` with the planted faults |
 | `doc/design_review.rst` | each finding of the design review with the test or run that covers it |
 | `doc/peer.md` | a copy of `build/peer/peer.md`, the report of the last full peer run, written by `make peer` |
 | `.ci/run` | the CI script |
