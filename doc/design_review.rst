@@ -222,9 +222,11 @@ Findings of the later rounds
        contributes, sources and receiver capacitors included.
      - ``reference-key-side-state`` (``tests/reference.test``) requires the
        three ``B1`` states of a committed case to differ only in their side
-       sources and to have three keys. ``reference-key-changes`` changes one
-       side-source level alone and misses the cache, and
-       ``reference-fragments-aoi21`` checks each state's sources.
+       sources, and to keep three keys when their names and comments are
+       made equal. ``reference-key-changes`` changes one side-source level
+       alone and misses the cache, ``reference-deck-keyed`` requires every
+       line of a deck but its title and includes to be one that a key
+       holds, and ``reference-fragments-aoi21`` checks each state's sources.
    * - 24
      - The π invariant rejects the zero-``Cnear`` case
      - ``Cnear`` is +1.6e-30 F or -3.9e-31 F in doubles where it is zero.

@@ -585,19 +585,38 @@ proc ::study::reference::parse {log fragments} {
             }
             dict set nodes [string tolower $node] $found
         }
-        set named [dict create]
-        foreach node [dict get $fragment nodes] {
-            if {![dict exists $nodes [string tolower $node]]} {
-                error "$what: no result for $node"
-            }
-            dict set named $node [dict get $nodes [string tolower $node]]
-        }
-        if {[dict size $nodes] != [llength [dict get $fragment nodes]]} {
-            error "$what: results for nodes that it does not measure"
-        }
-        dict set results $id $named
+        dict set results $id [named $fragment $nodes $what]
     }
     return [list ok $results]
+}
+
+# Give a fragment's results keyed by its own node names, from results
+# keyed by lower-case names. Every node that it measures must have a result
+# and no other, and every slew must be positive.
+proc ::study::reference::named {fragment nodes what} {
+    variable quantities
+    set named [dict create]
+    foreach node [dict get $fragment nodes] {
+        if {![dict exists $nodes [string tolower $node]]} {
+            error "$what: no result for $node"
+        }
+        set values [dict get $nodes [string tolower $node]]
+        foreach quantity $quantities {
+            if {[catch {dict exists $values $quantity} present] || !$present || ![string is double -strict [dict get $values $quantity]]} {
+                error "$what: $node has no number for $quantity"
+            }
+        }
+        foreach quantity {slew_10_90 slew_20_80} {
+            if {[dict get $values $quantity] <= 0} {
+                error "$what: $node has the $quantity [dict get $values $quantity], where its edge crosses the levels out of order"
+            }
+        }
+        dict set named $node $values
+    }
+    if {[dict size $nodes] != [llength [dict get $fragment nodes]]} {
+        error "$what: results for nodes that it does not measure"
+    }
+    return $named
 }
 
 # Split fragments into at most count runs of equal size, in their order
@@ -629,17 +648,26 @@ proc ::study::reference::simulate {fragments context} {
     }
     set results [dict create]
     set groups [dict create]
+    set seen [dict create]
     foreach fragment $fragments {
         set id [dict get $fragment id]
-        if {[dict exists $results $id]} {
+        if {[dict exists $seen $id]} {
             continue
         }
+        dict set seen $id 1
         set stored [::char::cache::get $cache [dict get $fragment key]]
         if {$stored ne ""} {
-            if {[catch {dict get $stored values} values]} {
-                error "the cache entry [dict get $fragment key] is garbled"
+            set what "the cache entry [dict get $fragment key] of [dict get $fragment case] [dict get $fragment kind] [dict get $fragment edge]"
+            if {[catch {dict get $stored values} values] || [catch {
+                dict map {node quantities} $values {set quantities}
+            }]} {
+                error "$what is garbled"
             }
-            dict set results $id $values
+            set lower [dict create]
+            dict for {node quantities} $values {
+                dict set lower [string tolower $node] $quantities
+            }
+            dict set results $id [named $fragment $lower $what]
             dict incr counts cached
             continue
         }

@@ -145,6 +145,88 @@ namespace eval ::test::reference {
         list [lindex $line 1] [format %.3g [expr {$end - $begin}]] [dict get $fragment nodes] [regexp {trig v\(x\S+\.driver_y\) val=0.9 RISE=1 targ v\(x\S+\.sink2_a\) val=0.9 RISE=1} $trigger]
     } -result {driver_Y 1e-15 {sink1_A sink2_A sink3_A1} 1}
 
+    test reference-receivers {every fragment loads each receiver pin with its own capacitance for the edge} -body {
+        variable base
+        set case [case met1/s03_907919_light_fast]
+        set found {}
+        foreach fragment [::study::reference::fragments $case $base] {
+            set edge [dict get $fragment edge]
+            set lines [lsearch -all -inline [dict get $fragment lines] cpin_*]
+            set wrong [expr {[llength $lines] != [llength [dict get $case receivers]]}]
+            foreach receiver [dict get $case receivers] {
+                set node [dict get $receiver instance]_[dict get $receiver pin]
+                set line [lsearch -inline $lines "* $node 0 *"]
+                if {$line eq "" || [lindex $line 3] != [dict get $receiver $edge]} {
+                    set wrong 1
+                }
+            }
+            lappend found "[dict get $fragment kind] $edge [expr {$wrong ? "wrong" : "ok"}]"
+        }
+        list [dict get [lindex [dict get $case receivers] 2] rise] [dict get [lindex [dict get $case receivers] 2] fall] $found
+    } -result {2.11211e-15 2.12761e-15 {{stage rise ok} {step rise ok} {stage fall ok} {step fall ok}}}
+
+    test reference-thresholds {the measures take the header's input, output and slew thresholds of their own edges} -body {
+        variable base
+        set header [dict get $base header]
+        foreach {key value} {
+            input_threshold_pct_rise 40 input_threshold_pct_fall 45
+            output_threshold_pct_rise 55 output_threshold_pct_fall 60
+            slew_lower_threshold_pct_rise 20 slew_lower_threshold_pct_fall 25
+            slew_upper_threshold_pct_rise 80 slew_upper_threshold_pct_fall 75
+        } {
+            dict set header $key $value
+        }
+        set context [dict replace $base header $header vdd 1.0]
+        set found {}
+        foreach fragment [::study::reference::fragments [case met1/s03_907919_light_fast] $context] {
+            set lines [lsearch -all -inline [dict get $fragment control] "meas tran *_sink1_a_*"]
+            lappend found "[dict get $fragment kind] [dict get $fragment edge]"
+            foreach line $lines {
+                regexp {_sink1_a_(\S+) trig \S+ val=(\S+) (\S+) targ \S+ val=(\S+) (\S+)} $line -> quantity from sense to sense2
+                lappend found "$quantity $from $sense $to $sense2"
+            }
+        }
+        join $found \n
+    } -result {stage rise
+delay 0.45 FALL=1 0.55 RISE=1
+slew_10_90 0.1 RISE=1 0.9 RISE=1
+slew_20_80 0.2 RISE=1 0.8 RISE=1
+step rise
+delay 0.55 RISE=1 0.55 RISE=1
+slew_10_90 0.1 RISE=1 0.9 RISE=1
+slew_20_80 0.2 RISE=1 0.8 RISE=1
+stage fall
+delay 0.4 RISE=1 0.6 FALL=1
+slew_10_90 0.9 FALL=1 0.1 FALL=1
+slew_20_80 0.75 FALL=1 0.25 FALL=1
+step fall
+delay 0.6 FALL=1 0.6 FALL=1
+slew_10_90 0.9 FALL=1 0.1 FALL=1
+slew_20_80 0.75 FALL=1 0.25 FALL=1}
+
+    test reference-deck-keyed {every line of a deck, but its title and includes, is a line that some fragment's key holds} -body {
+        variable base
+        set found {}
+        foreach setting {1 2} {
+            set fragments [lrange [kind [case met1/s03_488031] stage $base] 0 1]
+            set header [::study::reference::header stage met1 $base]
+            set keyed [concat [split $header \n] [::study::reference::analysis stage met1 $setting] [list {echo "jetra analysis"}]]
+            foreach fragment $fragments {
+                lappend keyed {*}[dict get $fragment lines] {*}[dict get $fragment control]
+            }
+            set job [::study::reference::deck [file join $folder keyed $setting] $fragments $setting $base]
+            set lines [split [::char::slurp [file join [dict get $job folder] deck.sp]] \n]
+            set unkeyed {}
+            foreach line [lrange $lines 1 end] {
+                if {$line ne "" && ![string match .include* $line] && $line ni $keyed} {
+                    lappend unkeyed $line
+                }
+            }
+            lappend found $setting [llength $lines] $unkeyed
+        }
+        lmap {setting count unkeyed} $found {list $setting [expr {$count > 100}] $unkeyed}
+    } -result {{1 1 {}} {2 1 {}}}
+
     test reference-deck-mixed {a deck of two analyses fails} -body {
         variable base
         set case [case met1/s03_907919_light_fast]
@@ -214,18 +296,23 @@ namespace eval ::test::reference {
         list [expr {$again eq $key}] [dict size $changes] [llength [lsort -unique [concat $key [dict values $changes]]]] $same
     } -result {1 13 14 {}}
 
-    test reference-key-side-state {the AOI21's B1 states differ in their side sources alone, and each has a key of its own} -body {
+    test reference-key-side-state {the AOI21's B1 states differ in their side sources alone, and each keeps a key of its own with its name and comment made equal} -body {
         variable base
         set stages [kind [case met1/s03_488031] stage $base]
         set rise [lmap fragment $stages {expr {[dict get $fragment edge] eq "rise" ? $fragment : [continue]}}]
-        set bodies [lmap fragment $rise {
-            set id [dict get $fragment id]
-            lmap line [dict get $fragment lines] {
-                if {[string match vside_* $line] || [string match {\**} $line]} continue
-                string map [list $id ID] $line
-            }
-        }]
-        list [llength $rise] [llength [lsort -unique $bodies]] [llength [lsort -unique [lmap fragment $rise {dict get $fragment key}]]]
+        set texts [list [::study::reference::netlist_text [dict get [lindex $rise 0] netlist]]]
+        set bodies {}
+        set keys {}
+        foreach fragment $rise {
+            set map [list [dict get $fragment id] ID]
+            set lines [lmap line [dict get $fragment lines] {
+                expr {[string match {\**} $line] ? "* comment" : [string map $map $line]}
+            }]
+            set control [lmap line [dict get $fragment control] {string map $map $line}]
+            lappend bodies [concat [lsearch -all -inline -not $lines vside_*] $control]
+            lappend keys [dict get [::study::reference::finish [dict replace $fragment lines $lines control $control] $texts $base] key]
+        }
+        list [llength $rise] [llength [lsort -unique $bodies]] [llength [lsort -unique $keys]]
     } -result {3 1 3}
 
     test reference-second-run {a second run of the sample simulates nothing and writes the same results} -body {
@@ -340,6 +427,93 @@ namespace eval ::test::reference {
         list [::study::reference::share {a b c d e} 2] [::study::reference::share {a b} 4] [::study::reference::share {a b c d e f} 3]
     } -result {{{a b} {c d e}} {a b} {{a b} {c d} {e f}}}
 
+    # Give a log of the analysis and one line for each node of each fragment,
+    # with changes: extra lines inside a fragment's section, or lines before
+    # the analysis
+    proc log {fragments {inside {}} {before {}}} {
+        set lines [list "Circuit: reference" {*}$before "jetra analysis" "No. of Data Rows : 4000"]
+        foreach fragment $fragments {
+            set id [dict get $fragment id]
+            lappend lines "jetra fragment $id"
+            foreach node [dict get $fragment nodes] {
+                lappend lines "jetra node $id $node delay=5E-11 slew_10_90=7E-11 slew_20_80=4E-11"
+            }
+            if {[dict exists $inside $id]} {
+                lappend lines {*}[string map [list @ID@ $id] [dict get $inside $id]]
+            }
+        }
+        return [join $lines \n]
+    }
+
+    test reference-parse-rejects {a log with an error, a foreign, repeated or extra result or a slew out of order fails with its fragment named} -body {
+        variable base
+        set fragments [kind [case met1/s03_907919_light_fast] stage $base]
+        set first [dict get [lindex $fragments 0] id]
+        set second [dict get [lindex $fragments 1] id]
+        set found [list [lindex [::study::reference::parse [log $fragments] $fragments] 0]]
+        foreach {label inside before} [list \
+            error-inside [list $second {"Error: measure  x  trig(TARG) : out of interval"}] {} \
+            error-before {} {"Error on line 12 : unknown model"} \
+            foreign [list $second [list "jetra node $first sink9_A delay=1E-11 slew_10_90=1E-11 slew_20_80=1E-11"]] {} \
+            twice [list $first {"jetra node @ID@ driver_Y delay=5E-11 slew_10_90=7E-11 slew_20_80=4E-11"}] {} \
+            extra [list $first {"jetra node @ID@ sink9_A delay=5E-11 slew_10_90=7E-11 slew_20_80=4E-11"}] {} \
+            negative {} {} \
+        ] {
+            set text [log $fragments $inside $before]
+            if {$label eq "negative"} {
+                set text [string map [list "$second sink1_A delay=5E-11 slew_10_90=7E-11" "$second sink1_A delay=5E-11 slew_10_90=-1E-12"] $text]
+            }
+            catch {::study::reference::parse $text $fragments} message
+            lappend found "$label [string map [list $first FIRST $second SECOND] $message]"
+        }
+        join $found \n
+    } -result {ok
+error-inside met1/s03_907919_light_fast stage fall (SECOND): Error: measure  x  trig(TARG) : out of interval
+error-before ngspice before the measures: Error on line 12 : unknown model
+foreign met1/s03_907919_light_fast stage fall (SECOND): a result line of FIRST among its own
+twice met1/s03_907919_light_fast stage rise (FIRST): two results for driver_Y
+extra met1/s03_907919_light_fast stage rise (FIRST): results for nodes that it does not measure
+negative met1/s03_907919_light_fast stage fall (SECOND): sink1_A has the slew_10_90 -1E-12, where its edge crosses the levels out of order}
+
+    test reference-parse-aborted {a log whose analysis aborted reads as aborted, whatever its measures printed} -body {
+        variable base
+        set fragments [kind [case met1/s03_907919_light_fast] stage $base]
+        set text [string map {"No. of Data Rows : 4000" "doAnalyses: TRAN:  Timestep too small\ntran simulation(s) aborted"} [log $fragments]]
+        ::study::reference::parse "$text\nError: measure  x  trig(TARG) : out of interval" $fragments
+    } -result aborted
+
+    test reference-cache-garbled {a cache entry that is garbled or lacks a node fails with its fragment named} -body {
+        set context [context cache-garbled]
+        set fragment [lindex [eight $context] 0]
+        set found {}
+        foreach value [list "values \{" [dict create setting 1 values {driver_Y {delay 1e-11 slew_10_90 2e-11 slew_20_80 1e-11}}]] {
+            ::char::cache::put [dict get $context cache] [dict get $fragment key] $value
+            catch {::study::reference::simulate [list $fragment] $context} message
+            lappend found [regsub {entry \S+ of} $message {entry KEY of}]
+        }
+        join $found \n
+    } -result {the cache entry KEY of met1/s03_907919_light_fast stage rise is garbled
+the cache entry KEY of met1/s03_907919_light_fast stage rise: no result for sink1_A}
+
+    test reference-assemble-slowest {a case keeps each node's largest value over its side states, whichever state comes first} -body {
+        variable base
+        set case [case met1/s03_488031]
+        set fragments [::study::reference::fragments $case $base]
+        set results [dict create]
+        set delay 1
+        foreach fragment $fragments {
+            set values [dict create]
+            foreach node [dict get $fragment nodes] {
+                dict set values $node [dict create delay [incr delay] slew_10_90 [expr {100 - $delay}] slew_20_80 1]
+            }
+            dict set results [dict get $fragment id] $values
+        }
+        set one [::study::reference::assemble $case $fragments $results]
+        set two [::study::reference::assemble $case [lreverse $fragments] $results]
+        list [expr {[dict get $one stage] eq [dict get $two stage]}] [dict size [dict get $one states rise]] \
+            [dict get $one stage rise driver_Y] [dict get $one stage fall sink1_A]
+    } -result {1 3 {delay 10 slew_10_90 98 slew_20_80 1} {delay 26 slew_10_90 82 slew_20_80 1}}
+
     ################################################################
     # Elmore bound and second sources
 
@@ -370,19 +544,23 @@ namespace eval ::test::reference {
         list [expr {$checked > 700}] $misses
     } -result {1 {}}
 
-    test reference-rc-segment {a single RC segment from an ideal step gives RC ln 2, RC ln 9 and RC ln 4 within 0.5%} -body {
+    test reference-rc-segment {a single RC segment from an ideal step of each edge gives RC ln 2, RC ln 9 and RC ln 4 within 0.5%} -body {
         set context [context rc-segment]
         set case [::study::reference::case $cases reference/rc_segment [dict get $context seconds]]
-        set fragment [::study::reference::step $case rise $context]
-        set values [dict get [::study::reference::simulate [list $fragment] $context] [dict get $fragment id]]
+        set fragments [list [::study::reference::step $case rise $context] [::study::reference::step $case fall $context]]
+        set results [::study::reference::simulate $fragments $context]
         set found {}
-        foreach receiver [dict get $case receivers] ohms {10 1000 10000} {
-            set node [dict get $receiver instance]_[dict get $receiver pin]
-            set tau [expr {$ohms * [dict get $receiver rise]}]
-            foreach {quantity factor} {delay 2 slew_10_90 9 slew_20_80 4} {
-                set error [expr {[dict get $values $node $quantity] / ($tau * log($factor)) - 1}]
-                puts "    RC [format %.3g $tau] s, $quantity: [format %+.3f%% [expr {$error * 100}]]"
-                lappend found [expr {abs($error) <= 0.005 ? "ok" : "$node $quantity [format %+.3f%% [expr {$error * 100}]]"}]
+        foreach fragment $fragments {
+            set edge [dict get $fragment edge]
+            set values [dict get $results [dict get $fragment id]]
+            foreach receiver [dict get $case receivers] ohms {10 1000 10000} {
+                set node [dict get $receiver instance]_[dict get $receiver pin]
+                set tau [expr {$ohms * [dict get $receiver $edge]}]
+                foreach {quantity factor} {delay 2 slew_10_90 9 slew_20_80 4} {
+                    set error [expr {[dict get $values $node $quantity] / ($tau * log($factor)) - 1}]
+                    puts "    RC [format %.3g $tau] s, $edge $quantity: [format %+.3f%% [expr {$error * 100}]]"
+                    lappend found [expr {abs($error) <= 0.005 ? "ok" : "$node $edge $quantity [format %+.3f%% [expr {$error * 100}]]"}]
+                }
             }
         }
         lsort -unique $found

@@ -401,7 +401,7 @@ CharLib spends about 160 times Jetra's CPU on each simulation, because every poi
 | `tree.test` | parents before children and depths on a split, the same tree from the resistors in the other order, sink capacitances by edge, a missing or garbled sink capacitance, an input port as the driver and an output port as a sink |
 | `moments.test` | `y1` against the downstream capacitance, the π model against its moments with the zero-`Cnear` rule, and Elmore against the path sums, at every node of every tree of `tests/cases/` and of the fixture, parallel branches added in both orders, the three-node tree by hand, the two-segment model against its own four moments, a downstream that is one π model already, the committed zero-`Cnear` case, and refused π models |
 | `generate.test` | every committed case written again byte for byte and none without a seed, a case for every seed, the CI sample's coverage, each case's wire capacitance through Jetra's reader and through OpenSTA within 0.1% with OpenSTA reading it without an error or warning, the AOI21 drawn first for 23 sinks and drawn again, a stratum that no draw fits, the lightest load, a `met1` and a `thesis018` segment by hand, and a garbled seed list, an unknown workload and the kit `nokit` |
-| `reference.test` | the slowest side state of unequal values in both orders, the fragments of the AOI21's `B1` arc, the ramp and the 1 fs step, cache keys that change with each line of a fragment, each step setting, the deck header, the netlist, `.spiceinit`, the version and the executable, a second run of the CI sample that simulates nothing, one run alone against its batch within 0.01%, an abort once, an abort twice, a crash, missing and garbled results with a stand-in simulator, the Elmore bound on every sink of the CI sample, the two second sources, and garbled cases and case lists |
+| `reference.test` | the slowest side state of unequal values in both orders, alone and in each case's results, the fragments of the AOI21's `B1` arc, the ramp, the 1 fs step, each receiver's capacitance by edge, the measures under a header with unequal thresholds, every deck line among the lines that the keys hold, cache keys that change with each line of a fragment, each step setting, the deck header, the netlist, `.spiceinit`, the version and the executable, a second run of the CI sample that simulates nothing, one run alone against its batch within 0.01%, an abort once, an abort twice, a crash, missing and garbled results with a stand-in simulator, logs with an error, a foreign, repeated or extra result or a slew out of order, garbled cache entries, the Elmore bound on every sink of the CI sample, the two second sources, and garbled cases and case lists |
 | `peer.test` | the Liberty reader `jetra/liberty.tcl` on both libraries' forms, input capacitances by edge or plain, and missing, garbled, repeated and cut tables and units, the comparison's median and worst against a hand calculation, the worst of unequal values in both orders and signs, a missing or extra arc, a slew index taken as the Liberty's, a point just inside and just past the grid's tolerance, the report's list just past and just inside 5%, and garbled logs and times |
 
 ## Sign-off
