@@ -303,6 +303,21 @@ Elmore's delay is an upper bound on the 50% delay of an RC tree from a step. `re
 
 Two tests compare the runs with a second source. `reference-rc-segment` holds three single RC segments, of 50 fs, 50 ps and 1 ns, to `RC ln 2`, `RC ln 9` and `RC ln 4` within 0.5%. `reference-lumped-load` drives one capacitor at the `inv_1` driver pin, at a point that every table of its arc holds, and holds the driver-pin delay and transition of each edge to the table entry within 1% or 0.5 ps.
 
+### Measured times
+
+The times below were measured on this machine on 2026-12-20, each from an empty study cache, while a `make peer` run at the lowest priority shared the machine.
+
+| run | fragments | time |
+|---|---|---|
+| the CI sample inside `.ci/run` on a clean clone of `bc7c8d2`, on two cores (`taskset -c 0,1`) | 84 stage and 76 step runs in two decks of each kind | 64.1 s |
+| the CI sample on a clean clone of `121a600` with one worker on one core | one stage deck of 84 trees and one step deck of 76 | 222.3 s |
+| `make study` on a clean clone of `bc7c8d2` with eight workers, after the CI sample | 412 simulated and 160 from the cache, in eight decks of each kind | 73.6 s |
+| `make study` again on the same clone | none simulated and 572 from the cache | 0.7 s |
+
+Run again alone on the same core, the one-worker stage deck took 207.4 s of user CPU time, and the same deck without its fragments, which only loads the models, took 6.9 s. A stage tree therefore costs about 2.4 s of CPU time with the models loaded once. The step deck of 76 trees took 6.9 s. A tree's cost grows with its deck, since every tree of a shared transient takes every other tree's time points. A deck of 27 trees from the eight-worker `make study` took 1.0 s a tree in the same way.
+
+The whole `.ci/run` of that clean clone of `bc7c8d2` on two cores took 1,201 s and ended in `SIGNOFF PASS`, with 340 tests passed and none failed. Its characterisation took 769.7 s.
+
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone of commit `444326d`, limited to two cores with `taskset -c 0,1`, on this machine on 2026-12-20. That run ended in `SIGNOFF PASS`, with 210 tests passed and none failed.
