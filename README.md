@@ -353,7 +353,7 @@ The three fault builds run side by side inside `signoff run`. The times of `make
 
 ## Peer characterisation
 
-`make peer` characterises the six cells a second time with CharLib, an open characteriser in Python, and compares its library with Jetra's, table by table. It runs outside CI, because CharLib took 104 minutes on this machine's eight cores in the run below, and the comparison does not gate.
+`make peer` characterises the six cells a second time with CharLib, an open characteriser in Python, and compares its library with Jetra's, table by table. It runs outside CI, because CharLib took 61 minutes on this machine's eight cores in the run below, and the comparison does not gate.
 
 | step of `make peer` | does |
 |---|---|
@@ -381,16 +381,16 @@ CharLib's own instructions ask for a modified PySpice from a git repository, whi
 
 ### Results
 
-The committed report `doc/peer.md` comes from one `make peer` on a clean clone of commit `f6a9c8e` with an empty `HOME`, on this machine's eight cores. Its comparison step stopped there on a negative delay of Jetra's `inv_2` at a 1.5 ns input and 0.5 fF, which that commit's comparison refused. The comparison now takes each difference as a share of the magnitude of Jetra's value, and the report was written by it from that run's libraries, logs and times, as its first lines say.
+The committed report `doc/peer.md` comes from one `make peer` on a clean clone of commit `5e43e71` with an empty `HOME`, on this machine's eight cores, run at the lowest priority while other runs shared the machine. That run went through every step and wrote the report itself. Its tables of differences are the same, entry for entry, as those of the earlier run of `f6a9c8e`, and only the times differ.
 
 Over the 36 tables, 1,764 points in all, the median difference of every table lies within 0.07%. Every delay table's worst difference is within 0.7% but two. The AOI21's B1 fall delay differs by −3.5% at a 1.5 ns input, and the `inv_4` fall delay by 0.03 ps at a point where Jetra's delay is −0.46 ps, which is −6.6% of it. Six tables differ by more than 5% at a point, and `doc/peer.md` gives each its measured cause. Five are transitions at the lightest loads, where the output edge lasts one or two of CharLib's steps of 4.17 ps. CharLib's own deck for each of those points, run again at a step of 0.1 ps, gives Jetra's value within 0.1 ps. The remaining one is the `inv_4` delay above, whose source is not explained yet.
 
 | characteriser | simulations | CPU | CPU a simulation | wall, eight cores |
 |---|---|---|---|---|
-| Jetra, from an empty cache | 32,634 transients | 2,530 s | 0.078 s | 854 s |
-| CharLib | 1,087 transients and AC analyses | 13,543 s | 12.5 s | 6,239 s |
+| Jetra, from an empty cache | 32,634 transients | 1,713 s | 0.052 s | 557 s |
+| CharLib | 1,087 transients and AC analyses | 6,962 s | 6.4 s | 3,654 s |
 
-CharLib spends about 160 times Jetra's CPU on each simulation, because every point loads the models afresh, where Jetra loads them once for each chain's deck. It simulates 1,087 points where Jetra simulates 32,634, since Jetra also checks and splits its grid and searches for `max_capacitance`.
+CharLib spends about 120 times Jetra's CPU on each simulation, because every point loads the models afresh, where Jetra loads them once for each chain's deck. It simulates 1,087 points where Jetra simulates 32,634, since Jetra also checks and splits its grid and searches for `max_capacitance`.
 
 ## Tests
 

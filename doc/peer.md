@@ -1,6 +1,6 @@
 # CharLib peer comparison
 
-This report is written by `make peer` (peer/peer.tcl). Its libraries and times come from the run of commit f6a9c8e on 8 cores, and the comparison that wrote it is that of commit 8baf218. Do not edit it by hand.
+This report is written by `make peer` (peer/peer.tcl). Its libraries and times come from the run of commit 5e43e71 on 8 cores, and the comparison that wrote it is that of commit 5e43e71. Do not edit it by hand.
 
 CharLib characterises the six cells of `cells/` with the same models, starting grid, thresholds and input ramp as Jetra's characteriser, and each of CharLib's table entries is compared with Jetra's entry at the same input slew and load. A difference is CharLib's value less Jetra's, as a share of the magnitude of Jetra's. Worst is the difference of largest magnitude, and the slew and load columns give its point. The comparison does not gate.
 
@@ -51,8 +51,8 @@ Each characteriser's CPU time is that of its process and every child, for the wh
 
 | characteriser | simulations | CPU (s) | CPU a simulation (s) | wall (s) |
 |---|---:|---:|---:|---:|
-| Jetra | 32634 | 2530 | 0.07751 | 854 |
-| CharLib | 1087 | 13543 | 12.46 | 6239 |
+| Jetra | 32634 | 1713 | 0.05249 | 557 |
+| CharLib | 1087 | 6962 | 6.405 | 3654 |
 
 ## Differences over 5.0%
 
