@@ -319,6 +319,26 @@ proc ::study::reference::fragments {case context} {
     return $found
 }
 
+# Give the tree's lines with a capacitor at each receiver pin, of its
+# capacitance for the edge
+proc ::study::reference::loaded {case edge} {
+    set lines [dict get $case tree]
+    foreach receiver [dict get $case receivers] node [sink_nodes $case] {
+        lappend lines "cpin_[string tolower $node] $node 0 [spice [dict get $receiver $edge]]"
+    }
+    return $lines
+}
+
+# Give the levels of a fragment's measures as fractions: the trigger's
+# threshold, then the output's and its slew thresholds for the edge
+proc ::study::reference::levels {header trigger edge} {
+    return [list \
+        [::char::header::fraction $header $trigger] \
+        [::char::header::fraction $header output_threshold_pct_$edge] \
+        [::char::header::fraction $header slew_lower_threshold_pct_$edge] \
+        [::char::header::fraction $header slew_upper_threshold_pct_$edge]]
+}
+
 # Give a fragment's name in decks: its kind's letter and a digest of what
 # it is, the same in every batch
 proc ::study::reference::identity {kind name edge state} {
@@ -381,19 +401,10 @@ proc ::study::reference::stage {case state in_edge edge context} {
     }
     lappend lines "xdriver $connections $cell"
 
-    # Tree and receivers
-    lappend lines {*}[dict get $case tree]
-    foreach receiver [dict get $case receivers] node [sink_nodes $case] {
-        lappend lines "cpin_[string tolower $node] $node 0 [spice [dict get $receiver $edge]]"
-    }
-    lappend lines ".ends" "x$id $supplies $id"
+    lappend lines {*}[loaded $case $edge] ".ends" "x$id $supplies $id"
 
     # Measures at the driver pin and every sink
-    set levels [list \
-        [::char::header::fraction $header input_threshold_pct_$in_edge] \
-        [::char::header::fraction $header output_threshold_pct_$edge] \
-        [::char::header::fraction $header slew_lower_threshold_pct_$edge] \
-        [::char::header::fraction $header slew_upper_threshold_pct_$edge]]
+    set levels [levels $header input_threshold_pct_$in_edge $edge]
     set nodes [concat [list driver_$output] [sink_nodes $case]]
     set control [list "echo \"jetra fragment $id\""]
     foreach node $nodes {
@@ -422,18 +433,10 @@ proc ::study::reference::step {case edge context} {
     }
     set source driver_$output
     set lines [list "* $name, step $edge" ".subckt $id" "vstep $source 0 pwl($wave)"]
-    lappend lines {*}[dict get $case tree]
-    foreach receiver [dict get $case receivers] node [sink_nodes $case] {
-        lappend lines "cpin_[string tolower $node] $node 0 [spice [dict get $receiver $edge]]"
-    }
-    lappend lines ".ends" "x$id $id"
+    lappend lines {*}[loaded $case $edge] ".ends" "x$id $id"
 
     # Measures at every sink from the step's own crossing
-    set levels [list \
-        [::char::header::fraction $header output_threshold_pct_$edge] \
-        [::char::header::fraction $header output_threshold_pct_$edge] \
-        [::char::header::fraction $header slew_lower_threshold_pct_$edge] \
-        [::char::header::fraction $header slew_upper_threshold_pct_$edge]]
+    set levels [levels $header output_threshold_pct_$edge $edge]
     set nodes [sink_nodes $case]
     set control [list "echo \"jetra fragment $id\""]
     foreach node $nodes {
