@@ -27,14 +27,18 @@ build/setup:
 		echo "setup: tcllib-critcl is not installed, so cache keys are hashed in plain Tcl, which is slower"
 	@mkdir -p build && touch $@
 
-# Run the reference runs of the CI sample, which the tests read, then the tests
+# Run the reference runs of the CI sample, which the tests read, and its
+# ideal-source study, then the tests
 test: lib
 	tclsh study/reference.tcl -jobs $(JOBS) -list study/ci_cases.txt
+	tclsh study/ideal.tcl -list study/ci_cases.txt -out build/study/ideal_ci.md
 	tclsh tests/all.tcl
 
-# Run the ngspice reference runs of every committed case
+# Run the ngspice reference runs of every committed case and write the
+# ideal-source study's report
 study: build/setup
 	tclsh study/reference.tcl -jobs $(JOBS)
+	tclsh study/ideal.tcl -out doc/ideal_source.md
 
 signoff: lib
 	signoff run signoff/jetra.toml
@@ -47,7 +51,7 @@ map:
 cases:
 	tclsh study/generate.tcl
 
-# Time the SPEF reader, trees and moments on the routed fixture
+# Time the SPEF reader, trees, moments and EDM on the routed fixture
 bench:
 	tclsh study/bench.tcl tests/fixtures/comparator_registered/comparator_registered.spef
 

@@ -172,7 +172,13 @@ Findings of the design review
      - low
      - The fallback starts only when the error grows by more than 1e-9 of its
        value.
-     - Step 9.
+     - ``reduce-growth-share`` (``tests/reduce.test``) sends a growth of
+       2e-9 of the error to the fallback and lets 5e-10 through, and
+       ``reduce-growth-ulp`` fits a smooth response whose error grows by
+       about an ulp in Newton's last step with Newton alone.
+       ``reduce-growth-floor`` and ``reduce-growth-rounding`` cover the
+       rounding floor that an error down at the rounding of its sums
+       needs.
    * - 14
      - Driver-pin slews from one effective capacitance miss on shielded nets
      - ``inv_1`` into 1,000 um of met1 gives a far-sink 10-90 slew 11.4% low.
@@ -274,6 +280,78 @@ Findings of the later rounds
        for every seed of the committed list, written byte for byte as
        committed, so no seed is dropped for its outcome, and
        ``generate-aoi21-drawn-again`` covers the redraw.
+   * - 28
+     - Every committed case has a tie net and an input net without parasitics
+     - ``jetra_calc`` would stop on 132 of the 135 cases at the net ``zero_``
+       or at ``in``.
+     - high
+     - A constant net is left out and a net without SPEF is computed without
+       wire, both named in the results.
+     - Step 10, ``brief:jetra:commands``.
+   * - 29
+     - The tail rule for ``Rd`` needs a measure that nothing holds
+     - The characteriser measures no output time from 50% to 90%.
+     - medium
+     - The characteriser measures the tail and writes it into the side table.
+     - Step 9, ``brief:jetra:driver``.
+   * - 30
+     - ``Ceff_slew`` as defined gives 1.33 C on a plain capacitor
+     - The charge up to 80% over the window's share of the swing is 0.8/0.6 C.
+     - medium
+     - The charge between the window's crossings over the window's voltage,
+       held to C on a plain capacitor within 0.1%.
+     - Step 9, ``brief:jetra:driver``.
+   * - 31
+     - The fit's second source cannot see a factor of 2 in ``Rd``
+     - A lumped playback of ``inv_1`` into 10 fF passes with ``Rd`` or half
+       of it.
+     - medium
+     - ``Rd`` is held to a hand calculation from two table entries, and the
+       fitted model into 1,000 um of ``met1`` is compared with the transistor
+       at the far sink.
+     - The hand calculation of the rule is ``liberty-resistance-hand``
+       (``tests/liberty.test``). The fitted model is step 9,
+       ``brief:jetra:driver``.
+   * - 32
+     - No committed case shields ``inv_1``, ``nand2_1`` or ``a21oi_1``
+     - The largest path resistance of the 135 cases was 298 ohm for
+       ``inv_1``, a tenth of its falling ``Rd``.
+     - medium
+     - A shielded band in the generator's strata, for every driver at a fast
+       and a slow input, in the seed list and the CI sample.
+     - ``generate-shielded`` (``tests/generate.test``) holds every shielded
+       case to 0.3 of its falling ``Rd`` on its drawn path, or to its
+       ``max_capacitance``, and ``generate-ci-sample`` requires a shielded
+       ``met1`` case of every driver at a fast and a slow input in the CI
+       sample. ``generate-shield-at-limit``, ``generate-shield-past-limit``
+       and ``generate-shield-thesis018`` cover the draw's limits. The fit set
+       is step 9.
+   * - 33
+     - The singular-point tests cannot pass on correct code
+     - The exact response 1e-3 from a pole differs from the limit by 2.7e-4
+       of the swing, so a bound of 1e-9 on that difference fails.
+     - low
+     - The response near each point is compared with a numerical integration
+       at the same parameters, and its distance from the limit must shrink in
+       proportion.
+     - ``response-limit-tau1``, ``response-limit-tau2`` and
+       ``response-limit-zero`` (``tests/response.test``) compare the response
+       at 1e-3, 1e-6 and 1e-9 on both sides of each point, and the limit at
+       it, with a Radau IIA integration within 1e-7 of the swing, and bound
+       the distance from the limit by a constant times the parameter's.
+       ``response-limit-edge`` holds the two forms within 1e-9 on both sides
+       of the closeness.
+   * - 34
+     - The ideal-source study took the slower edge's raw slope as ``Rd``
+     - ``inv_1``'s ``driver_resistance`` of 8,166 ohm is its rising slope,
+       2.7 times its falling ``Rd``.
+     - low
+     - Each edge's ``Rd`` is its own table's slope over ``ln 4``.
+     - ``reference-ideal-source`` (``tests/reference.test``) requires each
+       ideal run's resistor to be ``::jetra::liberty::resistance`` of its own
+       edge, and ``liberty-resistance-hand`` holds that rule to a hand
+       calculation. ``edm-stale-source`` (``tests/edm.test``) fails a
+       study whose reference runs used another source.
 
 Cases from the second review of the plan
 ----------------------------------------
@@ -324,7 +402,12 @@ must keep.
        ``Cnear`` zero within rounding at every node without its own capacitor
        whose downstream has a single time constant, and positive elsewhere,
        on every tree of ``tests/cases/`` and of the routed fixture. The
-       response's ``C1 = 0`` limit is step 8, ``brief:case:zero_cnear``.
+       response's ``C1 = 0`` limit is held by ``response-limit-zero``
+       (``tests/response.test``) against a numerical integration on both
+       sides of it and at it, by ``response-ngspice-zero`` against
+       ngspice, and in the pass by ``edm-segment`` and
+       ``edm-zero-cnear-case`` (``tests/edm.test``), which runs the
+       committed case.
    * - R3
      - Nets at the design's ports have no defined driver or load.
      - Read from the plan, whose paths run from input port to output port
@@ -344,7 +427,14 @@ must keep.
      - Hold ``y1`` at least 1.01 times ``y2``, accept the constrained minimum
        there and check the Hessian in the other unknowns. Test three equal
        time constants.
-     - Step 9, ``brief:case:close_time_constants``.
+     - ``reduce-double-pole`` (``tests/reduce.test``) fits two equal time
+       constants at the 1.01 bound, and ``reduce-three-poles`` fits three
+       within 1e-3 of each other there without failing. Three exactly equal
+       ones give a ``t^2`` term, which no waveform term holds, and the
+       response refuses an input that meets both poles of its network.
+       ``edm-invariant``
+       (``tests/edm.test``) holds every fit of every node of every committed
+       case to ``x1 + x2 = 1`` with ``y1`` at least 1.01 times ``y2``.
    * - R5
      - The committed 10-90 side table is never compared with the rebuilt one.
      - Read from the plan, whose ``[[rebuilt]]`` names only ``lib/*.lib``.

@@ -256,3 +256,49 @@ proc ::jetra::liberty::table {group key seconds farads source} {
         index_2 [lmap value $index2 {expr {$value * $farads}}] \
         values $values]
 }
+
+# Give a driver's resistance Rd at one output edge, in ohms: the slope of
+# the edge's transition table against load, between the first and last
+# load of the row whose slew is nearest slew, over ln 4. The table's
+# transition is the 20-80 slew, which an RC output spends ln 4 time
+# constants on. The nearest row is the nearest in log scale, and a slew
+# midway between two rows takes the lower.
+proc ::jetra::liberty::resistance {tables cell pin related edge slew} {
+    set where "$cell $related to $pin $edge"
+    if {$edge ni {rise fall}} {
+        error "$where: the edge is neither rise nor fall"
+    }
+    if {![string is double -strict $slew] || !($slew > 0.0) || $slew == Inf} {
+        error "$where: the slew '$slew' is not a positive number of seconds"
+    }
+    set key [list $cell $pin $related $edge transition]
+    if {![dict exists $tables $key]} {
+        error "$where: the library has no ${edge}_transition table"
+    }
+    set table [dict get $tables $key]
+    set loads [dict get $table index_2]
+    if {[llength $loads] < 2} {
+        error "$where: the ${edge}_transition table has [llength $loads] load, where two are needed"
+    }
+
+    # Nearest row in log scale
+    set chosen ""
+    set nearest Inf
+    foreach row_slew [dict get $table index_1] row [dict get $table values] {
+        set distance [expr {log(max($slew, $row_slew) / min($slew, $row_slew))}]
+        if {$distance < $nearest || ($distance == $nearest && $row_slew < $chosen_slew)} {
+            set nearest $distance
+            set chosen $row
+            set chosen_slew $row_slew
+        }
+    }
+
+    # Check that the row rises with load
+    foreach before [lrange $chosen 0 end-1] after [lrange $chosen 1 end] \
+            low [lrange $loads 0 end-1] high [lrange $loads 1 end] {
+        if {$after <= $before} {
+            error "$where: the ${edge}_transition row at the slew $chosen_slew s does not rise with load, $before s at $low F then $after s at $high F"
+        }
+    }
+    return [expr {([lindex $chosen end] - [lindex $chosen 0]) / ([lindex $loads end] - [lindex $loads 0]) / log(4.0)}]
+}

@@ -1,8 +1,9 @@
-# Benchmark of the SPEF reader, trees and moments
+# Benchmark of the SPEF reader, trees, moments and EDM
 
 # Read a SPEF and compute every net's tree, moments, pi models, Elmore
 # delays and two-segment model, with each sink at 1.5 fF, and print the
-# nodes computed per second. The reading is timed apart from the rest.
+# nodes computed per second. The reading is timed apart from the rest, and
+# the EDM pass over every net apart from both.
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path $root
 package require jetra
@@ -34,6 +35,25 @@ proc bench {path repeats} {
     set seconds [expr {([clock microseconds] - $started) / 1e6}]
     puts "bench: $repeats passes, $nodes nodes, $fitted two-segment fits, in [format %.3f $seconds] s"
     puts "bench: [format %.0f [expr {$nodes / $seconds}]] nodes per second for trees, moments, pi models, Elmore delays and two-segment models"
+
+    # Time the EDM pass from a source of 20 ps behind 3 kohm, once a net and model
+    foreach model {pi two_segment} {
+        set nodes 0
+        set elapsed 0
+        dict for {name net} [dict get $spef nets] {
+            set pins [dict create]
+            foreach sink [dict get $net sinks] {
+                dict set pins $sink {rise 1.5e-15 fall 1.5e-15}
+            }
+            set tree [::jetra::tree::build $name $net $pins rise]
+            set result [::jetra::moments::compute $tree]
+            set started [clock microseconds]
+            ::jetra::edm::pass $tree $result 3000.0 20e-12 $model
+            incr elapsed [expr {[clock microseconds] - $started}]
+            incr nodes [dict size $result]
+        }
+        puts "bench: EDM with the $model pin model, $nodes nodes in [format %.3f [expr {$elapsed / 1e6}]] s, [format %.1f [expr {$elapsed / double($nodes)}]] us a node"
+    }
 }
 
 set path [lindex $argv 0]

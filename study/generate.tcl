@@ -13,6 +13,8 @@ namespace eval ::study {
         redraws 10
         light 0.1
         heavy 0.5
+        shielded 0.3
+        shielded_workloads met1
     }
 
     # Wire values in ohms per square, farads per square micron and farads
@@ -46,7 +48,7 @@ proc ::study::say {text} {
 
 # Read the seed list. A case of the sweep is a line of workload, sink count
 # and seed. A case of a stratum adds its driving cell, its arc's pin, its
-# load band (light or heavy) and its input (fast or slow).
+# load band (light, heavy or shielded) and its input (fast or slow).
 proc ::study::seeds {path} {
     variable workloads
     if {![file readable $path]} {
@@ -82,8 +84,11 @@ proc ::study::seeds {path} {
             if {![dict exists $::char::cells $cell] || $pin ni [dict get $::char::cells $cell inputs]} {
                 error "$path:$number: '$cell $pin' is not a cell and input of char/cells.tcl"
             }
-            if {$load ni {light heavy} || $input ni {fast slow}} {
-                error "$path:$number: the load band '$load' or input '$input' is not light or heavy and fast or slow"
+            if {$load ni {light heavy shielded} || $input ni {fast slow}} {
+                error "$path:$number: the load band '$load' or input '$input' is not light, heavy or shielded and fast or slow"
+            }
+            if {$load eq "shielded" && $workload ni [setting shielded_workloads]} {
+                error "$path:$number: the shielded band takes the workloads [join [setting shielded_workloads] {, }], not $workload"
             }
             dict set spec name [format "s%02d_%d_%s_%s" $sinks $seed $load $input]
             dict set spec cell $cell
@@ -245,7 +250,7 @@ proc ::study::bands {spec} {
     set load {0.0 1.0}
     set input {0.0 1.0}
     if {[dict exists $spec load]} {
-        set load [dict get {light {0.0 0.1} heavy {0.5 1.0}} [dict get $spec load]]
+        set load [dict get {light {0.0 0.1} heavy {0.5 1.0} shielded {0.0 1.0}} [dict get $spec load]]
         set input [dict get {fast {0.0 0.333333} slow {0.666667 1.0}} [dict get $spec input]]
     }
     return [list $load $input]
@@ -258,8 +263,9 @@ proc ::study::bands {spec} {
 # The input slew follows, logarithmically inside the arc's table or the
 # stratum's third of it, then the tree and the segments' weights, and then
 # the total load, logarithmically between the least load and
-# max_capacitance or inside the stratum's band. share, where given,
-# replaces the load's draw.
+# max_capacitance or inside the stratum's band. A shielded case draws its
+# path and load as ::study::shield tells. share, where given, replaces the
+# load's draw.
 proc ::study::case {spec library wire {share ""}} {
     set cells [dict get $library cells]
     set sinks [dict get $spec sinks]
@@ -318,20 +324,99 @@ proc ::study::case {spec library wire {share ""}} {
 
     # Total load and segment lengths
     set maximum [dict get $cells $driver max_capacitance]
-    set bottom [expr {max($least, [lindex $load_band 0] * $maximum)}]
-    set top [expr {[lindex $load_band 1] * $maximum}]
-    if {$share eq ""} {
-        set share [draw]
+    set shielded {}
+    if {[dict exists $spec load] && [dict get $spec load] eq "shielded"} {
+        set ohms [::jetra::liberty::resistance [dict get $library liberty tables] \
+            $driver [dict get $cells $driver output] $pin fall $slew]
+        lassign [shield $parents $weights $least $maximum $ohms $wire $share] lengths total shielded
+    } else {
+        set bottom [expr {max($least, [lindex $load_band 0] * $maximum)}]
+        set top [expr {[lindex $load_band 1] * $maximum}]
+        if {$share eq ""} {
+            set share [draw]
+        }
+        set total [expr {$bottom * exp($share * log($top / $bottom))}]
+        lassign [segment $wire 1.0] -> per_micron
+        set spare [expr {($total - $least) / $per_micron}]
+        set sum [tcl::mathop::+ {*}$weights]
+        set lengths [lmap weight $weights {expr {[setting shortest] + $spare * $weight / $sum}}]
     }
-    set total [expr {$bottom * exp($share * log($top / $bottom))}]
-    lassign [segment $wire 1.0] -> per_micron
-    set spare [expr {($total - $least) / $per_micron}]
-    set sum [tcl::mathop::+ {*}$weights]
-    set lengths [lmap weight $weights {expr {[setting shortest] + $spare * $weight / $sum}}]
 
     return [dict create spec $spec driver $driver pin $pin output [dict get $cells $driver output] \
         side [dict get $arc side] slew $slew receivers $receivers parents $parents lengths $lengths \
-        refused $refused least $least total $total maximum $maximum]
+        refused $refused least $least total $total maximum $maximum shielded $shielded]
+}
+
+# Give the segments of the path from the driver pin to sink k, by their
+# index in the case's lengths: sink k's own segment, and the segment above
+# each inner node from k up to the driver
+proc ::study::path_segments {parents k} {
+    set segments [list [expr {2 * $k - 1}]]
+    while {$k != 0} {
+        lappend segments [expr {2 * $k - 2}]
+        set k [lindex $parents [expr {$k - 1}] 0]
+    }
+    return [lsort -integer $segments]
+}
+
+# Give a shielded net's segment lengths, its total load and a dict of its
+# sink, the driver's falling Rd (ohms), the target path resistance and
+# whether max_capacitance limited the path. The sink is drawn first, and
+# its path's segments share the length that brings the path to the target
+# by their weights, each on top of the shortest length. The total load is
+# then drawn logarithmically between the least load with that path and
+# max_capacitance, and the other segments share the rest by their weights.
+# Where max_capacitance cannot hold the path, the path takes all of the
+# load that the receivers leave, the other segments stay at the shortest
+# length and nothing more is drawn.
+proc ::study::shield {parents weights least maximum ohms wire share} {
+    set sinks [llength $parents]
+    set k [expr {1 + int([draw] * $sinks)}]
+    set path [path_segments $parents $k]
+    set target [expr {[setting shielded] * $ohms}]
+    lassign [segment $wire 1.0] resistance_per_micron per_micron
+    set shortest [setting shortest]
+
+    # Path wire for the target, or the most that max_capacitance leaves
+    set needed [expr {max(0.0, $target / $resistance_per_micron - [llength $path] * $shortest)}]
+    set limited [expr {$least + $needed * $per_micron > $maximum}]
+    if {$limited} {
+        set needed [expr {($maximum - $least) / $per_micron}]
+        set total $maximum
+    } else {
+        set bottom [expr {$least + $needed * $per_micron}]
+        if {$share eq ""} {
+            set share [draw]
+        }
+        set total [expr {$bottom * exp($share * log($maximum / $bottom))}]
+    }
+    set rest [expr {max(0.0, ($total - $least) / $per_micron - $needed)}]
+
+    # Lengths by the weights inside and outside the path
+    set inside 0.0
+    set outside 0.0
+    set index 0
+    foreach weight $weights {
+        if {$index in $path} {
+            set inside [expr {$inside + $weight}]
+        } else {
+            set outside [expr {$outside + $weight}]
+        }
+        incr index
+    }
+    set lengths {}
+    set index 0
+    foreach weight $weights {
+        if {$index in $path} {
+            lappend lengths [expr {$shortest + $needed * $weight / $inside}]
+        } elseif {$rest > 0.0} {
+            lappend lengths [expr {$shortest + $rest * $weight / $outside}]
+        } else {
+            lappend lengths $shortest
+        }
+        incr index
+    }
+    return [list $lengths $total [dict create sink sink$k resistance $ohms target $target limited $limited]]
 }
 
 ################################################################
@@ -488,7 +573,19 @@ proc ::study::texts {case library wire} {
         "least_load [number [dict get $case least]]" \
         "max_capacitance [number [dict get $case maximum]]" \
         "path_resistance [number $path]" \
-        "driver_resistance [number [dict get $cells $driver resistance]]" ""]
+        "driver_resistance [number [dict get $cells $driver resistance]]"]
+
+    # Shielded band: the sink of the drawn path, the driver's falling Rd at
+    # the input slew, the path's target of 0.3 Rd, and whether
+    # max_capacitance held the path below it
+    set shielded [dict get $case shielded]
+    if {[dict size $shielded] > 0} {
+        lappend description "band shielded" "shielded_sink [dict get $shielded sink]" \
+            "falling_resistance [number [dict get $shielded resistance]]" \
+            "target_path_resistance [number [dict get $shielded target]]" \
+            "limited_by_max_capacitance [dict get $shielded limited]"
+    }
+    lappend description ""
 
     return [dict create net.v [join $verilog \n] net.spef [join $spef \n] net.sdc [join $sdc \n] \
         net.sp [join $spice \n] case.tcl [join $description \n]]
@@ -531,6 +628,36 @@ proc ::study::summary {records keys} {
     return $rows
 }
 
+# Give each driver's count of cases and of shielded cases, and the ranges
+# of path resistance over falling Rd in every case and in the shielded ones
+proc ::study::shielding {records} {
+    set groups [dict create]
+    foreach record $records {
+        dict lappend groups [dict get $record driver] $record
+    }
+    set rows {}
+    foreach driver [lsort [dict keys $groups]] {
+        set all {}
+        set shielded {}
+        foreach record [dict get $groups $driver] {
+            set ratio [expr {[dict get $record path_resistance] / [dict get $record falling_resistance]}]
+            lappend all $ratio
+            if {[dict get $record shielded]} {
+                lappend shielded $ratio
+            }
+        }
+        set row [list $driver [llength $all] [llength $shielded] \
+            [tcl::mathfunc::min {*}$all] [tcl::mathfunc::max {*}$all]]
+        if {[llength $shielded] > 0} {
+            lappend row [tcl::mathfunc::min {*}$shielded] [tcl::mathfunc::max {*}$shielded]
+        } else {
+            lappend row "" ""
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
 # Generate every case of the seed list into out
 proc ::study::generate {seeds out kit} {
     variable root
@@ -546,16 +673,29 @@ proc ::study::generate {seeds out kit} {
         set case [case $spec $library [dict get $wires $workload]]
         set texts [texts $case $library [dict get $wires $workload]]
         write_case [file join $out $workload [dict get $spec name]] $texts
-        set record [dict create workload $workload sinks [dict get $spec sinks] driver [dict get $case driver]]
+        set record [dict create workload $workload sinks [dict get $spec sinks] driver [dict get $case driver] \
+            shielded [expr {[dict size [dict get $case shielded]] > 0}] \
+            falling_resistance [::jetra::liberty::resistance [dict get $library liberty tables] \
+                [dict get $case driver] [dict get $case output] [dict get $case pin] fall [dict get $case slew]]]
         foreach line [split [dict get $texts case.tcl] \n] {
             if {[regexp {^(total_load|max_capacitance|path_resistance|driver_resistance) (\S+)$} $line -> key value]} {
                 dict set record $key $value
             }
         }
         lappend records $record
-        say [format "%s/%s: %s from %s at %.3g ns, %.3g fF of %.3g fF" $workload [dict get $spec name] \
+        set line [format "%s/%s: %s from %s at %.3g ns, %.3g fF of %.3g fF" $workload [dict get $spec name] \
             [dict get $case driver] [dict get $case pin] [expr {[dict get $case slew] * 1e9}] \
             [expr {[dict get $case total] * 1e15}] [expr {[dict get $case maximum] * 1e15}]]
+        if {[dict get $record shielded]} {
+            set shielded [dict get $case shielded]
+            append line [format ", largest path %.4g ohm for a target of %.4g ohm, %.3f of falling Rd" \
+                [dict get $record path_resistance] [dict get $shielded target] \
+                [expr {[dict get $record path_resistance] / [dict get $shielded resistance]}]]
+            if {[dict get $shielded limited]} {
+                append line ", limited by max_capacitance"
+            }
+        }
+        say $line
     }
 
     # Print the set by workload and sink count, and by driver
@@ -569,6 +709,18 @@ proc ::study::generate {seeds out kit} {
     foreach row [summary $records driver] {
         lassign $row driver count low high least most
         say [format "%-24s %5d  %.3f to %.3f    %.3f to %.3f" $driver $count $low $high $least $most]
+    }
+
+    # Print each driver's path resistance over its falling Rd at each case's
+    # input slew, in every case and in the shielded ones
+    say [format "%-24s %5s %8s  %-17s %-17s" driver cases shielded "path R/falling Rd" "shielded"]
+    foreach row [shielding $records] {
+        lassign $row driver count shielded least most shielded_least shielded_most
+        set range -
+        if {$shielded > 0} {
+            set range [format "%.3f to %.3f" $shielded_least $shielded_most]
+        }
+        say [format "%-24s %5d %8d  %.3f to %.3f    %s" $driver $count $shielded $least $most $range]
     }
     return $records
 }

@@ -8,21 +8,25 @@ namespace eval ::study::reference {
         step_edge 1e-15
         rerun_divisor 4
         levels_10_90 {0.1 0.9}
+        levels_ideal {0.5 0.5 0.2 0.8}
+        library lib/jetra_sky130_tt_025C_1v80.lib
     }
 
     # Analyses of each workload and kind. Every fragment of a deck shares one
     # transient, so the stop time and the maximum step are fixed here for the
-    # workload and never sized from the batch. The step runs take a tighter
-    # reltol, since their stubs settle in tens of femtoseconds and nothing
-    # but the step control follows them there.
+    # workload and never sized from the batch. The step and ideal-source
+    # runs take a tighter reltol, since their stubs settle in tens of
+    # femtoseconds and nothing but the step control follows them there.
     variable analyses {
         met1 {
             stage {stop 10e-9 step 0.25e-12 options {method=gear reltol=1e-4}}
             step {stop 10e-9 step 1e-12 options {method=gear reltol=1e-6}}
+            ideal {stop 10e-9 step 0.25e-12 options {method=gear reltol=1e-6}}
         }
         thesis018 {
             stage {stop 10e-9 step 0.25e-12 options {method=gear reltol=1e-4}}
             step {stop 10e-9 step 1e-12 options {method=gear reltol=1e-6}}
+            ideal {stop 10e-9 step 0.25e-12 options {method=gear reltol=1e-6}}
         }
     }
     variable quantities {delay slew_10_90 slew_20_80}
@@ -31,6 +35,9 @@ namespace eval ::study::reference {
 
 if {[info commands ::char::main] eq ""} {
     source [file join $::study::reference::root char characterise.tcl]
+}
+if {[info commands ::jetra::liberty::resistance] eq ""} {
+    source [file join $::study::reference::root jetra liberty.tcl]
 }
 
 # Give a setting
@@ -205,7 +212,9 @@ proc ::study::reference::context {header overrides} {
         supplies $supplies \
         templates [dict create \
             stage [::char::slurp [file join $root study templates stage.sp]] \
-            step [::char::slurp [file join $root study templates step.sp]]] \
+            step [::char::slurp [file join $root study templates step.sp]] \
+            ideal [::char::slurp [file join $root study templates ideal.sp]]] \
+        liberty [::jetra::liberty::library [file join $root [setting library]]] \
         spiceinit [::char::slurp [file join $root char templates spiceinit]] \
         version [exec ngspice --version] \
         simulator [::char::cache::files [list [auto_execok ngspice]]] \
@@ -282,7 +291,8 @@ proc ::study::reference::sink_nodes {case} {
 }
 
 # Give the fragments of a case: a stage run for each output edge and
-# sensitising side state of the driving arc, and a step run for each edge
+# sensitising side state of the driving arc, and a step run and an
+# ideal-source run for each edge
 proc ::study::reference::fragments {case context} {
     set header [dict get $context header]
     set driver [dict get $case driver]
@@ -314,7 +324,7 @@ proc ::study::reference::fragments {case context} {
         foreach state [dict get $arc states] {
             lappend found [stage $case $state $in_edge $edge $context]
         }
-        lappend found [step $case $edge $context]
+        lappend found [step $case $edge $context] [ideal $case $edge $context]
     }
     return $found
 }
@@ -342,7 +352,7 @@ proc ::study::reference::levels {header trigger edge} {
 # Give a fragment's name in decks: its kind's letter and a digest of what
 # it is, the same in every batch
 proc ::study::reference::identity {kind name edge state} {
-    return [dict get {stage c step s} $kind][string range [::char::cache::key [list $kind $name $edge $state]] 0 11]
+    return [dict get {stage c step s ideal i} $kind][string range [::char::cache::key [list $kind $name $edge $state]] 0 11]
 }
 
 # Give the stage run of a case at one output edge and side state: the cell
@@ -444,6 +454,43 @@ proc ::study::reference::step {case edge context} {
     }
     return [finish [dict create kind step id $id case $name workload [dict get $case workload] \
         edge $edge state {} cell "" netlist "" nodes $nodes lines $lines control $control] {} $context]
+}
+
+# Give the ideal source of a case at one output edge, as the deck writes
+# it: Rd is the slope of the edge's transition table against load at the
+# table's slew nearest the case's input slew, over ln 4, and tr is the
+# input slew over ln 4, the exponential of the same 20-80 time
+proc ::study::reference::ideal_source {case edge context} {
+    set driver [dict get $case driver]
+    set ohms [::jetra::liberty::resistance [dict get $context liberty tables] \
+        [dict get $driver cell] [dict get $driver output] [dict get $driver pin] $edge [dict get $case slew]]
+    return [dict create rd [spice $ohms] tr [spice [expr {[dict get $case slew] / log(4.0)}]]]
+}
+
+# Give the ideal-source run of a case at one edge: the tree and the
+# receiver capacitors, driven through Rd by a rising exponential of unit
+# swing. The network is linear, so the edge decides only Rd and the
+# receivers' capacitances.
+proc ::study::reference::ideal {case edge context} {
+    set name [dict get $case name]
+    set output [dict get $case driver output]
+    set id [identity ideal $name $edge {}]
+    set source [ideal_source $case $edge $context]
+    set lines [list "* $name, ideal source $edge" ".subckt $id" \
+        "vsource source 0 exp(0 1 [spice [setting start]] [dict get $source tr] 1 1)" \
+        "rsource source driver_$output [dict get $source rd]"]
+    lappend lines {*}[loaded $case $edge] ".ends" "x$id $id"
+
+    # Measure at the driver pin and every sink from the source's crossing,
+    # at fixed levels of the swing, since the run stands for either edge
+    set levels [setting levels_ideal]
+    set nodes [concat [list driver_$output] [sink_nodes $case]]
+    set control [list "echo \"jetra fragment $id\""]
+    foreach node $nodes {
+        lappend control {*}[measures $id $node x$id.[string tolower $node] x$id.source {rise rise} $levels 1.0]
+    }
+    return [finish [dict create kind ideal id $id case $name workload [dict get $case workload] \
+        edge $edge state {} cell "" netlist "" nodes $nodes lines $lines control $control source $source] {} $context]
 }
 
 # Give a netlist's text for a key
@@ -787,7 +834,8 @@ proc ::study::reference::slowest {measured} {
 }
 
 # Give a case's results from its fragments': for each edge, the stage's
-# slowest side state, each state's own results and the step run
+# slowest side state, each state's own results, the step run, and the
+# ideal-source run with its source
 proc ::study::reference::assemble {case fragments results} {
     set found [dict create]
     foreach fragment $fragments {
@@ -798,6 +846,9 @@ proc ::study::reference::assemble {case fragments results} {
         set values [dict get $results [dict get $fragment id]]
         if {[dict get $fragment kind] eq "step"} {
             dict set found step $edge $values
+        } elseif {[dict get $fragment kind] eq "ideal"} {
+            dict set found ideal $edge $values
+            dict set found sources $edge [dict get $fragment source]
         } else {
             set held [lmap {port level} [dict get $fragment state] {string cat $port = $level}]
             dict set found states $edge [join $held { }] $values
@@ -812,7 +863,7 @@ proc ::study::reference::assemble {case fragments results} {
 # Write a case's results as a dict after a comment line
 proc ::study::reference::write {path name found} {
     set lines [list "# Reference runs of $name, written by study/reference.tcl. Do not edit."]
-    foreach key {stage states step} {
+    foreach key {stage states step ideal} {
         lappend lines "$key {"
         dict for {edge values} [dict get $found $key] {
             lappend lines "    $edge {"
@@ -833,6 +884,11 @@ proc ::study::reference::write {path name found} {
         }
         lappend lines "}"
     }
+    lappend lines "sources {"
+    dict for {edge source} [dict get $found sources] {
+        lappend lines "    [list $edge $source]"
+    }
+    lappend lines "}"
     ::char::write $path "[join $lines \n]\n"
 }
 
@@ -842,8 +898,8 @@ proc ::study::reference::results {path} {
         error "$path cannot be read; run the reference runs first"
     }
     set text [regsub -all -line {^#.*$} [::char::slurp $path] ""]
-    if {[catch {dict size $text}] || [lsort [dict keys $text]] ne {stage states step}} {
-        error "$path is not a dict of stage, states and step"
+    if {[catch {dict size $text}] || [lsort [dict keys $text]] ne {ideal sources stage states step}} {
+        error "$path is not a dict of stage, states, step, ideal and sources"
     }
     return $text
 }
@@ -913,14 +969,16 @@ proc ::study::reference::main {arguments} {
         write [file join [dict get $context out] [dict get $case name].tcl] [dict get $case name] $found
     }
 
-    set stage [llength [lsearch -all -exact [lmap f $fragments {dict get $f kind}] stage]]
-    set rows [list \
-        cases [llength $cases] sinks $sinks \
-        "stage fragments" $stage "step fragments" [expr {[llength $fragments] - $stage}] \
+    set kinds [lmap fragment $fragments {dict get $fragment kind}]
+    set rows [list cases [llength $cases] sinks $sinks]
+    foreach kind {stage step ideal} {
+        lappend rows "$kind fragments" [llength [lsearch -all -exact $kinds $kind]]
+    }
+    lappend rows \
         simulated [dict get $counts simulated] cached [dict get $counts cached] \
         decks [dict get $counts decks] \
         "ngspice wall time" "[format %.1f [dict get $counts seconds]] s" \
-        "whole run" "[format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s"]
+        "whole run" "[format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
     say "summary"
     foreach {label value} $rows {
         say [format "  %-18s %s" $label $value]

@@ -25,6 +25,73 @@ namespace eval ::test::generate {
         return [regsub -all -line {^#.*$} [slurp [file join $cases $workload $name case.tcl]] ""]
     }
 
+    # Give the resistance of a committed case's path from the driver pin to
+    # a sink, summed over the resistors of its net.sp
+    proc path_resistance {workload name sink} {
+        variable cases
+        set up [dict create]
+        foreach line [split [slurp [file join $cases $workload $name net.sp]] \n] {
+            if {[regexp {^r\d+ (\S+) (\S+) (\S+)$} $line -> from to ohms]} {
+                dict set up $to [list $from $ohms]
+            }
+        }
+        set receiver [lsearch -inline -index 1 [dict get [description $workload $name] receivers] $sink]
+        set node ${sink}_[dict get $receiver pin]
+        set total 0.0
+        while {[dict exists $up $node]} {
+            lassign [dict get $up $node] node ohms
+            set total [expr {$total + $ohms}]
+        }
+        if {![string match driver_* $node]} {
+            error "$workload/$name: the path from $sink ends at $node"
+        }
+        return $total
+    }
+
+    # Give the faults of a committed shielded case: its path to the drawn
+    # sink must reach the target within the files' rounding, or, where
+    # max_capacitance limited it, stay below the target with the total load
+    # at max_capacitance. Its falling Rd must be the library's at its slew.
+    # The files give six digits, so written values agree within 1e-5.
+    proc shield_faults {workload name} {
+        variable library
+        set case [description $workload $name]
+        set driver [dict get $case driver]
+        set path [path_resistance $workload $name [dict get $case shielded_sink]]
+        set target [dict get $case target_path_resistance]
+        set total [dict get $case total_load]
+        set maximum [dict get $case max_capacitance]
+        set faults {}
+        set ohms [::jetra::liberty::resistance [dict get $library liberty tables] \
+            [dict get $driver cell] [dict get $driver output] [dict get $driver pin] fall [dict get $case input_slew]]
+        if {abs([dict get $case falling_resistance] - $ohms) > 1e-5 * $ohms} {
+            lappend faults "falling Rd [dict get $case falling_resistance] ohm against $ohms ohm"
+        }
+        if {abs($target - [::study::setting shielded] * [dict get $case falling_resistance]) > 1e-5 * $target} {
+            lappend faults "target $target ohm is not [::study::setting shielded] of the falling Rd"
+        }
+        if {$total > $maximum} {
+            lappend faults "total load $total F above max_capacitance $maximum F"
+        }
+        if {[dict get $case limited_by_max_capacitance]} {
+            if {$path >= $target || $total < $maximum * (1 - 1e-5)} {
+                lappend faults "limited, with a path of $path ohm for $target ohm and $total F of $maximum F"
+            }
+        } elseif {$path < $target * (1 - 1e-5)} {
+            lappend faults "a path of $path ohm for $target ohm"
+        }
+        return [lmap fault $faults {string cat "$workload/$name: " $fault}]
+    }
+
+    # Tell whether a committed case is a shielded one that holds its band
+    proc shielded {workload name} {
+        set case [description $workload $name]
+        if {![dict exists $case band] || [dict get $case band] ne "shielded"} {
+            return 0
+        }
+        return [expr {[llength [shield_faults $workload $name]] == 0}]
+    }
+
     # Give a value rounded for comparison with a hand value
     proc round {value} {
         return [format %.6g $value]
@@ -87,13 +154,17 @@ namespace eval ::test::generate {
             set slew [dict get $case input_slew]
             lassign [dict get $library cells $cell arcs [dict get $case driver pin] slews] low high
             set third [expr {log($slew / $low) / log($high / $low)}]
+            set input [expr {$third <= 1.0 / 3 ? "fast" : $third >= 2.0 / 3 ? "slow" : "middle"}]
             dict set seen workload $workload 1
             dict set seen sinks "$workload [dict get $case sinks]" 1
             dict set seen arc "$cell [dict get $case driver pin]" 1
             if {$share < [::study::setting light]} {
-                dict set seen band "$cell light [expr {$third <= 1.0 / 3 ? "fast" : $third >= 2.0 / 3 ? "slow" : "middle"}]" 1
+                dict set seen band "$workload $cell light $input" 1
             } elseif {$share > [::study::setting heavy]} {
-                dict set seen band "$cell heavy [expr {$third <= 1.0 / 3 ? "fast" : $third >= 2.0 / 3 ? "slow" : "middle"}]" 1
+                dict set seen band "$workload $cell heavy $input" 1
+            }
+            if {[shielded $workload $name]} {
+                dict set seen band "$workload $cell shielded $input" 1
             }
         }
         foreach workload {thesis018 met1} {
@@ -109,14 +180,16 @@ namespace eval ::test::generate {
                     lappend misses "no case driven from $cell $pin"
                 }
             }
-            foreach band {"light fast" "light slow" "heavy fast" "heavy slow"} {
-                if {![dict exists $seen band "$cell $band"]} {
-                    lappend misses "no $band case of $cell"
+            foreach band {"thesis018 light" "thesis018 heavy" "met1 light" "met1 heavy" "met1 shielded"} {
+                foreach input {fast slow} {
+                    if {![dict exists $seen band "[lindex $band 0] $cell [lindex $band 1] $input"]} {
+                        lappend misses "no [lindex $band 0] [lindex $band 1] $input case of $cell"
+                    }
                 }
             }
         }
         list [llength $listed] $misses
-    } {38 {}}
+    } {74 {}}
 
     test generate-every-seed {every seed of the committed list gives a case} {
         set missing {}
@@ -126,7 +199,19 @@ namespace eval ::test::generate {
             }
         }
         list [llength $specs] $missing
-    } {135 {}}
+    } {171 {}}
+
+    test generate-shielded {every shielded case reaches 0.3 of its falling Rd on its drawn path, or max_capacitance} {
+        set faults {}
+        set count 0
+        foreach spec $specs {
+            if {[dict exists $spec load] && [dict get $spec load] eq "shielded"} {
+                incr count
+                lappend faults {*}[shield_faults [dict get $spec workload] [dict get $spec name]]
+            }
+        }
+        list $count $faults
+    } {12 {}}
 
     puts "generate: wire capacitance through Jetra's reader and OpenSTA"
 
@@ -203,6 +288,57 @@ namespace eval ::test::generate {
         set lengths [lsort -unique [lmap length [dict get $case lengths] {round $length}]]
         list [expr {[dict get $case total] == [dict get $case least]}] $lengths
     } {1 1}
+
+    # Sink 4 hangs from inner node 4, which hangs from 2, then 1, then the
+    # driver: its own segment 7 and the segments 6, 2 and 0 above them
+    test generate-path-segments {a sink's path holds its own segment and those above its inner nodes} {
+        ::study::path_segments {{0 1} {1 2} {0 3} {2 4}} 4
+    } {0 2 6 7}
+
+    # Give a two-sink shield draw against a max_capacitance at a share of
+    # the load that holds the path at 0.3 of 1 kohm: the limit flag, the
+    # path's resistance, and whether the total equals max_capacitance and
+    # the wire with the pins, within rounding
+    proc shield_at {share_of_limit {share ""}} {
+        set wire [::study::wire met1 sky130A]
+        lassign [::study::segment $wire 1.0] resistance_per_micron per_micron
+        set least 10e-15
+        set needed [expr {300.0 / $resistance_per_micron - 2 * [::study::setting shortest]}]
+        set maximum [expr {$share_of_limit * ($least + $needed * $per_micron)}]
+        expr {srand(7)}
+        lassign [::study::shield {{0 1} {0 2}} {0.4 0.9 0.3 0.7} $least $maximum 1000.0 $wire $share] lengths total shielded
+        set k [string range [dict get $shielded sink] 4 end]
+        set path 0.0
+        foreach index [::study::path_segments {{0 1} {0 2}} $k] {
+            set path [expr {$path + [lindex $lengths $index] * $resistance_per_micron}]
+        }
+        set wired [expr {$least + ([tcl::mathop::+ {*}$lengths] - 4 * [::study::setting shortest]) * $per_micron}]
+        return [list [dict get $shielded limited] $path [expr {abs($total - $maximum) <= 1e-12 * $maximum}] \
+            [expr {abs($wired - $total) <= 1e-9 * $total}]]
+    }
+
+    test generate-shield-at-limit {a max_capacitance that just holds the path gives the target} {
+        lassign [shield_at 1.0] limited path full wired
+        list $limited [round $path] $full $wired
+    } {0 300 1 1}
+
+    test generate-shield-past-limit {a max_capacitance just below the path's load limits the path to it} {
+        lassign [shield_at [expr {1 - 1e-6}]] limited path full wired
+        list $limited [expr {$path < 300.0 && $path > 299.99}] $full $wired
+    } {1 1 1 1}
+
+    test generate-shield-rest {the load above the path goes to the other segments, up to max_capacitance} {
+        lassign [shield_at 3.0 1.0] limited path full wired
+        list $limited [round $path] $full $wired
+    } {0 300 1 1}
+
+    test generate-shield-thesis018 {a shielded stratum on thesis018 fails} -body {
+        ::study::seeds [seed_file "thesis018 3 11 sky130_fd_sc_hd__inv_1 A shielded fast\n"]
+    } -returnCodes error -match glob -result {*seeds.txt:1: the shielded band takes the workloads met1, not thesis018}
+
+    test generate-unknown-band {an unknown load band fails} -body {
+        ::study::seeds [seed_file "met1 3 11 sky130_fd_sc_hd__inv_1 A medium fast\n"]
+    } -returnCodes error -match glob -result {*seeds.txt:1: the load band 'medium' or input 'fast' is not light, heavy or shielded and fast or slow}
 
     puts "generate: segments by hand"
 

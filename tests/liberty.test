@@ -154,6 +154,64 @@ namespace eval ::test::liberty {
         ::char::liberty::tables "library (lib) \{ /* open \}"
     } -returnCodes error -match glob -result {*comment is not closed*}
 
+    puts "liberty: driver resistance"
+
+    variable committed [dict get [::jetra::liberty::library [file join $::root lib jetra_sky130_tt_025C_1v80.lib]] tables]
+
+    # Give the tables of a test cell whose fall_transition has two rows, at
+    # 0.01 and 0.04 ns, over loads of 1 and 2 fF
+    proc two_rows {first second} {
+        return [dict create {test_cell Y A fall transition} [dict create \
+            index_1 {1e-11 4e-11} index_2 {1e-15 2e-15} values [list $first $second]]]
+    }
+
+    # inv_1 falling at 0.2 ns takes the row of 0.202392 ns, whose transition
+    # is 0.0326345 ns at 0.0005 pF and 0.7516430 ns at 0.1769 pF:
+    # (0.7516430 - 0.0326345) ns / (0.1769 - 0.0005) pF = 4076.01 ohm, and
+    # 4076.01 / ln 4 = 4076.01 / 1.386294 = 2940.22 ohm
+    test liberty-resistance-hand {inv_1's falling Rd at 0.2 ns matches the hand calculation from two table entries} {
+        format %.6g [::jetra::liberty::resistance $committed sky130_fd_sc_hd__inv_1 Y A fall 0.2e-9]
+    } 2940.22
+
+    # The rows' slopes are 20 and 10 kohm, so each result names its row
+    test liberty-resistance-midway {a slew midway between two rows in log scale takes the lower row, whichever is steeper} {
+        set steep {1e-11 3e-11}
+        set shallow {1e-11 2e-11}
+        set found {}
+        foreach rows [list [list $steep $shallow] [list $shallow $steep]] {
+            foreach slew {1.999e-11 2e-11 2.001e-11} {
+                set ohms [::jetra::liberty::resistance [two_rows {*}$rows] test_cell Y A fall $slew]
+                lappend found [format %.6g [expr {$ohms * log(4.0)}]]
+            }
+        }
+        set found
+    } {20000 20000 10000 10000 10000 20000}
+
+    test liberty-resistance-no-table {a cell without the edge's transition table fails with the cell named} -body {
+        ::jetra::liberty::resistance $committed sky130_fd_sc_hd__inv_1 Y B fall 0.2e-9
+    } -returnCodes error -result {sky130_fd_sc_hd__inv_1 B to Y fall: the library has no fall_transition table}
+
+    test liberty-resistance-flat-row {a row that does not rise at one load fails with the cell named} -body {
+        ::jetra::liberty::resistance [two_rows {1e-11 1e-11} {1e-11 3e-11}] test_cell Y A fall 1e-11
+    } -returnCodes error -match glob -result {test_cell A to Y fall: the fall_transition row at the slew 1e-11 s does not rise with load, *}
+
+    test liberty-resistance-falling-row {a row that falls with load fails, though the other row rises} -body {
+        ::jetra::liberty::resistance [two_rows {1e-11 3e-11} {3e-11 2e-11}] test_cell Y A fall 4e-11
+    } -returnCodes error -match glob -result {test_cell A to Y fall: the fall_transition row at the slew 4e-11 s does not rise with load, 3e-11 s at 1e-15 F then 2e-11 s at 2e-15 F}
+
+    test liberty-resistance-one-load {a table of one load gives no slope and fails} -body {
+        ::jetra::liberty::resistance [dict create {test_cell Y A fall transition} [dict create \
+            index_1 {1e-11 4e-11} index_2 {1e-15} values {{1e-11} {2e-11}}]] test_cell Y A fall 1e-11
+    } -returnCodes error -result {test_cell A to Y fall: the fall_transition table has 1 load, where two are needed}
+
+    test liberty-resistance-bad-slew {a slew that is not a positive number fails} -body {
+        ::jetra::liberty::resistance $committed sky130_fd_sc_hd__inv_1 Y A fall 0.0
+    } -returnCodes error -result {sky130_fd_sc_hd__inv_1 A to Y fall: the slew '0.0' is not a positive number of seconds}
+
+    test liberty-resistance-bad-edge {an edge that is neither rise nor fall fails} -body {
+        ::jetra::liberty::resistance $committed sky130_fd_sc_hd__inv_1 Y A falling 0.2e-9
+    } -returnCodes error -result {sky130_fd_sc_hd__inv_1 A to Y falling: the edge is neither rise nor fall}
+
     # The library that the characteriser wrote
     variable text ""
     if {[file exists $built]} {

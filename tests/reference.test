@@ -109,7 +109,7 @@ namespace eval ::test::reference {
     ################################################################
     # Fragments and decks
 
-    test reference-fragments-aoi21 {the AOI21's B1 arc runs at each of its three side states and each edge, with a step run of each edge} -body {
+    test reference-fragments-aoi21 {the AOI21's B1 arc runs at each of its three side states and each edge, with a step run and an ideal-source run of each edge} -body {
         variable base
         set case [case met1/s03_488031]
         set fragments [::study::reference::fragments $case $base]
@@ -119,7 +119,7 @@ namespace eval ::test::reference {
             lappend found [list [dict get $fragment kind] [dict get $fragment edge] [lmap line $sides {lrange $line 1 end}]]
         }
         list [dict get $case driver] $found
-    } -result {{cell sky130_fd_sc_hd__a21oi_1 pin B1 output Y side {A1 0 A2 0}} {{stage rise {{side_a1 0 0} {side_a2 0 0}}} {stage rise {{side_a1 0 1.8} {side_a2 0 0}}} {stage rise {{side_a1 0 0} {side_a2 0 1.8}}} {step rise {}} {stage fall {{side_a1 0 0} {side_a2 0 0}}} {stage fall {{side_a1 0 1.8} {side_a2 0 0}}} {stage fall {{side_a1 0 0} {side_a2 0 1.8}}} {step fall {}}}}
+    } -result {{cell sky130_fd_sc_hd__a21oi_1 pin B1 output Y side {A1 0 A2 0}} {{stage rise {{side_a1 0 0} {side_a2 0 0}}} {stage rise {{side_a1 0 1.8} {side_a2 0 0}}} {stage rise {{side_a1 0 0} {side_a2 0 1.8}}} {step rise {}} {ideal rise {}} {stage fall {{side_a1 0 0} {side_a2 0 0}}} {stage fall {{side_a1 0 1.8} {side_a2 0 0}}} {stage fall {{side_a1 0 0} {side_a2 0 1.8}}} {step fall {}} {ideal fall {}}}}
 
     test reference-ramp {the input ramp lasts the net.sdc slew over 0.6 from 20 ps, rising for a falling output} -body {
         variable base
@@ -163,9 +163,9 @@ namespace eval ::test::reference {
             lappend found "[dict get $fragment kind] $edge [expr {$wrong ? "wrong" : "ok"}]"
         }
         list [dict get [lindex [dict get $case receivers] 2] rise] [dict get [lindex [dict get $case receivers] 2] fall] $found
-    } -result {2.11211e-15 2.12761e-15 {{stage rise ok} {step rise ok} {stage fall ok} {step fall ok}}}
+    } -result {2.11211e-15 2.12761e-15 {{stage rise ok} {step rise ok} {ideal rise ok} {stage fall ok} {step fall ok} {ideal fall ok}}}
 
-    test reference-thresholds {the measures take the header's input, output and slew thresholds of their own edges} -body {
+    test reference-thresholds {the measures take the header's input, output and slew thresholds of their own edges, and the ideal-source runs fixed levels of a rising swing} -body {
         variable base
         set header [dict get $base header]
         foreach {key value} {
@@ -195,6 +195,10 @@ step rise
 delay 0.55 RISE=1 0.55 RISE=1
 slew_10_90 0.1 RISE=1 0.9 RISE=1
 slew_20_80 0.2 RISE=1 0.8 RISE=1
+ideal rise
+delay 0.5 RISE=1 0.5 RISE=1
+slew_10_90 0.1 RISE=1 0.9 RISE=1
+slew_20_80 0.2 RISE=1 0.8 RISE=1
 stage fall
 delay 0.4 RISE=1 0.6 FALL=1
 slew_10_90 0.9 FALL=1 0.1 FALL=1
@@ -202,7 +206,11 @@ slew_20_80 0.75 FALL=1 0.25 FALL=1
 step fall
 delay 0.6 FALL=1 0.6 FALL=1
 slew_10_90 0.9 FALL=1 0.1 FALL=1
-slew_20_80 0.75 FALL=1 0.25 FALL=1}
+slew_20_80 0.75 FALL=1 0.25 FALL=1
+ideal fall
+delay 0.5 RISE=1 0.5 RISE=1
+slew_10_90 0.1 RISE=1 0.9 RISE=1
+slew_20_80 0.2 RISE=1 0.8 RISE=1}
 
     test reference-deck-keyed {every line of a deck, but its title and includes, is a line that some fragment's key holds} -body {
         variable base
@@ -231,7 +239,7 @@ slew_20_80 0.75 FALL=1 0.25 FALL=1}
         variable base
         set case [case met1/s03_907919_light_fast]
         set fragments [::study::reference::fragments $case $base]
-        ::study::reference::deck [file join $folder mixed] [lrange $fragments 1 2] 1 $base
+        ::study::reference::deck [file join $folder mixed] [list [lindex $fragments 1] [lindex $fragments 3]] 1 $base
     } -returnCodes error -result {a deck mixes stage runs of met1 with step runs of met1}
 
     ################################################################
@@ -512,7 +520,7 @@ the cache entry KEY of met1/s03_907919_light_fast stage rise: no result for sink
         set two [::study::reference::assemble $case [lreverse $fragments] $results]
         list [expr {[dict get $one stage] eq [dict get $two stage]}] [dict size [dict get $one states rise]] \
             [dict get $one stage rise driver_Y] [dict get $one stage fall sink1_A]
-    } -result {1 3 {delay 10 slew_10_90 98 slew_20_80 1} {delay 26 slew_10_90 82 slew_20_80 1}}
+    } -result {1 3 {delay 10 slew_10_90 98 slew_20_80 1} {delay 30 slew_10_90 78 slew_20_80 1}}
 
     ################################################################
     # Elmore bound and second sources
@@ -565,6 +573,77 @@ the cache entry KEY of met1/s03_907919_light_fast stage rise: no result for sink
         }
         lsort -unique $found
     } -result ok
+
+    # Give the time at which a function of time first reaches a level, by
+    # bisection between 0 and 20 ns
+    proc bisect {function level} {
+        set low 0.0
+        set high 20e-9
+        for {set k 0} {$k < 200} {incr k} {
+            set middle [expr {($low + $high) / 2.0}]
+            if {[{*}$function $middle] < $level} {
+                set low $middle
+            } else {
+                set high $middle
+            }
+        }
+        return $low
+    }
+
+    # Give the voltages of an exponential source 1 - exp(-t/tr) behind rd
+    # into r and then c: at the capacitor, tau = (rd + r) c, and at the tap
+    # between rd and r
+    proc at_capacitor {tr tau t} {
+        return [expr {1.0 - ($tr * exp(-$t / $tr) - $tau * exp(-$t / $tau)) / ($tr - $tau)}]
+    }
+    proc at_tap {tr tau rd r t} {
+        set source [expr {1.0 - exp(-$t / $tr)}]
+        return [expr {($r * $source + $rd * [at_capacitor $tr $tau $t]) / ($rd + $r)}]
+    }
+
+    test reference-ideal-segment {an ideal-source run of one RC segment gives the worked delays and slews at the driver pin and the sink within 0.5%, at each edge's Rd and receiver capacitance} -body {
+        set context [context ideal-segment]
+        set case [::study::reference::case $cases reference/ideal_segment [dict get $context seconds]]
+        set fragments [list [::study::reference::ideal $case rise $context] [::study::reference::ideal $case fall $context]]
+        set results [::study::reference::simulate $fragments $context]
+        set found {}
+        foreach fragment $fragments {
+            set edge [dict get $fragment edge]
+            set values [dict get $results [dict get $fragment id]]
+            set rd [dict get $fragment source rd]
+            set tr [dict get $fragment source tr]
+            set tau [expr {($rd + 2000.0) * [dict get [lindex [dict get $case receivers] 0] $edge]}]
+            set origin [expr {$tr * log(2.0)}]
+            foreach node {driver_Y sink1_A} function [list [list at_tap $tr $tau $rd 2000.0] [list at_capacitor $tr $tau]] {
+                set expected [dict create delay [expr {[bisect $function 0.5] - $origin}] \
+                    slew_10_90 [expr {[bisect $function 0.9] - [bisect $function 0.1]}] \
+                    slew_20_80 [expr {[bisect $function 0.8] - [bisect $function 0.2]}]]
+                foreach quantity {delay slew_10_90 slew_20_80} {
+                    set error [expr {[dict get $values $node $quantity] / [dict get $expected $quantity] - 1}]
+                    puts "    Rd [format %.0f $rd] ohm, tr [format %.4g $tr] s, $edge $node $quantity: [format %+.4f%% [expr {$error * 100}]]"
+                    lappend found [expr {abs($error) <= 0.005 ? "ok" : "$node $edge $quantity [format %+.3f%% [expr {$error * 100}]]"}]
+                }
+            }
+        }
+        list [format %.6g [dict get [lindex $fragments 0] source tr]] [lsort -unique $found]
+    } -result {7.21348e-11 ok}
+
+    test reference-ideal-source {the ideal source is the edge's Rd from its transition table behind an exponential of tr = slew / ln 4, and the sinks are measured from the source's crossing} -body {
+        variable base
+        set case [case met1/s03_907919_light_fast]
+        set found {}
+        foreach fragment [kind $case ideal $base] {
+            set source [lsearch -inline [dict get $fragment lines] {vsource *}]
+            set resistor [lsearch -inline [dict get $fragment lines] {rsource *}]
+            set expected [::jetra::liberty::resistance [dict get $base liberty tables] sky130_fd_sc_hd__inv_1 Y A [dict get $fragment edge] [dict get $case slew]]
+            set trigger [lsearch -inline [dict get $fragment control] "meas tran *_sink2_a_delay *"]
+            lappend found [dict get $fragment edge] [lrange $source 0 2] [lrange $resistor 1 2] \
+                [expr {abs([lindex $resistor 3] / $expected - 1) < 1e-5}] \
+                [expr {abs([lindex [regexp -inline {exp\(0 1 \S+ (\S+) } $source] 1] * log(4.0) / [dict get $case slew] - 1) < 1e-5}] \
+                [regexp {trig v\(x\S+\.source\) val=0.5 RISE=1 targ v\(x\S+\.sink2_a\) val=0.5 RISE=1} $trigger]
+        }
+        set found
+    } -result {rise {vsource source 0} {source driver_Y} 1 1 1 fall {vsource source 0} {source driver_Y} 1 1 1}
 
     test reference-lumped-load {the driver-pin delay and transition of inv_1 at a lumped load equal its Liberty tables within 1% or 0.5 ps} -body {
         variable folder

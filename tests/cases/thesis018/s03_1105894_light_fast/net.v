@@ -1,0 +1,9 @@
+// Case thesis018/s03_1105894_light_fast, written by study/generate.tcl. Do not edit.
+module case_s03_1105894_light_fast (in);
+    input in;
+    wire net;
+    sky130_fd_sc_hd__inv_1 driver (.A(in), .Y(net));
+    sky130_fd_sc_hd__nand2_1 sink1 (.B(net), .A(1'b0), .Y());
+    sky130_fd_sc_hd__nand2_1 sink2 (.A(net), .B(1'b0), .Y());
+    sky130_fd_sc_hd__nand2_1 sink3 (.B(net), .A(1'b0), .Y());
+endmodule

@@ -132,13 +132,18 @@ The cells have no layout, so the Liberty gives them no `area`. `tests/mapping.te
 
 ## The calculator's numerical core
 
-`jetra/` is a Tcl package, `package require jetra` with `jetra/` on `auto_path`, that runs in plain `tclsh`. This release holds its first three parts, none of which calls an `sta` command.
+`jetra/` is a Tcl package, `package require jetra` with `jetra/` on `auto_path`, that runs in plain `tclsh`. This release holds the parts below, none of which calls an `sta` command.
 
 | file | does |
 |---|---|
 | `jetra/spef.tcl` | `::jetra::spef::read FILE ?COUPLING?` reads IEEE 1481 SPEF as OpenROAD writes it, into seconds, farads and ohms |
 | `jetra/tree.tcl` | `::jetra::tree::build NAME NET PINS EDGE` gives the RC tree of a net, rooted at its driver |
 | `jetra/moments.tcl` | `::jetra::moments::compute TREE` gives every node's moments `y1` to `y4`, π model and Elmore delay, and `::jetra::moments::two_segment` fits the two-segment model to four moments |
+| `jetra/liberty.tcl` | `::jetra::liberty::library FILE` reads a Liberty's tables, and `::jetra::liberty::resistance` gives an edge's `Rd` from its transition table |
+| `jetra/response.tcl` | the exact response of a two-segment network, a leaf or the driver pin to a sum of exponentials |
+| `jetra/reduce.tcl` | `::jetra::reduce::fit WAVEFORM WHERE` reduces a response to two exponentials by least squares |
+| `jetra/crossing.tcl` | `::jetra::crossing::find WAVEFORM LEVEL WHERE` gives the time at which two exponentials cross a level |
+| `jetra/edm.tcl` | `::jetra::edm::pass TREE MOMENTS RD TR MODEL` runs the exponential delay metric over a tree |
 
 The reader takes the header with `*T_UNIT`, `*C_UNIT`, `*R_UNIT`, `*L_UNIT`, the divider and delimiter, `*NAME_MAP`, `*PORTS`, and each `*D_NET` with its `*CONN`, `*CAP` and `*RES`. A coupling capacitor is grounded at its node on the net and multiplied by a coupling factor, 1.0 unless you give another, as OpenSTA's `read_spef -coupling_reduction_factor` does. A net's driver is a cell output or an input port, and its sinks are cell inputs and output ports. Every fault below is an error that names the file and line, and the reader then gives nothing for the file.
 
@@ -168,11 +173,61 @@ Each node's π model is `Cfar = y2^2/y3`, `Cnear = y1 - Cfar` and `R = -y3^2/y2^
 
 The two-segment model of the driver pin is `R1` in series, then `C1` to ground, then `R2` and `C2`. Matching its four moments to `y1` to `y4` gives `R1 = (y3^2 - y2 y4) / (y1^2 y4 - 2 y1 y2 y3 + y2^3)`. With `u = -y2 - R1 y1^2` and `v = y3 + 2 R1 y1 y2 + R1^2 y1^3`, it gives `C2 = u^2/v`, `R2 = v^2/u^3` and `C1 = y1 - C2`. These were derived again from the admittance of the network, since the thesis's copy garbles them. A fit with an element of zero or less is returned as failed with its values, and the π model stands for that net. A downstream that is one π model already, such as one resistor between two capacitors, gives `R1` within rounding of zero and is reported so.
 
+### The exponential delay metric
+
+The exponential delay metric (EDM) of the exponential delay model thesis drives each node of a tree with the reduced waveform of its parent. Every formula below was derived again from the circuit, since the thesis's copy garbles its equations, and each is checked against ngspice on the same small network.
+
+A waveform is a list of terms `{a tau power}` whose power-0 coefficients sum to 1, the final value. t = 0 is the start of the source.
+
+| term | value for t ≥ 0 |
+|---|---|
+| `{a tau 0}` | `a (1 - exp(-t/tau))`, and a step of height `a` where `tau` is 0 |
+| `{a tau 1}` | `a (t/tau) exp(-t/tau)`, only where two time constants meet |
+
+#### Responses
+
+The two-segment network of the thesis's Figure 2.4 is `R1` from the input to node x, `C1` at x, and `R2` from x to `C2`. In the tree, `R1` is the branch resistor into x and `C1`, `R2` and `C2` are the π model of x's own moments, so they hold x's own capacitance. Its transfer function is `H(s) = (1 + s R2 C2) / (1 + s (R1 C1 + R2 C2 + R1 C2) + s^2 R1 C1 R2 C2)`. With the input term's time constant `b` and the network's poles, and `tz = R2 C2`, each pole `tau_k` of the `n` poles gets the coefficient `c_k = tau_k^(n-2) (tau_k - tz) / prod (tau_k - tau_i)`, and the coefficients sum to 1. Two input terms then give four exponentials.
+
+| network | procedure | response |
+|---|---|---|
+| a node with a π model | `::jetra::response::segment INPUT R1 C1 R2 C2 WHERE` | four exponentials |
+| a leaf, whose downstream is one capacitor | `::jetra::response::leaf INPUT R1 C1 WHERE` | three, written as four by halving the pole's term |
+| the driver pin with its π model | `segment` with `Rd`, `Cnear`, `R` and `Cfar` | four |
+| the driver pin with the two-segment model | `::jetra::response::tap INPUT RD MODEL WHERE` | four, the tap `(R1 v_source + Rd v_C1) / (Rd + R1)` |
+| any of them from a step | an input of time constant 0 | the step response |
+
+`C1 = 0`, a `Cnear` taken as zero, is the limit with one pole `(R1 + R2) C2` and the zero `R2 C2`, and its step response jumps by `R2 / (R1 + R2)`. An input time constant equal to a pole of the network, or two poles of the network within the same distance, is a removable singularity, at which the two coefficients grow without bound and cancel. Within a relative distance of 1e-5 the pair is therefore taken as the derivative of its divided difference at the midpoint of the two poles, a power-0 and a power-1 term, whose error is of the order of the squared distance. At the distance of 1e-5 the exact formula and the midpoint form differ by at most 1.7e-11 of the swing. An input time constant that meets both poles of the network is an error that names the node. A resistance or `C2` of zero or less, a `C1` below zero, input coefficients whose sum is more than 1e-6 from 1, and a negative time constant are errors that name the net and node.
+
+#### Reduction
+
+`::jetra::reduce::fit` fits `x1 (1 - exp(-t/y1)) + x2 (1 - exp(-t/y2))` with `x1 + x2 = 1` to a response by least squares over t from 0 to infinity (thesis Section 2.2.3). The error integral `E` is in closed form, since every product of two terms integrates to a power of `1 / (1/a + 1/b)`.
+
+| rule | value |
+|---|---|
+| initial guess | `y1` the largest and `y2` the smallest time constant of the response, `x1` where `dE/dx1 = 0` |
+| Newton-Raphson on the three stationarity equations | at most 50 steps |
+| a Newton step that sends the fit to the fallback | one that leaves the feasible region, or makes `E` grow by more than 1e-9 of its value plus the rounding of its sums |
+| Newton's end point accepted | where the Hessian of `E` is positive definite, or `E` is down at the rounding of its sums, and `E` is not above its value at the guess |
+| the least ratio `y1 / y2` | 1.01, where the constrained minimum is accepted and the Hessian is checked in `x1` and the common scale |
+| the fallback | bisection on the stationarity conditions, each loop at most 200 steps |
+
+The fallback eliminates `x1`, which is closed form for fixed `y1` and `y2`. It starts from the least `E` on a grid of both time constants, a factor of 1.33 apart from a third of the smallest time constant of the response to three times the largest, because `E` has more than one basin where the response's time constants lie close. From there it walks downhill in `y1` and bisects on the slope of the least `E` over `y2`, and at each `y1` it walks and bisects on `dE/dy2` in the same way. The rounding floor is 1e-14 of the sums in `E`. A response that is one exponential is its own fit, with the method `exact`. A fit that ends outside the feasible region, at the edge of its range, not at a minimum, or above its count, is an error that names the net, the node and the count.
+
+#### Crossings
+
+`::jetra::crossing::find` gives the time at which a two-exponential waveform crosses a level, as a dict of `time` and `estimate`. The estimate is the thesis's quadratic around the area point `x1 y1 + x2 y2` (Appendix, delay computation). The search starts from it, brackets the crossing on a piece of time where the waveform is monotonic, narrows the bracket by golden-section search on `|v - level|` for 100 steps, and ends with one Newton step. A level that the waveform never crosses, such as one at or above its final value, is an error that names the node.
+
+#### The pass
+
+`::jetra::edm::pass TREE MOMENTS RD TR MODEL` drives the driver pin from the source `1 - exp(-t/TR)` behind `RD`, written as two terms of 0.5, with the pin's downstream as its π model (`pi`) or its two-segment model (`two_segment`). Where the two-segment fit gives an element of zero or less, the π model stands in, and the result's `model` and `reason` say so. `RD` of 0 puts the source at the pin, and `TR` of 0 makes it a step. Each node's reduced waveform then drives the network of each child, from the driver pin to every sink in one pass. For every node the pass gives its reduced waveform and fit, its 50% crossing `t50`, its `delay` from the source's 50% crossing at `TR ln 2`, the quadratic `estimate` of that delay, and its `slew_10_90` and `slew_20_80`.
+
 ### The routed fixture
 
 `tests/fixtures/comparator_registered/` holds the comparator with registered outputs, placed, routed and extracted on the `sky130hd` platform by the machine's OpenROAD flow, which maps it onto the kit's own cells. Its `README.md` gives the command that wrote it. The fixture has 47 nets with parasitics and 143 nodes. `spef-fixture-openroad-sta` in `tests/spef.test` reads the same SPEF with OpenSTA's `read_spef` and compares each net's wire capacitance, as `report_net` prints it, with the sum of Jetra's capacitors. In the run of `.ci/run` on a clean clone of commit `6159564`, all 47 nets agreed within 0.1%, so none is listed as a miss.
 
 `make bench` reads the fixture once and computes every net's tree, moments, π models, Elmore delays and two-segment model 100 times in one `tclsh`, and prints the nodes computed per second. It is a benchmark, not a timed test. Three runs of its script on a clean clone of commit `6159564`, each pinned to one core while other runs shared the machine, read the 47 nets in 0.058 s and computed 38,183 to 43,581 nodes per second. Of the 47 nets, 32 gave a two-segment model and 15 a failed fit. Each of the 15 has one resistor between two capacitors, a π model already, and its fit gives `R1` within rounding of zero but below it. The fixture has 26 such nets, so for the other 11 rounding left `R1` just above zero, and their two-segment models keep it as a tiny resistor in front of the same π model.
+
+`make bench` then runs the EDM pass once over every net of the fixture with each driver-pin model, from a source of 20 ps behind 3 kΩ with each sink at 1.5 fF, and prints the time a node. Two runs on 2026-12-20 of the working tree committed with the EDM pass, pinned to one core with nothing else running, took 4.6 to 5.4 ms a node with the π model and 4.3 to 4.7 ms with the two-segment model. Most of that is the reduction's bisection fallback, which 111 of the 143 nodes take at about 5 ms each, where a fit that Newton accepts takes about 1 ms.
 
 ## Test cases
 
@@ -184,7 +239,7 @@ The two-segment model of the driver pin is `R1` in series, then `C1` to ground, 
 | `net.spef` | the net `net` in OpenROAD's layout, with its `*D_NET` total |
 | `net.sdc` | the input transition at `in`, in ns |
 | `net.sp` | the same tree as SPICE resistors and capacitors, written from the generator's own data and never through the SPEF reader |
-| `case.tcl` | a dict of the seed, the workload, the driver and its arc, the input slew, each receiver's cell, pin and pin capacitances, and the net's wire capacitance, total load, least load, `max_capacitance`, largest path resistance and the driver's resistance, in seconds, farads and ohms |
+| `case.tcl` | a dict of the seed, the workload, the driver and its arc, the input slew, each receiver's cell, pin and pin capacitances, and the net's wire capacitance, total load, least load, `max_capacitance`, largest path resistance and the driver's resistance, in seconds, farads and ohms, with the keys of the shielded band where it applies |
 
 Each wire segment is a π section, `R = r0 l / w` with half of `C = Ca w l + 2 Cf l` at each end.
 
@@ -195,33 +250,46 @@ Each wire segment is a π section, `R = r0 l / w` with half of `C = Ca w l + 2 C
 
 A case starts with Tcl's `expr srand` at its seed. The receivers are drawn first, uniformly over the library's input pins, and their least load is the larger of each pin's rise and fall capacitance plus every segment at its shortest length of 1 um. The driver and its arc come next, and the driver is drawn again, at most ten times, while that least load exceeds its `max_capacitance`. The input slew is drawn logarithmically inside the arc's table. The tree hangs each sink from a new inner node, and each inner node from the driver or an earlier inner node, both drawn. The total load is drawn logarithmically between the least load and `max_capacitance`, and the segments share the wire that this leaves in proportion to drawn weights.
 
-Light nets of the weaker drivers are rare in such draws. In a probe of 3,000 three-sink `met1` draws, 0.23% were `inv_1` nets below a tenth of its `max_capacitance` with an input below 0.05 ns, and 0.33% were AOI21 nets below a tenth with an input above 0.5 ns. The seed list therefore has a second part, its strata, whose lines name the driver, its arc, a load band and an input third. A stratum draws its receivers first and draws them again, at most ten times, while their least load exceeds the top of its band. It then draws its input slew in its third of the table's range and its load logarithmically inside its band.
+Light nets of the weaker drivers are rare in such draws. In a probe of 3,000 three-sink `met1` draws, 0.23% were `inv_1` nets below a tenth of its `max_capacitance` with an input below 0.05 ns, and 0.33% were AOI21 nets below a tenth with an input above 0.5 ns. Long paths on the weaker drivers are rare too. In the first 135 cases, no path of `inv_1`, `nand2_1` or `a21oi_1` reached a tenth of the driver's falling `Rd`. The seed list therefore has a second part, its strata, whose lines name the driver, its arc, a load band and an input third.
 
 | band or third | range |
 |---|---|
 | light | least load to a tenth of `max_capacitance` |
 | heavy | half of `max_capacitance` to `max_capacitance` |
+| shielded | one path from the driver pin to a sink of 0.3 times the driver's falling `Rd` at the input slew, or the most that `max_capacitance` allows, on `met1` only |
 | fast | lowest third of the table's slews, in log scale |
 | slow | highest third |
 
-The driver's resistance in `case.tcl` is the largest slope of its transition tables against load, between each table's first and last load at its fastest slew.
+A light or heavy stratum draws its receivers first and draws them again, at most ten times, while their least load exceeds the top of its band. It then draws its input slew in its third of the table's range and its load logarithmically inside its band.
 
-`study/ci_cases.txt` is the CI sample: the 24 strata cases, four for each driving cell, a light and a heavy net each at a fast and a slow input, and the first sweep case at each workload's sink count that the strata leave out, 38 cases in all. They cover both workloads, every sink count and every driving cell and arc.
+A shielded stratum draws its receivers, its input slew, its tree and its weights as the others do, and then one of its sinks. The segments of that sink's path share the length that brings the path to 0.3 times the falling `Rd`, by their weights. The total load is drawn logarithmically between the least load with that path and `max_capacitance`, and the other segments share the rest of it by their weights. Where `max_capacitance` cannot hold the path, the path takes all the load that the receivers leave and the total load is `max_capacitance`. A shielded case's `case.tcl` has five more keys.
 
-The generator prints the committed set as it writes it. The tables below are that print, from the run of `tclsh study/generate.tcl` on this machine that wrote the 135 cases committed in `1bebee9`. `generate-committed` writes them again and compares them byte for byte in every test run.
+| key | holds |
+|---|---|
+| `band` | `shielded` |
+| `shielded_sink` | the sink at the end of the drawn path |
+| `falling_resistance` | the driver's falling `Rd` at the input slew, in ohms |
+| `target_path_resistance` | 0.3 times the falling `Rd` |
+| `limited_by_max_capacitance` | 1 where `max_capacitance` held the path below its target, and 0 otherwise |
+
+The falling `Rd` is the slope of the arc's `fall_transition` table against load, between the first and last load of the row whose slew is nearest the input slew in log scale, divided by ln 4. A slew midway between two rows takes the lower row. The table's transition is the 20-80 slew, which an RC output spends ln 4 time constants on. `::jetra::liberty::resistance` computes it, for the generator and the reference runs alike. The driver's resistance in `case.tcl` is an older figure, the largest slope of the driver's transition tables against load at the fastest slew, without the division. It is kept so that the earlier cases stay as they were written.
+
+`study/ci_cases.txt` is the CI sample: the 60 strata cases, ten for each driving cell, and the first sweep case at each workload's sink count that the strata leave out, 74 cases in all. Each driving cell has a light and a heavy net in each workload and a shielded `met1` net, each at a fast and a slow input. The sample covers both workloads, every sink count and every driving cell and arc.
+
+The generator prints the committed set as it writes it. The tables below are that print, from the run of `tclsh study/generate.tcl` on this machine that wrote the 171 committed cases. `generate-committed` writes them again and compares them byte for byte in every test run.
 
 | workload | sinks | cases | total load / `max_capacitance` | largest path resistance / driver's resistance |
 |---|---:|---:|---|---|
-| `met1` | 3 | 7 | 0.064 to 0.476 | 0.001 to 0.012 |
-| `met1` | 4 | 4 | 0.059 to 0.131 | 0.009 to 0.383 |
-| `met1` | 5 | 5 | 0.022 to 0.668 | 0.007 to 0.532 |
+| `met1` | 3 | 19 | 0.049 to 1.000 | 0.000 to 0.189 |
+| `met1` | 4 | 7 | 0.035 to 0.317 | 0.003 to 0.505 |
+| `met1` | 5 | 9 | 0.022 to 0.762 | 0.007 to 4.360 |
 | `met1` | 6 | 3 | 0.117 to 0.698 | 0.070 to 0.264 |
-| `met1` | 7 | 4 | 0.050 to 0.872 | 0.006 to 0.206 |
+| `met1` | 7 | 5 | 0.050 to 0.872 | 0.006 to 0.206 |
 | `met1` | 8 | 3 | 0.055 to 0.857 | 0.013 to 0.169 |
 | `met1` | 9 | 3 | 0.269 to 0.633 | 0.002 to 0.011 |
-| `met1` | 10 | 4 | 0.232 to 0.856 | 0.002 to 0.168 |
+| `met1` | 10 | 5 | 0.232 to 0.856 | 0.002 to 0.168 |
 | `met1` | 11 | 3 | 0.119 to 0.538 | 0.002 to 0.188 |
-| `met1` | 12 | 4 | 0.376 to 0.662 | 0.011 to 0.095 |
+| `met1` | 12 | 5 | 0.376 to 0.662 | 0.011 to 0.095 |
 | `met1` | 13 | 3 | 0.329 to 0.894 | 0.009 to 2.203 |
 | `met1` | 14 | 3 | 0.424 to 0.984 | 0.001 to 0.437 |
 | `met1` | 15 | 3 | 0.137 to 0.574 | 0.012 to 1.581 |
@@ -229,29 +297,40 @@ The generator prints the committed set as it writes it. The tables below are tha
 | `met1` | 17 | 3 | 0.531 to 0.700 | 0.005 to 1.285 |
 | `met1` | 18 | 3 | 0.146 to 0.670 | 0.006 to 0.168 |
 | `met1` | 19 | 3 | 0.106 to 0.793 | 0.015 to 1.535 |
-| `met1` | 20 | 4 | 0.373 to 0.956 | 0.005 to 0.656 |
+| `met1` | 20 | 5 | 0.373 to 0.956 | 0.005 to 0.656 |
 | `met1` | 21 | 3 | 0.358 to 0.622 | 0.001 to 0.688 |
 | `met1` | 22 | 3 | 0.295 to 0.844 | 0.002 to 0.026 |
-| `met1` | 23 | 4 | 0.210 to 0.973 | 0.005 to 1.240 |
-| `thesis018` | 3 | 11 | 0.015 to 0.761 | 0.000 to 0.551 |
-| `thesis018` | 5 | 8 | 0.046 to 0.719 | 0.000 to 0.073 |
-| `thesis018` | 7 | 7 | 0.060 to 0.946 | 0.000 to 0.043 |
-| `thesis018` | 10 | 7 | 0.175 to 0.980 | 0.000 to 0.272 |
-| `thesis018` | 12 | 7 | 0.238 to 0.994 | 0.000 to 0.136 |
+| `met1` | 23 | 5 | 0.210 to 0.973 | 0.005 to 1.332 |
+| `thesis018` | 3 | 16 | 0.015 to 0.761 | 0.000 to 0.551 |
+| `thesis018` | 5 | 10 | 0.046 to 0.719 | 0.000 to 0.073 |
+| `thesis018` | 7 | 8 | 0.060 to 0.946 | 0.000 to 0.043 |
+| `thesis018` | 10 | 8 | 0.175 to 0.980 | 0.000 to 0.272 |
+| `thesis018` | 12 | 8 | 0.238 to 0.994 | 0.000 to 0.136 |
 | `thesis018` | 15 | 6 | 0.067 to 0.999 | 0.000 to 0.011 |
-| `thesis018` | 20 | 7 | 0.473 to 0.936 | 0.001 to 0.154 |
-| `thesis018` | 23 | 7 | 0.249 to 0.955 | 0.001 to 0.090 |
+| `thesis018` | 20 | 8 | 0.473 to 0.936 | 0.001 to 0.154 |
+| `thesis018` | 23 | 8 | 0.249 to 0.955 | 0.001 to 0.094 |
 
 | driver | cases | total load / `max_capacitance` | largest path resistance / driver's resistance |
 |---|---:|---|---|
-| `sky130_fd_sc_hd__a21oi_1` | 16 | 0.088 to 0.994 | 0.000 to 0.013 |
-| `sky130_fd_sc_hd__inv_1` | 18 | 0.064 to 0.973 | 0.000 to 0.036 |
-| `sky130_fd_sc_hd__inv_2` | 26 | 0.060 to 0.872 | 0.000 to 0.264 |
-| `sky130_fd_sc_hd__inv_4` | 19 | 0.016 to 0.881 | 0.001 to 0.477 |
-| `sky130_fd_sc_hd__inv_8` | 32 | 0.015 to 0.980 | 0.004 to 2.203 |
-| `sky130_fd_sc_hd__nand2_1` | 24 | 0.071 to 0.999 | 0.000 to 0.035 |
+| `sky130_fd_sc_hd__a21oi_1` | 22 | 0.085 to 1.000 | 0.000 to 0.047 |
+| `sky130_fd_sc_hd__inv_1` | 24 | 0.045 to 0.973 | 0.000 to 0.112 |
+| `sky130_fd_sc_hd__inv_2` | 32 | 0.041 to 0.968 | 0.000 to 0.264 |
+| `sky130_fd_sc_hd__inv_4` | 25 | 0.016 to 0.881 | 0.001 to 0.505 |
+| `sky130_fd_sc_hd__inv_8` | 38 | 0.015 to 0.980 | 0.004 to 4.360 |
+| `sky130_fd_sc_hd__nand2_1` | 30 | 0.049 to 0.999 | 0.000 to 0.189 |
 
-Every driver has nets below a tenth of its `max_capacitance` and above half of it. The `met1` nets of `inv_8` with 13, 15, 17, 19 and 23 sinks have a path resistance above the driver's, up to 2.2 times it. The `thesis018` wires are wide and of low resistance, so their paths stay below 0.6 of the driver's.
+The last table of the print gives each driver's largest path resistance over its falling `Rd` at each case's input slew.
+
+| driver | cases | shielded cases | largest path resistance / falling `Rd`, every case | the same, shielded cases |
+|---|---:|---:|---|---|
+| `sky130_fd_sc_hd__a21oi_1` | 22 | 2 | 0.000 to 0.300 | 0.147 to 0.300 |
+| `sky130_fd_sc_hd__inv_1` | 24 | 2 | 0.000 to 0.300 | 0.300 to 0.300 |
+| `sky130_fd_sc_hd__inv_2` | 32 | 2 | 0.001 to 0.711 | 0.373 to 0.389 |
+| `sky130_fd_sc_hd__inv_4` | 25 | 2 | 0.002 to 1.458 | 0.300 to 1.458 |
+| `sky130_fd_sc_hd__inv_8` | 38 | 2 | 0.011 to 12.539 | 6.513 to 12.539 |
+| `sky130_fd_sc_hd__nand2_1` | 30 | 2 | 0.000 to 0.300 | 0.300 to 0.300 |
+
+Every driver has nets below a tenth of its `max_capacitance` and above half of it in each workload, and a shielded `met1` net at a fast and a slow input. The drawn path of each shielded net holds 0.3 of the falling `Rd`, except in `met1/s03_1367221_shielded_fast`, where the AOI21's `max_capacitance` held it to 0.147. The shielded nets of the stronger inverters give the load above their path to their other branches, so a longer path can appear there, up to 12.5 times the falling `Rd` of `inv_8`. The `met1` nets of `inv_8` with 13, 15, 17, 19 and 23 sinks, and its two shielded nets, have a path resistance above the driver's resistance in `case.tcl`, up to 4.4 times it. The `thesis018` wires are wide and of low resistance, so their paths stay below 0.6 of the driver's resistance.
 
 
 ## Reference runs
@@ -273,8 +352,9 @@ A fragment is one case's run of one kind at one output edge. Each is a subcircui
 |---|---|---|
 | stage | the driving cell's input with the characteriser's ramp, whose full swing lasts the 20-80 slew of `net.sdc` divided by 0.6, from 20 ps | the delay of the driver pin and of every sink from the input's 50% crossing, and their 10-90 and 20-80 slews |
 | step | the driver pin with a PWL edge of 1 fs, without the cell | the delay of every sink from the step's 50% crossing, and its slews |
+| ideal | the driver pin through `Rd` from an `EXP` source of unit swing and time constant `tr`, without the cell | the delay of the driver pin and of every sink from the source's 50% crossing, and their slews |
 
-In both kinds the tree is the case's `net.sp`, and each receiving pin is a capacitor of its Liberty capacitance for the edge, as `case.tcl` gives it. The step runs use a PWL edge because a zero-time `PULSE` rises over the analysis step, and a short stub then sits at its Elmore delay. An arc with several sensitising side states, such as the AOI21's `B1`, runs once at each. Every node then keeps the largest value of each quantity over the states, the rule by which the Liberty's tables hold the slowest state.
+In every kind the tree is the case's `net.sp`, and each receiving pin is a capacitor of its Liberty capacitance for the edge, as `case.tcl` gives it. The step runs use a PWL edge because a zero-time `PULSE` rises over the analysis step, and a short stub then sits at its Elmore delay. The ideal source is the driver as the exponential delay metric sees it, with nothing drawn anew. `Rd` is the slope of the edge's 20-80 transition table against load, in the row of the table's slew nearest the case's input slew in log scale and between its first and last load, divided by `ln 4`, and `tr` is the case's input slew divided by `ln 4`, the exponential with the same 20-80 time. `::jetra::liberty::resistance` gives `Rd` from the committed Liberty sample, for the generator and the runner alike. The network is linear, so an ideal run rises at either edge, and the edge decides only `Rd` and the receivers' capacitances. Its levels are fixed shares of the swing. An arc with several sensitising side states, such as the AOI21's `B1`, runs once at each. Every node then keeps the largest value of each quantity over the states, the rule by which the Liberty's tables hold the slowest state.
 
 ### Decks
 
@@ -284,6 +364,7 @@ The fragments of one kind and analysis are shared out by count among the workers
 |---|---|---|---|---|
 | stage | `met1`, `thesis018` | 10 ns | 0.25 ps | `method=gear reltol=1e-4` |
 | step | `met1`, `thesis018` | 10 ns | 1 ps | `method=gear reltol=1e-6` |
+| ideal | `met1`, `thesis018` | 10 ns | 0.25 ps | `method=gear reltol=1e-6` |
 
 A deck whose transient aborts is split in halves at once, and the halves run again at the first setting until the aborting fragment is named. That fragment alone runs at the second setting, whose maximum step is four times smaller. A fragment that aborts at both settings stops the run with its name. A failed measure, a missing or repeated result, a value that is not a number and an error line in the log also stop the run with the fragment named. No fragment is dropped or given a value.
 
@@ -298,10 +379,12 @@ Each case's results are a Tcl dict in `build/study/reference/WORKLOAD/NAME.tcl`,
 | `stage` | each node's slowest values over the side states |
 | `states` | each side state's own values |
 | `step` | each sink's values from the step runs |
+| `ideal` | the driver pin's and each sink's values from the ideal-source runs |
+| `sources` | the `Rd` and `tr` of the ideal-source run, as its deck wrote them |
 
 Elmore's delay is an upper bound on the 50% delay of an RC tree from a step. `reference-elmore-bound` therefore holds the Elmore delay of every sink of the CI sample, from the package's moments of the same tree read through its SPEF, at or above the step run's delay, allowing one unit of the sixth printed digit. A sink above it would be a fault in one of the two, and would stay on the list of misses until it is found.
 
-Two tests compare the runs with a second source. `reference-rc-segment` holds three single RC segments, of 50 fs, 50 ps and 1 ns, to `RC ln 2`, `RC ln 9` and `RC ln 4` within 0.5%. `reference-lumped-load` drives one capacitor at the `inv_1` driver pin, at a point that every table of its arc holds, and holds the driver-pin delay and transition of each edge to the table entry within 1% or 0.5 ps.
+Three tests compare the runs with a second source. `reference-ideal-segment` drives one segment of 2 kΩ into a receiver of 40 fF rising and 25 fF falling, with no capacitor at the driver pin, from the ideal source of each edge, and holds the delays and slews of the pin and the sink to the response worked from the circuit within 0.5%. Its worst difference was 0.0004%. `reference-rc-segment` holds three single RC segments, of 50 fs, 50 ps and 1 ns, to `RC ln 2`, `RC ln 9` and `RC ln 4` within 0.5%. `reference-lumped-load` drives one capacitor at the `inv_1` driver pin, at a point that every table of its arc holds, and holds the driver-pin delay and transition of each edge to the table entry within 1% or 0.5 ps.
 
 ### Measured times
 
@@ -317,6 +400,40 @@ The times below were measured on this machine on 2026-12-20, each from an empty 
 Run again alone on the same core, the one-worker stage deck took 207.4 s of user CPU time, and the same deck without its fragments, which only loads the models, took 6.9 s. A stage tree therefore costs about 2.4 s of CPU time with the models loaded once. The step deck of 76 trees took 6.9 s. A tree's cost grows with its deck, since every tree of a shared transient takes every other tree's time points. A deck of 27 trees from the eight-worker `make study` took 1.0 s a tree in the same way.
 
 The whole `.ci/run` of that clean clone of `bc7c8d2` on two cores took 1,201 s and ended in `SIGNOFF PASS`, with 340 tests passed and none failed. Its characterisation took 769.7 s.
+
+## Ideal-source study
+
+The ideal-source study measures the exponential delay metric's own share of the error, as the thesis measured it, apart from the driver model. `study/ideal.tcl` drives each case's tree from the same source as its ideal-source reference run, `1 - exp(-t/tr)` behind `Rd` at the driver pin, in EDM with the π model and with the two-segment model at the pin, and compares every driver pin and sink with ngspice. Elmore's delay and EDM from a step at the pin are compared with the step runs. A case whose reference run used another source than the committed Liberty now gives is an error that asks for the reference runs again. The study does not gate. Its share of the stage's 5% is judged by the stage's classes of a later release.
+
+| command | cases | report |
+|---|---|---|
+| `make study` | every committed case | `doc/ideal_source.md`, committed |
+| `make test` | the CI sample | `build/study/ideal_ci.md` |
+
+`doc/ideal_source.md` was written by `make study` on the working tree committed with the study, on this machine. Its report gives each workload's errors by node depth and class beside the thesis's Tables 2.2 to 2.4. The table below is its summary over every depth. Each cell is the median magnitude and the worst signed value of the relative error in percent, and a node counts once at each edge. The driver pin is the class `pin`, and the near sink of a net is the one with the smallest path resistance from the driver pin.
+
+| workload | class | nodes | EDM π, 50% | EDM two-segment, 50% | EDM π, 10-90 | Elmore from a step, 50% | EDM from a step, 50% |
+|---|---|---:|---|---|---|---|---|
+| `met1` | pin | 198 | 0.001 / -12.317 | 0.001 / -6.339 | 0.000 / +1.947 | | |
+| `met1` | near | 198 | 0.001 / -6.169 | 0.001 / +7.109 | 0.000 / +3.762 | 65.481 / +657.182 | 1.141 / +30.798 |
+| `met1` | far | 1916 | 0.001 / +7.031 | 0.001 / +8.753 | 0.000 / +3.660 | 43.117 / +677.035 | 0.751 / +40.637 |
+| `thesis018` | pin | 144 | 0.000 / -0.250 | 0.000 / +0.201 | 0.000 / +0.437 | | |
+| `thesis018` | near | 144 | 0.000 / -0.303 | 0.000 / -0.225 | 0.000 / +0.481 | 84.050 / +844.370 | 1.463 / +45.075 |
+| `thesis018` | far | 1384 | 0.000 / -0.262 | 0.000 / +0.166 | 0.000 / +0.327 | 41.641 / +676.097 | 0.882 / +28.499 |
+
+Most nodes agree with ngspice to a few thousandths of a percent, since most of the committed nets are light against their driver's `Rd`. The worst errors are on the heavy and shielded `met1` nets of `inv_8`, whose path resistance reaches 4 to 12 times its falling `Rd`. There the driver pin of `met1/s23_1018785_heavy_fast` is 12.3% early with the π model and 6.3% early with the two-segment model, the near-end error that the thesis reports, and the sinks of `met1/s13_741439` are up to 7.0% late. A probe of that net's falling edge, which is not committed, found the exact four-exponential response at the pin 7.9% early and its two-exponential fit 0.7% late, and each later fit on the path to `sink11` 3.7% late against its own exact response, so the error comes from the reduction of responses that two exponentials follow poorly. The thesis's own figures are of the same kind. Its Table 2.2 gives a mean error of 3.95% at the first element of its chains and 0.007% at the tenth, and its Table 2.4 a worst error of 0.047 to 2.09, as a fraction, always at the driver node. The two-segment model halves the driver pin's worst error on `met1` but moves the far sinks' worst from 7.0% to 8.8%.
+
+Elmore's delay stays above the step run's at every sink, as `reference-elmore-bound` requires, and it is 42% to 84% above it at the median. EDM from a step is within about 1.5% at the median. Its worst errors, up to 45%, are on stubs whose step delay is 14 to 21 fs, where the step run's 1 fs edge is no longer short. Of the 176 results beyond 5%, counting each sink once at each edge, 48 have a step delay above 1 ps, and the worst of those is the near sink of `met1/s17_836467`, 31% late at 11 ps.
+
+| figure | value |
+|---|---|
+| fits in the study, `met1` and `thesis018` | 13,080 and 9,456 |
+| fits that took the bisection fallback | 3,161 and 3,123 |
+| fits held at the 1.01 bound | 99 and 63 |
+| nets where the π model stood in for the two-segment model | 0 and 0 |
+| largest difference of the responses from ngspice, `response.test` | 1.6e-5% at a crossing, 2.3e-8 of the swing at a sampled time |
+| largest difference of the responses near and at a singular point from the Radau IIA integration | 5.9e-12 of the swing |
+| EDM's time a node, `make bench` | 4.3 to 5.4 ms |
 
 ## Results
 
@@ -415,8 +532,12 @@ CharLib spends about 120 times Jetra's CPU on each simulation, because every poi
 | `spef.test` | hand-written SPEF in NS and PS, PF and FF, OHM and KOHM, and unit multipliers of 2 and 10, against values written in the test, the coupling factor, a connection's attributes, every bad input of the reader with its file and line, a total just inside and just past 0.1%, and every net of the routed fixture against OpenSTA's `report_net` |
 | `tree.test` | parents before children and depths on a split, the same tree from the resistors in the other order, sink capacitances by edge, a missing or garbled sink capacitance, an input port as the driver and an output port as a sink |
 | `moments.test` | `y1` against the downstream capacitance, the π model against its moments with the zero-`Cnear` rule, and Elmore against the path sums, at every node of every tree of `tests/cases/` and of the fixture, parallel branches added in both orders, the three-node tree by hand, the two-segment model against its own four moments, a downstream that is one π model already, the committed zero-`Cnear` case, and refused π models |
-| `generate.test` | every committed case written again byte for byte and none without a seed, a case for every seed, the CI sample's coverage, each case's wire capacitance through Jetra's reader and through OpenSTA within 0.1% with OpenSTA reading it without an error or warning, the AOI21 drawn first for 23 sinks and drawn again, a stratum that no draw fits, the lightest load, a `met1` and a `thesis018` segment by hand, and a garbled seed list, an unknown workload and the kit `nokit` |
-| `reference.test` | the slowest side state of unequal values in both orders, alone and in each case's results, the fragments of the AOI21's `B1` arc, the ramp, the 1 fs step, each receiver's capacitance by edge, the measures under a header with unequal thresholds, every deck line among the lines that the keys hold, cache keys that change with each line of a fragment, each step setting, the deck header, the netlist, `.spiceinit`, the version and the executable, a second run of the CI sample that simulates nothing, one run alone against its batch within 0.01%, an abort once, an abort twice, a crash, missing and garbled results with a stand-in simulator, logs with an error, a foreign, repeated or extra result or a slew out of order, garbled cache entries, the Elmore bound on every sink of the CI sample, the two second sources, and garbled cases and case lists |
+| `response.test` | every node of every committed case from 0 to 1 with coefficients summing to 1, the response near and at each singular point against a Radau IIA integration within 1e-7 of the swing and moving in proportion to the distance, the limit's closeness from both sides, the two-segment case, the leaf, the `C1 = 0` limit and the driver pin with each model against ngspice within 0.5%, a case worked from the nodal equations, and garbled elements and inputs with a sum just past and just inside 1e-6 |
+| `reduce.test` | the closed-form error against Gauss-Legendre quadrature within 1e-6, two equal time constants and three within 1e-3 at the 1.01 bound, a saddle that Newton converges to and the fallback leaves, exact two-exponential fits in both orders, the growth rule just past and just inside 1e-9 and its rounding floor, the Newton and bisection counts just reached, and garbled waveforms |
+| `crossing.test` | one exponential at 50%, 10% and 90% against `tr ln 2`, `tr ln(10/9)` and `tr ln 10`, a level just below the final value and one just above it, a level never crossed, two exponentials in both orders and against a bisection, a waveform that dips first, the quadratic estimate worked for one waveform, and garbled waveforms with a sum just past and just inside 1e-6 |
+| `edm.test` | one segment from an ideal source against its response worked from the circuit, with the π model standing in for the two-segment model, a step at the pin, the committed zero-`Cnear` case, the fit's invariant at every node of every committed case, garbled sources and models, and the study's near sink, worst, median and stale reference runs |
+| `generate.test` | every committed case written again byte for byte and none without a seed, a case for every seed, the CI sample's coverage, each case's wire capacitance through Jetra's reader and through OpenSTA within 0.1% with OpenSTA reading it without an error or warning, the AOI21 drawn first for 23 sinks and drawn again, a stratum that no draw fits, the lightest load, every shielded case's path against its target, the shielded draw just at and just past `max_capacitance` and on `thesis018`, a `met1` and a `thesis018` segment by hand, and a garbled seed list, an unknown workload and the kit `nokit` |
+| `reference.test` | the slowest side state of unequal values in both orders, alone and in each case's results, the fragments of the AOI21's `B1` arc, the ramp, the 1 fs step, each receiver's capacitance by edge, the measures under a header with unequal thresholds, every deck line among the lines that the keys hold, cache keys that change with each line of a fragment, each step setting, the deck header, the netlist, `.spiceinit`, the version and the executable, a second run of the CI sample that simulates nothing, one run alone against its batch within 0.01%, an abort once, an abort twice, a crash, missing and garbled results with a stand-in simulator, logs with an error, a foreign, repeated or extra result or a slew out of order, garbled cache entries, the Elmore bound on every sink of the CI sample, the three second sources, the ideal source's `Rd`, `tr` and trigger, and garbled cases and case lists |
 | `peer.test` | the Liberty reader `jetra/liberty.tcl` on both libraries' forms, input capacitances by edge or plain, and missing, garbled, repeated and cut tables and units, the comparison's median and worst against a hand calculation, the worst of unequal values in both orders and signs, a missing or extra arc, a slew index taken as the Liberty's, a point just inside and just past the grid's tolerance, the report's list just past and just inside 5%, and garbled logs and times |
 
 ## Sign-off
