@@ -27,9 +27,9 @@ You set up and run everything with two commands from the project's root.
 | command | does |
 |---|---|
 | `make` | checks the tools and characterises the library and its side table into `build/lib/` |
-| `make test` | builds the library if needed, runs the CI sample's reference runs, then runs `tests/all.tcl`, which ends with `N passed, N failed` |
+| `make test` | builds the library if needed, runs the CI sample's reference runs and its ideal-source study, then runs `tests/all.tcl`, which ends with `N passed, N failed` |
 
-`make signoff` runs `signoff run signoff/jetra.toml` on the built library. `make cases` writes the committed test cases again, as described under [Test cases](#test-cases). `make study` runs every committed case in ngspice, as described under [Reference runs](#reference-runs). `make bench` times the calculator's numerical core on the routed fixture, as described under [The calculator's numerical core](#the-calculators-numerical-core). `make peer` characterises the cells with CharLib as well and compares the two libraries, as described under [Peer characterisation](#peer-characterisation). `make map` maps the comparator again onto the committed Liberty, as described under [Mapping a design](#mapping-a-design). `make JOBS=N` sets the number of ngspice processes that run at once. It defaults to the number of cores. The Makefile sets `PDK_ROOT` to `/opt/pdk` where you have not set it.
+`make signoff` runs `signoff run signoff/jetra.toml` on the built library. `make cases` writes the committed test cases again, as described under [Test cases](#test-cases). `make study` runs every committed case in ngspice, as described under [Reference runs](#reference-runs), and writes the [ideal-source study](#ideal-source-study)'s report. `make bench` times the calculator's numerical core and its EDM pass on the routed fixture, as described under [The calculator's numerical core](#the-calculators-numerical-core). `make peer` characterises the cells with CharLib as well and compares the two libraries, as described under [Peer characterisation](#peer-characterisation). `make map` maps the comparator again onto the committed Liberty, as described under [Mapping a design](#mapping-a-design). `make JOBS=N` sets the number of ngspice processes that run at once. It defaults to the number of cores. The Makefile sets `PDK_ROOT` to `/opt/pdk` where you have not set it.
 
 A second `make` on an unchanged tree simulates nothing. Every point's measurements are kept under `build/cache/char/`, so the characteriser finds each of them again, and `make` itself sees the library as up to date.
 
@@ -388,7 +388,7 @@ Three tests compare the runs with a second source. `reference-ideal-segment` dri
 
 ### Measured times
 
-The times below were measured on this machine on 2026-12-20, each from an empty study cache, while a `make peer` run at the lowest priority shared the machine.
+The times below were measured on this machine on 2026-12-20, each from an empty study cache. A `make peer` run at the lowest priority shared the machine during the first four, and no other run during the last two.
 
 | run | fragments | time |
 |---|---|---|
@@ -396,10 +396,12 @@ The times below were measured on this machine on 2026-12-20, each from an empty 
 | the CI sample on a clean clone of `121a600` with one worker on one core | one stage deck of 84 trees and one step deck of 76 | 222.3 s |
 | `make study` on a clean clone of `bc7c8d2` with eight workers, after the CI sample | 412 simulated and 160 from the cache, in eight decks of each kind | 73.6 s |
 | `make study` again on the same clone | none simulated and 572 from the cache | 0.7 s |
+| the CI sample of 74 cases inside `.ci/run` on a clean clone of `d85025e`, with eight workers | 160 stage, 148 step and 148 ideal-source runs in 24 decks | 34.2 s |
+| the same inside `.ci/run` on another clean clone of `d85025e`, on two cores (`taskset -c 0,1`) | the same runs in six decks | 200.1 s |
 
 Run again alone on the same core, the one-worker stage deck took 207.4 s of user CPU time, and the same deck without its fragments, which only loads the models, took 6.9 s. A stage tree therefore costs about 2.4 s of CPU time with the models loaded once. The step deck of 76 trees took 6.9 s. A tree's cost grows with its deck, since every tree of a shared transient takes every other tree's time points. A deck of 27 trees from the eight-worker `make study` took 1.0 s a tree in the same way.
 
-The whole `.ci/run` of that clean clone of `bc7c8d2` on two cores took 1,201 s and ended in `SIGNOFF PASS`, with 340 tests passed and none failed. Its characterisation took 769.7 s.
+The whole `.ci/run` of that clean clone of `bc7c8d2` on two cores took 1,201 s and ended in `SIGNOFF PASS`, with 340 tests passed and none failed. Its characterisation took 769.7 s. The `.ci/run` of `d85025e` on two cores took 1,712 s and ended in `SIGNOFF PASS`, with 458 tests passed and none failed. Its characterisation took 942.4 s, and its ideal-source study of the CI sample 31.5 s. On eight cores the same commit took 1,173 s.
 
 ## Ideal-source study
 
@@ -574,11 +576,12 @@ The other three are in the calculator's numerical core. Each runs only the test 
 | `char/` | the characteriser, its deck templates, and the Liberty and Verilog writers |
 | `lib/` | the committed Liberty sample, its 10-90 side table and the Verilog models in `verilog/` |
 | `designs/` | the comparator's RTL, its Yosys script and mapped netlist, and `mapping.tcl` with the checks of a mapped netlist |
-| `jetra/` | the calculator's package: `spef.tcl`, `tree.tcl`, `moments.tcl`, the Liberty reader `liberty.tcl` and `pkgIndex.tcl` |
-| `study/` | the case generator `generate.tcl` with its seed list `seeds.txt`, the CI sample `ci_cases.txt`, the reference runner `reference.tcl` with its deck templates in `templates/`, and `bench.tcl`, the benchmark of the numerical core |
+| `jetra/` | the calculator's package: `spef.tcl`, `tree.tcl`, `moments.tcl`, the Liberty reader `liberty.tcl`, the exponential delay metric's `response.tcl`, `reduce.tcl`, `crossing.tcl` and `edm.tcl`, and `pkgIndex.tcl` |
+| `study/` | the case generator `generate.tcl` with its seed list `seeds.txt`, the CI sample `ci_cases.txt`, the reference runner `reference.tcl` with its deck templates in `templates/`, the ideal-source study `ideal.tcl`, and `bench.tcl`, the benchmark of the numerical core |
 | `peer/` | the CharLib launcher, the comparison, the measured causes of differences and the CPU timer |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `tests/` | the tests, the stand-in simulators of the characteriser and the reference runner, `cases/` with the test capacitor, the hand-written SPEF cases, the RC segments of the reference runner and the generated cases in `thesis018/` and `met1/`, `fixtures/` with the routed comparator, and `faults/` with the planted faults |
+| `tests/` | the tests, the stand-in simulators of the characteriser and the reference runner, `cases/` with the test capacitor, the hand-written SPEF cases, the RC segments of the reference runner's second sources and the generated cases in `thesis018/` and `met1/`, `fixtures/` with the routed comparator, and `faults/` with the planted faults |
 | `doc/design_review.rst` | each finding of the design review with the test or run that covers it |
 | `doc/peer.md` | a copy of `build/peer/peer.md`, the report of the last full peer run, written by `make peer` |
+| `doc/ideal_source.md` | the ideal-source study's report on every committed case, written by `make study` |
 | `.ci/run` | the CI script |
