@@ -62,16 +62,14 @@ proc ::jetra::crossing::estimate {pairs level} {
         return [expr {$area - $c / $b}]
     }
 
-    # Take the smaller root by the stable form
+    # Take the root nearer the area point by the stable form
     set q [expr {-($b + ($b >= 0.0 ? 1.0 : -1.0) * sqrt($discriminant)) / 2.0}]
-    set roots {}
-    if {$q != 0.0} {
-        lappend roots [expr {$c / $q}] [expr {$q / $a}]
-    } else {
-        lappend roots 0.0
+    if {$q == 0.0} {
+        return $area
     }
-    set nearest [lindex [lsort -real -command {apply {{x y} {expr {abs($x) < abs($y) ? -1 : (abs($x) > abs($y) ? 1 : 0)}}}} $roots] 0]
-    return [expr {$area + $nearest}]
+    set first [expr {$c / $q}]
+    set second [expr {$q / $a}]
+    return [expr {$area + (abs($first) <= abs($second) ? $first : $second)}]
 }
 
 # Give the pieces of time on which the waveform is monotonic, as {begin

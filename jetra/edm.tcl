@@ -16,8 +16,6 @@ proc ::jetra::edm::pin {input rd moments model where} {
             return [dict create waveform [::jetra::response::tap $input $rd $fitted $where] model two_segment reason ""]
         }
         set reason [dict get $fitted failed]
-    } elseif {$model ne "pi"} {
-        error "$where: the driver-pin model '$model' is neither pi nor two_segment"
     }
     return [dict create waveform [branch $input $rd $moments $where] model pi reason $reason]
 }
@@ -70,13 +68,13 @@ proc ::jetra::edm::pass {tree moments rd tr model} {
 
     # Driver pin
     set where "$name, node $root"
+    if {$model ni {pi two_segment}} {
+        error "$where: the driver-pin model '$model' is neither pi nor two_segment"
+    }
     set used $model
     set reason ""
     if {$rd == 0.0} {
         set fit [dict create waveform $input method source bound 0]
-        if {$model ni {pi two_segment}} {
-            error "$where: the driver-pin model '$model' is neither pi nor two_segment"
-        }
     } else {
         set response [pin $input $rd [dict get $moments $root] $model $where]
         set used [dict get $response model]

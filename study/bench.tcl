@@ -8,6 +8,15 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path $root
 package require jetra
 
+# Give a net's tree with each sink at 1.5 fF
+proc loaded {name net} {
+    set pins [dict create]
+    foreach sink [dict get $net sinks] {
+        dict set pins $sink {rise 1.5e-15 fall 1.5e-15}
+    }
+    return [::jetra::tree::build $name $net $pins rise]
+}
+
 proc bench {path repeats} {
     set started [clock microseconds]
     set spef [::jetra::spef::read $path]
@@ -18,13 +27,11 @@ proc bench {path repeats} {
     set fitted 0
     set started [clock microseconds]
     for {set pass 0} {$pass < $repeats} {incr pass} {
+        set computed {}
         dict for {name net} [dict get $spef nets] {
-            set pins [dict create]
-            foreach sink [dict get $net sinks] {
-                dict set pins $sink {rise 1.5e-15 fall 1.5e-15}
-            }
-            set tree [::jetra::tree::build $name $net $pins rise]
+            set tree [loaded $name $net]
             set result [::jetra::moments::compute $tree]
+            lappend computed $tree $result
             set model [::jetra::moments::two_segment [dict get $result [dict get $tree root] moments]]
             incr nodes [dict size $result]
             if {![dict exists $model failed]} {
@@ -36,17 +43,12 @@ proc bench {path repeats} {
     puts "bench: $repeats passes, $nodes nodes, $fitted two-segment fits, in [format %.3f $seconds] s"
     puts "bench: [format %.0f [expr {$nodes / $seconds}]] nodes per second for trees, moments, pi models, Elmore delays and two-segment models"
 
-    # Time the EDM pass from a source of 20 ps behind 3 kohm, once a net and model
+    # Time the EDM pass from a source of 20 ps behind 3 kohm, once a net and
+    # model, on the last pass's trees and moments
     foreach model {pi two_segment} {
         set nodes 0
         set elapsed 0
-        dict for {name net} [dict get $spef nets] {
-            set pins [dict create]
-            foreach sink [dict get $net sinks] {
-                dict set pins $sink {rise 1.5e-15 fall 1.5e-15}
-            }
-            set tree [::jetra::tree::build $name $net $pins rise]
-            set result [::jetra::moments::compute $tree]
+        foreach {tree result} $computed {
             set started [clock microseconds]
             ::jetra::edm::pass $tree $result 3000.0 20e-12 $model
             incr elapsed [expr {[clock microseconds] - $started}]

@@ -212,9 +212,30 @@ proc ::study::ideal::select {records workload band class} {
 ################################################################
 # Report
 
+# Give a table's rows of each workload, depth band and class, with the
+# cells of the given metrics
+proc ::study::ideal::rows {records workloads classes metrics} {
+    variable bands
+    set lines {}
+    foreach workload $workloads {
+        foreach band $bands {
+            foreach class $classes {
+                set chosen [select $records $workload $band $class]
+                if {$chosen eq {}} {
+                    continue
+                }
+                lassign $band low high
+                set depth [expr {$low == $high ? $low : "$low-$high"}]
+                set cells [lmap metric $metrics {cell $chosen $metric}]
+                lappend lines "| $workload | $depth | $class | [llength $chosen] | [join $cells { | }] |"
+            }
+        }
+    }
+    return $lines
+}
+
 # Give the report's lines
 proc ::study::ideal::report {records totals run} {
-    variable bands
     set lines [list "# Ideal-source study" ""]
     lappend lines "This report is written by \`study/ideal.tcl\`. [dict get $run text]" ""
     lappend lines "Each committed case is driven at its driver pin by an exponential source behind a resistor, for each output edge, in the exponential delay metric (EDM) and in ngspice. Rd is the slope of the edge's 20-80 transition table against load at the table's slew nearest the case's input slew, over ln 4, and tr is the case's input slew over ln 4. The sinks are loaded by their pin capacitances for the edge. A cell gives the median magnitude and the worst signed value of the relative error against ngspice, in percent. Elmore and EDM from a step at the driver pin are compared with the step runs." ""
@@ -243,37 +264,11 @@ proc ::study::ideal::report {records totals run} {
     # Ideal source
     lappend lines "## Ideal source" "" "The driver pin is depth 0. The near sink of a net has the smallest path resistance from the driver pin, and the others are far." ""
     lappend lines "| workload | depth | class | nodes | EDM pi, 50% | EDM two-segment, 50% | quadratic estimate, 50% | EDM pi, 10-90 | EDM two-segment, 10-90 |" "|---|---|---|---|---|---|---|---|---|"
-    dict for {workload total} $totals {
-        foreach band $bands {
-            foreach class {pin near far} {
-                set chosen [select $records $workload $band $class]
-                if {$chosen eq {}} {
-                    continue
-                }
-                lassign $band low high
-                set depth [expr {$low == $high ? $low : "$low-$high"}]
-                lappend lines "| $workload | $depth | $class | [llength $chosen] | [cell $chosen edm_pi] | [cell $chosen edm_two_segment] | [cell $chosen estimate] | [cell $chosen slew_pi] | [cell $chosen slew_two_segment] |"
-            }
-        }
-    }
-    lappend lines ""
+    lappend lines {*}[rows $records [dict keys $totals] {pin near far} {edm_pi edm_two_segment estimate slew_pi slew_two_segment}] ""
 
     # Step input
     lappend lines "## Step at the driver pin" "" "| workload | depth | class | sinks | Elmore, 50% | EDM, 50% |" "|---|---|---|---|---|---|"
-    dict for {workload total} $totals {
-        foreach band $bands {
-            foreach class {near far} {
-                set chosen [select $records $workload $band $class]
-                if {$chosen eq {}} {
-                    continue
-                }
-                lassign $band low high
-                set depth [expr {$low == $high ? $low : "$low-$high"}]
-                lappend lines "| $workload | $depth | $class | [llength $chosen] | [cell $chosen elmore] | [cell $chosen edm_step] |"
-            }
-        }
-    }
-    lappend lines ""
+    lappend lines {*}[rows $records [dict keys $totals] {near far} {elmore edm_step}] ""
 
     # Thesis figures
     lappend lines "## The thesis's figures" ""

@@ -1,6 +1,7 @@
 # The EDM pass and the ideal-source study
 
 source [file join $::root study ideal.tcl]
+source [file join $::root tests segment.tcl]
 
 namespace eval ::test::edm {
     namespace import ::tcltest::test
@@ -21,33 +22,6 @@ namespace eval ::test::edm {
             dict set pins $pin [dict create rise $load fall $load]
         }
         return [::jetra::tree::build wire $net $pins rise]
-    }
-
-    # Give the time at which a function of time first reaches a level, by
-    # bisection between 0 and 20 ns
-    proc bisect {function level} {
-        set low 0.0
-        set high 20e-9
-        for {set k 0} {$k < 200} {incr k} {
-            set middle [expr {($low + $high) / 2.0}]
-            if {[{*}$function $middle] < $level} {
-                set low $middle
-            } else {
-                set high $middle
-            }
-        }
-        return $low
-    }
-
-    # Give the voltages of an exponential source 1 - exp(-t/tr) behind rd
-    # into r and then c: at the capacitor, tau = (rd + r) c, and at the tap
-    # between rd and r
-    proc at_capacitor {tr tau t} {
-        return [expr {1.0 - ($tr * exp(-$t / $tr) - $tau * exp(-$t / $tau)) / ($tr - $tau)}]
-    }
-    proc at_tap {tr tau rd r t} {
-        set source [expr {1.0 - exp(-$t / $tr)}]
-        return [expr {($r * $source + $rd * [at_capacitor $tr $tau $t]) / ($rd + $r)}]
     }
 
     variable segment {*SPEF "ieee 1481-1999"
@@ -88,14 +62,11 @@ namespace eval ::test::edm {
         set rd 3000.0
         set tr 50e-12
         set tau [expr {($rd + 2000.0) * 40e-15}]
-        set origin [expr {$tr * log(2.0)}]
         set found {}
         foreach model {pi two_segment} {
             set pass [::jetra::edm::pass $tree $moments $rd $tr $model]
-            foreach node {driver:Y load:A} function [list [list at_tap $tr $tau $rd 2000.0] [list at_capacitor $tr $tau]] {
-                set expected [dict create delay [expr {[bisect $function 0.5] - $origin}] \
-                    slew_10_90 [expr {[bisect $function 0.9] - [bisect $function 0.1]}] \
-                    slew_20_80 [expr {[bisect $function 0.8] - [bisect $function 0.2]}]]
+            foreach node {driver:Y load:A} place {tap capacitor} {
+                set expected [::test::segment::expected $tr $tau $rd 2000.0 $place]
                 foreach quantity {delay slew_10_90 slew_20_80} {
                     set error [expr {[dict get $pass nodes $node $quantity] / [dict get $expected $quantity] - 1}]
                     lappend found [expr {abs($error) <= 1e-6 ? "ok" : "$model $node $quantity [format %+.3g $error]"}]

@@ -1,6 +1,7 @@
 # ngspice reference runs of the cases
 
 source [file join $::root study reference.tcl]
+source [file join $::root tests segment.tcl]
 
 namespace eval ::test::reference {
     namespace import ::tcltest::test
@@ -574,33 +575,6 @@ the cache entry KEY of met1/s03_907919_light_fast stage rise: no result for sink
         lsort -unique $found
     } -result ok
 
-    # Give the time at which a function of time first reaches a level, by
-    # bisection between 0 and 20 ns
-    proc bisect {function level} {
-        set low 0.0
-        set high 20e-9
-        for {set k 0} {$k < 200} {incr k} {
-            set middle [expr {($low + $high) / 2.0}]
-            if {[{*}$function $middle] < $level} {
-                set low $middle
-            } else {
-                set high $middle
-            }
-        }
-        return $low
-    }
-
-    # Give the voltages of an exponential source 1 - exp(-t/tr) behind rd
-    # into r and then c: at the capacitor, tau = (rd + r) c, and at the tap
-    # between rd and r
-    proc at_capacitor {tr tau t} {
-        return [expr {1.0 - ($tr * exp(-$t / $tr) - $tau * exp(-$t / $tau)) / ($tr - $tau)}]
-    }
-    proc at_tap {tr tau rd r t} {
-        set source [expr {1.0 - exp(-$t / $tr)}]
-        return [expr {($r * $source + $rd * [at_capacitor $tr $tau $t]) / ($rd + $r)}]
-    }
-
     test reference-ideal-segment {an ideal-source run of one RC segment gives the worked delays and slews at the driver pin and the sink within 0.5%, at each edge's Rd and receiver capacitance} -body {
         set context [context ideal-segment]
         set case [::study::reference::case $cases reference/ideal_segment [dict get $context seconds]]
@@ -613,11 +587,8 @@ the cache entry KEY of met1/s03_907919_light_fast stage rise: no result for sink
             set rd [dict get $fragment source rd]
             set tr [dict get $fragment source tr]
             set tau [expr {($rd + 2000.0) * [dict get [lindex [dict get $case receivers] 0] $edge]}]
-            set origin [expr {$tr * log(2.0)}]
-            foreach node {driver_Y sink1_A} function [list [list at_tap $tr $tau $rd 2000.0] [list at_capacitor $tr $tau]] {
-                set expected [dict create delay [expr {[bisect $function 0.5] - $origin}] \
-                    slew_10_90 [expr {[bisect $function 0.9] - [bisect $function 0.1]}] \
-                    slew_20_80 [expr {[bisect $function 0.8] - [bisect $function 0.2]}]]
+            foreach node {driver_Y sink1_A} place {tap capacitor} {
+                set expected [::test::segment::expected $tr $tau $rd 2000.0 $place]
                 foreach quantity {delay slew_10_90 slew_20_80} {
                     set error [expr {[dict get $values $node $quantity] / [dict get $expected $quantity] - 1}]
                     puts "    Rd [format %.0f $rd] ohm, tr [format %.4g $tr] s, $edge $node $quantity: [format %+.4f%% [expr {$error * 100}]]"
