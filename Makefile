@@ -34,11 +34,13 @@ test: lib
 	tclsh study/ideal.tcl -list study/ci_cases.txt -out build/study/ideal_ci.md
 	tclsh tests/all.tcl
 
-# Run the ngspice reference runs of every committed case and write the
-# ideal-source study's report
+# Run the ngspice reference runs of every committed case and of the fit
+# set, and write the ideal-source study's and the playback's reports
 study: build/setup
 	tclsh study/reference.tcl -jobs $(JOBS)
+	tclsh study/reference.tcl -jobs $(JOBS) -cases tests/cases/fit -out build/study/fit
 	tclsh study/ideal.tcl -out doc/ideal_source.md
+	tclsh study/playback.tcl -jobs $(JOBS) -fit tests/cases/fit -out doc/playback.md
 
 signoff: lib
 	signoff run signoff/jetra.toml
@@ -47,9 +49,10 @@ signoff: lib
 map:
 	tclsh designs/mapping.tcl
 
-# Write the committed test cases again from the seed list
+# Write the committed test cases and the fit set again from their seed lists
 cases:
 	tclsh study/generate.tcl
+	tclsh study/generate.tcl -seeds study/fit_seeds.txt -out tests/cases/fit
 
 # Time the SPEF reader, trees, moments and EDM on the routed fixture
 bench:

@@ -765,6 +765,8 @@ proc ::char::kit_files {} {
 # states holds their slowest at every point, and so do the pin capacitances.
 # Each output also names the point of its Verilog delays, the middle point
 # of the starting grid on each axis, which every table of the output holds.
+# The side tables, under the key slew_10_90, hold each edge's 10-90 slews
+# and tails with the indexes of its transition table.
 proc ::char::cell_data {cell description chains grids maximum ohms context notesVar} {
     upvar 1 $notesVar notes
     set time [dict get $context seconds]
@@ -783,19 +785,23 @@ proc ::char::cell_data {cell description chains grids maximum ohms context notes
         set delays {}
         set transitions {}
         set slews {}
+        set tails {}
         foreach x $index1 {
             set delay_row {}
             set transition_row {}
             set slew_row {}
+            set tail_row {}
             foreach y $index2 {
                 set entries [point $group $ohms $x $y $context]
                 lappend delay_row [expr {[dict get $entries delay] / $time}]
                 lappend transition_row [expr {[dict get $entries transition] / $time}]
                 lappend slew_row [expr {[dict get $entries slew_10_90] / $time}]
+                lappend tail_row [expr {[dict get $entries tail] / $time}]
             }
             lappend delays $delay_row
             lappend transitions $transition_row
             lappend slews $slew_row
+            lappend tails $tail_row
         }
         set pin [dict get $chain pin]
         set output [dict get $chain output]
@@ -804,6 +810,7 @@ proc ::char::cell_data {cell description chains grids maximum ohms context notes
         dict set tables $key cell_$edge [list $index1 $index2 $delays]
         dict set tables $key ${edge}_transition [list $index1 $index2 $transitions]
         dict set side $output $pin ${edge}_transition [list $index1 $index2 $slews]
+        dict set side $output $pin ${edge}_tail [list $index1 $index2 $tails]
         dict set senses $key [dict get $chain sense]
         lappend notes [format "%-26s %-3s %-3s %-4s %6d %5d %5d %5d %6d %6d %8.2f %6.2f" $cell $pin $output $edge [llength $group] \
             [llength $index1] [llength $index2] [expr {[llength $index1] * [llength $index2] - [setting points] ** 2}] $passes \

@@ -1,16 +1,17 @@
 # Measures of a switching point and their results
 
 namespace eval ::char::measure {
-    variable names {delay transition slew_10_90 charge}
+    variable names {delay transition slew_10_90 tail charge}
     variable aborted {simulation\(s\) aborted|Timestep too small}
     variable errors {(?n)^\s*(?:error|fatal)\M.*$}
 }
 
 # Give the ngspice lines that measure one point: the delay from the input's
 # threshold to the output's, the output slew between the library's slew
-# thresholds and between 10% and 90%, and the charge into the input pin.
-# edges is {input edge, output edge}, each rise or fall. levels holds the
-# thresholds as fractions: input, output, lower and upper.
+# thresholds and between 10% and 90%, the tail from the output's threshold
+# to 90% of its swing, and the charge into the input pin. edges is
+# {input edge, output edge}, each rise or fall. levels holds the thresholds
+# as fractions: input, output, lower and upper.
 proc ::char::measure::lines {id input output source edges levels vdd start stop} {
     lassign $edges in_edge out_edge
     lassign $levels in_level out_level lower upper
@@ -31,8 +32,9 @@ proc ::char::measure::lines {id input output source edges levels vdd start stop}
         "meas tran jetra_delay trig v($input) val=$in_volts $in_sense targ v($output) val=$out_volts $out_sense" \
         "meas tran jetra_transition trig v($output) val=[volts [lindex $first 0] $vdd] $out_sense targ v($output) val=[volts [lindex $second 0] $vdd] $out_sense" \
         "meas tran jetra_slew_10_90 trig v($output) val=[volts [lindex $first 1] $vdd] $out_sense targ v($output) val=[volts [lindex $second 1] $vdd] $out_sense" \
+        "meas tran jetra_tail trig v($output) val=$out_volts $out_sense targ v($output) val=[volts [lindex $second 1] $vdd] $out_sense" \
         "meas tran jetra_charge integ i($source) from=$start to=$stop" \
-        "echo \"jetra point $id delay=\$&jetra_delay transition=\$&jetra_transition slew_10_90=\$&jetra_slew_10_90 charge=\$&jetra_charge\""]
+        "echo \"jetra point $id delay=\$&jetra_delay transition=\$&jetra_transition slew_10_90=\$&jetra_slew_10_90 tail=\$&jetra_tail charge=\$&jetra_charge\""]
     return $result
 }
 
@@ -120,12 +122,12 @@ proc ::char::measure::parse {log ids} {
 }
 
 # Turn one point's raw values into table entries in seconds and farads:
-# delay, transition (divided by the slew derate), slew_10_90 and capacitance
-# (charge over the swing). ngspice gives a source's current as the current
+# delay, transition (divided by the slew derate), slew_10_90, tail and
+# capacitance (charge over the swing). ngspice gives a source's current as the current
 # into its positive node, so a rising input, which charges the pin, gives a
 # negative charge.
 proc ::char::measure::entries {values in_edge vdd derate} {
-    foreach name {transition slew_10_90} {
+    foreach name {transition slew_10_90 tail} {
         if {[dict get $values $name] <= 0} {
             error "$name is [dict get $values $name], where the output crosses its thresholds out of order"
         }
@@ -138,5 +140,6 @@ proc ::char::measure::entries {values in_edge vdd derate} {
         delay [dict get $values delay] \
         transition [expr {[dict get $values transition] / $derate}] \
         slew_10_90 [dict get $values slew_10_90] \
+        tail [dict get $values tail] \
         capacitance [expr {abs($charge) / $vdd}]]
 }

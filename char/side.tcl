@@ -1,9 +1,9 @@
-# 10-90 side table beside the Liberty
+# Side table of 10-90 slews and tails beside the Liberty
 
 package require sha256
 
 namespace eval ::char::side {
-    variable kinds {rise_transition fall_transition}
+    variable kinds {rise_transition fall_transition rise_tail fall_tail}
 }
 
 # Give the side table's file name beside a Liberty file
@@ -12,19 +12,33 @@ proc ::char::side::path {liberty} {
 }
 
 # Give the side table text. cells is a list of dicts with the keys name and
-# slew_10_90, which maps output pin, related pin and table kind to
-# {index_1 index_2 values} in library units. liberty names the Liberty file
-# written from the same runs, and liberty_text is its text, whose SHA-256
-# ties the pair. The file is a Tcl dict after its comment lines.
+# slew_10_90, which maps output pin, related pin and table kind (the 10-90
+# slews rise_transition and fall_transition, and the tails rise_tail and
+# fall_tail) to {index_1 index_2 values} in library units. liberty names
+# the Liberty file written from the same runs, and liberty_text is its text,
+# whose SHA-256 ties the pair. The file is a Tcl dict after its comment
+# lines.
 proc ::char::side::text {library header cells liberty liberty_text} {
     variable kinds
+
+    # Check the tails' lower threshold
+    foreach edge {rise fall} {
+        set level [::char::header::number $header output_threshold_pct_$edge]
+        if {$level != 50} {
+            error "the side table gives tails from 50%, where output_threshold_pct_$edge is $level"
+        }
+    }
+
     set out ""
     foreach line [list \
-        "$library: 10-90 output slews of the project's own sky130 cells." \
+        "$library: 10-90 output slews and output tails of the project's own sky130 cells." \
         "Written by char/characterise.tcl from the same ngspice runs as $liberty. Do not edit." \
         "Each table has the indexes of the Liberty's rise_transition or fall_transition table" \
-        "of the same cell and pins. Its values are the output's time from 10% to 90% of the" \
-        "swing, not derated, in the library's time_unit." \
+        "of the same cell, pins and output edge. The values are in the library's time_unit." \
+        "A rise_transition or fall_transition table holds the output's time from 10% to 90%" \
+        "of the swing, not derated." \
+        "A rise_tail or fall_tail table holds the output's time from 50% to 90% of the swing," \
+        "from the Liberty's output threshold of that edge to the far end of the 10-90 slew." \
     ] {
         append out "# $line\n"
     }
@@ -35,6 +49,8 @@ proc ::char::side::text {library header cells liberty liberty_text} {
     append out "capacitive_load_unit [list [list [string trim $scale] [string trim $name { \"}]]]\n"
     append out "slew_lower_threshold_pct 10\n"
     append out "slew_upper_threshold_pct 90\n"
+    append out "tail_lower_threshold_pct 50\n"
+    append out "tail_upper_threshold_pct 90\n"
     append out "cells \{\n"
     foreach cell $cells {
         append out "    [dict get $cell name] \{\n"
@@ -44,7 +60,7 @@ proc ::char::side::text {library header cells liberty liberty_text} {
                 append out "            $related \{\n"
                 foreach kind $kinds {
                     if {![dict exists $tables $kind]} {
-                        error "[dict get $cell name] $pin $related has no 10-90 $kind table"
+                        error "[dict get $cell name] $pin $related has no side table $kind"
                     }
                     lassign [dict get $tables $kind] index1 index2 values
                     append out "                $kind \{\n"
@@ -70,82 +86,6 @@ proc ::char::side::text {library header cells liberty liberty_text} {
 # Write numbers as the Liberty writer does
 proc ::char::side::numbers {values} {
     return [join [lmap value $values {::char::liberty::number $value}]]
-}
-
-# Read a side table file. Gives a dict of library, liberty_sha256,
-# time_unit, capacitive_load_unit, the two thresholds and cells, which maps
-# cell, output pin, related pin and table kind to
-# {index_1 I index_2 J values V}. A missing file, a garbled dict, a missing
-# or unknown key, other thresholds and a table whose shape does not fit its
-# indexes fail.
-proc ::char::side::read {path} {
-    variable kinds
-    if {![file readable $path]} {
-        error "side table $path cannot be read"
-    }
-    set channel [open $path r]
-    set lines [split [::read $channel] \n]
-    close $channel
-    set body [join [lsearch -all -inline -not -regexp $lines {^\s*#}] \n]
-    if {![string is list $body] || [llength $body] % 2 != 0} {
-        error "side table $path is not a Tcl dict"
-    }
-    set keys {library liberty_sha256 time_unit capacitive_load_unit slew_lower_threshold_pct slew_upper_threshold_pct cells}
-    foreach key $keys {
-        if {![dict exists $body $key]} {
-            error "side table $path has no $key"
-        }
-    }
-    foreach key [dict keys $body] {
-        if {$key ni $keys} {
-            error "side table $path has the unknown key $key"
-        }
-    }
-    if {[dict get $body slew_lower_threshold_pct] != 10 || [dict get $body slew_upper_threshold_pct] != 90} {
-        error "side table $path holds slews from [dict get $body slew_lower_threshold_pct]% to [dict get $body slew_upper_threshold_pct]%, not 10% to 90%"
-    }
-    set cells [dict create]
-    foreach {cell pins} [dict get $body cells] {
-        foreach {pin related_pins} [nested $pins "side table $path: $cell"] {
-            foreach {related tables} [nested $related_pins "side table $path: $cell $pin"] {
-                set tables [nested $tables "side table $path: $cell $pin $related"]
-                foreach kind [dict keys $tables] {
-                    if {$kind ni $kinds} {
-                        error "side table $path: $cell $pin $related has the unknown table $kind"
-                    }
-                }
-                foreach kind $kinds {
-                    set what "side table $path: $cell $pin $related $kind"
-                    if {![dict exists $tables $kind]} {
-                        error "$what is missing"
-                    }
-                    set table [nested [dict get $tables $kind] $what]
-                    foreach key {index_1 index_2 values} {
-                        if {![dict exists $table $key]} {
-                            error "$what has no $key"
-                        }
-                    }
-                    foreach value [concat [dict get $table index_1] [dict get $table index_2] {*}[dict get $table values]] {
-                        if {![::char::liberty::decimal $value]} {
-                            error "$what holds '$value', which is not a number"
-                        }
-                    }
-                    ::char::liberty::check $table $what
-                    dict set cells $cell $pin $related $kind $table
-                }
-            }
-        }
-    }
-    dict set body cells $cells
-    return $body
-}
-
-# Give a value that must be a dict, or fail with what names it.
-proc ::char::side::nested {value what} {
-    if {![string is list $value] || [llength $value] % 2 != 0} {
-        error "$what is not a dict"
-    }
-    return $value
 }
 
 # Compare two sets of tables of the same form, cell to pin to related pin to
@@ -217,18 +157,19 @@ proc ::char::side::compare {first second share floor {names {first second}}} {
     return $differences
 }
 
-# Give the side table's tables next to the Liberty tables whose indexes they
-# share: the 10-90 rise_transition and fall_transition against the
-# Liberty's tables of those names.
+# Give the Liberty tables whose indexes the side table's tables share, under
+# the side table's kinds: each edge's transition table as both its 10-90
+# table and its tail table.
 proc ::char::side::liberty_indexes {liberty} {
-    variable kinds
     set found [dict create]
     dict for {cell pins} $liberty {
         dict for {pin related_pins} $pins {
             dict for {related tables} $related_pins {
-                foreach kind $kinds {
-                    if {[dict exists $tables $kind]} {
-                        dict set found $cell $pin $related $kind [dict get $tables $kind]
+                foreach edge {rise fall} {
+                    if {[dict exists $tables ${edge}_transition]} {
+                        set table [dict get $tables ${edge}_transition]
+                        dict set found $cell $pin $related ${edge}_transition $table
+                        dict set found $cell $pin $related ${edge}_tail $table
                     }
                 }
             }

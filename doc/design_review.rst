@@ -36,7 +36,10 @@ Findings of the design review
        waveform read sample by sample within 0.5%. ``chain-tables`` checks
        which table each measurement fills, and ``side-measured``
        (``tests/side.test``) reads every written entry back from the
-       measurement cache. Its use in the calculator is steps 10 and 11.
+       measurement cache. In the driver fit the pin's 10-90 slew is the side
+       table's at its own effective capacitance, and ``driver-fit-plain``
+       (``tests/driver.test``) holds it to the table on a plain capacitor.
+       The sink slews are steps 10 and 11.
    * - 2
      - No feasible wire for large fan-out on a weak driver
      - The AOI21 with 20 sinks of 6.3 fF needs 127 fF against its 90 fF
@@ -184,21 +187,39 @@ Findings of the design review
      - ``inv_1`` into 1,000 um of met1 gives a far-sink 10-90 slew 11.4% low.
      - high
      - A second effective capacitance over the slew window.
-     - Steps 10 and 11.
+     - ``::jetra::driver::effective`` gives ``Ceff_slew`` for the 20-80 and
+       the 10-90 window, and ``driver-plain-effective``
+       (``tests/driver.test``) holds both to a plain capacitor within 0.1%.
+       ``driver-pi-strong-r`` holds ``Ceff_delay`` of a shielded π load to a
+       hand calculation. The sink slews that combine them with the wire are
+       steps 10 and 11.
    * - 15
      - The driver model alone spends the 5% on ``inv_8``
      - ``Rd`` from the 20-80 slope plays back 8.3% late on 3,000 um of met1.
      - high
      - The rule for ``Rd`` is chosen by playback on a fit set and judged on
        other seeds.
-     - Steps 10 and 11.
+     - ``doc/playback.md``, written by ``make study``, plays back both rules
+       with both pin models on the 92 cases of the fit set and the 171
+       committed cases. The fit set chose the tail rule with the two-segment
+       model. The benches ``playback_CELL`` of ``signoff/jetra.toml`` play
+       back the CI sample under ``signoff run`` and hold each driving cell's
+       worst sink to 5% per workload. ``inv_8`` missed on ``met1`` and is
+       refused as a driver, ``calc:driver:sky130_fd_sc_hd__inv_8`` in
+       ``signoff/pending``.
    * - 16
      - The effective-capacitance iteration has no fixed point at grid loads
      - The effective capacitance alternates between 80.09 and 82.62 fF.
      - medium
      - ``Rd`` is held fixed and taken over more than one interval, and a
        jump across a grid load takes the grid load.
-     - Step 10.
+     - ``driver-grid-load`` (``tests/driver.test``) builds a table whose
+       fixed point is its middle load, and ``driver-grid-jump`` a map that
+       jumps across a grid load. Both end at the grid load inside 20 steps.
+       ``driver-steps-limit`` settles with the count that a fit needs and
+       fails with one fewer. ``driver-rd-continuous`` and
+       ``driver-rd-continuous-inv_4`` hold ``Rd`` just below and just above
+       a grid load within 1%.
    * - 17
      - Commands declared in ``::sta`` are not callable from the prompt
      - ``jetra_calc`` at the prompt is an invalid command.
@@ -293,14 +314,23 @@ Findings of the later rounds
      - The characteriser measures no output time from 50% to 90%.
      - medium
      - The characteriser measures the tail and writes it into the side table.
-     - Step 9, ``brief:jetra:driver``.
+     - ``measure-tail-lines``, ``measure-tail-past`` and
+       ``measure-tail-level`` (``tests/measure.test``) check the tail's
+       measure in ngspice on known waveforms, and the side table's tail
+       tables are
+       read back from the cache by ``side-measured`` and held to the rebuilt
+       ones by ``side-rebuilt`` (``tests/side.test``).
+       ``side-tail-within-slew`` requires every tail to be shorter than its
+       10-90 slew.
    * - 30
      - ``Ceff_slew`` as defined gives 1.33 C on a plain capacitor
      - The charge up to 80% over the window's share of the swing is 0.8/0.6 C.
      - medium
      - The charge between the window's crossings over the window's voltage,
        held to C on a plain capacitor within 0.1%.
-     - Step 9, ``brief:jetra:driver``.
+     - ``driver-plain-effective`` (``tests/driver.test``) holds
+       ``Ceff_delay`` and both ``Ceff_slew`` values of a plain capacitor to it
+       within 0.1%, from an exponential and from a step, with either model.
    * - 31
      - The fit's second source cannot see a factor of 2 in ``Rd``
      - A lumped playback of ``inv_1`` into 10 fF passes with ``Rd`` or half
@@ -309,9 +339,14 @@ Findings of the later rounds
      - ``Rd`` is held to a hand calculation from two table entries, and the
        fitted model into 1,000 um of ``met1`` is compared with the transistor
        at the far sink.
-     - The hand calculation of the rule is ``liberty-resistance-hand``
-       (``tests/liberty.test``). The fitted model is step 9,
-       ``brief:jetra:driver``.
+     - ``driver-rd-hand`` (``tests/driver.test``) holds each rule's ``Rd`` of
+       ``inv_1`` falling to the slope worked from three table entries within
+       1%. ``playback-line`` (``tests/playback.test``) plays back the fitted
+       model of ``inv_1`` into 1,000 um of ``met1`` and requires the far
+       sink within 2% of the transistor run at both edges, and ``Rd`` doubled
+       to miss 2%. ``playback-lumped`` plays back the model fitted on a
+       lumped load of ``inv_1`` and ``inv_8`` at both edges against the
+       tables within 0.5% or 0.5 ps.
    * - 32
      - No committed case shields ``inv_1``, ``nand2_1`` or ``a21oi_1``
      - The largest path resistance of the 135 cases was 298 ohm for
@@ -324,8 +359,10 @@ Findings of the later rounds
        ``max_capacitance``, and ``generate-ci-sample`` requires a shielded
        ``met1`` case of every driver at a fast and a slow input in the CI
        sample. ``generate-shield-at-limit``, ``generate-shield-past-limit``
-       and ``generate-shield-thesis018`` cover the draw's limits. The fit set
-       is step 9.
+       and ``generate-shield-thesis018`` cover the draw's limits.
+       ``generate-fit-coverage`` requires the fit set's shielded ``met1``
+       net of every driver at a fast and a slow input, and its path sweep
+       of ``inv_4`` and ``inv_8`` from 1 to 15 times ``Rd``.
    * - 33
      - The singular-point tests cannot pass on correct code
      - The exact response 1e-3 from a pole differs from the limit by 2.7e-4

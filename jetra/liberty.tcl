@@ -1,5 +1,7 @@
 # Liberty reader
 
+package require sha256
+
 namespace eval ::jetra::liberty {}
 
 # Split Liberty text into tokens: strings, punctuation and words. Comments
@@ -150,14 +152,15 @@ proc ::jetra::liberty::numbers {text what source} {
     return $result
 }
 
-# Read the timing tables of a library file. Gives a dict with the slew
-# share (the slew thresholds' span, 0.6 for 20-80), the time and
-# capacitance units, default_max_transition, max_capacitance keyed by
-# {cell pin}, inputs keyed by cell, each a dict of pin to its rise and fall
-# capacitance (its capacitance where the pin gives no edge, and neither
-# where it gives none), and tables keyed by {cell pin related_pin edge quantity},
-# each a dict of index_1, index_2 and values (rows by index_1). Times are in
-# seconds and capacitances in farads.
+# Read the timing tables of a library file. Gives a dict with the path, the
+# SHA-256 of the text as read (hex, lower case), the slew share (the slew
+# thresholds' span, 0.6 for 20-80), the time and capacitance units,
+# default_max_transition, max_capacitance keyed by {cell pin}, inputs keyed
+# by cell, each a dict of pin to its rise and fall capacitance (its
+# capacitance where the pin gives no edge, and neither where it gives none),
+# and tables keyed by {cell pin related_pin edge quantity}, each a dict of
+# index_1, index_2 and values (rows by index_1). Times are in seconds and
+# capacitances in farads.
 proc ::jetra::liberty::library {path} {
     if {![file readable $path]} {
         error "$path: cannot be read"
@@ -230,7 +233,8 @@ proc ::jetra::liberty::library {path} {
     if {![catch {attribute $library default_max_transition $path} value]} {
         set transition [expr {[numbers $value default_max_transition $path] * $seconds}]
     }
-    return [dict create share [lindex $shares 0] seconds $seconds farads $farads \
+    return [dict create path $path sha256 [::sha2::sha256 -hex $text] \
+        share [lindex $shares 0] seconds $seconds farads $farads \
         default_max_transition $transition max_capacitance $maxima inputs $inputs tables $tables]
 }
 

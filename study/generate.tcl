@@ -6,6 +6,8 @@ namespace eval ::study {
         library lib/jetra_sky130_tt_025C_1v80.lib
         seeds study/seeds.txt
         cases tests/cases
+        fit_seeds study/fit_seeds.txt
+        fit_cases tests/cases/fit
         kit sky130A
         techlef libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
         shortest 1.0
@@ -48,7 +50,9 @@ proc ::study::say {text} {
 
 # Read the seed list. A case of the sweep is a line of workload, sink count
 # and seed. A case of a stratum adds its driving cell, its arc's pin, its
-# load band (light, heavy or shielded) and its input (fast or slow).
+# load band (light, heavy or shielded) and its input (fast or slow). A
+# shielded case may add its path's target as a multiple of the falling Rd,
+# in place of the shielded setting.
 proc ::study::seeds {path} {
     variable workloads
     if {![file readable $path]} {
@@ -66,10 +70,10 @@ proc ::study::seeds {path} {
         if {$line eq ""} {
             continue
         }
-        if {[llength $line] ni {3 7}} {
-            error "$path:$number: '$line' is neither a workload, a sink count and a seed, nor those with a cell, a pin, a load band and an input"
+        if {[llength $line] ni {3 7 8}} {
+            error "$path:$number: '$line' is neither a workload, a sink count and a seed, nor those with a cell, a pin, a load band, an input and for the shielded band a multiple of Rd"
         }
-        lassign $line workload sinks seed cell pin load input
+        lassign $line workload sinks seed cell pin load input multiple
         if {![dict exists $workloads $workload]} {
             error "$path:$number: unknown workload '$workload'; the workloads are [join [dict keys $workloads] {, }]"
         }
@@ -80,7 +84,7 @@ proc ::study::seeds {path} {
             error "$path:$number: the seed '$seed' is not a positive integer"
         }
         set spec [dict create workload $workload sinks $sinks seed $seed name [format "s%02d_%d" $sinks $seed]]
-        if {[llength $line] == 7} {
+        if {[llength $line] >= 7} {
             if {![dict exists $::char::cells $cell] || $pin ni [dict get $::char::cells $cell inputs]} {
                 error "$path:$number: '$cell $pin' is not a cell and input of char/cells.tcl"
             }
@@ -91,6 +95,19 @@ proc ::study::seeds {path} {
                 error "$path:$number: the shielded band takes the workloads [join [setting shielded_workloads] {, }], not $workload"
             }
             dict set spec name [format "s%02d_%d_%s_%s" $sinks $seed $load $input]
+
+            # Take the multiple in plain digits without spare zeros, since the
+            # case name carries it and each multiple must have one spelling
+            if {[llength $line] == 8} {
+                if {$load ne "shielded"} {
+                    error "$path:$number: the $load band takes no multiple of Rd, only the shielded band does"
+                }
+                if {![regexp {^(0|[1-9][0-9]*)(\.[0-9]*[1-9])?$} $multiple] || $multiple <= 0} {
+                    error "$path:$number: the multiple of Rd '$multiple' is not a positive number in plain digits without spare zeros, such as 15 or 2.5"
+                }
+                dict append spec name _x[string map {. p} $multiple]
+                dict set spec multiple $multiple
+            }
             dict set spec cell $cell
             dict set spec pin $pin
             dict set spec load $load
@@ -264,8 +281,8 @@ proc ::study::bands {spec} {
 # stratum's third of it, then the tree and the segments' weights, and then
 # the total load, logarithmically between the least load and
 # max_capacitance or inside the stratum's band. A shielded case draws its
-# path and load as ::study::shield tells. share, where given, replaces the
-# load's draw.
+# path and load as ::study::shield tells, for its multiple of Rd or the
+# shielded setting. share, where given, replaces the load's draw.
 proc ::study::case {spec library wire {share ""}} {
     set cells [dict get $library cells]
     set sinks [dict get $spec sinks]
@@ -328,7 +345,11 @@ proc ::study::case {spec library wire {share ""}} {
     if {[dict exists $spec load] && [dict get $spec load] eq "shielded"} {
         set ohms [::jetra::liberty::resistance [dict get $library liberty tables] \
             $driver [dict get $cells $driver output] $pin fall $slew]
-        lassign [shield $parents $weights $least $maximum $ohms $wire $share] lengths total shielded
+        set multiple [setting shielded]
+        if {[dict exists $spec multiple]} {
+            set multiple [dict get $spec multiple]
+        }
+        lassign [shield $parents $weights $least $maximum $ohms $multiple $wire $share] lengths total shielded
     } else {
         set bottom [expr {max($least, [lindex $load_band 0] * $maximum)}]
         set top [expr {[lindex $load_band 1] * $maximum}]
@@ -360,20 +381,21 @@ proc ::study::path_segments {parents k} {
 }
 
 # Give a shielded net's segment lengths, its total load and a dict of its
-# sink, the driver's falling Rd (ohms), the target path resistance and
-# whether max_capacitance limited the path. The sink is drawn first, and
-# its path's segments share the length that brings the path to the target
-# by their weights, each on top of the shortest length. The total load is
-# then drawn logarithmically between the least load with that path and
-# max_capacitance, and the other segments share the rest by their weights.
+# sink, the driver's falling Rd (ohms), the target path resistance of
+# multiple times Rd and whether max_capacitance limited the path. The sink
+# is drawn first, and its path's segments share the length that brings the
+# path to the target by their weights, each on top of the shortest length.
+# The total load is then drawn logarithmically between the least load with
+# that path and max_capacitance, and the other segments share the rest by
+# their weights.
 # Where max_capacitance cannot hold the path, the path takes all of the
 # load that the receivers leave, the other segments stay at the shortest
 # length and nothing more is drawn.
-proc ::study::shield {parents weights least maximum ohms wire share} {
+proc ::study::shield {parents weights least maximum ohms multiple wire share} {
     set sinks [llength $parents]
     set k [expr {1 + int([draw] * $sinks)}]
     set path [path_segments $parents $k]
-    set target [expr {[setting shielded] * $ohms}]
+    set target [expr {$multiple * $ohms}]
     lassign [segment $wire 1.0] resistance_per_micron per_micron
     set shortest [setting shortest]
 
@@ -576,13 +598,17 @@ proc ::study::texts {case library wire} {
         "driver_resistance [number [dict get $cells $driver resistance]]"]
 
     # Shielded band: the sink of the drawn path, the driver's falling Rd at
-    # the input slew, the path's target of 0.3 Rd, and whether
-    # max_capacitance held the path below it
+    # the input slew, the multiple where the seed line gives one, the path's
+    # target of that multiple or 0.3 times Rd, and whether max_capacitance
+    # held the path below it
     set shielded [dict get $case shielded]
     if {[dict size $shielded] > 0} {
         lappend description "band shielded" "shielded_sink [dict get $shielded sink]" \
-            "falling_resistance [number [dict get $shielded resistance]]" \
-            "target_path_resistance [number [dict get $shielded target]]" \
+            "falling_resistance [number [dict get $shielded resistance]]"
+        if {[dict exists $spec multiple]} {
+            lappend description "target_multiple [dict get $spec multiple]"
+        }
+        lappend description "target_path_resistance [number [dict get $shielded target]]" \
             "limited_by_max_capacitance [dict get $shielded limited]"
     }
     lappend description ""
@@ -628,8 +654,9 @@ proc ::study::summary {records keys} {
     return $rows
 }
 
-# Give each driver's count of cases and of shielded cases, and the ranges
-# of path resistance over falling Rd in every case and in the shielded ones
+# Give each driver's count of cases, of shielded cases and of those that
+# max_capacitance limited, and the ranges of path resistance over falling
+# Rd in every case and in the shielded ones
 proc ::study::shielding {records} {
     set groups [dict create]
     foreach record $records {
@@ -639,14 +666,16 @@ proc ::study::shielding {records} {
     foreach driver [lsort [dict keys $groups]] {
         set all {}
         set shielded {}
+        set limited 0
         foreach record [dict get $groups $driver] {
             set ratio [expr {[dict get $record path_resistance] / [dict get $record falling_resistance]}]
             lappend all $ratio
             if {[dict get $record shielded]} {
                 lappend shielded $ratio
+                incr limited [dict get $record limited]
             }
         }
-        set row [list $driver [llength $all] [llength $shielded] \
+        set row [list $driver [llength $all] [llength $shielded] $limited \
             [tcl::mathfunc::min {*}$all] [tcl::mathfunc::max {*}$all]]
         if {[llength $shielded] > 0} {
             lappend row [tcl::mathfunc::min {*}$shielded] [tcl::mathfunc::max {*}$shielded]
@@ -673,8 +702,10 @@ proc ::study::generate {seeds out kit} {
         set case [case $spec $library [dict get $wires $workload]]
         set texts [texts $case $library [dict get $wires $workload]]
         write_case [file join $out $workload [dict get $spec name]] $texts
+        set shielded [dict get $case shielded]
         set record [dict create workload $workload sinks [dict get $spec sinks] driver [dict get $case driver] \
-            shielded [expr {[dict size [dict get $case shielded]] > 0}] \
+            shielded [expr {[dict size $shielded] > 0}] \
+            limited [expr {[dict size $shielded] > 0 && [dict get $shielded limited]}] \
             falling_resistance [::jetra::liberty::resistance [dict get $library liberty tables] \
                 [dict get $case driver] [dict get $case output] [dict get $case pin] fall [dict get $case slew]]]
         foreach line [split [dict get $texts case.tcl] \n] {
@@ -687,7 +718,6 @@ proc ::study::generate {seeds out kit} {
             [dict get $case driver] [dict get $case pin] [expr {[dict get $case slew] * 1e9}] \
             [expr {[dict get $case total] * 1e15}] [expr {[dict get $case maximum] * 1e15}]]
         if {[dict get $record shielded]} {
-            set shielded [dict get $case shielded]
             append line [format ", largest path %.4g ohm for a target of %.4g ohm, %.3f of falling Rd" \
                 [dict get $record path_resistance] [dict get $shielded target] \
                 [expr {[dict get $record path_resistance] / [dict get $shielded resistance]}]]
@@ -712,15 +742,16 @@ proc ::study::generate {seeds out kit} {
     }
 
     # Print each driver's path resistance over its falling Rd at each case's
-    # input slew, in every case and in the shielded ones
-    say [format "%-24s %5s %8s  %-17s %-17s" driver cases shielded "path R/falling Rd" "shielded"]
+    # input slew, in every case and in the shielded ones, with the count of
+    # shielded cases that max_capacitance limited
+    say [format "%-24s %5s %8s %7s  %-17s %-17s" driver cases shielded limited "path R/falling Rd" "shielded"]
     foreach row [shielding $records] {
-        lassign $row driver count shielded least most shielded_least shielded_most
+        lassign $row driver count shielded limited least most shielded_least shielded_most
         set range -
         if {$shielded > 0} {
             set range [format "%.3f to %.3f" $shielded_least $shielded_most]
         }
-        say [format "%-24s %5d %8d  %.3f to %.3f    %s" $driver $count $shielded $least $most $range]
+        say [format "%-24s %5d %8d %7d  %.3f to %.3f    %s" $driver $count $shielded $limited $least $most $range]
     }
     return $records
 }

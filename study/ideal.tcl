@@ -368,13 +368,7 @@ proc ::study::ideal::main {arguments} {
     set list [expr {[dict get $options -list] eq "" ? "every committed case" : "the cases of [file tail [dict get $options -list]]"}]
     set run [dict create text "It compares [llength $names] cases, $list, with their reference runs, on the working tree of $revision."]
     set lines [report $records $totals $run]
-    file mkdir [file dirname [dict get $options -out]]
-    ::char::write [dict get $options -out] "[join $lines \n]\n"
-    foreach line $lines {
-        if {[string match "| *" $line]} {
-            say $line
-        }
-    }
+    ::study::reference::publish [dict get $options -out] $lines ::study::ideal::say
     say "wrote [dict get $options -out] in [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
 }
 

@@ -22,11 +22,13 @@ namespace eval ::study::reference {
             stage {stop 10e-9 step 0.25e-12 options {method=gear reltol=1e-4}}
             step {stop 10e-9 step 1e-12 options {method=gear reltol=1e-6}}
             ideal {stop 10e-9 step 0.25e-12 options {method=gear reltol=1e-6}}
+            playback {stop 10e-9 step 0.25e-12 options {method=gear reltol=1e-6}}
         }
         thesis018 {
             stage {stop 10e-9 step 0.25e-12 options {method=gear reltol=1e-4}}
             step {stop 10e-9 step 1e-12 options {method=gear reltol=1e-6}}
             ideal {stop 10e-9 step 0.25e-12 options {method=gear reltol=1e-6}}
+            playback {stop 10e-9 step 0.25e-12 options {method=gear reltol=1e-6}}
         }
     }
     variable quantities {delay slew_10_90 slew_20_80}
@@ -213,7 +215,8 @@ proc ::study::reference::context {header overrides} {
         templates [dict create \
             stage [::char::slurp [file join $root study templates stage.sp]] \
             step [::char::slurp [file join $root study templates step.sp]] \
-            ideal [::char::slurp [file join $root study templates ideal.sp]]] \
+            ideal [::char::slurp [file join $root study templates ideal.sp]] \
+            playback [::char::slurp [file join $root study templates playback.sp]]] \
         liberty [::jetra::liberty::library [file join $root [setting library]]] \
         spiceinit [::char::slurp [file join $root char templates spiceinit]] \
         version [exec ngspice --version] \
@@ -238,6 +241,7 @@ proc ::study::reference::header {kind workload context} {
     }]
     set map [list \
         @MODELS@ [dict get $context models] @SECTION@ [dict get $context section] \
+        @HEADER@ [expr {[dict exists $context bench] ? [dict get $context bench header] : ""}] \
         @TEMPERATURE@ [dict get $context temperature] \
         @OPTIONS@ [dict get $analyses $workload $kind options] \
         @SUPPLIES@ [join $supplies \n]]
@@ -294,7 +298,29 @@ proc ::study::reference::sink_nodes {case} {
 # sensitising side state of the driving arc, and a step run and an
 # ideal-source run for each edge
 proc ::study::reference::fragments {case context} {
-    set header [dict get $context header]
+    set arc [arc $case]
+    set found {}
+    foreach edge {rise fall} {
+        set in_edge [in_edge $arc $edge]
+        foreach state [dict get $arc states] {
+            lappend found [stage $case $state $in_edge $edge $context]
+        }
+        lappend found [step $case $edge $context] [ideal $case $edge $context]
+    }
+    return $found
+}
+
+# Give the input edge of an arc's output edge
+proc ::study::reference::in_edge {arc edge} {
+    if {[dict get $arc sense] eq "positive_unate"} {
+        return $edge
+    }
+    return [expr {$edge eq "rise" ? "fall" : "rise"}]
+}
+
+# Give the driving arc of a case, as ::char::function::arcs gives it, with
+# its pin, sense and sensitising side states
+proc ::study::reference::arc {case} {
     set driver [dict get $case driver]
     set cell [dict get $driver cell]
     if {![dict exists $::char::cells $cell]} {
@@ -314,19 +340,10 @@ proc ::study::reference::fragments {case context} {
     if {$arc eq ""} {
         error "[dict get $case name]: $cell has no arc from [dict get $driver pin] to $output"
     }
-    set sense [dict get $arc sense]
-    if {$sense eq "non_unate"} {
+    if {[dict get $arc sense] eq "non_unate"} {
         error "[dict get $case name]: the arc of $cell from [dict get $driver pin] to $output is non_unate"
     }
-    set found {}
-    foreach edge {rise fall} {
-        set in_edge [expr {$sense eq "positive_unate" ? $edge : ($edge eq "rise" ? "fall" : "rise")}]
-        foreach state [dict get $arc states] {
-            lappend found [stage $case $state $in_edge $edge $context]
-        }
-        lappend found [step $case $edge $context] [ideal $case $edge $context]
-    }
-    return $found
+    return $arc
 }
 
 # Give the tree's lines with a capacitor at each receiver pin, of its
@@ -352,13 +369,54 @@ proc ::study::reference::levels {header trigger edge} {
 # Give a fragment's name in decks: its kind's letter and a digest of what
 # it is, the same in every batch
 proc ::study::reference::identity {kind name edge state} {
-    return [dict get {stage c step s ideal i} $kind][string range [::char::cache::key [list $kind $name $edge $state]] 0 11]
+    return [dict get {stage c step s ideal i playback p} $kind][string range [::char::cache::key [list $kind $name $edge $state]] 0 11]
+}
+
+# Give the characteriser's input ramp of a case from time begin: its PWL
+# points and the time at which it crosses the input threshold
+proc ::study::reference::ramp {case in_edge begin context} {
+    set header [dict get $context header]
+    set vdd [dict get $context vdd]
+    set share [expr {[::char::header::number $header slew_derate_from_library] / \
+        ([::char::header::fraction $header slew_upper_threshold_pct_$in_edge] - [::char::header::fraction $header slew_lower_threshold_pct_$in_edge])}]
+    set end [expr {$begin + [dict get $case slew] * $share}]
+    set level [::char::header::fraction $header input_threshold_pct_$in_edge]
+    if {$in_edge eq "rise"} {
+        set wave "0 0 [spice $begin] 0 [spice $end] [spice $vdd]"
+    } else {
+        set wave "0 [spice $vdd] [spice $begin] [spice $vdd] [spice $end] 0"
+        set level [expr {1.0 - $level}]
+    }
+    return [dict create wave $wave crossing [expr {$begin + $level * ($end - $begin)}]]
+}
+
+# Give the nodes and control lines of a stage or playback run: the driver
+# pin and every sink, each measured from the input's threshold crossing
+proc ::study::reference::stage_measures {case id in_edge edge context} {
+    set levels [levels [dict get $context header] input_threshold_pct_$in_edge $edge]
+    set nodes [concat [list driver_[dict get $case driver output]] [sink_nodes $case]]
+    set control [list "echo \"jetra fragment $id\""]
+    foreach node $nodes {
+        lappend control {*}[measures $id $node x$id.[string tolower $node] x$id.in [list $in_edge $edge] $levels [dict get $context vdd]]
+    }
+    return [list $nodes $control]
+}
+
+# Write a study's report, and print its table rows through say, a command
+# prefix
+proc ::study::reference::publish {path lines say} {
+    file mkdir [file dirname $path]
+    ::char::write $path "[join $lines \n]\n"
+    foreach line $lines {
+        if {[string match "| *" $line]} {
+            {*}$say $line
+        }
+    }
 }
 
 # Give the stage run of a case at one output edge and side state: the cell
 # driven by the library's ramp, the tree and the receiver capacitors
 proc ::study::reference::stage {case state in_edge edge context} {
-    set header [dict get $context header]
     set vdd [dict get $context vdd]
     set name [dict get $case name]
     set driver [dict get $case driver]
@@ -373,21 +431,10 @@ proc ::study::reference::stage {case state in_edge edge context} {
         string tolower $port
     }]
 
-    # Ramp of the characteriser
-    set share [expr {[::char::header::number $header slew_derate_from_library] / \
-        ([::char::header::fraction $header slew_upper_threshold_pct_$in_edge] - [::char::header::fraction $header slew_lower_threshold_pct_$in_edge])}]
-    set begin [setting start]
-    set end [expr {$begin + [dict get $case slew] * $share}]
-    if {$in_edge eq "rise"} {
-        set wave "0 0 [spice $begin] 0 [spice $end] [spice $vdd]"
-    } else {
-        set wave "0 [spice $vdd] [spice $begin] [spice $vdd] [spice $end] 0"
-    }
-
     # Cell, side inputs and supplies
     set held [lmap {port level} $state {string cat $port = $level}]
     set lines [list "* $name, output $edge[expr {$held eq {} ? {} : ", [join $held { }]"}]" \
-        ".subckt $id $supplies" "vin in 0 pwl($wave)"]
+        ".subckt $id $supplies" "vin in 0 pwl([dict get [ramp $case $in_edge [setting start] $context] wave])"]
     set connections {}
     set sides 0
     foreach port $ports {
@@ -413,14 +460,14 @@ proc ::study::reference::stage {case state in_edge edge context} {
 
     lappend lines {*}[loaded $case $edge] ".ends" "x$id $supplies $id"
 
-    # Measures at the driver pin and every sink
-    set levels [levels $header input_threshold_pct_$in_edge $edge]
-    set nodes [concat [list driver_$output] [sink_nodes $case]]
-    set control [list "echo \"jetra fragment $id\""]
-    foreach node $nodes {
-        lappend control {*}[measures $id $node x$id.[string tolower $node] x$id.in [list $in_edge $edge] $levels $vdd]
-    }
+    lassign [stage_measures $case $id $in_edge $edge $context] nodes control
     set texts [list [netlist_text $netlist]]
+
+    # Include the sign-off bench's netlist in its place, which names the same cell
+    if {[dict exists $context bench]} {
+        set netlist [dict get $context bench netlist]
+        lappend texts [netlist_text $netlist]
+    }
     return [finish [dict create kind stage id $id case $name workload [dict get $case workload] \
         edge $edge state $state cell $cell netlist $netlist nodes $nodes lines $lines control $control] $texts $context]
 }
@@ -491,6 +538,51 @@ proc ::study::reference::ideal {case edge context} {
     }
     return [finish [dict create kind ideal id $id case $name workload [dict get $case workload] \
         edge $edge state {} cell "" netlist "" nodes $nodes lines $lines control $control source $source] {} $context]
+}
+
+# Give the playback run of a case at one output edge: the tree and the
+# receiver capacitors, driven through Rd by the fitted source, an
+# exponential of tr that starts t0 after the input's threshold crossing.
+# The stage run's input ramp is kept as the measures' trigger. source is a
+# dict of rd, tr and t0 in ohms and seconds, and label names the fit.
+proc ::study::reference::playback {case in_edge edge source label context} {
+    set vdd [dict get $context vdd]
+    set name [dict get $case name]
+    set output [dict get $case driver output]
+    set id [identity playback $name $edge $label]
+    foreach key {rd tr t0} {
+        if {![dict exists $source $key] || ![string is double -strict [dict get $source $key]]} {
+            error "$name $edge $label: the fitted source has no number for $key"
+        }
+    }
+    if {!([dict get $source rd] > 0.0) || [dict get $source tr] < 0.0} {
+        error "$name $edge $label: the fitted source has Rd [dict get $source rd] ohm and tr [dict get $source tr] s"
+    }
+
+    # Start the ramp late enough that the source starts after the deck's start
+    set begin [setting start]
+    set crossing [dict get [ramp $case $in_edge $begin $context] crossing]
+    set start [expr {$crossing + [dict get $source t0]}]
+    if {$start < [setting start]} {
+        set begin [expr {$begin + [setting start] - $start}]
+    }
+    set ramp [ramp $case $in_edge $begin $context]
+    set start [expr {[dict get $ramp crossing] + [dict get $source t0]}]
+
+    # Source: an exponential, or a step of the step runs' edge where tr is zero
+    lassign [expr {$edge eq "rise" ? [list 0 $vdd] : [list $vdd 0]}] from to
+    if {[dict get $source tr] == 0.0} {
+        set wave "vsource source 0 pwl(0 $from [format %.10g $start] $from [format %.10g [expr {$start + [setting step_edge]}]] $to)"
+    } else {
+        set wave "vsource source 0 exp($from $to [format %.10g $start] [spice [dict get $source tr]] 1 1)"
+    }
+    set lines [list "* $name, playback $edge, $label" ".subckt $id" "vin in 0 pwl([dict get $ramp wave])" $wave \
+        "rsource source driver_$output [spice [dict get $source rd]]"]
+    lappend lines {*}[loaded $case $edge] ".ends" "x$id $id"
+
+    lassign [stage_measures $case $id $in_edge $edge $context] nodes control
+    return [finish [dict create kind playback id $id case $name workload [dict get $case workload] \
+        edge $edge state $label cell "" netlist "" nodes $nodes lines $lines control $control source $source] {} $context]
 }
 
 # Give a netlist's text for a key

@@ -120,7 +120,7 @@ namespace eval ::test::chain {
             set rising [expr {[dict get $chain out_edge] eq "rise"}]
             set sum [expr {($slew + $load) * 1e-9}]
             dict create delay [expr {($rising ? 1 : 2) * $sum}] transition [expr {($rising ? 3 : 4) * $sum}] \
-                slew_10_90 [expr {($rising ? 7 : 8) * $sum}] \
+                slew_10_90 [expr {($rising ? 7 : 8) * $sum}] tail [expr {($rising ? 9 : 10) * $sum}] \
                 capacitance [expr {([dict get $chain in_edge] eq "rise" ? 5 : 6) * 1e-15}]
         }
         try {
@@ -166,6 +166,7 @@ namespace eval ::test::chain {
             dict create delay [expr {($slew * (1 + $weight) + $load * (3 - $weight)) * 1e-9}] \
                 transition [expr {($load * 2 * (1 + $weight) + $slew * (3 - $weight)) * 1e-9}] \
                 slew_10_90 [expr {($slew + $load) * (1 + $weight) * 1e-9}] \
+                tail [expr {($slew + $load) * (1 + $weight) * 0.5e-9}] \
                 capacitance [expr {(1 + $weight) * 1e-15}]
         }
         try {

@@ -95,22 +95,29 @@ namespace eval ::test::edm {
         list [llength $zero] $delays
     } -result {2 {1 1}}
 
-    puts "edm: the invariant on every committed case"
+    puts "edm: the invariant on every committed and fit case"
 
-    test edm-invariant {every node of every committed case, at each edge and with each pin model and the step, fits x1 + x2 = 1 with y1 at least 1.01 y2 and both positive} -body {
+    test edm-invariant {every node of every committed and fit case, at each edge and with each pin model and the step, fits x1 + x2 = 1 with y1 at least 1.01 y2 and both positive} -body {
         variable cases
         variable seconds
         variable context
         set misses {}
         set counts [dict create cases 0 nodes 0 bisection 0 bound 0]
         set started [clock milliseconds]
-        foreach name [::study::reference::committed $cases] {
-            set case [::study::reference::case $cases $name $seconds]
+        set places {}
+        foreach top [list $cases [file join $cases fit]] {
+            foreach name [::study::reference::committed $top] {
+                lappend places $top $name
+            }
+        }
+        foreach {top name} $places {
+            set case [::study::reference::case $top $name $seconds]
             set source [dict create]
             foreach edge {rise fall} {
                 dict set source $edge [::study::reference::ideal_source $case $edge $context]
             }
-            lassign [::study::ideal::net $cases $case] net record pins
+            set title [string range [file join $top $name] [string length $cases/] end]
+            lassign [::study::ideal::net $top $case] net record pins
             foreach edge {rise fall} {
                 set tree [::jetra::tree::build $net $record $pins $edge]
                 set moments [::jetra::moments::compute $tree]
@@ -131,7 +138,7 @@ namespace eval ::test::edm {
                         lassign $first x1 y1
                         lassign $second x2 y2
                         if {abs($x1 + $x2 - 1.0) > 1e-12 || $y2 <= 0.0 || $y1 < 1.01 * $y2 * (1.0 - 1e-12)} {
-                            lappend misses "$name $edge $model $node: $x1 $y1 $x2 $y2"
+                            lappend misses "$title $edge $model $node: $x1 $y1 $x2 $y2"
                         }
                     }
                 }

@@ -1,15 +1,17 @@
-# Case generator: the committed cases, their readers and the draws
+# Case generator: the committed and fit cases, their readers and the draws
 
 source [file join $::root study generate.tcl]
 
 namespace eval ::test::generate {
     namespace import ::tcltest::test
     variable cases [file join $::root tests cases]
+    variable fit [file join $::root [::study::setting fit_cases]]
     variable folder [file join $::root build test generate]
     file delete -force $folder
     file mkdir $folder
     variable library [::study::library [file join $::root [::study::setting library]]]
     variable specs [::study::seeds [file join $::root [::study::setting seeds]]]
+    variable fit_specs [::study::seeds [file join $::root [::study::setting fit_seeds]]]
 
     # Give a file's text
     proc slurp {path} {
@@ -19,23 +21,21 @@ namespace eval ::test::generate {
         return $text
     }
 
-    # Give a committed case's description
-    proc description {workload name} {
-        variable cases
-        return [regsub -all -line {^#.*$} [slurp [file join $cases $workload $name case.tcl]] ""]
+    # Give the description of a case in the folder top
+    proc description {top workload name} {
+        return [regsub -all -line {^#.*$} [slurp [file join $top $workload $name case.tcl]] ""]
     }
 
-    # Give the resistance of a committed case's path from the driver pin to
-    # a sink, summed over the resistors of its net.sp
-    proc path_resistance {workload name sink} {
-        variable cases
+    # Give the resistance of a case's path from the driver pin to a sink,
+    # summed over the resistors of its net.sp
+    proc path_resistance {top workload name sink} {
         set up [dict create]
-        foreach line [split [slurp [file join $cases $workload $name net.sp]] \n] {
+        foreach line [split [slurp [file join $top $workload $name net.sp]] \n] {
             if {[regexp {^r\d+ (\S+) (\S+) (\S+)$} $line -> from to ohms]} {
                 dict set up $to [list $from $ohms]
             }
         }
-        set receiver [lsearch -inline -index 1 [dict get [description $workload $name] receivers] $sink]
+        set receiver [lsearch -inline -index 1 [dict get [description $top $workload $name] receivers] $sink]
         set node ${sink}_[dict get $receiver pin]
         set total 0.0
         while {[dict exists $up $node]} {
@@ -48,16 +48,18 @@ namespace eval ::test::generate {
         return $total
     }
 
-    # Give the faults of a committed shielded case: its path to the drawn
-    # sink must reach the target within the files' rounding, or, where
-    # max_capacitance limited it, stay below the target with the total load
-    # at max_capacitance. Its falling Rd must be the library's at its slew.
-    # The files give six digits, so written values agree within 1e-5.
-    proc shield_faults {workload name} {
+    # Give the faults of a shielded case: its path to the drawn sink must
+    # reach the target within the files' rounding, or, where max_capacitance
+    # limited it, stay below the target with the total load at
+    # max_capacitance. Its falling Rd must be the library's at its slew, and
+    # its target its multiple of that Rd, or the shielded setting's where it
+    # gives no multiple. The files give six digits, so written values agree
+    # within 1e-5.
+    proc shield_faults {top workload name} {
         variable library
-        set case [description $workload $name]
+        set case [description $top $workload $name]
         set driver [dict get $case driver]
-        set path [path_resistance $workload $name [dict get $case shielded_sink]]
+        set path [path_resistance $top $workload $name [dict get $case shielded_sink]]
         set target [dict get $case target_path_resistance]
         set total [dict get $case total_load]
         set maximum [dict get $case max_capacitance]
@@ -67,8 +69,12 @@ namespace eval ::test::generate {
         if {abs([dict get $case falling_resistance] - $ohms) > 1e-5 * $ohms} {
             lappend faults "falling Rd [dict get $case falling_resistance] ohm against $ohms ohm"
         }
-        if {abs($target - [::study::setting shielded] * [dict get $case falling_resistance]) > 1e-5 * $target} {
-            lappend faults "target $target ohm is not [::study::setting shielded] of the falling Rd"
+        set multiple [::study::setting shielded]
+        if {[dict exists $case target_multiple]} {
+            set multiple [dict get $case target_multiple]
+        }
+        if {abs($target - $multiple * [dict get $case falling_resistance]) > 1e-5 * $target} {
+            lappend faults "target $target ohm is not $multiple of the falling Rd"
         }
         if {$total > $maximum} {
             lappend faults "total load $total F above max_capacitance $maximum F"
@@ -80,16 +86,68 @@ namespace eval ::test::generate {
         } elseif {$path < $target * (1 - 1e-5)} {
             lappend faults "a path of $path ohm for $target ohm"
         }
-        return [lmap fault $faults {string cat "$workload/$name: " $fault}]
+        return [lmap fault $faults {string cat "[title $top $workload $name]: " $fault}]
     }
 
-    # Tell whether a committed case is a shielded one that holds its band
-    proc shielded {workload name} {
-        set case [description $workload $name]
+    # Tell whether a case is a shielded one that holds its band
+    proc shielded {top workload name} {
+        set case [description $top $workload $name]
         if {![dict exists $case band] || [dict get $case band] ne "shielded"} {
             return 0
         }
-        return [expr {[llength [shield_faults $workload $name]] == 0}]
+        return [expr {[llength [shield_faults $top $workload $name]] == 0}]
+    }
+
+    # Give the bands that a case shows: its workload, driving cell, load
+    # band and input, the last two read from its load share, its input
+    # slew's place in the arc's table and its shielded path
+    proc bands {top workload name} {
+        variable library
+        set case [description $top $workload $name]
+        set cell [dict get $case driver cell]
+        set share [expr {[dict get $case total_load] / [dict get $case max_capacitance]}]
+        set slew [dict get $case input_slew]
+        lassign [dict get $library cells $cell arcs [dict get $case driver pin] slews] low high
+        set third [expr {log($slew / $low) / log($high / $low)}]
+        set input [expr {$third <= 1.0 / 3 ? "fast" : $third >= 2.0 / 3 ? "slow" : "middle"}]
+        set bands {}
+        if {$share < [::study::setting light]} {
+            lappend bands "$workload $cell light $input"
+        } elseif {$share > [::study::setting heavy]} {
+            lappend bands "$workload $cell heavy $input"
+        }
+        if {[shielded $top $workload $name]} {
+            lappend bands "$workload $cell shielded $input"
+        }
+        return $bands
+    }
+
+    # Give the faults where the bands seen miss one that every driving cell
+    # needs
+    proc band_misses {seen} {
+        variable library
+        set misses {}
+        dict for {cell data} [dict get $library cells] {
+            foreach band {"thesis018 light" "thesis018 heavy" "met1 light" "met1 heavy" "met1 shielded"} {
+                foreach input {fast slow} {
+                    if {"[lindex $band 0] $cell [lindex $band 1] $input" ni $seen} {
+                        lappend misses "no [lindex $band 0] [lindex $band 1] $input case of $cell"
+                    }
+                }
+            }
+        }
+        return $misses
+    }
+
+    # Give the cases of a seed list as pairs of their folder and spec
+    proc places {top specs} {
+        return [lmap spec $specs {list $top $spec}]
+    }
+
+    # Give a case's place under tests/cases
+    proc title {top workload name} {
+        variable cases
+        return [string range [file join $top $workload $name] [string length $cases/] end]
     }
 
     # Give a value rounded for comparison with a hand value
@@ -142,30 +200,18 @@ namespace eval ::test::generate {
         }]
         set misses {}
         set seen [dict create]
+        set bands {}
         foreach place $listed {
             lassign [split $place /] workload name
             if {![file exists [file join $cases $place case.tcl]]} {
                 lappend misses "$place is not committed"
                 continue
             }
-            set case [description $workload $name]
-            set cell [dict get $case driver cell]
-            set share [expr {[dict get $case total_load] / [dict get $case max_capacitance]}]
-            set slew [dict get $case input_slew]
-            lassign [dict get $library cells $cell arcs [dict get $case driver pin] slews] low high
-            set third [expr {log($slew / $low) / log($high / $low)}]
-            set input [expr {$third <= 1.0 / 3 ? "fast" : $third >= 2.0 / 3 ? "slow" : "middle"}]
+            set case [description $cases $workload $name]
             dict set seen workload $workload 1
             dict set seen sinks "$workload [dict get $case sinks]" 1
-            dict set seen arc "$cell [dict get $case driver pin]" 1
-            if {$share < [::study::setting light]} {
-                dict set seen band "$workload $cell light $input" 1
-            } elseif {$share > [::study::setting heavy]} {
-                dict set seen band "$workload $cell heavy $input" 1
-            }
-            if {[shielded $workload $name]} {
-                dict set seen band "$workload $cell shielded $input" 1
-            }
+            dict set seen arc "[dict get $case driver cell] [dict get $case driver pin]" 1
+            lappend bands {*}[bands $cases $workload $name]
         }
         foreach workload {thesis018 met1} {
             foreach sinks [dict get $::study::workloads $workload counts] {
@@ -180,14 +226,8 @@ namespace eval ::test::generate {
                     lappend misses "no case driven from $cell $pin"
                 }
             }
-            foreach band {"thesis018 light" "thesis018 heavy" "met1 light" "met1 heavy" "met1 shielded"} {
-                foreach input {fast slow} {
-                    if {![dict exists $seen band "[lindex $band 0] $cell [lindex $band 1] $input"]} {
-                        lappend misses "no [lindex $band 0] [lindex $band 1] $input case of $cell"
-                    }
-                }
-            }
         }
+        lappend misses {*}[band_misses $bands]
         list [llength $listed] $misses
     } {74 {}}
 
@@ -207,36 +247,170 @@ namespace eval ::test::generate {
         foreach spec $specs {
             if {[dict exists $spec load] && [dict get $spec load] eq "shielded"} {
                 incr count
-                lappend faults {*}[shield_faults [dict get $spec workload] [dict get $spec name]]
+                lappend faults {*}[shield_faults $cases [dict get $spec workload] [dict get $spec name]]
             }
         }
         list $count $faults
     } {12 {}}
 
-    puts "generate: wire capacitance through Jetra's reader and OpenSTA"
+    puts "generate: regenerating every fit case"
 
-    test generate-spef-reader {every case's wire capacitance through Jetra's SPEF reader equals its case.tcl within 0.1%} {
+    test generate-fit {every fit case is what the fit seeds give, byte for byte, and no other fit case is present} {
+        set out [file join $folder fit]
+        ::study::generate [file join $::root [::study::setting fit_seeds]] $out [::study::setting kit]
         set misses {}
-        foreach spec $specs {
-            set workload [dict get $spec workload]
-            set name [dict get $spec name]
-            set net [dict get [::jetra::spef::read [file join $cases $workload $name net.spef]] nets net]
-            set ours [tcl::mathop::+ 0.0 {*}[dict values [dict get $net capacitance]]]
-            set theirs [dict get [description $workload $name] wire_capacitance]
-            if {abs($ours - $theirs) > 1e-3 * $theirs} {
-                lappend misses "$workload/$name: $ours F against $theirs F"
+        foreach spec $fit_specs {
+            set place [file join [dict get $spec workload] [dict get $spec name]]
+            foreach name {net.v net.spef net.sdc net.sp case.tcl} {
+                set present [file join $fit $place $name]
+                if {![file exists $present]} {
+                    lappend misses "fit/$place/$name is not present"
+                } elseif {[slurp $present] ne [slurp [file join $out $place $name]]} {
+                    lappend misses "fit/$place/$name differs"
+                }
+            }
+        }
+        foreach workload [glob -nocomplain -directory $fit -tails *] {
+            if {![dict exists $::study::workloads $workload]} {
+                lappend misses "fit/$workload is not a workload"
+                continue
+            }
+            foreach place [glob -nocomplain -directory [file join $fit $workload] -tails *] {
+                if {![file isdirectory [file join $out $workload $place]]} {
+                    lappend misses "fit/$workload/$place has no seed"
+                }
+            }
+        }
+        list [llength $fit_specs] $misses
+    } {92 {}}
+
+    test generate-fit-disjoint {no fit seed is a committed seed, and no fit case is named as a committed or CI case} {
+        set seeds [lmap spec $specs {dict get $spec seed}]
+        set names [lmap spec $specs {string cat [dict get $spec workload]/[dict get $spec name]}]
+        foreach line [split [slurp [file join $::root study ci_cases.txt]] \n] {
+            set line [string trim [regsub {#.*$} $line ""]]
+            if {$line ne ""} {
+                lappend names $line
+            }
+        }
+        set misses {}
+        foreach spec $fit_specs {
+            set place [dict get $spec workload]/[dict get $spec name]
+            if {[dict get $spec seed] in $seeds} {
+                lappend misses "$place uses the committed seed [dict get $spec seed]"
+            }
+            if {$place in $names} {
+                lappend misses "$place is a committed or CI case"
             }
         }
         set misses
     } {}
 
-    test generate-openroad-sta {OpenSTA reads every case without an error or warning, and its wire capacitance equals case.tcl within 0.1%} {
-        set misses {}
-        set script [file join $folder read_case.tcl]
-        foreach spec $specs {
+    # The path sweep's multiples of the falling Rd, which must run from 1
+    # to 15 in at least this many steps for each of its drivers and inputs.
+    # A path that max_capacitance limited counts at its multiple, as a
+    # shielded case does at 0.3.
+    variable sweep {sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__inv_8}
+    variable sweep_points 5
+
+    test generate-fit-coverage {the fit set has every driver and arc, with light, heavy and shielded met1 and light and heavy thesis018 at fast and slow inputs, and a path sweep of 1 to 15 times Rd} {
+        variable sweep
+        variable sweep_points
+        set bands {}
+        set arcs {}
+        set multiples [dict create]
+        foreach spec $fit_specs {
             set workload [dict get $spec workload]
             set name [dict get $spec name]
-            set place [file join $cases $workload $name]
+            set case [description $fit $workload $name]
+            set cell [dict get $case driver cell]
+            lappend arcs "$cell [dict get $case driver pin]"
+            set seen [bands $fit $workload $name]
+            lappend bands {*}$seen
+            if {[dict exists $case target_multiple]} {
+                foreach band $seen {
+                    if {[lindex $band 2] eq "shielded"} {
+                        dict lappend multiples "$cell [lindex $band 3]" [dict get $case target_multiple]
+                    }
+                }
+            }
+        }
+        set misses [band_misses $bands]
+        dict for {cell data} [dict get $library cells] {
+            foreach pin [dict keys [dict get $data arcs]] {
+                if {"$cell $pin" ni $arcs} {
+                    lappend misses "no fit case driven from $cell $pin"
+                }
+            }
+        }
+        foreach cell $sweep {
+            foreach input {fast slow} {
+                set points {}
+                if {[dict exists $multiples "$cell $input"]} {
+                    set points [lsort -real -unique [dict get $multiples "$cell $input"]]
+                }
+                if {[llength $points] < $sweep_points || [lindex $points 0] > 1 || [lindex $points end] < 15} {
+                    lappend misses "the $input path sweep of $cell has the multiples {$points}"
+                }
+            }
+        }
+        set misses
+    } {}
+
+    test generate-fit-shielded {every fit shielded case reaches its multiple of its falling Rd on its drawn path, or max_capacitance, and carries its seed's multiple} {
+        set faults {}
+        set count 0
+        set limited 0
+        foreach spec $fit_specs {
+            if {[dict exists $spec load] && [dict get $spec load] eq "shielded"} {
+                set workload [dict get $spec workload]
+                set name [dict get $spec name]
+                incr count
+                set case [description $fit $workload $name]
+                incr limited [dict get $case limited_by_max_capacitance]
+                lappend faults {*}[shield_faults $fit $workload $name]
+                set written [expr {[dict exists $case target_multiple] ? [dict get $case target_multiple] : ""}]
+                set given [expr {[dict exists $spec multiple] ? [dict get $spec multiple] : ""}]
+                if {$written ne $given} {
+                    lappend faults "[title $fit $workload $name]: the multiple '$written' for the seed's '$given'"
+                }
+            }
+        }
+        list $count $limited $faults
+    } {44 7 {}}
+
+    puts "generate: wire capacitance through Jetra's reader and OpenSTA"
+
+    test generate-spef-reader {every committed and fit case's wire capacitance through Jetra's SPEF reader equals its case.tcl within 0.1%} {
+        set misses {}
+        set count 0
+        foreach pair [concat [places $cases $specs] [places $fit $fit_specs]] {
+            lassign $pair top spec
+            set workload [dict get $spec workload]
+            set name [dict get $spec name]
+            set net [dict get [::jetra::spef::read [file join $top $workload $name net.spef]] nets net]
+            set ours [tcl::mathop::+ 0.0 {*}[dict values [dict get $net capacitance]]]
+            set theirs [dict get [description $top $workload $name] wire_capacitance]
+            if {abs($ours - $theirs) > 1e-3 * $theirs} {
+                lappend misses "[title $top $workload $name]: $ours F against $theirs F"
+            }
+            incr count
+        }
+        list $count $misses
+    } {263 {}}
+
+    test generate-openroad-sta {OpenSTA reads every committed and fit case without an error or warning, and its wire capacitance equals case.tcl within 0.1%} {
+        set misses {}
+        set count 0
+        set started [clock milliseconds]
+        set script [file join $folder read_case.tcl]
+        foreach pair [concat [places $cases $specs] [places $fit $fit_specs]] {
+            lassign $pair top spec
+            set workload [dict get $spec workload]
+            set name [dict get $spec name]
+            set place [file join $top $workload $name]
+            set title [title $top $workload $name]
+            incr count
             set channel [open $script w]
             puts $channel [join [list \
                 "read_liberty [file join $::root [::study::setting library]]" \
@@ -248,25 +422,26 @@ namespace eval ::test::generate {
             close $channel
             set output [exec sta -no_init -exit $script 2>@1]
             if {[regexp -nocase -line {^.*(warning|error).*$} $output line]} {
-                lappend misses "$workload/$name: $line"
+                lappend misses "$title: $line"
                 continue
             }
             if {![regexp -line {^\s*Wire capacitance: ([0-9.]+)(?:-([0-9.]+))?$} $output -> value high]} {
-                lappend misses "$workload/$name: no wire capacitance"
+                lappend misses "$title: no wire capacitance"
                 continue
             }
             if {$high eq ""} {
                 set high $value
             }
-            set theirs [dict get [description $workload $name] wire_capacitance]
+            set theirs [dict get [description $top $workload $name] wire_capacitance]
             foreach end [list $value $high] {
                 if {abs($end * 1e-12 - $theirs) > 1e-3 * $theirs} {
-                    lappend misses "$workload/$name: OpenSTA $end pF against $theirs F"
+                    lappend misses "$title: OpenSTA $end pF against $theirs F"
                 }
             }
         }
-        set misses
-    } {}
+        puts "    $count cases read by OpenSTA in [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
+        list $count $misses
+    } {263 {}}
 
     puts "generate: draws"
 
@@ -296,17 +471,17 @@ namespace eval ::test::generate {
     } {0 2 6 7}
 
     # Give a two-sink shield draw against a max_capacitance at a share of
-    # the load that holds the path at 0.3 of 1 kohm: the limit flag, the
-    # path's resistance, and whether the total equals max_capacitance and
-    # the wire with the pins, within rounding
-    proc shield_at {share_of_limit {share ""}} {
+    # the load that holds the path at a multiple of 1 kohm: the limit flag,
+    # the path's resistance, and whether the total equals max_capacitance
+    # and the wire with the pins, within rounding
+    proc shield_at {share_of_limit {share ""} {multiple 0.3}} {
         set wire [::study::wire met1 sky130A]
         lassign [::study::segment $wire 1.0] resistance_per_micron per_micron
         set least 10e-15
-        set needed [expr {300.0 / $resistance_per_micron - 2 * [::study::setting shortest]}]
+        set needed [expr {$multiple * 1000.0 / $resistance_per_micron - 2 * [::study::setting shortest]}]
         set maximum [expr {$share_of_limit * ($least + $needed * $per_micron)}]
         expr {srand(7)}
-        lassign [::study::shield {{0 1} {0 2}} {0.4 0.9 0.3 0.7} $least $maximum 1000.0 $wire $share] lengths total shielded
+        lassign [::study::shield {{0 1} {0 2}} {0.4 0.9 0.3 0.7} $least $maximum 1000.0 $multiple $wire $share] lengths total shielded
         set k [string range [dict get $shielded sink] 4 end]
         set path 0.0
         foreach index [::study::path_segments {{0 1} {0 2}} $k] {
@@ -331,6 +506,48 @@ namespace eval ::test::generate {
         lassign [shield_at 3.0 1.0] limited path full wired
         list $limited [round $path] $full $wired
     } {0 300 1 1}
+
+    test generate-shield-multiple {a multiple of 15 that max_capacitance just holds gives 15 times Rd} {
+        lassign [shield_at 1.0 "" 15] limited path full wired
+        list $limited [round $path] $full $wired
+    } {0 15000 1 1}
+
+    test generate-shield-multiple-past-limit {a multiple of 15 just past max_capacitance is limited below 15 times Rd} {
+        lassign [shield_at [expr {1 - 1e-6}] "" 15] limited path full wired
+        list $limited [expr {$path < 15000.0 && $path > 14999.0}] $full $wired
+    } {1 1 1 1}
+
+    test generate-multiple-seed {a shielded seed line with a multiple names the case by it and keeps the multiple, and one without has neither} {
+        set listed [::study::seeds [seed_file [join {
+            "met1 8 11 sky130_fd_sc_hd__inv_4 A shielded slow 2.5"
+            "met1 8 12 sky130_fd_sc_hd__inv_4 A shielded fast 15"
+            "met1 8 13 sky130_fd_sc_hd__inv_4 A shielded fast 0.001"
+            "met1 8 14 sky130_fd_sc_hd__inv_4 A shielded fast"} \n]]]
+        lmap spec $listed {list [dict get $spec name] [expr {[dict exists $spec multiple] ? [dict get $spec multiple] : "-"}]}
+    } {{s08_11_shielded_slow_x2p5 2.5} {s08_12_shielded_fast_x15 15} {s08_13_shielded_fast_x0p001 0.001} {s08_14_shielded_fast -}}
+
+    # Draw the same shielded case at 0.3 and at 2 times Rd
+    test generate-multiple-case {a multiple of Rd replaces the shielded setting in the case's target and its case.tcl} {
+        set wire [::study::wire met1 sky130A]
+        set spec {workload met1 sinks 4 seed 11 name plain cell sky130_fd_sc_hd__inv_4 pin A load shielded input fast}
+        set plain [::study::case $spec $library $wire]
+        set doubled [::study::case [dict merge $spec {name doubled multiple 2}] $library $wire]
+        set text [regsub -all -line {^#.*$} [dict get [::study::texts $doubled $library $wire] case.tcl] ""]
+        set plain_text [regsub -all -line {^#.*$} [dict get [::study::texts $plain $library $wire] case.tcl] ""]
+        list [round [expr {[dict get $doubled shielded target] / [dict get $plain shielded target]}]] \
+            [expr {[dict get $doubled slew] == [dict get $plain slew]}] \
+            [dict get $text target_multiple] [dict exists $plain_text target_multiple]
+    } {6.66667 1 2 0}
+
+    foreach {name multiple} {letters 2x zero 0 negative -2 spare_zero 15.0 exponent 1e1} {
+        test generate-bad-multiple-$name "a multiple of Rd of '$multiple' fails with its line" -body {
+            ::study::seeds [seed_file "met1 3 11 sky130_fd_sc_hd__inv_1 A shielded fast\nmet1 3 12 sky130_fd_sc_hd__inv_1 A shielded fast $multiple\n"]
+        } -returnCodes error -match glob -result "*seeds.txt:2: the multiple of Rd '$multiple' is not a positive number in plain digits without spare zeros, such as 15 or 2.5"
+    }
+
+    test generate-multiple-light {a multiple of Rd on a light seed line fails with its line} -body {
+        ::study::seeds [seed_file "met1 3 11 sky130_fd_sc_hd__inv_1 A light fast 2\n"]
+    } -returnCodes error -match glob -result {*seeds.txt:1: the light band takes no multiple of Rd, only the shielded band does}
 
     test generate-shield-thesis018 {a shielded stratum on thesis018 fails} -body {
         ::study::seeds [seed_file "thesis018 3 11 sky130_fd_sc_hd__inv_1 A shielded fast\n"]

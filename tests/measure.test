@@ -1,4 +1,4 @@
-# Crossing, slew and charge measures
+# Crossing, slew, tail and charge measures
 
 namespace eval ::test::measure {
     namespace import ::tcltest::test
@@ -8,11 +8,15 @@ namespace eval ::test::measure {
     file mkdir $folder
 
     # Run one point of the measures on given input and output waveforms in
-    # ngspice. The input drives 1 pF, so its charge is 1.8 pC. Gives the
-    # parsed result of the point.
-    proc run {name edges input output} {
+    # ngspice, with the default levels or the given ones. The input drives
+    # 1 pF, so its charge is 1.8 pC. Gives the parsed result of the point.
+    proc run {name edges input output {given ""}} {
         variable folder
         variable levels
+        set chosen $levels
+        if {$given ne ""} {
+            set chosen $given
+        }
         set id 0.1:0.002
         set deck [file join $folder $name.sp]
         set channel [open $deck w]
@@ -23,7 +27,7 @@ namespace eval ::test::measure {
         puts $channel ".control"
         puts $channel "echo \"jetra begin $id\""
         puts $channel "tran 1p 3n 0 1p"
-        puts $channel [join [::char::measure::lines $id a y vin $edges $levels 1.8 0 3e-9] \n]
+        puts $channel [join [::char::measure::lines $id a y vin $edges $chosen 1.8 0 3e-9] \n]
         puts $channel "destroy all"
         puts $channel ".endc"
         puts $channel ".end"
@@ -44,20 +48,21 @@ namespace eval ::test::measure {
             return "$outcome: $why"
         }
         set entries [::char::measure::entries $values $edge 1.8 1.0]
-        return [list [ps [dict get $entries delay]] [ps [dict get $entries transition]] [ps [dict get $entries slew_10_90]] [format %.4f [expr {[dict get $entries capacitance] * 1e12}]]]
+        return [list [ps [dict get $entries delay]] [ps [dict get $entries transition]] [ps [dict get $entries slew_10_90]] [format %.4f [expr {[dict get $entries capacitance] * 1e12}]] \
+            [ps [dict get $entries tail]]]
     }
 
     # Rising input, 50% at 1 ns
     variable rising "0 0 0.5n 0 1.5n 1.8"
     variable falling "0 1.8 0.5n 1.8 1.5n 0"
 
-    test measure-fall {a falling output's delay, 20-80 and 10-90 slews and the input charge} {
+    test measure-fall {a falling output's delay, 20-80 and 10-90 slews, input charge and 50-90 tail} {
         entries [run fall {rise fall} $rising "0 1.8 1n 1.8 2n 0"] rise
-    } {500.00 600.00 800.00 1.0000}
+    } {500.00 600.00 800.00 1.0000 400.00}
 
-    test measure-rise {a rising output's delay and slews, with the input falling} {
+    test measure-rise {a rising output's delay, slews and tail, with the input falling} {
         entries [run rise {fall rise} $falling "0 0 1.2n 0 2.2n 1.8"] fall
-    } {700.00 600.00 800.00 1.0000}
+    } {700.00 600.00 800.00 1.0000 400.00}
 
     test measure-negative-delay {an output that crosses before the input gives a negative delay} {
         lindex [entries [run early {rise fall} $rising "0 1.8 0.2n 1.8 1.2n 0"] rise] 0
@@ -95,6 +100,15 @@ namespace eval ::test::measure {
         near [lindex [entries [run rise-past {fall rise} $falling "0 0 1n 0 2n 1.621"] fall] 2] [ps [expr {(1.44 / 1.621) * 1e-9}]]
     } near
 
+    test measure-tail-past {the tail of an output that ends just past 90% of its swing is measured, falling and rising} {
+        list [near [lindex [entries [run fall-tail-past {rise fall} $rising "0 1.8 1n 1.8 2n 0.179"] rise] 4] [ps [expr {(0.72 / 1.621) * 1e-9}]]] \
+            [near [lindex [entries [run rise-tail-past {fall rise} $falling "0 0 1n 0 2n 1.621"] fall] 4] [ps [expr {(0.72 / 1.621) * 1e-9}]]]
+    } {near near}
+
+    test measure-tail-level {the tail starts at the output's own threshold, 40% of the swing down here} {
+        lindex [entries [run tail-level {rise fall} $rising "0 1.8 1n 1.8 2n 0" {0.5 0.6 0.2 0.8}] rise] 4
+    } 500.00
+
     test measure-rise-short-90 {a rising output that ends just below 90% fails} {
         entries [run rise-short {fall rise} $falling "0 0 1n 0 2n 1.619"] fall
     } {failed: Error: measure  jetra_slew_10_90  trig(TARG) : out of interval}
@@ -122,12 +136,27 @@ namespace eval ::test::measure {
             [regexp {trig v\(y\) val=1.62 FALL=1 targ v\(y\) val=0.18 FALL=1} [lindex $lines 2]]
     } {1 1 1}
 
-    # Parsing of logs that ngspice did not write this way
-    variable good "jetra begin 1:2\nmeas lines\njetra point 1:2 delay=1.5E-11 transition=2E-11 slew_10_90=2.8E-11 charge=-3.6E-15\n"
+    test measure-tail-lines {the tail runs from the output's threshold to 90% of its swing, falling and rising} {
+        set falling_lines [::char::measure::lines 1:1 a y vin {rise fall} {0.4 0.6 0.3 0.7} 1.8 0 1e-9]
+        set rising_lines [::char::measure::lines 1:1 a y vin {fall rise} {0.4 0.6 0.3 0.7} 1.8 0 1e-9]
+        list [lindex $falling_lines 3] [lindex $rising_lines 3] [regexp {slew_10_90=\$&jetra_slew_10_90 tail=\$&jetra_tail charge=} [lindex $falling_lines end]]
+    } {{meas tran jetra_tail trig v(y) val=1.08 FALL=1 targ v(y) val=0.18 FALL=1} {meas tran jetra_tail trig v(y) val=1.08 RISE=1 targ v(y) val=1.62 RISE=1} 1}
 
-    test measure-parse-good {a whole result line is read} {
+    # Parsing of logs that ngspice did not write this way
+    variable good "jetra begin 1:2\nmeas lines\njetra point 1:2 delay=1.5E-11 transition=2E-11 slew_10_90=2.8E-11 tail=1.3E-11 charge=-3.6E-15\n"
+
+    test measure-parse-good {a whole result line is read, with its tail} {
         ::char::measure::parse $good {1:2}
-    } {1:2 {ok {delay 1.5E-11 transition 2E-11 slew_10_90 2.8E-11 charge -3.6E-15} {}}}
+    } {1:2 {ok {delay 1.5E-11 transition 2E-11 slew_10_90 2.8E-11 tail 1.3E-11 charge -3.6E-15} {}}}
+
+    test measure-parse-no-tail {a result line without its tail fails} {
+        dict get [::char::measure::parse [string map {"tail=1.3E-11 " ""} $good] {1:2}] 1:2
+    } {failed {} {no tail in 'jetra point 1:2 delay=1.5E-11 transition=2E-11 slew_10_90=2.8E-11 charge=-3.6E-15'}}
+
+    test measure-parse-tail-garbled {a tail that is not a number fails} {
+        list [dict get [::char::measure::parse [string map {tail=1.3E-11 tail=1.3E-1l} $good] {1:2}] 1:2] \
+            [dict get [::char::measure::parse [string map {tail=1.3E-11 tail=} $good] {1:2}] 1:2]
+    } {{failed {} {tail is '1.3E-1l'}} {failed {} {tail is ''}}}
 
     test measure-parse-missing {a point with no section fails} {
         dict get [::char::measure::parse $good {1:2 3:4}] 3:4
@@ -151,7 +180,7 @@ namespace eval ::test::measure {
 
     test measure-parse-cut {a result line cut short fails} {
         lindex [dict get [::char::measure::parse [string range $good 0 end-30] {1:2}] 1:2] 2
-    } {no slew_10_90 in 'jetra point 1:2 delay=1.5E-11 transition=2E-11 slew_'}
+    } {no tail in 'jetra point 1:2 delay=1.5E-11 transition=2E-11 slew_10_90=2.8E-11'}
 
     test measure-parse-twice {two result lines for one point fail} {
         lindex [dict get [::char::measure::parse "$good[lindex [split $good \n] 2]\n" {1:2}] 1:2] 0
@@ -166,15 +195,24 @@ namespace eval ::test::measure {
     } {failed {} {no output for this point}}
 
     test measure-wrong-charge {a charge of the wrong sign for the input edge fails} -body {
-        ::char::measure::entries {delay 1e-11 transition 2e-11 slew_10_90 3e-11 charge 3.6e-15} rise 1.8 1.0
+        ::char::measure::entries {delay 1e-11 transition 2e-11 slew_10_90 3e-11 tail 1.5e-11 charge 3.6e-15} rise 1.8 1.0
     } -returnCodes error -match glob -result {*wrong sign for a rise input*}
 
     test measure-out-of-order {a transition that is not positive fails} -body {
-        ::char::measure::entries {delay 1e-11 transition -2e-11 slew_10_90 3e-11 charge -3.6e-15} rise 1.8 1.0
+        ::char::measure::entries {delay 1e-11 transition -2e-11 slew_10_90 3e-11 tail 1.5e-11 charge -3.6e-15} rise 1.8 1.0
     } -returnCodes error -match glob -result {*out of order*}
 
-    test measure-derate {the transition is divided by the slew derate, and the 10-90 slew is not} {
-        set entries [::char::measure::entries {delay 1e-11 transition 2e-11 slew_10_90 3e-11 charge -3.6e-15} rise 1.8 0.5]
-        list [dict get $entries transition] [dict get $entries slew_10_90] [format %.3g [dict get $entries capacitance]]
-    } {4e-11 3e-11 2e-15}
+    test measure-derate {the transition is divided by the slew derate, and the 10-90 slew and the tail are not} {
+        set entries [::char::measure::entries {delay 1e-11 transition 2e-11 slew_10_90 3e-11 tail 1.5e-11 charge -3.6e-15} rise 1.8 0.5]
+        list [dict get $entries transition] [dict get $entries slew_10_90] [dict get $entries tail] [format %.3g [dict get $entries capacitance]]
+    } {4e-11 3e-11 1.5e-11 2e-15}
+
+    test measure-tail-not-positive {a tail of zero or below fails, and one just above zero is taken} {
+        set found {}
+        foreach tail {0 -1e-15 1e-18} {
+            catch {dict get [::char::measure::entries [list delay 1e-11 transition 2e-11 slew_10_90 3e-11 tail $tail charge -3.6e-15] rise 1.8 1.0] tail} result
+            lappend found $result
+        }
+        set found
+    } {{tail is 0, where the output crosses its thresholds out of order} {tail is -1e-15, where the output crosses its thresholds out of order} 1e-18}
 }

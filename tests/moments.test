@@ -5,17 +5,17 @@ namespace eval ::test::moments {
     variable cases [file join $::root tests cases spef]
     variable fixture [file join $::root tests fixtures comparator_registered comparator_registered.spef]
 
-    # Give every tree of the committed cases and of the routed fixture. The
-    # generated cases load each sink with its rising pin capacitance from
-    # case.tcl, and the others load each with 1.5 fF, except that the
-    # zero-Cnear case keeps its branches' RC equal.
+    # Give every tree of the committed cases, the fit cases and the routed
+    # fixture. The generated cases load each sink with its rising pin
+    # capacitance from case.tcl, and the others load each with 1.5 fF,
+    # except that the zero-Cnear case keeps its branches' RC equal.
     variable loads {zero_cnear.spef {load:A 1e-15 other_load:A 2e-15}}
     proc trees {} {
         variable cases
         variable fixture
         variable loads
         set trees {}
-        set generated [glob -nocomplain [file join $::root tests cases * * net.spef]]
+        set generated [glob -nocomplain [file join $::root tests cases * * net.spef] [file join $::root tests cases fit * * net.spef]]
         foreach path [concat [lsort [glob -directory $cases *.spef]] [lsort $generated] [list $fixture]] {
             set file [file tail $path]
             set pins [dict create]
@@ -99,7 +99,7 @@ namespace eval ::test::moments {
     }
 
     variable all [trees]
-    puts "moments: [llength $all] trees of the cases and the fixture"
+    puts "moments: [llength $all] trees of the committed and fit cases and the fixture"
 
     test moments-y1-downstream {y1 equals the downstream capacitance at every node of every tree} {
         set misses {}

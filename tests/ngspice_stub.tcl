@@ -35,10 +35,10 @@ foreach line $lines {
     }
     if {[regexp {^echo "jetra point} $line]} {
         if {$aborted} {
-            puts "jetra point $id delay= transition= slew_10_90= charge="
+            puts "jetra point $id delay= transition= slew_10_90= tail= charge="
         } else {
             set charge [expr {[regexp {trig v\(a\) val=\S+ RISE=1} $previous] ? "-3.6E-15" : "3.6E-15"}]
-            puts "jetra point $id delay=1.5E-11 transition=2.0E-11 slew_10_90=2.8E-11 charge=$charge"
+            puts "jetra point $id delay=1.5E-11 transition=2.0E-11 slew_10_90=2.8E-11 tail=1.3E-11 charge=$charge"
         }
     }
     if {[string match "meas tran jetra_delay *" $line]} {

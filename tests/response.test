@@ -206,12 +206,12 @@ namespace eval ::test::response {
         return $fine
     }
 
-    # Give every tree of the committed generated cases, each sink loaded
-    # with its rising pin capacitance from case.tcl
+    # Give every tree of the committed generated cases and the fit cases,
+    # each sink loaded with its rising pin capacitance from case.tcl
     proc trees {} {
         set trees {}
-        foreach workload {met1 thesis018} {
-            foreach path [lsort [glob [file join $::root tests cases $workload * net.spef]]] {
+        foreach place {met1 thesis018 fit/met1 fit/thesis018} {
+            foreach path [lsort [glob [file join $::root tests cases $place * net.spef]]] {
                 set channel [open [file join [file dirname $path] case.tcl]]
                 set description [regsub -all -line {^#.*$} [read $channel] ""]
                 close $channel
@@ -227,7 +227,7 @@ namespace eval ::test::response {
                         }
                         dict set pins $sink [list rise [dict get $loads $sink] fall [dict get $loads $sink]]
                     }
-                    lappend trees [::jetra::tree::build "$workload/[file tail [file dirname $path]] $name" $net $pins rise]
+                    lappend trees [::jetra::tree::build "$place/[file tail [file dirname $path]] $name" $net $pins rise]
                 }
             }
         }
@@ -246,9 +246,9 @@ namespace eval ::test::response {
         return [list segment [::jetra::response::segment $input $r1 [dict get $pi cnear] [dict get $pi r] [dict get $pi cfar] $where]]
     }
 
-    puts "response: committed cases"
+    puts "response: committed and fit cases"
 
-    test response-cases {every node of every committed case starts at 0, ends at 1 and has coefficients summing to 1} -body {
+    test response-cases {every node of every committed and fit case starts at 0, ends at 1 and has coefficients summing to 1} -body {
         set started [clock milliseconds]
         set input {{0.5 20e-12 0} {0.5 20e-12 0}}
         set counts [dict create segment 0 leaf 0 zero 0 tap 0 unfitted 0 limits 0]

@@ -124,7 +124,7 @@ namespace eval ::test::waveform {
         set channel [open $library r]
         set tables [::char::liberty::tables [read $channel]]
         close $channel
-        set side [dict get [::char::side::read [::char::side::path $library]] cells]
+        set side [dict get [::jetra::side::read [::char::side::path $library]] cells]
         set limit [::char::header::number $header default_max_transition]
         set slew [lindex [::char::grid::geometric [::char::setting first_slew] $limit [::char::setting points]] 3]
         set load [lindex [::char::grid::geometric [::char::setting first_load] $maximum [::char::setting points]] 3]

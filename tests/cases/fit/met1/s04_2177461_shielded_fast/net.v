@@ -1,0 +1,10 @@
+// Case met1/s04_2177461_shielded_fast, written by study/generate.tcl. Do not edit.
+module case_s04_2177461_shielded_fast (in);
+    input in;
+    wire net;
+    sky130_fd_sc_hd__inv_4 driver (.A(in), .Y(net));
+    sky130_fd_sc_hd__inv_8 sink1 (.A(net), .Y());
+    sky130_fd_sc_hd__inv_2 sink2 (.A(net), .Y());
+    sky130_fd_sc_hd__a21oi_1 sink3 (.A1(net), .A2(1'b0), .B1(1'b0), .Y());
+    sky130_fd_sc_hd__a21oi_1 sink4 (.A2(net), .A1(1'b0), .B1(1'b0), .Y());
+endmodule

@@ -1,0 +1,13 @@
+// Case met1/s07_2022208_heavy_slow, written by study/generate.tcl. Do not edit.
+module case_s07_2022208_heavy_slow (in);
+    input in;
+    wire net;
+    sky130_fd_sc_hd__inv_1 driver (.A(in), .Y(net));
+    sky130_fd_sc_hd__a21oi_1 sink1 (.A1(net), .A2(1'b0), .B1(1'b0), .Y());
+    sky130_fd_sc_hd__inv_2 sink2 (.A(net), .Y());
+    sky130_fd_sc_hd__a21oi_1 sink3 (.B1(net), .A1(1'b0), .A2(1'b0), .Y());
+    sky130_fd_sc_hd__inv_2 sink4 (.A(net), .Y());
+    sky130_fd_sc_hd__inv_1 sink5 (.A(net), .Y());
+    sky130_fd_sc_hd__a21oi_1 sink6 (.B1(net), .A1(1'b0), .A2(1'b0), .Y());
+    sky130_fd_sc_hd__nand2_1 sink7 (.B(net), .A(1'b0), .Y());
+endmodule

@@ -1,0 +1,30 @@
+# Case met1/s08_2465788_shielded_slow_x2, written by study/generate.tcl. Do not edit.
+name s08_2465788_shielded_slow_x2
+workload met1
+seed 2465788
+sinks 8
+driver {cell sky130_fd_sc_hd__inv_4 pin A output Y side {}}
+refused {}
+input_slew 6.80188e-10
+receivers {
+    {instance sink1 cell sky130_fd_sc_hd__inv_4 pin A rise 8.56989e-15 fall 8.57006e-15}
+    {instance sink2 cell sky130_fd_sc_hd__nand2_1 pin A rise 2.14268e-15 fall 2.14245e-15}
+    {instance sink3 cell sky130_fd_sc_hd__a21oi_1 pin B1 rise 2.14252e-15 fall 2.14247e-15}
+    {instance sink4 cell sky130_fd_sc_hd__inv_1 pin A rise 2.14251e-15 fall 2.1425e-15}
+    {instance sink5 cell sky130_fd_sc_hd__a21oi_1 pin B1 rise 2.14252e-15 fall 2.14247e-15}
+    {instance sink6 cell sky130_fd_sc_hd__inv_1 pin A rise 2.14251e-15 fall 2.1425e-15}
+    {instance sink7 cell sky130_fd_sc_hd__nand2_1 pin A rise 2.14268e-15 fall 2.14245e-15}
+    {instance sink8 cell sky130_fd_sc_hd__a21oi_1 pin B1 rise 2.14252e-15 fall 2.14247e-15}
+}
+wire_capacitance 1.38951e-13
+total_load 1.62519e-13
+least_load 2.49239e-14
+max_capacitance 7.08844e-13
+path_resistance 1411.02
+driver_resistance 2041.68
+band shielded
+shielded_sink sink8
+falling_resistance 705.51
+target_multiple 2
+target_path_resistance 1411.02
+limited_by_max_capacitance 0

@@ -1,0 +1,30 @@
+# Case met1/s08_2487967_shielded_fast_x5, written by study/generate.tcl. Do not edit.
+name s08_2487967_shielded_fast_x5
+workload met1
+seed 2487967
+sinks 8
+driver {cell sky130_fd_sc_hd__inv_4 pin A output Y side {}}
+refused {}
+input_slew 1.1434e-11
+receivers {
+    {instance sink1 cell sky130_fd_sc_hd__a21oi_1 pin A1 rise 2.11211e-15 fall 2.12761e-15}
+    {instance sink2 cell sky130_fd_sc_hd__inv_1 pin A rise 2.14251e-15 fall 2.1425e-15}
+    {instance sink3 cell sky130_fd_sc_hd__inv_8 pin A rise 1.71395e-14 fall 1.714e-14}
+    {instance sink4 cell sky130_fd_sc_hd__inv_4 pin A rise 8.56989e-15 fall 8.57006e-15}
+    {instance sink5 cell sky130_fd_sc_hd__inv_4 pin A rise 8.56989e-15 fall 8.57006e-15}
+    {instance sink6 cell sky130_fd_sc_hd__nand2_1 pin A rise 2.14268e-15 fall 2.14245e-15}
+    {instance sink7 cell sky130_fd_sc_hd__inv_1 pin A rise 2.14251e-15 fall 2.1425e-15}
+    {instance sink8 cell sky130_fd_sc_hd__inv_1 pin A rise 2.14251e-15 fall 2.1425e-15}
+}
+wire_capacitance 6.34247e-13
+total_load 6.79225e-13
+least_load 4.63338e-14
+max_capacitance 7.08844e-13
+path_resistance 3808.45
+driver_resistance 2041.68
+band shielded
+shielded_sink sink4
+falling_resistance 761.689
+target_multiple 5
+target_path_resistance 3808.44
+limited_by_max_capacitance 0

@@ -1,0 +1,35 @@
+* Case met1/s08_2524932_shielded_slow_x10: the tree of net, written by study/generate.tcl. Do not edit.
+* The driver pin is node driver_Y, and sink k's pin is node sinkk_PIN.
+c1 driver_Y 0 1.34206e-13
+c2 net_1 0 8.4743e-17
+c3 sink1_B1 0 4.23715e-17
+c4 net_2 0 1.27114e-16
+c5 sink2_A 0 4.23715e-17
+c6 net_3 0 1.69486e-16
+c7 sink3_A 0 4.23715e-17
+c8 net_4 0 1.82427e-13
+c9 sink4_A 0 4.23715e-17
+c10 net_5 0 9.57301e-14
+c11 sink5_A 0 4.23715e-17
+c12 net_6 0 1.49033e-13
+c13 sink6_A 0 1.01608e-13
+c14 net_7 0 8.4743e-17
+c15 sink7_A 0 4.23715e-17
+c16 net_8 0 8.4743e-17
+c17 sink8_A 0 4.23715e-17
+r1 driver_Y net_1 0.892857
+r2 net_1 sink1_B1 0.892857
+r3 driver_Y net_2 0.892857
+r4 net_2 sink2_A 0.892857
+r5 net_2 net_3 0.892857
+r6 net_3 sink3_A 0.892857
+r7 driver_Y net_4 2826.21
+r8 net_4 sink4_A 0.892857
+r9 net_4 net_5 1017.01
+r10 net_5 sink5_A 0.892857
+r11 net_5 net_6 999.337
+r12 net_6 sink6_A 2141.1
+r13 net_3 net_7 0.892857
+r14 net_7 sink7_A 0.892857
+r15 net_3 net_8 0.892857
+r16 net_8 sink8_A 0.892857

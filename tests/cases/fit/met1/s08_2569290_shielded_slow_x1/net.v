@@ -1,0 +1,14 @@
+// Case met1/s08_2569290_shielded_slow_x1, written by study/generate.tcl. Do not edit.
+module case_s08_2569290_shielded_slow_x1 (in);
+    input in;
+    wire net;
+    sky130_fd_sc_hd__inv_8 driver (.A(in), .Y(net));
+    sky130_fd_sc_hd__a21oi_1 sink1 (.A1(net), .A2(1'b0), .B1(1'b0), .Y());
+    sky130_fd_sc_hd__inv_2 sink2 (.A(net), .Y());
+    sky130_fd_sc_hd__inv_2 sink3 (.A(net), .Y());
+    sky130_fd_sc_hd__nand2_1 sink4 (.A(net), .B(1'b0), .Y());
+    sky130_fd_sc_hd__nand2_1 sink5 (.B(net), .A(1'b0), .Y());
+    sky130_fd_sc_hd__inv_4 sink6 (.A(net), .Y());
+    sky130_fd_sc_hd__inv_4 sink7 (.A(net), .Y());
+    sky130_fd_sc_hd__nand2_1 sink8 (.A(net), .B(1'b0), .Y());
+endmodule

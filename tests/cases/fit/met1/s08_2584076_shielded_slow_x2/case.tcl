@@ -1,0 +1,30 @@
+# Case met1/s08_2584076_shielded_slow_x2, written by study/generate.tcl. Do not edit.
+name s08_2584076_shielded_slow_x2
+workload met1
+seed 2584076
+sinks 8
+driver {cell sky130_fd_sc_hd__inv_8 pin A output Y side {}}
+refused {}
+input_slew 6.29124e-10
+receivers {
+    {instance sink1 cell sky130_fd_sc_hd__nand2_1 pin B rise 2.10807e-15 fall 2.07502e-15}
+    {instance sink2 cell sky130_fd_sc_hd__nand2_1 pin B rise 2.10807e-15 fall 2.07502e-15}
+    {instance sink3 cell sky130_fd_sc_hd__a21oi_1 pin A2 rise 2.07803e-15 fall 2.059e-15}
+    {instance sink4 cell sky130_fd_sc_hd__inv_1 pin A rise 2.14251e-15 fall 2.1425e-15}
+    {instance sink5 cell sky130_fd_sc_hd__inv_2 pin A rise 4.285e-15 fall 4.28502e-15}
+    {instance sink6 cell sky130_fd_sc_hd__a21oi_1 pin A2 rise 2.07803e-15 fall 2.059e-15}
+    {instance sink7 cell sky130_fd_sc_hd__inv_1 pin A rise 2.14251e-15 fall 2.1425e-15}
+    {instance sink8 cell sky130_fd_sc_hd__nand2_1 pin A rise 2.14268e-15 fall 2.14245e-15}
+}
+wire_capacitance 1.27264e-13
+total_load 1.46349e-13
+least_load 2.04408e-14
+max_capacitance 1.41742e-12
+path_resistance 706.504
+driver_resistance 1020.82
+band shielded
+shielded_sink sink5
+falling_resistance 353.252
+target_multiple 2
+target_path_resistance 706.504
+limited_by_max_capacitance 0

@@ -1,0 +1,30 @@
+# Case met1/s08_2621041_shielded_fast_x8, written by study/generate.tcl. Do not edit.
+name s08_2621041_shielded_fast_x8
+workload met1
+seed 2621041
+sinks 8
+driver {cell sky130_fd_sc_hd__inv_8 pin A output Y side {}}
+refused {}
+input_slew 1.95921e-11
+receivers {
+    {instance sink1 cell sky130_fd_sc_hd__a21oi_1 pin B1 rise 2.14252e-15 fall 2.14247e-15}
+    {instance sink2 cell sky130_fd_sc_hd__nand2_1 pin A rise 2.14268e-15 fall 2.14245e-15}
+    {instance sink3 cell sky130_fd_sc_hd__a21oi_1 pin A2 rise 2.07803e-15 fall 2.059e-15}
+    {instance sink4 cell sky130_fd_sc_hd__a21oi_1 pin A1 rise 2.11211e-15 fall 2.12761e-15}
+    {instance sink5 cell sky130_fd_sc_hd__inv_1 pin A rise 2.14251e-15 fall 2.1425e-15}
+    {instance sink6 cell sky130_fd_sc_hd__a21oi_1 pin A2 rise 2.07803e-15 fall 2.059e-15}
+    {instance sink7 cell sky130_fd_sc_hd__inv_4 pin A rise 8.56989e-15 fall 8.57006e-15}
+    {instance sink8 cell sky130_fd_sc_hd__a21oi_1 pin A1 rise 2.11211e-15 fall 2.12761e-15}
+}
+wire_capacitance 5.19079e-13
+total_load 5.42488e-13
+least_load 2.47649e-14
+max_capacitance 1.41742e-12
+path_resistance 3037.3
+driver_resistance 1020.82
+band shielded
+shielded_sink sink7
+falling_resistance 379.664
+target_multiple 8
+target_path_resistance 3037.31
+limited_by_max_capacitance 0

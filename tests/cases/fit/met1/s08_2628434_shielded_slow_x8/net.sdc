@@ -1,0 +1,2 @@
+# Case met1/s08_2628434_shielded_slow_x8, written by study/generate.tcl. Do not edit.
+set_input_transition 0.75283 [get_ports in]

@@ -1,0 +1,16 @@
+// Case met1/s10_2317928_heavy_slow, written by study/generate.tcl. Do not edit.
+module case_s10_2317928_heavy_slow (in);
+    input in;
+    wire net;
+    sky130_fd_sc_hd__nand2_1 driver (.A(in), .Y(net), .B(1'b1));
+    sky130_fd_sc_hd__inv_2 sink1 (.A(net), .Y());
+    sky130_fd_sc_hd__a21oi_1 sink2 (.A1(net), .A2(1'b0), .B1(1'b0), .Y());
+    sky130_fd_sc_hd__a21oi_1 sink3 (.B1(net), .A1(1'b0), .A2(1'b0), .Y());
+    sky130_fd_sc_hd__inv_1 sink4 (.A(net), .Y());
+    sky130_fd_sc_hd__nand2_1 sink5 (.B(net), .A(1'b0), .Y());
+    sky130_fd_sc_hd__inv_1 sink6 (.A(net), .Y());
+    sky130_fd_sc_hd__nand2_1 sink7 (.A(net), .B(1'b0), .Y());
+    sky130_fd_sc_hd__inv_2 sink8 (.A(net), .Y());
+    sky130_fd_sc_hd__a21oi_1 sink9 (.A2(net), .A1(1'b0), .B1(1'b0), .Y());
+    sky130_fd_sc_hd__inv_2 sink10 (.A(net), .Y());
+endmodule

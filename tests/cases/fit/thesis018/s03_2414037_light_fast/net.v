@@ -1,0 +1,9 @@
+// Case thesis018/s03_2414037_light_fast, written by study/generate.tcl. Do not edit.
+module case_s03_2414037_light_fast (in);
+    input in;
+    wire net;
+    sky130_fd_sc_hd__a21oi_1 driver (.A1(in), .Y(net), .A2(1'b1), .B1(1'b0));
+    sky130_fd_sc_hd__nand2_1 sink1 (.A(net), .B(1'b0), .Y());
+    sky130_fd_sc_hd__a21oi_1 sink2 (.A1(net), .A2(1'b0), .B1(1'b0), .Y());
+    sky130_fd_sc_hd__nand2_1 sink3 (.B(net), .A(1'b0), .Y());
+endmodule

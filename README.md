@@ -221,6 +221,25 @@ The fallback eliminates `x1`, which is closed form for fixed `y1` and `y2`. It s
 
 `::jetra::edm::pass TREE MOMENTS RD TR MODEL` drives the driver pin from the source `1 - exp(-t/TR)` behind `RD`, written as two terms of 0.5, with the pin's downstream as its π model (`pi`) or its two-segment model (`two_segment`). Where the two-segment fit gives an element of zero or less, the π model stands in, and the result's `model` and `reason` say so. `RD` of 0 puts the source at the pin, and `TR` of 0 makes it a step. Each node's reduced waveform then drives the network of each child, from the driver pin to every sink in one pass. For every node the pass gives its reduced waveform and fit, its 50% crossing `t50`, its `delay` from the source's 50% crossing at `TR ln 2`, the quadratic `estimate` of that delay, and its `slew_10_90` and `slew_20_80`.
 
+### Table lookup
+
+`::jetra::table::lookup TABLE SLEW LOAD WHERE` interpolates an NLDM table bilinearly, as OpenSTA's two-axis table model does. A query outside an index is extrapolated linearly from that axis's first or last interval, and the result's `outside` names each axis that the query left, such as `{index_2 above}`. A table is checked the first time that it is looked up, and a table with fewer than two points on an axis, an index that does not rise, a row that does not fit its indexes or a value that is no finite number is an error. `table-opensta` in `tests/table.test` compares the lookup with OpenSTA's `report_dcalc` at nine points on and off the grid and outside it, and the worst difference was 1.2e-7, OpenSTA's single-precision rounding.
+
+### Driver model
+
+`jetra/driver.tcl` turns the driving cell into an exponential source `1 - exp(-(t - t0)/tr)` for `t > t0`, behind a resistor `Rd`, for each net, driving arc, output edge and input slew. `t0` counts from the input's 50% crossing. The source is fitted from the Liberty's `cell_rise` or `cell_fall` and its transition table, and from the side table's 10-90 slews and tails, which `::jetra::side::open` reads and refuses where its `liberty_sha256` is not that of the Liberty read.
+
+| step | what the fit does |
+|---|---|
+| `Rd` | the slope of a table against load over a bracket from half to twice the net's total load, kept inside the table's loads and never narrower than a factor of 4, so that `Rd` moves continuously with the load. The rule `tail` takes the tail table (50% to 90% of the output) over ln 5, and the rule `slew` the 20-80 transition table over ln 4 |
+| source at a load `C` | `tr` so that the source behind `Rd` into `C` gives the table's 20-80 slew at `C`, and `t0` so that it gives the table's delay. Where the table's slew is below `Rd C ln 4`, what `Rd` alone gives, `tr` is zero and the fit is marked `clipped` |
+| `Ceff_delay` | the charge that the pin's load model (π or two-segment) draws from that source up to the pin's 50% crossing, over half the swing |
+| fixed point | the load at which `Ceff_delay` equals the load that the source was fitted at, with `Rd` held. It starts at the total load, takes secant steps inside the bracket of the root and fixed-point steps otherwise, and ends within 1e-6 of the load. A grid load inside the bracket is tried first, a root within 0.1% of a grid load that also meets the tolerance is taken at the grid load, and a bracket that closes on a grid load takes it. More than 20 evaluations is an error that names the net |
+| `Ceff_slew` | for the 20-80 and the 10-90 window, the charge drawn between the window's two crossings over the window's share of the swing |
+| pin results | the delay is the table's at `Ceff_delay`, the 20-80 slew the Liberty's at its `Ceff_slew` and the 10-90 slew the side table's at its own |
+
+On a plain capacitor every effective capacitance is the capacitor itself. `::jetra::driver::fit TABLES ARC EDGE SLEW MOMENTS MODEL RULE WHERE` gives a dict of `rd`, `tr`, `t0`, `clipped`, the three effective capacitances, `delay`, `slew_20_80`, `slew_10_90`, the pin model used with its `reason`, the fixed point's `steps` and `method`, and `outside`, each table and axis that a query left. The default rule is `tail` and the default model `two_segment`, which the fit set chose, as described under [Driver-model playback](#driver-model-playback). A driving cell whose playback missed its bound is refused with an error that names it. `sky130_fd_sc_hd__inv_8` is refused now and stands in `signoff/pending`.
+
 ### The routed fixture
 
 `tests/fixtures/comparator_registered/` holds the comparator with registered outputs, placed, routed and extracted on the `sky130hd` platform by the machine's OpenROAD flow, which maps it onto the kit's own cells. Its `README.md` gives the command that wrote it. The fixture has 47 nets with parasitics and 143 nodes. `spef-fixture-openroad-sta` in `tests/spef.test` reads the same SPEF with OpenSTA's `read_spef` and compares each net's wire capacitance, as `report_net` prints it, with the sum of Jetra's capacitors. In the run of `.ci/run` on a clean clone of commit `6159564`, all 47 nets agreed within 0.1%, so none is listed as a miss.
@@ -269,10 +288,14 @@ A shielded stratum draws its receivers, its input slew, its tree and its weights
 | `band` | `shielded` |
 | `shielded_sink` | the sink at the end of the drawn path |
 | `falling_resistance` | the driver's falling `Rd` at the input slew, in ohms |
-| `target_path_resistance` | 0.3 times the falling `Rd` |
+| `target_path_resistance` | 0.3 times the falling `Rd`, or the seed line's multiple of it |
 | `limited_by_max_capacitance` | 1 where `max_capacitance` held the path below its target, and 0 otherwise |
 
 The falling `Rd` is the slope of the arc's `fall_transition` table against load, between the first and last load of the row whose slew is nearest the input slew in log scale, divided by ln 4. A slew midway between two rows takes the lower row. The table's transition is the 20-80 slew, which an RC output spends ln 4 time constants on. `::jetra::liberty::resistance` computes it, for the generator and the reference runs alike. The driver's resistance in `case.tcl` is an older figure, the largest slope of the driver's transition tables against load at the fastest slew, without the division. It is kept so that the earlier cases stay as they were written.
+
+A shielded seed line may end with a multiple of the falling `Rd`, such as `15` or `2.5`, which replaces 0.3 for that case. Such a case's name ends in `_x15` or `_x2p5`, and its `case.tcl` adds the key `target_multiple`. Only the fit set uses it.
+
+The fit set is written by the same generator from its own seed list, `study/fit_seeds.txt`, into `tests/cases/fit/WORKLOAD/NAME/`, and `make cases` writes it too. The driver model's rule is chosen on it, so none of its seeds is a seed of `study/seeds.txt` and none of its cases is a committed or CI case. It holds 92 cases. Each driving cell has light, heavy and shielded `met1` nets and light and heavy `thesis018` nets, each at a fast and a slow input, 60 cases in all. A path sweep adds shielded `met1` nets of 8 sinks for `inv_4` and `inv_8` at 1, 2, 3, 5, 8, 10, 13 and 15 times the falling `Rd`, each at a fast and a slow input. The `max_capacitance` of `inv_4`, 708.8 fF, holds a `met1` path of at most about 9.9 times its `Rd`, so its cases at 10, 13 and 15 times stop there. `generate-fit` in `tests/generate.test` writes the fit set again byte for byte, and `generate-fit-coverage` requires what it must hold.
 
 `study/ci_cases.txt` is the CI sample: the 60 strata cases, ten for each driving cell, and the first sweep case at each workload's sink count that the strata leave out, 74 cases in all. Each driving cell has a light and a heavy net in each workload and a shielded `met1` net, each at a fast and a slow input. The sample covers both workloads, every sink count and every driving cell and arc.
 
