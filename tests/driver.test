@@ -200,7 +200,7 @@ namespace eval ::test::driver {
             set at_quarter [expr {$va + ($vb - $va) * ($quarter - $a) / ($b - $a)}]
             set expected [expr {([lindex $values end] - $at_quarter) / ($last - $quarter) / log($ratio)}]
             set rd [::jetra::driver::resistance $tables {sky130_fd_sc_hd__inv_1 Y A} fall $slew [expr {$last / 2.0}] $rule test]
-            puts [format "driver: inv_1 fall, %s rule at %.4g ns and %.4g fF: %.1f ohm against %.1f ohm by hand" $rule \
+            puts [format "driver: inv_1 fall, %s rule at %.4g ns and %.4g fF: %.1f ohm against %.1f ohm worked from the table" $rule \
                 [expr {$slew * 1e9}] [expr {$last / 2.0 * 1e15}] $rd $expected]
             lappend found [near $rd $expected 0.01]
         }

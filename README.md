@@ -2,7 +2,7 @@
 
 Jetra is a stage delay calculator for RC nets driven by standard cells. It will run as a Tcl 8.6 package inside OpenSTA's `sta` and compute sink delays and slews with the exponential delay metric. Its driving cells are the project's own sky130 cells, written as transistor netlists and characterised with ngspice into NLDM Liberty.
 
-This release holds the characteriser and the six driving cells, `sky130_fd_sc_hd__inv_1`, `inv_2`, `inv_4`, `inv_8`, `nand2_1` and `a21oi_1`, at the typical corner. It writes the Liberty `build/lib/jetra_sky130_tt_025C_1v80.lib`, a side table of 10-90 output slews beside it, and a Verilog model of each cell in `build/verilog/`. A 4-bit magnitude comparator in `designs/` is mapped onto the Liberty by Yosys and proved equal to its RTL. `make peer` characterises the same cells with CharLib and compares the two libraries. Of the calculator, the package `jetra/` holds the SPEF reader, the RC trees and their admittance moments, π models, Elmore delays and two-segment driver-pin models. `study/generate.tcl` writes the committed test cases, and `study/reference.tcl` runs them in ngspice as the reference for every accuracy figure. The rest of the calculator and the studies are not built yet, and each stands as a row of `signoff/pending`.
+This release holds the characteriser and the six driving cells, `sky130_fd_sc_hd__inv_1`, `inv_2`, `inv_4`, `inv_8`, `nand2_1` and `a21oi_1`, at the typical corner. It writes the Liberty `build/lib/jetra_sky130_tt_025C_1v80.lib`, a side table of 10-90 output slews and output tails beside it, and a Verilog model of each cell in `build/verilog/`. A 4-bit magnitude comparator in `designs/` is mapped onto the Liberty by Yosys and proved equal to its RTL. `make peer` characterises the same cells with CharLib and compares the two libraries. Of the calculator, the package `jetra/` holds the SPEF reader, the RC trees and their admittance moments, π models, Elmore delays and two-segment driver-pin models, the exponential delay metric, the table lookup and the driver model fitted from the tables. `study/generate.tcl` writes the committed test cases and the driver model's fit set, and `study/reference.tcl` runs them in ngspice as the reference for every accuracy figure. The driver model is played back in ngspice and held to 5% of the transistor runs for every driving cell but `inv_8`, which Jetra refuses as a driver until its model passes. The `sta` commands, the SDF, the whole study and the timed paths are not built yet, and each stands as a row of `signoff/pending`.
 
 ## What you need
 
@@ -29,7 +29,7 @@ You set up and run everything with two commands from the project's root.
 | `make` | checks the tools and characterises the library and its side table into `build/lib/` |
 | `make test` | builds the library if needed, runs the CI sample's reference runs and its ideal-source study, then runs `tests/all.tcl`, which ends with `N passed, N failed` |
 
-`make signoff` runs `signoff run signoff/jetra.toml` on the built library. `make cases` writes the committed test cases again, as described under [Test cases](#test-cases). `make study` runs every committed case in ngspice, as described under [Reference runs](#reference-runs), and writes the [ideal-source study](#ideal-source-study)'s report. `make bench` times the calculator's numerical core and its EDM pass on the routed fixture, as described under [The calculator's numerical core](#the-calculators-numerical-core). `make peer` characterises the cells with CharLib as well and compares the two libraries, as described under [Peer characterisation](#peer-characterisation). `make map` maps the comparator again onto the committed Liberty, as described under [Mapping a design](#mapping-a-design). `make JOBS=N` sets the number of ngspice processes that run at once. It defaults to the number of cores. The Makefile sets `PDK_ROOT` to `/opt/pdk` where you have not set it.
+`make signoff` runs `signoff run signoff/jetra.toml` on the built library. `make cases` writes the committed test cases and the fit set again, as described under [Test cases](#test-cases). `make study` runs every committed case and the fit set in ngspice, as described under [Reference runs](#reference-runs), and writes the reports of the [ideal-source study](#ideal-source-study) and the [driver-model playback](#driver-model-playback). `make bench` times the calculator's numerical core and its EDM pass on the routed fixture, as described under [The calculator's numerical core](#the-calculators-numerical-core). `make peer` characterises the cells with CharLib as well and compares the two libraries, as described under [Peer characterisation](#peer-characterisation). `make map` maps the comparator again onto the committed Liberty, as described under [Mapping a design](#mapping-a-design). `make JOBS=N` sets the number of ngspice processes that run at once. It defaults to the number of cores. The Makefile sets `PDK_ROOT` to `/opt/pdk` where you have not set it.
 
 A second `make` on an unchanged tree simulates nothing. Every point's measurements are kept under `build/cache/char/`, so the characteriser finds each of them again, and `make` itself sees the library as up to date.
 
@@ -94,16 +94,17 @@ Each state of an arc and edge runs as a chain of its own. The arc's table holds,
 
 ## The 10-90 side table
 
-The Liberty holds output slews only between its own thresholds, 20% and 80%. The calculator also needs the 10-90 slew, which cannot be derived from the 20-80 one, so the characteriser writes the 10% to 90% time of every table point, from the same runs, into `build/lib/jetra_sky130_tt_025C_1v80.slew_10_90.tcl`. The file is a Tcl dict after its comment lines.
+The Liberty holds output slews only between its own thresholds, 20% and 80%. The calculator also needs the 10-90 slew, which cannot be derived from the 20-80 one, and the output's tail, so the characteriser writes the 10% to 90% time and the 50% to 90% time of every table point, from the same runs, into `build/lib/jetra_sky130_tt_025C_1v80.slew_10_90.tcl`. The file is a Tcl dict after its comment lines.
 
 | key | holds |
 |---|---|
 | `library`, `time_unit`, `capacitive_load_unit` | the Liberty's name and units |
 | `liberty_sha256` | the SHA-256 of the Liberty written from the same runs |
 | `slew_lower_threshold_pct`, `slew_upper_threshold_pct` | 10 and 90 |
-| `cells` | cell, output pin, related pin, then `rise_transition` and `fall_transition`, each a dict of `index_1`, `index_2` and `values` |
+| `tail_lower_threshold_pct`, `tail_upper_threshold_pct` | 50 and 90 |
+| `cells` | cell, output pin, related pin, then `rise_transition` and `fall_transition`, the 10-90 slews, and `rise_tail` and `fall_tail`, each a dict of `index_1`, `index_2` and `values` |
 
-Each table has the indexes of the Liberty table of the same cell, pins and name, and its values are in the library's time unit, not derated. `::char::side::read` in `char/side.tcl` reads the file and fails on a garbled dict, an unknown key, a missing table or a row that does not fit its indexes. A side table whose `liberty_sha256` is not that of the Liberty beside it is from another build, and the tests fail on it.
+The tail is the output's time from its 50% crossing, the Liberty's output threshold, to 90% of its swing, measured in the same runs. The driver model's tail rule for `Rd` takes its slope against load. Each table has the indexes of the Liberty's transition table of the same cell, pins and edge, and its values are in the library's time unit, not derated. `::jetra::side::read` in `jetra/side.tcl` reads the file and fails on a garbled dict, an unknown or repeated key, a missing table, a row that does not fit its indexes, other thresholds and a value at or below zero. `::jetra::side::open` also converts the tables to seconds and farads and refuses a side table whose `liberty_sha256` is not that of the Liberty read, since it is from another build.
 
 ## Verilog models
 
@@ -139,11 +140,14 @@ The cells have no layout, so the Liberty gives them no `area`. `tests/mapping.te
 | `jetra/spef.tcl` | `::jetra::spef::read FILE ?COUPLING?` reads IEEE 1481 SPEF as OpenROAD writes it, into seconds, farads and ohms |
 | `jetra/tree.tcl` | `::jetra::tree::build NAME NET PINS EDGE` gives the RC tree of a net, rooted at its driver |
 | `jetra/moments.tcl` | `::jetra::moments::compute TREE` gives every node's moments `y1` to `y4`, π model and Elmore delay, and `::jetra::moments::two_segment` fits the two-segment model to four moments |
-| `jetra/liberty.tcl` | `::jetra::liberty::library FILE` reads a Liberty's tables, and `::jetra::liberty::resistance` gives an edge's `Rd` from its transition table |
+| `jetra/liberty.tcl` | `::jetra::liberty::library FILE` reads a Liberty's tables with the file's SHA-256, and `::jetra::liberty::resistance` gives an edge's `Rd` from its transition table for the generator and the ideal-source runs |
+| `jetra/side.tcl` | `::jetra::side::open FILE LIBRARY` reads the side table of 10-90 slews and tails written with that Liberty |
+| `jetra/table.tcl` | `::jetra::table::lookup TABLE SLEW LOAD WHERE` interpolates a table, and extrapolates outside it |
 | `jetra/response.tcl` | the exact response of a two-segment network, a leaf or the driver pin to a sum of exponentials |
 | `jetra/reduce.tcl` | `::jetra::reduce::fit WAVEFORM WHERE` reduces a response to two exponentials by least squares |
 | `jetra/crossing.tcl` | `::jetra::crossing::find WAVEFORM LEVEL WHERE` gives the time at which two exponentials cross a level |
 | `jetra/edm.tcl` | `::jetra::edm::pass TREE MOMENTS RD TR MODEL` runs the exponential delay metric over a tree |
+| `jetra/driver.tcl` | `::jetra::driver::fit TABLES ARC EDGE SLEW MOMENTS MODEL RULE WHERE` fits the driving cell as an exponential source behind `Rd` |
 
 The reader takes the header with `*T_UNIT`, `*C_UNIT`, `*R_UNIT`, `*L_UNIT`, the divider and delimiter, `*NAME_MAP`, `*PORTS`, and each `*D_NET` with its `*CONN`, `*CAP` and `*RES`. A coupling capacitor is grounded at its node on the net and multiplied by a coupling factor, 1.0 unless you give another, as OpenSTA's `read_spef -coupling_reduction_factor` does. A net's driver is a cell output or an input port, and its sinks are cell inputs and output ports. Every fault below is an error that names the file and line, and the reader then gives nothing for the file.
 
@@ -364,7 +368,7 @@ Every driver has nets below a tenth of its `max_capacitance` and above half of i
 |---|---|
 | `-jobs N` | ngspice processes at once, by default the number of cores |
 | `-list FILE` | run only the cases that the file lists, one `WORKLOAD/NAME` a line, instead of every committed case |
-| `-cases DIR`, `-cache DIR`, `-runs DIR`, `-out DIR` | the cases, the cache, the run folders and the results, by default `tests/cases/`, `build/cache/study/`, `build/run/study/` and `build/study/reference/` |
+| `-cases DIR`, `-cache DIR`, `-runs DIR`, `-out DIR` | the cases, the cache, the run folders and the results, by default `tests/cases/`, `build/cache/study/`, `build/run/study/` and `build/study/reference/`. `make study` runs the fit set with `-cases tests/cases/fit -out build/study/fit` |
 | `-cached-only` | fail instead of simulating a fragment that the cache lacks |
 
 ### Fragments
@@ -376,6 +380,7 @@ A fragment is one case's run of one kind at one output edge. Each is a subcircui
 | stage | the driving cell's input with the characteriser's ramp, whose full swing lasts the 20-80 slew of `net.sdc` divided by 0.6, from 20 ps | the delay of the driver pin and of every sink from the input's 50% crossing, and their 10-90 and 20-80 slews |
 | step | the driver pin with a PWL edge of 1 fs, without the cell | the delay of every sink from the step's 50% crossing, and its slews |
 | ideal | the driver pin through `Rd` from an `EXP` source of unit swing and time constant `tr`, without the cell | the delay of the driver pin and of every sink from the source's 50% crossing, and their slews |
+| playback | the driver pin through the fitted `Rd` from an `EXP` source of the supply's swing, delayed by `t0` from the stage run's input crossing, without the cell | as the stage run, from the same input ramp, which the deck keeps as the trigger |
 
 In every kind the tree is the case's `net.sp`, and each receiving pin is a capacitor of its Liberty capacitance for the edge, as `case.tcl` gives it. The step runs use a PWL edge because a zero-time `PULSE` rises over the analysis step, and a short stub then sits at its Elmore delay. The ideal source is the driver as the exponential delay metric sees it, with nothing drawn anew. `Rd` is the slope of the edge's 20-80 transition table against load, in the row of the table's slew nearest the case's input slew in log scale and between its first and last load, divided by `ln 4`, and `tr` is the case's input slew divided by `ln 4`, the exponential with the same 20-80 time. `::jetra::liberty::resistance` gives `Rd` from the committed Liberty sample, for the generator and the runner alike. The network is linear, so an ideal run rises at either edge, and the edge decides only `Rd` and the receivers' capacitances. Its levels are fixed shares of the swing. An arc with several sensitising side states, such as the AOI21's `B1`, runs once at each. Every node then keeps the largest value of each quantity over the states, the rule by which the Liberty's tables hold the slowest state.
 
@@ -388,6 +393,7 @@ The fragments of one kind and analysis are shared out by count among the workers
 | stage | `met1`, `thesis018` | 10 ns | 0.25 ps | `method=gear reltol=1e-4` |
 | step | `met1`, `thesis018` | 10 ns | 1 ps | `method=gear reltol=1e-6` |
 | ideal | `met1`, `thesis018` | 10 ns | 0.25 ps | `method=gear reltol=1e-6` |
+| playback | `met1`, `thesis018` | 10 ns | 0.25 ps | `method=gear reltol=1e-6` |
 
 A deck whose transient aborts is split in halves at once, and the halves run again at the first setting until the aborting fragment is named. That fragment alone runs at the second setting, whose maximum step is four times smaller. A fragment that aborts at both settings stops the run with its name. A failed measure, a missing or repeated result, a value that is not a number and an error line in the log also stop the run with the fragment named. No fragment is dropped or given a value.
 
@@ -426,6 +432,8 @@ Run again alone on the same core, the one-worker stage deck took 207.4 s of user
 
 The whole `.ci/run` of that clean clone of `bc7c8d2` on two cores took 1,201 s and ended in `SIGNOFF PASS`, with 340 tests passed and none failed. Its characterisation took 769.7 s. The `.ci/run` of `d85025e` on two cores took 1,712 s and ended in `SIGNOFF PASS`, with 458 tests passed and none failed. Its characterisation took 942.4 s, and its ideal-source study of the CI sample 31.5 s. On eight cores the same commit took 1,173 s.
 
+The `.ci/run` of `aa1459a`, which adds the fit set's cases to three invariant tests and the six playback benches to `signoff run`, took 1,530 s on eight cores and ended in `SIGNOFF PASS`, with 587 tests passed and none failed. Its `spec` check, which runs the six benches, took 76 s, and the benches' transistor decks took 18 s to 73 s each with one worker.
+
 ## Ideal-source study
 
 The ideal-source study measures the exponential delay metric's own share of the error, as the thesis measured it, apart from the driver model. `study/ideal.tcl` drives each case's tree from the same source as its ideal-source reference run, `1 - exp(-t/tr)` behind `Rd` at the driver pin, in EDM with the π model and with the two-segment model at the pin, and compares every driver pin and sink with ngspice. Elmore's delay and EDM from a step at the pin are compared with the step runs. A case whose reference run used another source than the committed Liberty now gives is an error that asks for the reference runs again. The study does not gate. Its share of the stage's 5% is judged by the stage's classes of a later release.
@@ -459,6 +467,77 @@ Elmore's delay stays above the step run's at every sink, as `reference-elmore-bo
 | largest difference of the responses from ngspice, `response.test` | 1.6e-5% at a crossing, 2.3e-8 of the swing at a sampled time |
 | largest difference of the responses near and at a singular point from the Radau IIA integration | 5.9e-12 of the swing |
 | EDM's time a node, `make bench` | 4.3 to 5.4 ms |
+
+## Driver-model playback
+
+The playback measures the driver model's share of the error apart from the exponential delay metric's. `study/playback.tcl` fits each case's driving cell at each output edge, with each rule for `Rd` and each pin model, and drives the case's tree and receiver capacitors in ngspice from the fitted source behind `Rd`. The source starts `t0` after the crossing of the same input ramp as the transistor run, which the deck keeps as the measures' trigger. Each sink's 50% delay from the input's threshold crossing is compared with the transistor run's slowest side state, and so is the driver pin's. An error is in percent of the larger of the transistor delay's magnitude and 40 ps, and the playback class figure of a driving cell and workload is the worst sink error. The driver pin's error, the cell arc of a later release, is reported beside it and does not enter the class.
+
+| command | cases | report |
+|---|---|---|
+| `make study` | the 92 cases of the fit set, then the 171 committed cases | `doc/playback.md`, committed |
+| `signoff run` | the CI sample, one bench for each driving cell, with sign-off's header and netlist in the transistor decks | each cell's figure per workload, held to 5% |
+
+The fit set chooses the rule and pin model under which the most of its sinks meet the class bound, and of equal shares the smaller worst figure. A first version of the report chose by the worst figure alone, which the few fit-set nets at 10 to 15 times `Rd`, past the range where any rule holds, decide. On those runs it chose the 20-80 rule, which keeps 83.7% of the fit set's sinks within the bound where the tail rule keeps 96.8%. The table below is from `doc/playback.md`, written by `make study` on the working tree of commit `aa1459a`. The committed cases never entered the choice.
+
+| set | rule | pin model | sinks | within 5% | worst sink |
+|---|---|---|---:|---:|---:|
+| fit set | 20-80 slew over ln 4 | π | 1,376 | 83.07% | 20.56% |
+| fit set | 20-80 slew over ln 4 | two-segment | 1,376 | 83.72% | 18.08% |
+| fit set | tail over ln 5 | π | 1,376 | 93.68% | 30.10% |
+| fit set | tail over ln 5 | two-segment | 1,376 | 96.80% | 28.88% |
+| committed | 20-80 slew over ln 4 | π | 3,642 | 97.20% | 10.49% |
+| committed | 20-80 slew over ln 4 | two-segment | 3,642 | 97.20% | 10.32% |
+| committed | tail over ln 5 | π | 3,642 | 99.81% | 8.15% |
+| committed | tail over ln 5 | two-segment | 3,642 | 99.92% | 6.47% |
+
+The fit set chose the tail rule with the two-segment model, which Jetra now uses. Each driving cell's class figure with the two-segment model is below, in percent. `doc/playback.md` gives the π model's figures and the driver pin's beside them.
+
+| driver | workload | fit set, 20-80 rule | fit set, tail rule | committed, 20-80 rule | committed, tail rule |
+|---|---|---:|---:|---:|---:|
+| `inv_1` | `met1` | 1.53 | 1.29 | 0.92 | 0.92 |
+| `inv_1` | `thesis018` | 0.22 | 0.22 | 0.64 | 0.64 |
+| `inv_2` | `met1` | 3.84 | 1.64 | 2.64 | 1.54 |
+| `inv_2` | `thesis018` | 0.19 | 0.19 | 0.60 | 0.60 |
+| `inv_4` | `met1` | 18.05 | 14.86 | 3.39 | 1.79 |
+| `inv_4` | `thesis018` | 0.35 | 0.39 | 0.47 | 0.47 |
+| `inv_8` | `met1` | 18.08 | 28.88 | 10.32 | 6.47 |
+| `inv_8` | `thesis018` | 0.38 | 0.38 | 2.42 | 1.53 |
+| `nand2_1` | `met1` | 1.65 | 1.46 | 1.65 | 1.44 |
+| `nand2_1` | `thesis018` | 0.48 | 0.48 | 0.20 | 0.20 |
+| `a21oi_1` | `met1` | 0.90 | 0.93 | 0.62 | 0.63 |
+| `a21oi_1` | `thesis018` | 0.50 | 0.50 | 0.56 | 0.56 |
+
+The worst sink of each driving cell with the tail rule and the two-segment model is as follows.
+
+| driver | fit set | committed cases |
+|---|---|---|
+| `inv_1` | +1.29%, `met1/s03_2029601_shielded_fast` fall, `sink1_A` | +0.92%, `met1/s03_1137570_shielded_slow` fall, `sink2_B1` |
+| `inv_2` | +1.64%, `met1/s03_2103531_shielded_fast` rise, `sink2_A` | +1.54%, `met1/s06_575140` fall, `sink3_A` |
+| `inv_4` | −14.86%, `met1/s08_2547111_shielded_fast_x15` fall, `sink4_A` | +1.79%, `met1/s16_796872` fall, `sink3_A` |
+| `inv_8` | −28.88%, `met1/s08_2665399_shielded_fast_x15` fall, `sink3_B` | −6.47%, `met1/s17_836467` fall, `sink15_A1` |
+| `nand2_1` | +1.46%, `met1/s03_2325321_shielded_fast` fall, `sink1_B` | +1.44%, `met1/s03_1319707_shielded_fast` fall, `sink3_A2` |
+| `a21oi_1` | +0.93%, `met1/s03_2406644_shielded_slow` fall, `sink2_A` | +0.63%, `met1/s03_1367221_shielded_fast` fall, `sink3_A` |
+
+The model holds while the net's largest path resistance from the driver pin stays below about 3 times the edge's `Rd`. Over both sets together, with the tail rule and the two-segment model, every sink of a net below 3 times `Rd` is within 5%, the worst being +3.89% for `inv_4` and +3.80% for `inv_8` between 1 and 3 times. Between 3 and 6 times `inv_4` reaches −6.06% and `inv_8` −6.47%, and past 10 times they reach −14.86% and −28.88%. There the pin's own delay is off as well, since the π model's and the two-segment model's effective capacitances at the pin differ by up to a factor of 2. The other four cells never drive a net past 3 times their `Rd` in either set. `doc/playback.md` gives the worst sink in each band of path resistance for every driver, rule and model.
+
+The fit uses the tables alone and took 9.0 s for the fit set's 736 fits and 15.5 s for the committed cases' 1,368, about 11 ms a fit. No fit clipped `tr` to zero and none settled at a grid load. A table query left its indexes in 36 and 37 fits, each at a load above the table's last. Most of them are the effective capacitance of a slew window, which on a heavy net that the far capacitance charges late exceeds the delay's and can pass the table's last load. In 8 of them the delay table itself was queried past its last load, which the fixed point reaches only where the net's total load, its starting point, lies above the table's last load.
+
+### The gates
+
+Each driving cell has a bench `playback_CELL` in `signoff/jetra.toml`. It runs the transistor stages of the cell's cases in the CI sample with sign-off's `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` in place of the project's model and netlist lines, fits the committed Liberty and side table with the tail rule and the two-segment model, plays the fit back, and prints `met1_delay` and `thesis018_delay`, the class figures. The `[[spec]]` rows `accuracy_playback_WORKLOAD_delay_CELL` hold them to 5%. They are gates and never stand in `signoff/pending`.
+
+The figures below are from the `signoff run` inside `.ci/run` on a clean clone of commit `aa1459a`, on eight cores, in percent of the larger of the transistor delay and 40 ps.
+
+| driver | `met1` | `thesis018` | row |
+|---|---:|---:|---|
+| `inv_1` | 0.92 | 0.34 | gate, met |
+| `inv_2` | 1.01 | 0.53 | gate, met |
+| `inv_4` | 1.79 | 0.39 | gate, met |
+| `inv_8` | 5.52 | 0.57 | printed, the cell is refused |
+| `nand2_1` | 1.44 | 0.20 | gate, met |
+| `a21oi_1` | 0.63 | 0.56 | gate, met |
+
+`sky130_fd_sc_hd__inv_8` missed on `met1`. Its worst sink in the CI sample is +5.52% at `sink2_A` of `met1/s05_1280112_shielded_slow`, falling, where the path resistance is 10.7 times its `Rd` at that slow input. Jetra refuses it as a driver, with an error that names it, and it stands in `signoff/pending` as `calc:driver:sky130_fd_sc_hd__inv_8`. Its bench still runs, and its rows `refused_playback_WORKLOAD_delay_inv_8` print its figures without gating, until it passes.
 
 ## Results
 
@@ -543,14 +622,14 @@ CharLib spends about 120 times Jetra's CPU on each simulation, because every poi
 | `header.test` | the kit header's values and units, and a header that lacks each key or garbles a unit |
 | `function.test` | arcs, side states and senses from Liberty functions |
 | `chain.test` | each chain's thresholds, ramp, step, stop time and sources under a header with unequal rise and fall thresholds, the side inputs of the NAND2 and of each AOI21 state, the slowest of unequal states in both orders, and the tables, side tables included, that the measurements fill, with a different state slowest at different points |
-| `measure.test` | the measures in ngspice on known waveforms, just past and just short of each threshold, and logs that are missing, failed, aborted or garbled |
+| `measure.test` | the measures in ngspice on known waveforms, the tail from the output's own threshold, just past and just short of each threshold, and logs that are missing, failed, aborted or garbled |
 | `grid.test` | bilinear interpolation off the grid and in the last interval, the splitting rule just past and just inside 1% and 0.5 ps, the final check's count and worst of its misses, found first and last, a split where the slowest of two side states bends, and none on a state that is never the slowest |
 | `search.test` | the `max_capacitance` bracket, a load just past it, and the worst of unequal curves in both orders |
 | `cache.test` | keys that change with a measure, step, option, model line, netlist, `.spiceinit` or ngspice version, and a second run that simulates nothing |
 | `run.test` | the runner's worker limit, logs and statuses, and the abort rerun, a crash and an exit status with a stand-in simulator |
 | `capacitance.test` | a known 2 fF capacitor measured by the same bench within 1% |
 | `liberty.test` | the writer, the table reader on garbled, repeated and malformed tables, the written library's header and the grids of every cell, and each cell's `max_capacitance` against a second simulation |
-| `side.test` | the side table's writer and reader, the comparison just past 1% and 0.5 ps in both orders, each side table's indexes, SHA-256 and units against the Liberty beside it, every written entry against the cached measurement, the slowest of its states where it has several, and the committed side table against the rebuilt one within 1% or 0.5 ps at every entry |
+| `side.test` | the side table's writer and the package's reader with the tail tables, garbled, missing and out-of-range tables, thresholds, units and digests, the conversion to seconds and farads against hand values, a side table refused beside another Liberty, the comparison just past 1% and 0.5 ps in both orders, each side table's indexes, SHA-256 and units against the Liberty beside it, every written entry against the cached measurement, the slowest of its states where it has several, every tail shorter than its 10-90 slew, and the committed side table against the rebuilt one within 1% or 0.5 ps at every entry |
 | `verilog.test` | the Verilog writer's ports, function, operator order and chosen entries on a stand-in cell, a table that lacks the point, and each delay of every built model found at the stated point of its table |
 | `mapping.test` | the mapped comparator's cell types and counts against the Liberty, the SAT proof against the RTL, a foreign, undefined or redefined cell, a missing or cut netlist, a netlist with two outputs swapped, and the committed script mapping the RTL again |
 | `waveform.test` | one `inv_1` point of each edge run again, its output read sample by sample, and its 10-90 and 20-80 slews against the side table and the Liberty within 0.5% |
@@ -561,8 +640,11 @@ CharLib spends about 120 times Jetra's CPU on each simulation, because every poi
 | `reduce.test` | the closed-form error against Gauss-Legendre quadrature within 1e-6, two equal time constants and three within 1e-3 at the 1.01 bound, a saddle that Newton converges to and the fallback leaves, exact two-exponential fits in both orders, the growth rule just past and just inside 1e-9 and its rounding floor, the Newton and bisection counts just reached, and garbled waveforms |
 | `crossing.test` | one exponential at 50%, 10% and 90% against `tr ln 2`, `tr ln(10/9)` and `tr ln 10`, a level just below the final value and one just above it, a level never crossed, two exponentials in both orders and against a bisection, a waveform that dips first, the quadratic estimate worked for one waveform, and garbled waveforms with a sum just past and just inside 1e-6 |
 | `edm.test` | one segment from an ideal source against its response worked from the circuit, with the π model standing in for the two-segment model, a step at the pin, the committed zero-`Cnear` case, the fit's invariant at every node of every committed case, garbled sources and models, and the study's near sink, worst, median and stale reference runs |
-| `generate.test` | every committed case written again byte for byte and none without a seed, a case for every seed, the CI sample's coverage, each case's wire capacitance through Jetra's reader and through OpenSTA within 0.1% with OpenSTA reading it without an error or warning, the AOI21 drawn first for 23 sinks and drawn again, a stratum that no draw fits, the lightest load, every shielded case's path against its target, the shielded draw just at and just past `max_capacitance` and on `thesis018`, a `met1` and a `thesis018` segment by hand, and a garbled seed list, an unknown workload and the kit `nokit` |
+| `generate.test` | every committed case and every fit case written again byte for byte and none without a seed, the fit set disjoint from the committed cases and covering every driver, band and input with the path sweep of `inv_4` and `inv_8`, a multiple of `Rd` that is garbled, zero, negative or on a light or heavy line, a case for every seed, the CI sample's coverage, each case's wire capacitance through Jetra's reader and through OpenSTA within 0.1% with OpenSTA reading it without an error or warning, the AOI21 drawn first for 23 sinks and drawn again, a stratum that no draw fits, the lightest load, every shielded case's path against its target, the shielded draw just at and just past `max_capacitance` and on `thesis018`, a `met1` and a `thesis018` segment by hand, and a garbled seed list, an unknown workload and the kit `nokit` |
 | `reference.test` | the slowest side state of unequal values in both orders, alone and in each case's results, the fragments of the AOI21's `B1` arc, the ramp, the 1 fs step, each receiver's capacitance by edge, the measures under a header with unequal thresholds, every deck line among the lines that the keys hold, cache keys that change with each line of a fragment, each step setting, the deck header, the netlist, `.spiceinit`, the version and the executable, a second run of the CI sample that simulates nothing, one run alone against its batch within 0.01%, an abort once, an abort twice, a crash, missing and garbled results with a stand-in simulator, logs with an error, a foreign, repeated or extra result or a slew out of order, garbled cache entries, the Elmore bound on every sink of the CI sample, the three second sources, the ideal source's `Rd`, `tr` and trigger, and garbled cases and case lists |
+| `table.test` | the lookup on a 3 by 4 table whose entries all differ, on the grid, off it in both axes, in the last intervals, on each edge and just past it, past two edges at once, every garbled table and query, and nine points against OpenSTA's `report_dcalc` on a Liberty written for the test |
+| `driver.test` | the waveform integral and crossings against closed forms, each effective capacitance of a plain capacitor within 0.1% from an exponential and a step, a π load behind a strong and a weak driver against hand calculations, the source fit and its clipping just past `Rd C ln 4`, each rule's `Rd` on a synthetic table and of `inv_1` against three table entries, `Rd` across grid loads, a table that falls, the fixed point at a grid load and across a jump, the step count just reached, extrapolation named, a refused cell, and garbled edges, slews and models |
+| `playback.test` | the class error just past the 40 ps floor, the worst of unequal errors in both orders, the choice of rule and model by share and by worst in both orders, the bench outside `signoff run`, the model fitted on a lumped load of `inv_1` and `inv_8` at both edges against the tables within 0.5% or 0.5 ps in ngspice, and the fitted `inv_1` into 1,000 um of `met1` against the transistor within 2% at the far sink, with `Rd` doubled missing it |
 | `peer.test` | the Liberty reader `jetra/liberty.tcl` on both libraries' forms, input capacitances by edge or plain, and missing, garbled, repeated and cut tables and units, the comparison's median and worst against a hand calculation, the worst of unequal values in both orders and signs, a missing or extra arc, a slew index taken as the Liberty's, a point just inside and just past the grid's tolerance, the report's list just past and just inside 5%, and garbled logs and times |
 
 ## Sign-off
@@ -585,7 +667,9 @@ The other three are in the calculator's numerical core. Each runs only the test 
 | `branch_dropped` | a split keeps its first branch and drops the others | `tclsh tests/all.tcl moments.test` | `==== moments-y1-downstream FAILED` |
 | `spef_capacitance_scaled` | the reader takes PF and FF as 1000 times their size | `tclsh tests/all.tcl spef.test` | `==== spef-units-units_ns_pf_ohm.spef FAILED` |
 
-`signoff/pending` lists what is not met or not built yet. CI prints it, and fails if a row there names signoff's `arcs` or `reference` check or an accuracy row.
+Six benches, `playback_CELL`, play back the driver model of each driving cell on the CI sample, as described under [The gates](#the-gates). Each prints its cell's class figure for each workload, and the rows `accuracy_playback_met1_delay_CELL` and `accuracy_playback_thesis018_delay_CELL` hold it to 5%. The rows of the refused `inv_8` are printed and gate nothing.
+
+`signoff/pending` lists what is not met or not built yet, and the driving cells that Jetra refuses, as `calc:driver:CELL` with the figure that missed. CI prints it, and fails if a row there names signoff's `arcs` or `reference` check or an accuracy row.
 
 ## Continuous integration
 
@@ -599,12 +683,13 @@ The other three are in the calculator's numerical core. Each runs only the test 
 | `char/` | the characteriser, its deck templates, and the Liberty and Verilog writers |
 | `lib/` | the committed Liberty sample, its 10-90 side table and the Verilog models in `verilog/` |
 | `designs/` | the comparator's RTL, its Yosys script and mapped netlist, and `mapping.tcl` with the checks of a mapped netlist |
-| `jetra/` | the calculator's package: `spef.tcl`, `tree.tcl`, `moments.tcl`, the Liberty reader `liberty.tcl`, the exponential delay metric's `response.tcl`, `reduce.tcl`, `crossing.tcl` and `edm.tcl`, and `pkgIndex.tcl` |
-| `study/` | the case generator `generate.tcl` with its seed list `seeds.txt`, the CI sample `ci_cases.txt`, the reference runner `reference.tcl` with its deck templates in `templates/`, the ideal-source study `ideal.tcl`, and `bench.tcl`, the benchmark of the numerical core |
+| `jetra/` | the calculator's package: `spef.tcl`, `tree.tcl`, `moments.tcl`, the Liberty reader `liberty.tcl`, the side table reader `side.tcl`, the lookup `table.tcl`, the exponential delay metric's `response.tcl`, `reduce.tcl`, `crossing.tcl` and `edm.tcl`, the driver model `driver.tcl`, and `pkgIndex.tcl` |
+| `study/` | the case generator `generate.tcl` with its seed lists `seeds.txt` and `fit_seeds.txt`, the CI sample `ci_cases.txt`, the reference runner `reference.tcl` with its deck templates in `templates/`, the ideal-source study `ideal.tcl`, the driver-model playback and sign-off bench `playback.tcl`, and `bench.tcl`, the benchmark of the numerical core |
 | `peer/` | the CharLib launcher, the comparison, the measured causes of differences and the CPU timer |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `tests/` | the tests, the stand-in simulators of the characteriser and the reference runner, `cases/` with the test capacitor, the hand-written SPEF cases, the RC segments of the reference runner's second sources and the generated cases in `thesis018/` and `met1/`, `fixtures/` with the routed comparator, and `faults/` with the planted faults |
+| `tests/` | the tests, the stand-in simulators of the characteriser and the reference runner, `cases/` with the test capacitor, the hand-written SPEF cases, the RC segments of the reference runner's second sources, the Liberty of the lookup's OpenSTA test in `liberty/`, the generated cases in `thesis018/` and `met1/` and the fit set in `fit/`, `fixtures/` with the routed comparator, and `faults/` with the planted faults |
 | `doc/design_review.rst` | each finding of the design review with the test or run that covers it |
 | `doc/peer.md` | a copy of `build/peer/peer.md`, the report of the last full peer run, written by `make peer` |
 | `doc/ideal_source.md` | the ideal-source study's report on every committed case, written by `make study` |
+| `doc/playback.md` | the driver-model playback's report on the fit set and every committed case, written by `make study` |
 | `.ci/run` | the CI script |
