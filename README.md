@@ -432,7 +432,7 @@ Run again alone on the same core, the one-worker stage deck took 207.4 s of user
 
 The whole `.ci/run` of that clean clone of `bc7c8d2` on two cores took 1,201 s and ended in `SIGNOFF PASS`, with 340 tests passed and none failed. Its characterisation took 769.7 s. The `.ci/run` of `d85025e` on two cores took 1,712 s and ended in `SIGNOFF PASS`, with 458 tests passed and none failed. Its characterisation took 942.4 s, and its ideal-source study of the CI sample 31.5 s. On eight cores the same commit took 1,173 s.
 
-The `.ci/run` of `aa1459a`, which adds the fit set's cases to three invariant tests and the six playback benches to `signoff run`, took 1,530 s on eight cores and ended in `SIGNOFF PASS`, with 587 tests passed and none failed. Its `spec` check, which runs the six benches, took 76 s, and the benches' transistor decks took 18 s to 73 s each with one worker.
+The `.ci/run` of `aa1459a`, which adds the fit set's cases to three invariant tests and the six playback benches to `signoff run`, took 1,530 s on eight cores and ended in `SIGNOFF PASS`, with 587 tests passed and none failed. Its `spec` check, which runs the six benches, took 76 s, and the benches' transistor decks took 18 s to 73 s each with one worker. The `.ci/run` of `3b303d2`, which changes only documents, took 2,012 s on two cores (`taskset -c 0,1`) and 1,454 s on the other six, both ending in `SIGNOFF PASS` with 587 tests passed and the same bench figures. On two cores its characterisation took 1,044.3 s, the CI sample's reference runs 173.3 s, the ideal-source study 34.1 s, the `spec` check 160 s and the `faults` check 207 s.
 
 ## Ideal-source study
 
