@@ -45,10 +45,10 @@ proc ::study::playback::tables {context} {
     return [dict merge [dict get $liberty tables] [::jetra::side::open [file join $root [setting side]] $liberty]]
 }
 
-# Give a case's tree at an edge and its moments: the driver pin's, the
-# tree's and every node's
-proc ::study::playback::net_moments {folder case edge} {
-    lassign [::study::ideal::net $folder $case] name record pins
+# Give a net's tree at an edge and its moments: the driver pin's, the
+# tree's and every node's. net is what ::study::ideal::net gives.
+proc ::study::playback::net_moments {net edge} {
+    lassign $net name record pins
     set tree [::jetra::tree::build $name $record $pins $edge]
     set moments [::jetra::moments::compute $tree]
     return [list [dict get $moments [dict get $tree root]] $tree $moments]
@@ -61,9 +61,10 @@ proc ::study::playback::fits {folder case tables rules models} {
     set arc [::study::reference::arc $case]
     set driver [dict get $case driver]
     set key [list [dict get $driver cell] [dict get $driver output] [dict get $driver pin]]
+    set net [::study::ideal::net $folder $case]
     set found [dict create]
     foreach edge {rise fall} {
-        lassign [net_moments $folder $case $edge] - tree moments
+        lassign [net_moments $net $edge] - tree moments
         set root [dict get $tree root]
         set paths [dict create $root 0.0]
         foreach node [lrange [dict get $tree order] 1 end] {
@@ -443,9 +444,7 @@ proc ::study::playback::bench {cell list tables context} {
     }
     set fragments {}
     foreach case $cases {
-        lappend fragments {*}[lmap fragment [::study::reference::fragments $case $context] {
-            expr {[dict get $fragment kind] eq "stage" ? $fragment : [continue]}
-        }]
+        lappend fragments {*}[::study::reference::fragments $case $context stage]
     }
     say "$cell: [llength $cases] cases, [llength $fragments] transistor runs"
     set results [::study::reference::simulate $fragments $context]

@@ -294,18 +294,24 @@ proc ::study::reference::sink_nodes {case} {
     }]
 }
 
-# Give the fragments of a case: a stage run for each output edge and
-# sensitising side state of the driving arc, and a step run and an
-# ideal-source run for each edge
-proc ::study::reference::fragments {case context} {
+# Give the fragments of a case of the given kinds: a stage run for each
+# output edge and sensitising side state of the driving arc, and a step
+# run and an ideal-source run for each edge
+proc ::study::reference::fragments {case context {kinds {stage step ideal}}} {
     set arc [arc $case]
     set found {}
     foreach edge {rise fall} {
-        set in_edge [in_edge $arc $edge]
-        foreach state [dict get $arc states] {
-            lappend found [stage $case $state $in_edge $edge $context]
+        if {"stage" in $kinds} {
+            set in_edge [in_edge $arc $edge]
+            foreach state [dict get $arc states] {
+                lappend found [stage $case $state $in_edge $edge $context]
+            }
         }
-        lappend found [step $case $edge $context] [ideal $case $edge $context]
+        foreach kind {step ideal} {
+            if {$kind in $kinds} {
+                lappend found [$kind $case $edge $context]
+            }
+        }
     }
     return $found
 }

@@ -183,9 +183,7 @@ namespace eval ::test::playback {
         set case [line_case]
 
         # Transistor runs
-        set stages [lmap fragment [::study::reference::fragments $case $context] {
-            expr {[dict get $fragment kind] eq "stage" ? $fragment : [continue]}
-        }]
+        set stages [::study::reference::fragments $case $context stage]
         set results [::study::reference::simulate $stages $context]
         foreach fragment $stages {
             dict set transistor [dict get $fragment edge] [dict get $results [dict get $fragment id]]
@@ -193,10 +191,11 @@ namespace eval ::test::playback {
 
         # Fits at Rd, twice Rd and half Rd
         set fits [::study::playback::fits $folder $case $tables [list $::jetra::driver::rule] [list $::jetra::driver::model]]
+        set net [::study::ideal::net $folder $case]
         set fragments {}
         foreach edge {rise fall} {
             set fit [dict get $fits [list $edge $::jetra::driver::rule $::jetra::driver::model]]
-            lassign [::study::playback::net_moments $folder $case $edge] moments
+            lassign [::study::playback::net_moments $net $edge] moments
             foreach scale {1.0 2.0 0.5} {
                 set rd [expr {$scale * [dict get $fit rd]}]
                 set outside {}

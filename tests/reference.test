@@ -35,9 +35,7 @@ namespace eval ::test::reference {
 
     # Give the fragments of a case of one kind
     proc kind {case kind context} {
-        return [lmap fragment [::study::reference::fragments $case $context] {
-            expr {[dict get $fragment kind] eq $kind ? $fragment : [continue]}
-        }]
+        return [::study::reference::fragments $case $context [list $kind]]
     }
 
     # Run body with the stand-in simulator and the given environment, and
