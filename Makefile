@@ -49,10 +49,12 @@ signoff: lib
 map:
 	tclsh designs/mapping.tcl
 
-# Write the committed test cases and the fit set again from their seed lists
+# Write the committed test cases and the fit set again from their seed lists,
+# and the comparator's parasitics and port constraints from its seed
 cases:
 	tclsh study/generate.tcl
 	tclsh study/generate.tcl -seeds study/fit_seeds.txt -out tests/cases/fit
+	tclsh study/generate.tcl -design designs/comparator/comparator.mapped.v -top comparator -seed 4181 -out designs/comparator
 
 # Time the SPEF reader, trees, moments and EDM on the routed fixture
 bench:

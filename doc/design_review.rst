@@ -39,7 +39,13 @@ Findings of the design review
        measurement cache. In the driver fit the pin's 10-90 slew is the side
        table's at its own effective capacitance, and ``driver-fit-plain``
        (``tests/driver.test``) holds it to the table on a plain capacitor.
-       The sink slews are steps 10 and 11.
+       A sink's 10-90 slew adds the pin's side-table slew and EDM's step
+       slew in quadrature. ``stage-quadrature-hand`` (``tests/stage.test``)
+       holds the far sink of ``met1/s03_907919_light_fast`` to a hand
+       calculation of that sum within 0.1% at both edges, and
+       ``stage-quadrature-transistor`` to the transistor run within 10%,
+       which twice the value and the other edge's value miss. The study's
+       5% bound on sink slews is step 11.
    * - 2
      - No feasible wire for large fan-out on a weak driver
      - The AOI21 with 20 sinks of 6.3 fF needs 127 fF against its 90 fF
@@ -225,7 +231,13 @@ Findings of the design review
      - ``jetra_calc`` at the prompt is an invalid command.
      - medium
      - The package imports its commands into the global namespace.
-     - Step 10.
+     - ``sta-case-global`` and ``sta-comparator-commands``
+       (``tests/sta.test``) call every command from the global namespace of
+       an ``sta`` script and require ``namespace origin`` to give
+       ``::sta``. ``sta-case-help`` requires ``help`` to print each
+       command's usage into a file, and ``sta-case-redirect`` requires
+       ``jetra_read_spef``, ``jetra_calc`` and ``jetra_report_net`` to write
+       into the file that ``>`` names.
 
 Findings of the later rounds
 ----------------------------
@@ -308,7 +320,15 @@ Findings of the later rounds
      - high
      - A constant net is left out and a net without SPEF is computed without
        wire, both named in the results.
-     - Step 10, ``brief:jetra:commands``.
+     - ``sta-case-named`` (``tests/sta.test``) runs ``jetra_calc`` on
+       ``met1/s03_907919_light_fast`` in ``sta`` and requires ``zero_`` to be
+       named as left out and ``in`` as computed without wire, and
+       ``sta-case-read-sdf`` requires ``read_sdf`` to read its SDF without a
+       warning. ``design-case`` and ``design-constant``
+       (``tests/stage.test``) check the same in plain ``tclsh``, with a net
+       whose every pin the constants fix, and ``stage-bare`` requires the
+       sinks of a net without wire to take the driver pin's delay and
+       slews.
    * - 29
      - The tail rule for ``Rd`` needs a measure that nothing holds
      - The characteriser measures no output time from 50% to 90%.
@@ -394,8 +414,8 @@ Cases from the second review of the plan
 ----------------------------------------
 
 Each case below held for the plan. A case whose part is not built yet stands
-in ``signoff/pending`` as a ``brief:case`` row that states the rule its part
-must keep.
+in ``signoff/pending`` as a ``brief`` row of that part, which states the rule
+the part must keep.
 
 .. list-table::
    :header-rows: 1
@@ -452,7 +472,13 @@ must keep.
      - An input port is an ideal ramp with its SDC transition, an output port
        a sink with its SDC load, in Jetra and in the path decks, and every net
        must be annotated.
-     - Steps 10 and 12, ``brief:case:port_nets``.
+     - In Jetra: ``sta-comparator-annotated`` (``tests/sta.test``) requires
+       ``report_annotated_delay`` to show every cell arc and every
+       interconnect of the mapped comparator annotated, those from its input
+       ports and to its output ports among them, and ``sta-comparator-ports``
+       requires the per-sink tables to show an output port with its SDC
+       load and an input port with its SDC transition. The path decks are
+       step 12, ``brief:study:paths``.
    * - R4
      - The two-exponential fit has no minimum when three time constants are
        close.

@@ -158,7 +158,8 @@ proc ::jetra::liberty::numbers {text what source} {
 # default_max_transition, max_capacitance keyed by {cell pin}, inputs keyed
 # by cell, each a dict of pin to its rise and fall capacitance (its
 # capacitance where the pin gives no edge, and neither where it gives none),
-# and tables keyed by {cell pin related_pin edge quantity}, each a dict of
+# senses keyed by {cell pin related_pin}, each the arc's timing_sense, and
+# tables keyed by {cell pin related_pin edge quantity}, each a dict of
 # index_1, index_2 and values (rows by index_1). Times are in seconds and
 # capacitances in farads.
 proc ::jetra::liberty::library {path} {
@@ -190,6 +191,7 @@ proc ::jetra::liberty::library {path} {
         rise_transition {rise transition} fall_transition {fall transition}
     }
     set tables [dict create]
+    set senses [dict create]
     set maxima [dict create]
     set inputs [dict create]
     foreach cell [children $library cell] {
@@ -213,6 +215,12 @@ proc ::jetra::liberty::library {path} {
             }
             foreach timing [children $pin timing] {
                 set related [attribute $timing related_pin $path]
+                if {![catch {attribute $timing timing_sense $path} sense]} {
+                    if {$sense ni {positive_unate negative_unate non_unate}} {
+                        error "$path: $cell_name $related to $pin_name has the timing_sense '$sense'"
+                    }
+                    dict set senses [list $cell_name $pin_name $related] $sense
+                }
                 foreach table [dict get $timing groups] {
                     set type [dict get $table type]
                     if {![dict exists $names $type]} {
@@ -235,7 +243,7 @@ proc ::jetra::liberty::library {path} {
     }
     return [dict create path $path sha256 [::sha2::sha256 -hex $text] \
         share [lindex $shares 0] seconds $seconds farads $farads \
-        default_max_transition $transition max_capacitance $maxima inputs $inputs tables $tables]
+        default_max_transition $transition max_capacitance $maxima inputs $inputs senses $senses tables $tables]
 }
 
 # Read one table group into seconds and farads, and check its shape

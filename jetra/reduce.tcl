@@ -331,6 +331,53 @@ proc ::jetra::reduce::guess {shape} {
     return [list [best $shape $y1 $y2] $y1 $y2]
 }
 
+# Give the response's two leading terms as a start {x1 y1 y2}: the two
+# time constants of power 0 that carry the most area, |c| times the time
+# constant, with x1 where dE/dx1 = 0. Gives the empty list where fewer than
+# two remain or they lie within the ratio of each other.
+proc ::jetra::reduce::leading {shape} {
+    variable ratio
+    set weighted {}
+    foreach {c rate} [dict get $shape plain] {
+        lappend weighted [list [expr {abs($c) / $rate}] [expr {1.0 / $rate}]]
+    }
+    if {[llength $weighted] < 2} {
+        return {}
+    }
+    set weighted [lsort -real -decreasing -index 0 $weighted]
+    set taus [lsort -real -decreasing [list [lindex $weighted 0 1] [lindex $weighted 1 1]]]
+    lassign $taus y1 y2
+    if {$y1 < $ratio * $y2} {
+        return {}
+    }
+    return [list [best $shape $y1 $y2] $y1 $y2]
+}
+
+# Start from the response's leading terms. Gives a dict of point and state
+# where the start is already exact, or where Newton from it converges to a
+# minimum not above E at the guess, and the empty list otherwise.
+proc ::jetra::reduce::leading_start {shape first} {
+    set start [leading $shape]
+    if {$start eq ""} {
+        return {}
+    }
+
+    # Take a start that is already exact, since a Newton step from it only
+    # moves along the valley that rounding leaves flat
+    set state [evaluate $shape {*}$start]
+    if {[feasible {*}$start] && [exact $state]} {
+        return [dict create point $start state $state]
+    }
+    set run [newton $shape $start]
+    set point [dict get $run point]
+    set state [dict get $run state]
+    if {[dict get $run outcome] ne "converged" || ![feasible {*}$point] || !([minimum $state 0] || [exact $state])
+            || [grows [dict get $first error] [dict get $state error] [slack $first $state]]} {
+        return {}
+    }
+    return [dict create point $point state $state]
+}
+
 # Tell whether a point lies in the feasible region. A point placed on the
 # bound as y2 = y1 / ratio may miss it by an ulp, which is let through.
 proc ::jetra::reduce::feasible {x y1 y2} {
@@ -1004,8 +1051,9 @@ proc ::jetra::reduce::bisect {shape where} {
 # Fit x1 (1 - exp(-t/y1)) + x2 (1 - exp(-t/y2)), x1 + x2 = 1, to a waveform
 # by least squares over t from 0 to infinity. Gives a dict of waveform, x1,
 # y1, x2, y2 (seconds), error and guess_error (E at the result and at the
-# guess, seconds), method (newton, bisection, or exact for a single
-# exponential), bound (1 where y1 is held at ratio y2), newton_steps and
+# guess, seconds), method (newton, bisection, terms where Newton from the
+# response's two leading terms stood in for a failed bisection, or exact
+# for a single exponential), bound (1 where y1 is held at ratio y2), newton_steps and
 # bisection_steps.
 proc ::jetra::reduce::fit {waveform where} {
     variable newton_limit
@@ -1041,22 +1089,40 @@ proc ::jetra::reduce::fit {waveform where} {
     if {$outcome ne "converged" || !([minimum $state 0] || [exact $state])
             || [grows [dict get $first error] [dict get $state error] [slack $first $state]]} {
         set method bisection
-        set fallback [bisect $shape $where]
-        set point [dict get $fallback point]
-        set bound [dict get $fallback bound]
-        set bisections [dict get $fallback steps]
-        set state [evaluate $shape {*}$point]
-        if {![feasible {*}$point]} {
-            error [format "%s: the bisection ends outside the feasible region at x1 %.6g, y1 %.6g s, y2 %.6g s after %d steps" \
-                $where [lindex $point 0] [expr {[lindex $point 1] * $scale}] [expr {[lindex $point 2] * $scale}] $bisections]
-        }
-        if {![exact $state] && (![minimum $state $bound] || ![stationary $state $point $bound])} {
-            error [format "%s: the bisection ends at x1 %.6g, y1 %.6g s, y2 %.6g s after %d steps, which is not a minimum" \
-                $where [lindex $point 0] [expr {[lindex $point 1] * $scale}] [expr {[lindex $point 2] * $scale}] $bisections]
-        }
-        if {[grows [dict get $first error] [dict get $state error] [slack $first $state]]} {
-            error [format "%s: the bisection ends after %d steps with E %.6g s, above %.6g s at the guess" \
-                $where $bisections [expr {[dict get $state error] * $scale}] [expr {[dict get $first error] * $scale}]]
+        set failure [catch {
+            set fallback [bisect $shape $where]
+            set point [dict get $fallback point]
+            set bound [dict get $fallback bound]
+            set bisections [dict get $fallback steps]
+            set state [evaluate $shape {*}$point]
+            if {![feasible {*}$point]} {
+                error [format "%s: the bisection ends outside the feasible region at x1 %.6g, y1 %.6g s, y2 %.6g s after %d steps" \
+                    $where [lindex $point 0] [expr {[lindex $point 1] * $scale}] [expr {[lindex $point 2] * $scale}] $bisections]
+            }
+            if {![exact $state] && (![minimum $state $bound] || ![stationary $state $point $bound])} {
+                error [format "%s: the bisection ends at x1 %.6g, y1 %.6g s, y2 %.6g s after %d steps, which is not a minimum" \
+                    $where [lindex $point 0] [expr {[lindex $point 1] * $scale}] [expr {[lindex $point 2] * $scale}] $bisections]
+            }
+            if {[grows [dict get $first error] [dict get $state error] [slack $first $state]]} {
+                error [format "%s: the bisection ends after %d steps with E %.6g s, above %.6g s at the guess" \
+                    $where $bisections [expr {[dict get $state error] * $scale}] [expr {[dict get $first error] * $scale}]]
+            }
+        } message]
+
+        # Where the bisection fails, start Newton again from the response's
+        # own two leading terms. Two poles a percent or two apart with
+        # opposite coefficients near 65, as a source close to the pin's own
+        # pole gives, are nearly an exact fit there, while E is flat to its
+        # rounding along the valley on which the bisection ends.
+        if {$failure} {
+            set second [leading_start $shape $first]
+            if {$second eq ""} {
+                error $message
+            }
+            set method terms
+            set bound 0
+            set point [dict get $second point]
+            set state [dict get $second state]
         }
     }
 

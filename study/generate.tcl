@@ -17,6 +17,8 @@ namespace eval ::study {
         heavy 0.5
         shielded 0.3
         shielded_workloads met1
+        design_workload met1
+        design_share 0.5
     }
 
     # Wire values in ohms per square, farads per square micron and farads
@@ -239,15 +241,21 @@ proc ::study::pick {items} {
     return [lindex $items [expr {int([draw] * [llength $items])}]]
 }
 
-# Draw the receivers of a case. Gives the list and their least load, the
-# larger of each pin's rise and fall capacitance on the shortest wire.
-proc ::study::receivers {cells sinks wire} {
+# Give every input pin of the library's cells as a pair of cell and pin
+proc ::study::input_pins {cells} {
     set pins {}
     foreach cell [dict keys $cells] {
         foreach pin [dict keys [dict get $cells $cell pins]] {
             lappend pins [list $cell $pin]
         }
     }
+    return $pins
+}
+
+# Draw the receivers of a case. Gives the list and their least load, the
+# larger of each pin's rise and fall capacitance on the shortest wire.
+proc ::study::receivers {cells sinks wire} {
+    set pins [input_pins $cells]
     set receivers {}
     set least 0.0
     for {set k 1} {$k <= $sinks} {incr k} {
@@ -325,19 +333,7 @@ proc ::study::case {spec library wire {share ""}} {
     lassign $input_band from to
     set slew [expr {$low * exp(($from + [draw] * ($to - $from)) * log($high / $low))}]
 
-    # Tree: each sink hangs from a new inner node on a segment of its own,
-    # and each inner node hangs from the driver or an earlier inner node
-    set parents {}
-    set inner [list 0]
-    for {set k 1} {$k <= $sinks} {incr k} {
-        lappend parents [list [pick $inner] $k]
-        lappend inner $k
-    }
-    set weights {}
-    lassign [setting weights] least_weight most_weight
-    for {set s 0} {$s < 2 * $sinks} {incr s} {
-        lappend weights [expr {$least_weight + [draw] * ($most_weight - $least_weight)}]
-    }
+    lassign [tree $sinks] parents weights
 
     # Total load and segment lengths
     set maximum [dict get $cells $driver max_capacitance]
@@ -357,15 +353,42 @@ proc ::study::case {spec library wire {share ""}} {
             set share [draw]
         }
         set total [expr {$bottom * exp($share * log($top / $bottom))}]
-        lassign [segment $wire 1.0] -> per_micron
-        set spare [expr {($total - $least) / $per_micron}]
-        set sum [tcl::mathop::+ {*}$weights]
-        set lengths [lmap weight $weights {expr {[setting shortest] + $spare * $weight / $sum}}]
+        set lengths [lengths $weights $least $total $wire]
     }
 
     return [dict create spec $spec driver $driver pin $pin output [dict get $cells $driver output] \
         side [dict get $arc side] slew $slew receivers $receivers parents $parents lengths $lengths \
         refused $refused least $least total $total maximum $maximum shielded $shielded]
+}
+
+# Draw a tree of sinks and its segments' weights. Each sink hangs from a
+# new inner node on a segment of its own, and each inner node hangs from
+# the driver or an earlier inner node. Gives the pairs of parent and sink k,
+# the driver being 0, and a weight for each segment, above inner node k at
+# 2k - 2 and above sink k at 2k - 1.
+proc ::study::tree {sinks} {
+    set parents {}
+    set inner [list 0]
+    for {set k 1} {$k <= $sinks} {incr k} {
+        lappend parents [list [pick $inner] $k]
+        lappend inner $k
+    }
+    set weights {}
+    lassign [setting weights] least_weight most_weight
+    for {set s 0} {$s < 2 * $sinks} {incr s} {
+        lappend weights [expr {$least_weight + [draw] * ($most_weight - $least_weight)}]
+    }
+    return [list $parents $weights]
+}
+
+# Give the segments' lengths that bring a tree from its least load to the
+# total load: each segment's shortest length, and the wire for the rest
+# shared by the weights
+proc ::study::lengths {weights least total wire} {
+    lassign [segment $wire 1.0] -> per_micron
+    set spare [expr {($total - $least) / $per_micron}]
+    set sum [tcl::mathop::+ {*}$weights]
+    return [lmap weight $weights {expr {[setting shortest] + $spare * $weight / $sum}}]
 }
 
 # Give the segments of the path from the driver pin to sink k, by their
@@ -453,17 +476,26 @@ proc ::study::number {value} {
 # every file writes them. Node 0 is the driver pin, node k the inner node of
 # sink k, and sink k's pin is its own node.
 proc ::study::network {case wire} {
-    set output [dict get $case output]
-    set names [dict create 0 driver:$output]
-    set capacitance [dict create driver:$output 0.0]
+    set sinks [lmap receiver [dict get $case receivers] {
+        string cat [dict get $receiver instance]:[dict get $receiver pin]
+    }]
+    return [sections driver:[dict get $case output] net $sinks [dict get $case parents] [dict get $case lengths] $wire]
+}
+
+# Give the π sections of a tree, rounded as every file writes them: a
+# capacitance for each node and a resistor for each segment. The root is
+# the driver's node, inner node k is named after the net as NET:k, and the
+# sinks' nodes are given in the order of their pairs in parents.
+proc ::study::sections {root net sinks parents lengths wire} {
+    set names [dict create 0 $root]
+    set capacitance [dict create $root 0.0]
     set resistors {}
     set index 0
-    foreach pair [dict get $case parents] receiver [dict get $case receivers] {
+    foreach pair $parents sink $sinks {
         lassign $pair parent k
-        dict set names $k net:$k
-        set sink [dict get $receiver instance]:[dict get $receiver pin]
-        foreach {from to} [list [dict get $names $parent] net:$k net:$k $sink] {
-            lassign [segment $wire [lindex [dict get $case lengths] $index]] ohms farads
+        dict set names $k $net:$k
+        foreach {from to} [list [dict get $names $parent] $net:$k $net:$k $sink] {
+            lassign [segment $wire [lindex $lengths $index]] ohms farads
             incr index
             lappend resistors [list $from $to [number $ohms]]
             foreach node [list $from $to] {
@@ -534,10 +566,7 @@ proc ::study::texts {case library wire} {
         dict set map [dict get $receiver instance] *$index
         incr index
     }
-    set spef [list "*SPEF \"ieee 1481-1999\"" "*DESIGN \"case_$name\"" "*DATE \"written by study/generate.tcl\"" \
-        "*VENDOR \"Jetra\"" "*PROGRAM \"study/generate.tcl\"" "*VERSION \"1\"" \
-        "*DESIGN_FLOW \"NAME_SCOPE LOCAL\" \"PIN_CAP NONE\"" "*DIVIDER /" "*DELIMITER :" "*BUS_DELIMITER \[\]" \
-        "*T_UNIT 1 NS" "*C_UNIT 1 PF" "*R_UNIT 1 OHM" "*L_UNIT 1 HENRY" "" "*NAME_MAP"]
+    set spef [list {*}[spef_header case_$name] "" "*NAME_MAP"]
     dict for {object index} $map {
         lappend spef "$index $object"
     }
@@ -615,6 +644,14 @@ proc ::study::texts {case library wire} {
 
     return [dict create net.v [join $verilog \n] net.spef [join $spef \n] net.sdc [join $sdc \n] \
         net.sp [join $spice \n] case.tcl [join $description \n]]
+}
+
+# Give the header lines of a SPEF file in OpenROAD's layout
+proc ::study::spef_header {design} {
+    return [list "*SPEF \"ieee 1481-1999\"" "*DESIGN \"$design\"" "*DATE \"written by study/generate.tcl\"" \
+        "*VENDOR \"Jetra\"" "*PROGRAM \"study/generate.tcl\"" "*VERSION \"1\"" \
+        "*DESIGN_FLOW \"NAME_SCOPE LOCAL\" \"PIN_CAP NONE\"" "*DIVIDER /" "*DELIMITER :" "*BUS_DELIMITER \[\]" \
+        "*T_UNIT 1 NS" "*C_UNIT 1 PF" "*R_UNIT 1 OHM" "*L_UNIT 1 HENRY"]
 }
 
 # Give a node's name through the SPEF name map
@@ -756,19 +793,498 @@ proc ::study::generate {seeds out kit} {
     return $records
 }
 
+################################################################
+# Designs
+
+# Blank each match of a pattern in a text, keeping its line breaks so that
+# line numbers stay true
+proc ::study::blank {text pattern} {
+    set result ""
+    set start 0
+    foreach match [regexp -all -inline -indices -- $pattern $text] {
+        lassign $match from to
+        append result [string range $text $start [expr {$from - 1}]]
+        append result [regsub -all {[^\n]} [string range $text $from $to] " "]
+        set start [expr {$to + 1}]
+    }
+    append result [string range $text $start end]
+    return $result
+}
+
+# Read a structural Verilog netlist in Yosys's form: one module with
+# input, output and wire declarations, scalar or [MSB:LSB], and instances
+# of library cells connected by name. Gives a dict of ports (bit to I or
+# O), nets (each declared bit) and instances (name to a dict of cell, line
+# and connections, pin to net bit). Any statement that is not read is an
+# error that names the file and line.
+proc ::study::netlist {path top cells} {
+    if {![file readable $path]} {
+        error "$path: cannot be read"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+
+    # Blank comments and attributes
+    foreach pattern {{/\*.*?\*/} {\(\*.*?\*\)} {//[^\n]*}} {
+        set text [blank $text $pattern]
+    }
+
+    # Split statements at semicolons, each with its first line
+    set statements {}
+    set line 1
+    foreach chunk [split $text ";"] {
+        regexp {^\s*} $chunk lead
+        lappend statements [list [expr {$line + [regexp -all \n $lead]}] [string trim $chunk]]
+        incr line [regexp -all \n $chunk]
+    }
+
+    set identifier {[A-Za-z_][A-Za-z0-9_$]*}
+    set inside 0
+    set found 0
+    set widths [dict create]
+    set ports [dict create]
+    set instances [dict create]
+    foreach pair $statements {
+        lassign $pair line statement
+
+        # Close a module
+        while {[regexp {^endmodule\M(\s*)(.*)$} $statement -> gap statement]} {
+            if {$inside} {
+                set inside 0
+                set found 1
+            }
+            incr line [regexp -all \n $gap]
+        }
+        if {$statement eq ""} {
+            continue
+        }
+        set shown [regsub -all {\s+} $statement " "]
+
+        # Open a module, and read only the top one
+        if {[regexp "^module\\s+($identifier)\\M" $statement -> name]} {
+            set inside [expr {$name eq $top}]
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+
+        # Declarations
+        if {[regexp "^(input|output|inout|wire)\\s+(?:\\\[\\s*(\\d+)\\s*:\\s*(\\d+)\\s*\\\]\\s*)?($identifier)$" \
+                $statement -> kind msb lsb name]} {
+            if {$kind eq "inout"} {
+                error "$path:$line: the port $name is bidirectional, which is not read"
+            }
+            set range [expr {$msb eq "" ? "" : [list $msb $lsb]}]
+            if {[dict exists $widths $name] && [dict get $widths $name] ne $range} {
+                error "$path:$line: $name is declared again with another range"
+            }
+            dict set widths $name $range
+            if {$kind ne "wire"} {
+                foreach bit [bits $name $range] {
+                    dict set ports $bit [dict get {input I output O} $kind]
+                }
+            }
+            continue
+        }
+
+        # Instances
+        if {![regexp "^($identifier)\\s+($identifier)\\s*\\((.*)\\)$" $statement -> cell instance body]} {
+            error "$path:$line: cannot read '$shown'"
+        }
+        if {![dict exists $cells $cell]} {
+            error "$path:$line: the cell $cell of $instance is not in the library"
+        }
+        if {[dict exists $instances $instance]} {
+            error "$path:$line: the instance $instance is given twice"
+        }
+        set pins [list {*}[dict get $cells $cell inputs] [dict get $cells $cell output]]
+        set connections [dict create]
+        set rest [string trim $body]
+        while {$rest ne ""} {
+            if {![regexp {^\.\s*([A-Za-z_][A-Za-z0-9_]*)\s*\(([^()]*)\)\s*(.*)$} $rest -> pin net rest]
+                    || ($rest ne "" && ![regsub {^,\s*(?=\S)} $rest "" rest])} {
+                error "$path:$line: cannot read the connections of $instance, '[string trim [regsub -all {\s+} $body " "]]'"
+            }
+            if {$pin ni $pins} {
+                error "$path:$line: $instance has no pin $pin, since $cell has [join $pins {, }]"
+            }
+            if {[dict exists $connections $pin]} {
+                error "$path:$line: $instance connects $pin twice"
+            }
+            set net [string trim $net]
+
+            # Leave open pins and constants unconnected
+            if {$net eq "" || [regexp {^\d+'[bBhHdD][0-9a-fA-FxXzZ]+$} $net]} {
+                continue
+            }
+            if {![regexp "^($identifier)(?:\\\[(\\d+)\\\])?$" $net -> name bit]} {
+                error "$path:$line: cannot read the net '$net' on $instance $pin"
+            }
+            if {![dict exists $widths $name]} {
+                error "$path:$line: the net $name on $instance $pin is not declared"
+            }
+            set range [dict get $widths $name]
+            if {($bit eq "") != ($range eq "") || ($bit ne "" && $net ni [bits $name $range])} {
+                error "$path:$line: the net '$net' on $instance $pin does not fit its declaration"
+            }
+            dict set connections $pin $net
+        }
+        dict set instances $instance [dict create cell $cell line $line connections $connections]
+    }
+    if {$inside} {
+        error "$path: the module $top has no endmodule"
+    }
+    if {!$found} {
+        error "$path: has no module $top"
+    }
+    set nets {}
+    dict for {name range} $widths {
+        lappend nets {*}[bits $name $range]
+    }
+    return [dict create ports $ports nets $nets instances $instances]
+}
+
+# Give the bits of a declaration: the name alone, or NAME[k] for each k of
+# its range from MSB to LSB
+proc ::study::bits {name range} {
+    if {$range eq ""} {
+        return [list $name]
+    }
+    lassign $range msb lsb
+    set step [expr {$msb >= $lsb ? -1 : 1}]
+    set bits {}
+    for {set k $msb} {$k != $lsb + $step} {incr k $step} {
+        lappend bits $name\[$k\]
+    }
+    return $bits
+}
+
+# Give each net of a netlist that has a connection, with its driver and its
+# sinks in sorted order. A pin is a dict of kind (port or instance), name,
+# and for an instance its pin and cell. An input port or a cell's output
+# drives its net, and an output port or a cell's input loads it. A net
+# with sinks and no driver, or with two drivers, is an error that names it,
+# and so is a driven net that loads nothing.
+proc ::study::connections {netlist cells} {
+    set drivers [dict create]
+    set sinks [dict create]
+    dict for {port direction} [dict get $netlist ports] {
+        set pin [dict create kind port name $port]
+        if {$direction eq "I"} {
+            dict lappend drivers $port $pin
+        } else {
+            dict lappend sinks $port $pin
+        }
+    }
+    dict for {instance data} [dict get $netlist instances] {
+        set cell [dict get $data cell]
+        dict for {pin net} [dict get $data connections] {
+            set record [dict create kind instance name $instance pin $pin cell $cell]
+            if {$pin eq [dict get $cells $cell output]} {
+                dict lappend drivers $net $record
+            } else {
+                dict lappend sinks $net $record
+            }
+        }
+    }
+    set nets [dict create]
+    foreach net [dict get $netlist nets] {
+        set driving [expr {[dict exists $drivers $net] ? [dict get $drivers $net] : {}}]
+        set loading [expr {[dict exists $sinks $net] ? [dict get $sinks $net] : {}}]
+        if {[llength $driving] == 0 && [llength $loading] == 0} {
+            continue
+        }
+        if {[llength $driving] == 0} {
+            error "the net $net has no driver"
+        }
+        if {[llength $driving] > 1} {
+            error "the net $net has [llength $driving] drivers, [join [lmap pin $driving {pin_name $pin}] { and }]"
+        }
+        if {[llength $loading] == 0} {
+            error "the net $net, driven by [pin_name [lindex $driving 0]], has no sink"
+        }
+        set loading [lmap pair [lsort -dictionary -index 0 [lmap pin $loading {list [pin_name $pin] $pin}]] {
+            lindex $pair 1
+        }]
+        dict set nets $net [dict create driver [lindex $driving 0] sinks $loading]
+    }
+    return $nets
+}
+
+# Give a pin's name as the SPEF writes it before the name map: a port's
+# name, or INSTANCE:PIN
+proc ::study::pin_name {pin} {
+    if {[dict get $pin kind] eq "port"} {
+        return [dict get $pin name]
+    }
+    return [dict get $pin name]:[dict get $pin pin]
+}
+
+# Draw the parasitics of every net of a design after one srand of the seed,
+# net by net in sorted order. An output port's load is the larger
+# capacitance of a drawn input pin of the library. An input port's slew is
+# drawn logarithmically inside the slew range that every arc's tables
+# share, and its limit is the least max_capacitance of the library's cells,
+# since an ideal ramp has none. Each net draws its tree as a case does, and
+# its total load logarithmically between its sinks on the shortest wire
+# and the design share of its driver's limit. Gives each net with its
+# driver, sinks, limit, least and total load, parents and lengths, the
+# input ports' slews, and the output ports' drawn cell, pin and load.
+proc ::study::draw_design {nets library wire seed} {
+    set cells [dict get $library cells]
+    set pins [input_pins $cells]
+    set low 0.0
+    set high Inf
+    set limit Inf
+    dict for {cell data} $cells {
+        dict for {pin arc} [dict get $data arcs] {
+            lassign [dict get $arc slews] first last
+            set low [expr {max($low, $first)}]
+            set high [expr {min($high, $last)}]
+        }
+        set limit [expr {min($limit, [dict get $data max_capacitance])}]
+    }
+    if {$low >= $high} {
+        error "the arcs of the library share no slew range"
+    }
+    lassign [segment $wire [setting shortest]] -> shortest
+    set share [setting design_share]
+
+    expr {srand($seed)}
+    set drawn [dict create]
+    set slews [dict create]
+    set loads [dict create]
+    foreach name [lsort -dictionary [dict keys $nets]] {
+        set net [dict get $nets $name]
+        set driver [dict get $net driver]
+        set sinks [dict get $net sinks]
+
+        # Sink loads, drawn for output ports
+        set sink_loads {}
+        foreach sink $sinks {
+            if {[dict get $sink kind] eq "port"} {
+                lassign [pick $pins] cell pin
+            } else {
+                set cell [dict get $sink cell]
+                set pin [dict get $sink pin]
+            }
+            set capacitance [dict get $cells $cell pins $pin]
+            set load [expr {max([dict get $capacitance rise], [dict get $capacitance fall])}]
+            if {[dict get $sink kind] eq "port"} {
+                dict set loads [dict get $sink name] [list $cell $pin $load]
+            }
+            lappend sink_loads $load
+        }
+
+        # Draw an input port's slew
+        if {[dict get $driver kind] eq "port"} {
+            set maximum $limit
+            dict set slews [dict get $driver name] [expr {$low * exp([draw] * log($high / $low))}]
+        } else {
+            set maximum [dict get $cells [dict get $driver cell] max_capacitance]
+        }
+
+        # Tree and total load
+        lassign [tree [llength $sinks]] parents weights
+        set least [expr {[tcl::mathop::+ 0.0 {*}$sink_loads] + 2 * [llength $sinks] * $shortest}]
+        set top [expr {$share * $maximum}]
+        if {$least > $top} {
+            error [format "the net %s: its %d sinks on the shortest wire load %.4g fF, above %.4g fF, %s of the %.4g fF limit of %s" \
+                $name [llength $sinks] [expr {$least * 1e15}] [expr {$top * 1e15}] $share [expr {$maximum * 1e15}] [pin_name $driver]]
+        }
+        set total [expr {$least * exp([draw] * log($top / $least))}]
+        dict set drawn $name [dict create driver $driver sinks $sinks maximum $maximum least $least total $total \
+            parents $parents lengths [lengths $weights $least $total $wire]]
+    }
+    return [dict create nets $drawn slews $slews loads $loads]
+}
+
+# Give the SPEF and SDC texts of a drawn design and its node count. Nets
+# and instances go into the name map, nets first, and ports keep their
+# names as OpenROAD writes them. The header comments name the netlist and
+# the command.
+proc ::study::design_texts {top netlist drawn library wire workload design command} {
+    set nets [dict get $drawn nets]
+    set instances [lsort -dictionary [dict keys [dict get $netlist instances]]]
+    set ports [lsort -dictionary [dict keys [dict get $netlist ports]]]
+
+    # Name map
+    set map [dict create]
+    set index 0
+    foreach object [concat [lsort -dictionary [dict keys $nets]] $instances] {
+        dict set map $object *[incr index]
+    }
+    set spef [list "// $top: $workload parasitics of $design, written by $command. Do not edit." \
+        {*}[spef_header $top] "" "*NAME_MAP"]
+    dict for {object index} $map {
+        lappend spef "$index $object"
+    }
+    lappend spef "" "*PORTS"
+    foreach port $ports {
+        lappend spef "$port [dict get $netlist ports $port]"
+    }
+
+    # Nets
+    set node_count 0
+    foreach name [dict keys $nets] {
+        set net [dict get $nets $name]
+        set driver [dict get $net driver]
+        set sinks [dict get $net sinks]
+        set network [sections [spef_node $map $driver] [dict get $map $name] \
+            [lmap sink $sinks {spef_node $map $sink}] [dict get $net parents] [dict get $net lengths] $wire]
+        set capacitance [dict get $network capacitance]
+        set sum [tcl::mathop::+ 0.0 {*}[dict values $capacitance]]
+        lappend spef "" "*D_NET [dict get $map $name] [number [expr {$sum / 1e-12}]]" "*CONN"
+        lappend spef [spef_connection $map $driver O]
+        foreach sink $sinks {
+            lappend spef [spef_connection $map $sink I]
+        }
+        lappend spef "*CAP"
+        set count 0
+        dict for {node value} $capacitance {
+            lappend spef "[incr count] $node [number [expr {$value / 1e-12}]]"
+        }
+        incr node_count $count
+        lappend spef "*RES"
+        set count 0
+        foreach resistor [dict get $network resistors] {
+            lappend spef "[incr count] [join $resistor]"
+        }
+        lappend spef "*END"
+    }
+    lappend spef ""
+
+    # Port slews and loads in the library's units
+    set seconds [dict get $library liberty seconds]
+    set farads [dict get $library liberty farads]
+    set sdc [list "# $top: port slews and loads of $design, written by $command. Do not edit."]
+    foreach port $ports {
+        if {[dict exists $drawn slews $port]} {
+            lappend sdc "set_input_transition [number [expr {[dict get $drawn slews $port] / $seconds}]] \[get_ports {$port}\]"
+        } elseif {[dict exists $drawn loads $port]} {
+            lappend sdc "set_load [number [expr {[lindex [dict get $drawn loads $port] 2] / $farads}]] \[get_ports {$port}\]"
+        }
+    }
+    lappend sdc ""
+
+    return [dict create spef [join $spef \n] sdc [join $sdc \n] nodes $node_count]
+}
+
+# Give a pin's node in the SPEF: a port's name, or the instance's index
+# and the pin
+proc ::study::spef_node {map pin} {
+    if {[dict get $pin kind] eq "port"} {
+        return [dict get $pin name]
+    }
+    return [dict get $map [dict get $pin name]]:[dict get $pin pin]
+}
+
+# Give a pin's *CONN line. An input port drives its net as a cell's
+# output does, so a port's direction is the other of its pin's.
+proc ::study::spef_connection {map pin direction} {
+    if {[dict get $pin kind] eq "port"} {
+        return "*P [dict get $pin name] [dict get {O I I O} $direction]"
+    }
+    return "*I [spef_node $map $pin] $direction *D [dict get $pin cell]"
+}
+
+# Give a path relative to the project's root where it lies inside it
+proc ::study::relative {path} {
+    variable root
+    set path [file normalize $path]
+    if {[string first $root/ $path] == 0} {
+        return [string range $path [string length $root/] end]
+    }
+    return $path
+}
+
+# Draw the parasitics of a mapped design on the design workload and write
+# TOP.spef and TOP.sdc into out. Gives a dict of the net count, the node
+# count and each net's total load over its driver's limit.
+proc ::study::design {path top seed out kit} {
+    variable root
+    if {![string is integer -strict $seed] || $seed <= 0} {
+        error "the seed '$seed' is not a positive integer"
+    }
+    set library [library [file join $root [setting library]]]
+    set cells [dict get $library cells]
+    set workload [setting design_workload]
+    set wire [wire $workload $kit]
+    set netlist [netlist $path $top $cells]
+    set nets [connections $netlist $cells]
+    set drawn [draw_design $nets $library $wire $seed]
+
+    # Name the command that writes the committed files, with -out at the
+    # design's folder, so that a copy written elsewhere for a test compares
+    # byte for byte
+    set design [relative $path]
+    set command "tclsh study/generate.tcl -design $design -top $top -seed $seed -out [file dirname $design]"
+    if {$kit ne [setting kit]} {
+        append command " -kit $kit"
+    }
+    set texts [design_texts $top $netlist $drawn $library $wire $workload $design $command]
+
+    file mkdir $out
+    foreach {extension key} {spef spef sdc sdc} {
+        set channel [open [file join $out $top.$extension] w]
+        puts -nonewline $channel [dict get $texts $key]
+        close $channel
+    }
+
+    # Print each net and the summary
+    set ratios [dict create]
+    dict for {name net} [dict get $drawn nets] {
+        set ratio [expr {[dict get $net total] / [dict get $net maximum]}]
+        dict set ratios $name $ratio
+        set sinks [llength [dict get $net sinks]]
+        say [format "%s/%s: %s to %d %s, %.3g fF of %.3g fF, %.3f" $top $name [pin_name [dict get $net driver]] \
+            $sinks [expr {$sinks == 1 ? "sink" : "sinks"}] [expr {[dict get $net total] * 1e15}] \
+            [expr {[dict get $net maximum] * 1e15}] $ratio]
+    }
+    set values [dict values $ratios]
+    say [format "%s: %d nets, %d nodes, total load over max_capacitance %.3f to %.3f, written into %s" $top \
+        [dict size $ratios] [dict get $texts nodes] [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values] $out]
+    return [dict create nets [dict size $ratios] nodes [dict get $texts nodes] ratios $ratios]
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set options [dict create -seeds [file join $::study::root [::study::setting seeds]] \
-        -out [file join $::study::root [::study::setting cases]] -kit [::study::setting kit]]
+        -out "" -kit [::study::setting kit] -design "" -top "" -seed ""]
+    set usage [join {
+        "usage: tclsh study/generate.tcl ?-seeds FILE? ?-out DIR? ?-kit KIT?"
+        "   or: tclsh study/generate.tcl -design NETLIST -top MODULE -seed N ?-out DIR? ?-kit KIT?"} \n]
     set status [catch {
         set arguments $argv
         while {[llength $arguments] > 0} {
             set arguments [lassign $arguments option value]
             if {![dict exists $options $option] || $value eq ""} {
-                error "usage: tclsh study/generate.tcl ?-seeds FILE? ?-out DIR? ?-kit KIT?"
+                error $usage
             }
             dict set options $option $value
         }
-        ::study::generate [dict get $options -seeds] [dict get $options -out] [dict get $options -kit]
+        set out [dict get $options -out]
+
+        # Draw a design's parasitics, or the cases of a seed list
+        if {[dict get $options -design] ne ""} {
+            if {[dict get $options -top] eq "" || [dict get $options -seed] eq "" || "-seeds" in $argv} {
+                error $usage
+            }
+            if {$out eq ""} {
+                set out [file dirname [dict get $options -design]]
+            }
+            ::study::design [dict get $options -design] [dict get $options -top] [dict get $options -seed] \
+                $out [dict get $options -kit]
+        } else {
+            if {[dict get $options -top] ne "" || [dict get $options -seed] ne ""} {
+                error $usage
+            }
+            if {$out eq ""} {
+                set out [file join $::study::root [::study::setting cases]]
+            }
+            ::study::generate [dict get $options -seeds] $out [dict get $options -kit]
+        }
     } message]
     if {$status} {
         puts stderr "generate: error: $message"

@@ -1,4 +1,4 @@
-# Case generator: the committed and fit cases, their readers and the draws
+# Case generator: the committed and fit cases, the comparator's parasitics, their readers and the draws
 
 source [file join $::root study generate.tcl]
 
@@ -442,6 +442,255 @@ namespace eval ::test::generate {
         puts "    $count cases read by OpenSTA in [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
         list $count $misses
     } {263 {}}
+
+    puts "generate: the mapped comparator"
+
+    variable design [file join $::root designs comparator comparator.mapped.v]
+    variable design_folder [file join $folder design]
+    file mkdir $design_folder
+
+    # Give the arguments of the Makefile's command that writes the
+    # comparator's files, from the cases target
+    proc design_arguments {} {
+        set inside 0
+        foreach line [split [slurp [file join $::root Makefile]] \n] {
+            if {[regexp {^cases:} $line]} {
+                set inside 1
+            } elseif {$inside && ![string match \t* $line]} {
+                break
+            } elseif {$inside && [regexp {^\ttclsh study/generate.tcl (.*-design .*)$} $line -> arguments]} {
+                return $arguments
+            }
+        }
+        error "the Makefile's cases target has no tclsh study/generate.tcl -design line"
+    }
+
+    # Give every bit of the netlist's wire declarations, each a net of
+    # Yosys's output
+    proc declared_nets {path} {
+        set nets {}
+        foreach {- msb lsb name} [regexp -all -inline {\mwire\s+(?:\[(\d+):(\d+)\]\s+)?(\S+)\s*;} [slurp $path]] {
+            if {$msb eq ""} {
+                lappend nets $name
+                continue
+            }
+            for {set k $lsb} {$k <= $msb} {incr k} {
+                lappend nets $name\[$k\]
+            }
+        }
+        return [lsort $nets]
+    }
+
+    # Write the committed netlist with one text replaced and give its path.
+    # A text that is not found fails, so that no fault goes unplanted.
+    proc faulty_netlist {name from to} {
+        variable design
+        variable design_folder
+        set text [slurp $design]
+        if {[string first $from $text] < 0} {
+            error "the netlist holds no '$from'"
+        }
+        set path [file join $design_folder $name.v]
+        set channel [open $path w]
+        puts -nonewline $channel [string map [list $from $to] $text]
+        close $channel
+        return $path
+    }
+
+    # Give the line of the committed netlist that holds a text
+    proc netlist_line {text} {
+        variable design
+        set number 0
+        foreach line [split [slurp $design] \n] {
+            incr number
+            if {[string first $text $line] >= 0} {
+                return $number
+            }
+        }
+        error "the netlist holds no '$text'"
+    }
+
+    test generate-design-committed {the comparator's committed SPEF and SDC are what the Makefile's command writes, byte for byte, and their headers name it} {
+        set arguments [design_arguments]
+        set options [dict create {*}$arguments]
+        set out [file join $design_folder again]
+        file delete -force $out
+        dict set options -design [file join $::root [dict get $options -design]]
+        dict set options -out $out
+        set output [exec tclsh [file join $::root study generate.tcl] {*}$options]
+        puts "    [lindex [split [string trim $output] \n] end]"
+        set misses {}
+        foreach extension {spef sdc} {
+            set committed [file join $::root designs comparator comparator.$extension]
+            if {![file exists $committed]} {
+                lappend misses "comparator.$extension is not committed"
+                continue
+            }
+            if {[slurp $committed] ne [slurp [file join $out comparator.$extension]]} {
+                lappend misses "comparator.$extension differs"
+            }
+            set header [lindex [split [slurp $committed] \n] 0]
+            if {![string match "*, written by tclsh study/generate.tcl $arguments. Do not edit." $header]} {
+                lappend misses "comparator.$extension's header '$header' does not name the command"
+            }
+        }
+        set misses
+    } {}
+
+    test generate-design-reader {Jetra's reader reads the comparator's SPEF, with one *D_NET for each net of the netlist and its driver} {
+        set spef [::jetra::spef::read [file join $::root designs comparator comparator.spef]]
+        set nets [declared_nets $design]
+        set written [lsort [dict keys [dict get $spef nets]]]
+        set misses {}
+        foreach net $nets {
+            if {$net ni $written} {
+                lappend misses "$net has no *D_NET"
+            }
+        }
+        foreach net $written {
+            if {$net ni $nets} {
+                lappend misses "*D_NET $net is not a net of the netlist"
+            }
+        }
+
+        # Check each driver against the netlist as the generator reads it
+        set connected [::study::connections [::study::netlist $design comparator [dict get $library cells]] \
+            [dict get $library cells]]
+        set nodes 0
+        dict for {net data} [dict get $spef nets] {
+            incr nodes [dict size [dict get $data capacitance]]
+            if {[dict exists $connected $net]} {
+                set driver [::study::pin_name [dict get $connected $net driver]]
+                if {[dict get $data driver] ne $driver} {
+                    lappend misses "$net is driven by [dict get $data driver] in the SPEF and by $driver in the netlist"
+                }
+            }
+        }
+        list [llength $nets] $nodes $misses
+    } {44 168 {}}
+
+    # Run OpenSTA once on the comparator with its SDC and SPEF, and keep its
+    # output for the tests that read it. The nets come from Jetra's reader.
+    proc design_sta {} {
+        variable design
+        variable design_folder
+        variable design_output
+        if {[info exists design_output]} {
+            return $design_output
+        }
+        set spef [file join $::root designs comparator comparator.spef]
+        set lines [list \
+            "read_liberty [file join $::root [::study::setting library]]" \
+            "read_verilog $design" \
+            "link_design comparator" \
+            "read_sdc [file join $::root designs comparator comparator.sdc]" \
+            "read_spef $spef" \
+            "report_parasitic_annotation -report_unannotated"]
+        foreach net [dict keys [dict get [::jetra::spef::read $spef] nets]] {
+            lappend lines "report_net -digits 10 {$net}"
+        }
+        lappend lines {puts "jetra end"}
+        set script [file join $design_folder read_design.tcl]
+        set channel [open $script w]
+        puts $channel [join $lines \n]
+        close $channel
+        set design_output [exec sta -no_init -exit $script 2>@1]
+        return $design_output
+    }
+
+    test generate-design-openroad-sta {OpenSTA reads the comparator's SDC and SPEF without an error or warning and finds no unannotated net} {
+        set output [design_sta]
+        set misses {}
+        if {![regexp -line {^jetra end$} $output]} {
+            lappend misses "the output ends before its marker"
+        }
+        foreach line [regexp -all -inline -nocase -line {^.*(?:warning|error).*$} $output] {
+            lappend misses $line
+        }
+        foreach kind {unannotated "partially unannotated"} {
+            if {![regexp -line "^Found (\\d+) $kind drivers\\.$" $output -> count]} {
+                lappend misses "no count of $kind drivers"
+            } elseif {$count != 0} {
+                lappend misses "$count $kind drivers"
+            }
+        }
+        set misses
+    } {}
+
+    # Read report_net at 10 digits. At 6 it prints whole fF thousandths,
+    # whose rounding can reach 0.1% of the lightest net's 0.49 fF of wire.
+    test generate-design-wire-capacitance {each net's wire capacitance through Jetra's reader equals OpenSTA's report_net within 0.1%} {
+        set output [design_sta]
+        set blocks [dict create]
+        set name ""
+        foreach line [split $output \n] {
+            if {[regexp {^Net (\S+)$} $line -> name]} {
+                dict set blocks $name ""
+            } elseif {$name ne ""} {
+                dict append blocks $name $line\n
+            }
+        }
+        set misses {}
+        set count 0
+        dict for {net data} [dict get [::jetra::spef::read [file join $::root designs comparator comparator.spef]] nets] {
+            incr count
+            set ours [tcl::mathop::+ 0.0 {*}[dict values [dict get $data capacitance]]]
+            if {![dict exists $blocks $net]
+                    || ![regexp -line {^\s*Wire capacitance: ([0-9.]+)(?:-([0-9.]+))?$} [dict get $blocks $net] -> value high]} {
+                lappend misses "$net: no wire capacitance from OpenSTA"
+                continue
+            }
+            if {$high eq ""} {
+                set high $value
+            }
+            foreach end [list $value $high] {
+                if {abs($end * 1e-12 - $ours) > 1e-3 * $ours} {
+                    lappend misses "$net: OpenSTA $end pF against $ours F"
+                }
+            }
+        }
+        list $count $misses
+    } {44 {}}
+
+    variable design_title [string range $design [string length $::root/] end]
+    variable unread_line [netlist_line "sky130_fd_sc_hd__inv_1 _61_ ("]
+    variable garbled_line [netlist_line "sky130_fd_sc_hd__inv_1 _35_ ("]
+    variable unknown_line [netlist_line "sky130_fd_sc_hd__inv_1 _47_ ("]
+
+    test generate-design-unread {a netlist statement that is not read fails with its line and text} -body {
+        set path [faulty_netlist unread "  sky130_fd_sc_hd__inv_1 _61_ (" "  assign less = _27_;\n  sky130_fd_sc_hd__inv_1 _61_ ("]
+        ::study::design $path comparator 1 [file join $design_folder unread] sky130A
+    } -returnCodes error -match glob -result "*unread.v:$unread_line: cannot read 'assign less = _27_'"
+
+    test generate-design-garbled {a garbled connection fails with its instance, line and text} -body {
+        set path [faulty_netlist garbled ".A(b\[2\]),\n    .Y(_02_)" ".A b\[2\]),\n    .Y(_02_)"]
+        ::study::design $path comparator 1 [file join $design_folder garbled] sky130A
+    } -returnCodes error -match glob -result "*garbled.v:$garbled_line: cannot read the connections of _35_, '.A b\\\[2\\\]), .Y(_02_)'"
+
+    test generate-design-unknown-cell {an instance of a cell that the library lacks fails with the cell, instance and line} -body {
+        set path [faulty_netlist unknown "sky130_fd_sc_hd__inv_1 _47_ (" "sky130_fd_sc_hd__buf_1 _47_ ("]
+        ::study::design $path comparator 1 [file join $design_folder unknown] sky130A
+    } -returnCodes error -match glob -result "*unknown.v:$unknown_line: the cell sky130_fd_sc_hd__buf_1 of _47_ is not in the library"
+
+    test generate-design-two-drivers {a net with two drivers fails with the net and both drivers} -body {
+        set path [faulty_netlist two_drivers ".A(b\[2\]),\n    .Y(_02_)" ".A(b\[2\]),\n    .Y(_00_)"]
+        ::study::design $path comparator 1 [file join $design_folder two_drivers] sky130A
+    } -returnCodes error -result {the net _00_ has 2 drivers, _33_:Y and _35_:Y}
+
+    # 23 inv_1 inputs on the shortest wire load 53 fF, above half of the
+    # AOI21's 85.1 fF that an input port takes as its limit
+    test generate-design-overloaded {a net whose sinks on the shortest wire exceed half its driver's limit fails with its name} -body {
+        set lines {"module fanout(x, y);" "  input x;" "  wire x;" "  output y;" "  wire y;"}
+        for {set k 1} {$k <= 23} {incr k} {
+            lappend lines "  sky130_fd_sc_hd__inv_1 load$k (" "    .A(x)," [expr {$k == 1 ? "    .Y(y)" : "    .Y()"}] "  );"
+        }
+        lappend lines "endmodule" ""
+        set path [file join $design_folder fanout.v]
+        set channel [open $path w]
+        puts -nonewline $channel [join $lines \n]
+        close $channel
+        ::study::design $path fanout 1 [file join $design_folder fanout] sky130A
+    } -returnCodes error -match glob -result {the net x: its 23 sinks on the shortest wire load 53.* fF, above 42.56 fF, 0.5 of the 85.13 fF limit of x}
 
     puts "generate: draws"
 

@@ -443,6 +443,42 @@ namespace eval ::test::reduce {
         set ::jetra::reduce::window 3
     } -match glob -result {bisection 1 {} 1 {test net, node n1: the bisection ends at * which is not a minimum}}
 
+    # Responses of the mapped comparator's net _21_, whose nand2_1 driver
+    # was fitted with a tr 1.5% from the pin's own pole: at the driver pin
+    # _54_/Y, and at the sink _64_/A driven by the pin's fit. Each is two
+    # poles 1.6% apart with coefficients near 65 of opposite sign, and a
+    # term of a few femtoseconds.
+    variable close_poles {
+        {{-32.21550972442355 4.585431102965626e-11 0} {-32.21550972442355 4.585431102965626e-11 0}
+            {65.43101952865666 4.656537457940473e-11 0} {-7.980957258408731e-8 9.008460260811989e-15 0}}
+        {{63.99456743294884 4.6573807351747086e-11 0} {-62.99456752685468 4.584583561237292e-11 0}
+            {4.695292028095155e-8 1.6126414591392002e-14 0} {4.695292028095155e-8 1.6126414591392002e-14 0}}
+    }
+
+    test reduce-close-poles {two close poles with opposite coefficients near 65, where the bisection ends on a valley that is no minimum, fit from the response's own leading terms to E at the rounding, with the response's 10%, 50% and 90% crossings} {
+        lmap waveform $close_poles {
+            set fit [::jetra::reduce::fit $waveform "test net, node n1"]
+            puts [format "reduce:   %s, x1 %.6g, y1 %.6g s, y2 %.6g s, E %.3g s" [dict get $fit method] \
+                [dict get $fit x1] [dict get $fit y1] [dict get $fit y2] [dict get $fit error]]
+            set crossings [lmap level {0.1 0.5 0.9} {
+                near [::jetra::driver::cross [dict get $fit waveform] $level test] [::jetra::driver::cross $waveform $level test] 1e-6
+            }]
+            list [dict get $fit method] [sound $fit] [expr {abs([dict get $fit error]) <= 1e-20}] {*}$crossings
+        }
+    } {{terms {} 1 1 1 1} {terms {} 1 1 1 1}}
+
+    test reduce-leading {the leading terms are the two time constants of most area, not of the largest coefficients, in both orders of the terms, and none are given for one time constant or two within the ratio} {
+        set found {}
+        foreach waveform {{{1.5 4e-12 0} {-0.8 1e-15 0} {0.3 1e-12 0}} {{0.3 1e-12 0} {-0.8 1e-15 0} {1.5 4e-12 0}}} {
+            set shape [::jetra::reduce::parse $waveform test]
+            set start [::jetra::reduce::leading $shape]
+            lappend found [format %.6g [expr {[lindex $start 1] * [dict get $shape scale]}]] \
+                [format %.6g [expr {[lindex $start 2] * [dict get $shape scale]}]]
+        }
+        list {*}$found [::jetra::reduce::leading [::jetra::reduce::parse {{1.0 4e-12 0}} test]] \
+            [::jetra::reduce::leading [::jetra::reduce::parse {{0.5 4e-12 0} {0.5 3.97e-12 0}} test]]
+    } {4e-12 1e-12 4e-12 1e-12 {} {}}
+
     puts "reduce: the growth rule"
 
     test reduce-growth-share {E that grows by 2e-9 of itself falls back, and by 5e-10 does not} {

@@ -1,0 +1,12 @@
+# comparator: port slews and loads of designs/comparator/comparator.mapped.v, written by tclsh study/generate.tcl -design designs/comparator/comparator.mapped.v -top comparator -seed 4181 -out designs/comparator. Do not edit.
+set_input_transition 0.031092 [get_ports {a[0]}]
+set_input_transition 0.89008 [get_ports {a[1]}]
+set_input_transition 0.246698 [get_ports {a[2]}]
+set_input_transition 0.0275706 [get_ports {a[3]}]
+set_input_transition 0.254869 [get_ports {b[0]}]
+set_input_transition 0.0775151 [get_ports {b[1]}]
+set_input_transition 1.01104 [get_ports {b[2]}]
+set_input_transition 0.625196 [get_ports {b[3]}]
+set_load 0.00210807 [get_ports {equal}]
+set_load 0.00857006 [get_ports {greater}]
+set_load 0.00207803 [get_ports {less}]

@@ -1,8 +1,8 @@
 # Jetra
 
-Jetra is a stage delay calculator for RC nets driven by standard cells. It will run as a Tcl 8.6 package inside OpenSTA's `sta` and compute sink delays and slews with the exponential delay metric. Its driving cells are the project's own sky130 cells, written as transistor netlists and characterised with ngspice into NLDM Liberty.
+Jetra is a stage delay calculator for RC nets driven by standard cells. It runs as a Tcl 8.6 package inside OpenSTA's `sta` and computes sink delays and slews with the exponential delay metric. Its driving cells are the project's own sky130 cells, written as transistor netlists and characterised with ngspice into NLDM Liberty.
 
-This release holds the characteriser and the six driving cells, `sky130_fd_sc_hd__inv_1`, `inv_2`, `inv_4`, `inv_8`, `nand2_1` and `a21oi_1`, at the typical corner. It writes the Liberty `build/lib/jetra_sky130_tt_025C_1v80.lib`, a side table of 10-90 output slews and output tails beside it, and a Verilog model of each cell in `build/verilog/`. A 4-bit magnitude comparator in `designs/` is mapped onto the Liberty by Yosys and proved equal to its RTL. `make peer` characterises the same cells with CharLib and compares the two libraries. Of the calculator, the package `jetra/` holds the SPEF reader, the RC trees and their admittance moments, π models, Elmore delays and two-segment driver-pin models, the exponential delay metric, the table lookup and the driver model fitted from the tables. `study/generate.tcl` writes the committed test cases and the driver model's fit set, and `study/reference.tcl` runs them in ngspice as the reference for every accuracy figure. The driver model is played back in ngspice and held to 5% of the transistor runs for every driving cell but `inv_8`, which Jetra refuses as a driver until its model passes. The `sta` commands, the SDF, the whole study and the timed paths are not built yet, and each stands as a row of `signoff/pending`.
+This release holds the characteriser and the six driving cells, `sky130_fd_sc_hd__inv_1`, `inv_2`, `inv_4`, `inv_8`, `nand2_1` and `a21oi_1`, at the typical corner. It writes the Liberty `build/lib/jetra_sky130_tt_025C_1v80.lib`, a side table of 10-90 output slews and output tails beside it, and a Verilog model of each cell in `build/verilog/`. A 4-bit magnitude comparator in `designs/` is mapped onto the Liberty by Yosys and proved equal to its RTL. `make peer` characterises the same cells with CharLib and compares the two libraries. Of the calculator, the package `jetra/` holds the SPEF reader, the RC trees and their admittance moments, π models, Elmore delays and two-segment driver-pin models, the exponential delay metric, the table lookup and the driver model fitted from the tables. `study/generate.tcl` writes the committed test cases and the driver model's fit set, and `study/reference.tcl` runs them in ngspice as the reference for every accuracy figure. The driver model is played back in ngspice and held to 5% of the transistor runs for every driving cell but `inv_8`, which Jetra refuses as a driver until its model passes. In `sta`, Jetra computes every net of a linked design from its SPEF and SDC, prints each net's per-sink table and writes SDF that `read_sdf` reads back, as described under [Computing a design in sta](#computing-a-design-in-sta). The whole study, its accuracy gates and the timed paths are not built yet, and each stands as a row of `signoff/pending`.
 
 ## What you need
 
@@ -29,7 +29,7 @@ You set up and run everything with two commands from the project's root.
 | `make` | checks the tools and characterises the library and its side table into `build/lib/` |
 | `make test` | builds the library if needed, runs the CI sample's reference runs and its ideal-source study, then runs `tests/all.tcl`, which ends with `N passed, N failed` |
 
-`make signoff` runs `signoff run signoff/jetra.toml` on the built library. `make cases` writes the committed test cases and the fit set again, as described under [Test cases](#test-cases). `make study` runs every committed case and the fit set in ngspice, as described under [Reference runs](#reference-runs), and writes the reports of the [ideal-source study](#ideal-source-study) and the [driver-model playback](#driver-model-playback). `make bench` times the calculator's numerical core and its EDM pass on the routed fixture, as described under [The calculator's numerical core](#the-calculators-numerical-core). `make peer` characterises the cells with CharLib as well and compares the two libraries, as described under [Peer characterisation](#peer-characterisation). `make map` maps the comparator again onto the committed Liberty, as described under [Mapping a design](#mapping-a-design). `make JOBS=N` sets the number of ngspice processes that run at once. It defaults to the number of cores. The Makefile sets `PDK_ROOT` to `/opt/pdk` where you have not set it.
+`make signoff` runs `signoff run signoff/jetra.toml` on the built library. `make cases` writes the committed test cases, the fit set and the comparator's parasitics again, as described under [Test cases](#test-cases) and [Mapping a design](#mapping-a-design). `make study` runs every committed case and the fit set in ngspice, as described under [Reference runs](#reference-runs), and writes the reports of the [ideal-source study](#ideal-source-study) and the [driver-model playback](#driver-model-playback). `make bench` times the calculator's numerical core and its EDM pass on the routed fixture, as described under [The calculator's numerical core](#the-calculators-numerical-core). `make peer` characterises the cells with CharLib as well and compares the two libraries, as described under [Peer characterisation](#peer-characterisation). `make map` maps the comparator again onto the committed Liberty, as described under [Mapping a design](#mapping-a-design). `make JOBS=N` sets the number of ngspice processes that run at once. It defaults to the number of cores. The Makefile sets `PDK_ROOT` to `/opt/pdk` where you have not set it.
 
 A second `make` on an unchanged tree simulates nothing. Every point's measurements are kept under `build/cache/char/`, so the characteriser finds each of them again, and `make` itself sees the library as up to date.
 
@@ -129,11 +129,78 @@ The counts below are those of the committed netlist, which `make map` wrote and 
 | `sky130_fd_sc_hd__a21oi_1` | 3 |
 | all | 36 |
 
+The generator gives every net of the mapped comparator an RC tree of the `met1` workload and writes `designs/comparator/comparator.spef` and `designs/comparator/comparator.sdc`, both committed. The command is in the `cases` target of the Makefile and in the first line of each file.
+
+```
+tclsh study/generate.tcl -design designs/comparator/comparator.mapped.v -top comparator -seed 4181 -out designs/comparator
+```
+
+After one `srand` of the seed, the nets are drawn in sorted order. Each net's tree is drawn as a case's is, and its total load logarithmically between its sinks on the shortest wire and half of its driver's `max_capacitance`, so that the slews along a path stay inside the tables. An input port is an ideal ramp with no limit of its own, so its nets take the least `max_capacitance` of the library's cells, that of `a21oi_1`. Each input port gets a `set_input_transition` drawn logarithmically inside the tables' slew range, and each output port a `set_load` of one input pin of the library drawn at random. The 44 nets have 168 nodes and 62 sinks, and their loads lie between 0.015 and 0.455 of their limits. `generate.test` writes both files again and compares them byte for byte, and requires OpenSTA to read the SPEF with no error or warning, every net annotated and every net's wire capacitance within 0.1% of Jetra's reader.
+
 The cells have no layout, so the Liberty gives them no `area`. `tests/mapping.test` reads the mapped netlist with Yosys against the Liberty and fails on any cell type that the Liberty lacks. It then proves the netlist equal to the RTL with a miter and Yosys's SAT solver, with the cells' functions taken from the Verilog models in `lib/verilog/`, and maps the RTL again to check that the committed script gives the committed netlist.
+
+## Computing a design in sta
+
+Jetra computes every net of a linked design in `sta`. You read the Liberty, the netlist and the SDC as you would for OpenSTA, load the package, and give Jetra the SPEF with its own reader. `jetra_calc` then computes the nets in topological order, each net from the slews that Jetra computed at its driver's inputs. `jetra_write_sdf` writes the delays as SDF, which `read_sdf` gives back to OpenSTA's timing.
+
+| command | does |
+|---|---|
+| `jetra_read_spef FILE ?-coupling_reduction_factor F?` | reads the RC trees of the nets, with each coupling capacitor grounded and scaled by `F`, 1.0 unless you give another, as `read_spef` does |
+| `jetra_calc ?-nets NETS? ?-driver_model pi\|two_segment?` | computes every net, or the nets given, with the driver pin's downstream as its π model or its two-segment model, `two_segment` unless you give another |
+| `jetra_write_sdf FILE ?-digits N?` | writes an `IOPATH` for every arc of every driving cell and an `INTERCONNECT` for every sink, with 6 decimals unless you give another count |
+| `jetra_report_net NET ?-digits N?` | prints the per-sink table of one net, with 4 decimals unless you give another count |
+
+The commands are declared as OpenSTA declares its own, so `help jetra_calc` prints the usage and `jetra_report_net NET > FILE` writes into a file. They are defined in `::sta` and imported into the global namespace when the package loads, since OpenSTA imports its own commands at start-up, before any package.
+
+### Inputs
+
+Jetra reads every Liberty that `sta` has read, with the side table that the characteriser wrote beside it, `NAME.slew_10_90.tcl` beside `NAME.lib`. A Liberty without its side table, or with one written for another Liberty, is an error.
+
+| net | how Jetra drives and loads it |
+|---|---|
+| driven by a cell | every timed arc of the cell whose input is not constant, from the 20-80 slew that Jetra computed at that input for the edge that the arc's `timing_sense` gives |
+| driven by an input port | an ideal ramp of the port's `set_input_transition` |
+| loading an output port | the port is a sink of its `set_load`, pin and wire, or of none |
+| a tie net, or one whose pins the constants fix | left out, as OpenSTA leaves it out, and named by `jetra_calc` |
+| in the netlist and not in the SPEF | computed without wire, with every sink at the driver pin, and named by `jetra_calc` |
+
+OpenSTA holds the transitions and loads in single precision, and Jetra rounds each to seven digits. OpenSTA gives a transition that was never set as zero, so a zero transition counts as none. `jetra_calc -nets` computes the nets given and takes the slews at their drivers' inputs from an earlier `jetra_calc` of the same design, and a `jetra_read_spef` drops the earlier results.
+
+Every fault below is an error that names the net, and `jetra_calc` then keeps no results, so `jetra_write_sdf` writes nothing.
+
+| fault | error |
+|---|---|
+| an input port without a transition at an edge | the net, the port and the edge |
+| a net with loads and no driver | the net and its loads |
+| a net with two drivers | the net and its drivers |
+| a SPEF net that the netlist lacks, or a SPEF net whose pins are not the netlist's | the net, and both lists of pins |
+| a sink without capacitance in the Liberty | the net, the sink, the cell and its pin |
+| a driving cell that Jetra refuses, such as `sky130_fd_sc_hd__inv_8` | the net, the arc, the edge and the cell with its measured figure |
+| a net whose driver's input has no computed slew, after `jetra_calc -nets` | the net, the pin and the net that feeds it |
+| a `set_driving_cell` or `set_drive` | the command, since Jetra drives an input port as an ideal ramp |
+| an arc that is `non_unate` or has no `timing_sense` | the net, the cell and its pins |
+
+### Results
+
+For each net, driving arc and output edge, Jetra fits the driving cell as an exponential source behind `Rd`, as described under [Driver model](#driver-model), and runs the exponential delay metric from that source over the tree. An input port's net is driven by the exponential of the same 20-80 time, `tr` the transition over ln 4, at the port itself.
+
+| result | value |
+|---|---|
+| driver-pin delay | the source's start `t0` after the input's 50% crossing, plus the pin's 50% crossing in EDM, which is the cell arc of the SDF's `IOPATH`. It is zero at an input port |
+| interconnect delay | from the driver pin's 50% crossing to the sink's, in EDM |
+| stage delay | from the driver's input 50% crossing to the sink's, the driver-pin delay plus the interconnect delay |
+| 20-80 and 10-90 slew | the driver pin's slew and the slew of EDM's step response of the wire at the sink, added in quadrature. The pin's slew is the Liberty's 20-80 and the side table's 10-90 at their own effective capacitances, or an input port's ramp |
+| EDM 20-80 and 10-90 | the slews of EDM's own waveform at the sink, kept beside the others until the study chooses between them |
+
+The exponential source fixes the driver pin's delay but not the shape of its edge, which is why a sink's slew takes the tables' slew at the pin and adds the wire's own. The next cell's arc reads the worst 20-80 slew at its input over the arcs of the net before it, since the Liberty's `input_net_transition` is the slew between its 20% and 80% thresholds. The per-sink table also prints each arc's fitted `Rd`, `tr`, `t0` and pin model, its three effective capacitances, and each table that a query left.
+
+The SDF follows IEEE 1497, with `(rise) (fall)` values in the Liberty's time unit, each a `min:typ:max` triple of one value. An `INTERCONNECT` cannot depend on the driving arc, so it holds the largest of the arcs' values. SDF has no slew construct, so the slews stay in the per-sink table. Jetra builds the whole text before it writes, then writes it to a temporary file beside the target and renames that onto it. An error therefore leaves an earlier file of the same name as it was.
+
+`sta.test` runs the commands in `sta` on the comparator and on the committed case `met1/s03_907919_light_fast`. After `read_sdf`, `report_annotated_delay` shows all 59 cell arcs and all 62 interconnects of the comparator annotated, and the arrival at `greater` that `report_checks` gives is the sum of the SDF's values along its path within 1e-6 ns. It is also the sum of Jetra's own stage delays along the path, within 0.5e-6 ns for each value that the SDF rounds plus 1e-6 ns, since an `INTERCONNECT` holds the largest value over its driver's arcs. `stage-quadrature-hand` and `stage-quadrature-transistor` in `stage.test` hold the far sink's 10-90 slew of `met1/s03_907919_light_fast` to a hand calculation of the quadrature within 0.1% and to the transistor run within 10%, at both edges. The study's bounds on delays and slews are not built yet.
 
 ## The calculator's numerical core
 
-`jetra/` is a Tcl package, `package require jetra` with `jetra/` on `auto_path`, that runs in plain `tclsh`. This release holds the parts below, none of which calls an `sta` command.
+`jetra/` is a Tcl package, `package require jetra` with `jetra/` on `auto_path`, that runs in plain `tclsh`. The parts below call no `sta` command. Only `jetra/sta.tcl` does, which gathers the linked design from `sta` and defines the commands, and the package loads it only inside `sta`.
 
 | file | does |
 |---|---|
@@ -148,6 +215,9 @@ The cells have no layout, so the Liberty gives them no `area`. `tests/mapping.te
 | `jetra/crossing.tcl` | `::jetra::crossing::find WAVEFORM LEVEL WHERE` gives the time at which two exponentials cross a level |
 | `jetra/edm.tcl` | `::jetra::edm::pass TREE MOMENTS RD TR MODEL` runs the exponential delay metric over a tree |
 | `jetra/driver.tcl` | `::jetra::driver::fit TABLES ARC EDGE SLEW MOMENTS MODEL RULE WHERE` fits the driving cell as an exponential source behind `Rd` |
+| `jetra/stage.tcl` | `::jetra::stage::cell` and `::jetra::stage::port` give a net's stage at one arc and edge, the driver pin's delay and slews and every sink's delays and slews |
+| `jetra/design.tcl` | `::jetra::design::calculate DESIGN LIBRARY SPEF` computes the nets of a design in topological order, and `::jetra::design::library` reads the Liberty files with their side tables |
+| `jetra/sdf.tcl` | `::jetra::sdf::write FILE DESIGN RESULTS UNIT DIGITS` writes the SDF |
 
 The reader takes the header with `*T_UNIT`, `*C_UNIT`, `*R_UNIT`, `*L_UNIT`, the divider and delimiter, `*NAME_MAP`, `*PORTS`, and each `*D_NET` with its `*CONN`, `*CAP` and `*RES`. A coupling capacitor is grounded at its node on the net and multiplied by a coupling factor, 1.0 unless you give another, as OpenSTA's `read_spef -coupling_reduction_factor` does. A net's driver is a cell output or an input port, and its sinks are cell inputs and output ports. Every fault below is an error that names the file and line, and the reader then gives nothing for the file.
 
@@ -214,8 +284,11 @@ The two-segment network of the thesis's Figure 2.4 is `R1` from the input to nod
 | Newton's end point accepted | where the Hessian of `E` is positive definite, or `E` is down at the rounding of its sums, and `E` is not above its value at the guess |
 | the least ratio `y1 / y2` | 1.01, where the constrained minimum is accepted and the Hessian is checked in `x1` and the common scale |
 | the fallback | bisection on the stationarity conditions, each loop at most 200 steps |
+| where the fallback fails | Newton from the response's two leading terms, the two time constants that carry the most area, accepted where it starts at `E` down at the rounding or converges to a minimum, with the method `terms` |
 
-The fallback eliminates `x1`, which is closed form for fixed `y1` and `y2`. It starts from the least `E` on a grid of both time constants, a factor of 1.33 apart from a third of the smallest time constant of the response to three times the largest, because `E` has more than one basin where the response's time constants lie close. From there it walks downhill in `y1` and bisects on the slope of the least `E` over `y2`, and at each `y1` it walks and bisects on `dE/dy2` in the same way. The rounding floor is 1e-14 of the sums in `E`. A response that is one exponential is its own fit, with the method `exact`. A fit that ends outside the feasible region, at the edge of its range, not at a minimum, or above its count, is an error that names the net, the node and the count.
+The fallback eliminates `x1`, which is closed form for fixed `y1` and `y2`. It starts from the least `E` on a grid of both time constants, a factor of 1.33 apart from a third of the smallest time constant of the response to three times the largest, because `E` has more than one basin where the response's time constants lie close. From there it walks downhill in `y1` and bisects on the slope of the least `E` over `y2`, and at each `y1` it walks and bisects on `dE/dy2` in the same way. The rounding floor is 1e-14 of the sums in `E`. A response that is one exponential is its own fit, with the method `exact`. A fit that ends outside the feasible region, at the edge of its range, not at a minimum, or above its count, is an error that names the net, the node and the count, unless the start from the leading terms stands in.
+
+That start is for a source whose `tr` lies close to the pin's own time constant. On the comparator's net `_21_`, the `nand2_1` driver's source came within 1.6% of its pin's pole. The pin's response was then two poles 1.6% apart with coefficients of about +65 and -64, which is nearly a two-exponential fit already, and the bisection ended on the flat valley beside it at a point that is no minimum. From the leading terms the fit is exact to the rounding of `E`, and `reduce-close-poles` in `tests/reduce.test` holds it and the sink after it to the response's 10%, 50% and 90% crossings within 1e-6. The start runs only where the fallback fails, so no fit that succeeded before has changed.
 
 #### Crossings
 
@@ -637,21 +710,23 @@ CharLib spends about 120 times Jetra's CPU on each simulation, because every poi
 | `tree.test` | parents before children and depths on a split, the same tree from the resistors in the other order, sink capacitances by edge, a missing or garbled sink capacitance, an input port as the driver and an output port as a sink |
 | `moments.test` | `y1` against the downstream capacitance, the π model against its moments with the zero-`Cnear` rule, and Elmore against the path sums, at every node of every tree of `tests/cases/` and of the fixture, parallel branches added in both orders, the three-node tree by hand, the two-segment model against its own four moments, a downstream that is one π model already, the committed zero-`Cnear` case, and refused π models |
 | `response.test` | every node of every committed case from 0 to 1 with coefficients summing to 1, the response near and at each singular point against a Radau IIA integration within 1e-7 of the swing and moving in proportion to the distance, the limit's closeness from both sides, the two-segment case, the leaf, the `C1 = 0` limit and the driver pin with each model against ngspice within 0.5%, a case worked from the nodal equations, and garbled elements and inputs with a sum just past and just inside 1e-6 |
-| `reduce.test` | the closed-form error against Gauss-Legendre quadrature within 1e-6, two equal time constants and three within 1e-3 at the 1.01 bound, a saddle that Newton converges to and the fallback leaves, exact two-exponential fits in both orders, the growth rule just past and just inside 1e-9 and its rounding floor, the Newton and bisection counts just reached, and garbled waveforms |
+| `reduce.test` | the closed-form error against Gauss-Legendre quadrature within 1e-6, two equal time constants and three within 1e-3 at the 1.01 bound, a saddle that Newton converges to and the fallback leaves, exact two-exponential fits in both orders, two close poles of the comparator's net `_21_` fitted from their leading terms, the leading terms of unequal areas and none for one time constant or two within the ratio, the growth rule just past and just inside 1e-9 and its rounding floor, the Newton and bisection counts just reached, and garbled waveforms |
 | `crossing.test` | one exponential at 50%, 10% and 90% against `tr ln 2`, `tr ln(10/9)` and `tr ln 10`, a level just below the final value and one just above it, a level never crossed, two exponentials in both orders and against a bisection, a waveform that dips first, the quadratic estimate worked for one waveform, and garbled waveforms with a sum just past and just inside 1e-6 |
 | `edm.test` | one segment from an ideal source against its response worked from the circuit, with the π model standing in for the two-segment model, a step at the pin, the committed zero-`Cnear` case, the fit's invariant at every node of every committed case, garbled sources and models, and the study's near sink, worst, median and stale reference runs |
-| `generate.test` | every committed case and every fit case written again byte for byte and none without a seed, the fit set disjoint from the committed cases and covering every driver, band and input with the path sweep of `inv_4` and `inv_8`, a multiple of `Rd` that is garbled, zero, negative or on a light or heavy line, a case for every seed, the CI sample's coverage, each case's wire capacitance through Jetra's reader and through OpenSTA within 0.1% with OpenSTA reading it without an error or warning, the AOI21 drawn first for 23 sinks and drawn again, a stratum that no draw fits, the lightest load, every shielded case's path against its target, the shielded draw just at and just past `max_capacitance` and on `thesis018`, a `met1` and a `thesis018` segment by hand, and a garbled seed list, an unknown workload and the kit `nokit` |
+| `generate.test` | every committed case and every fit case written again byte for byte and none without a seed, the fit set disjoint from the committed cases and covering every driver, band and input with the path sweep of `inv_4` and `inv_8`, a multiple of `Rd` that is garbled, zero, negative or on a light or heavy line, a case for every seed, the CI sample's coverage, each case's wire capacitance through Jetra's reader and through OpenSTA within 0.1% with OpenSTA reading it without an error or warning, the AOI21 drawn first for 23 sinks and drawn again, a stratum that no draw fits, the lightest load, every shielded case's path against its target, the shielded draw just at and just past `max_capacitance` and on `thesis018`, a `met1` and a `thesis018` segment by hand, a garbled seed list, an unknown workload and the kit `nokit`, and the comparator's SPEF and SDC written again byte for byte, every net of its netlist in the SPEF, OpenSTA reading it with every net annotated and each wire capacitance within 0.1%, and a garbled netlist, an unknown cell, two drivers and an overloaded port net |
 | `reference.test` | the slowest side state of unequal values in both orders, alone and in each case's results, the fragments of the AOI21's `B1` arc, the ramp, the 1 fs step, each receiver's capacitance by edge, the measures under a header with unequal thresholds, every deck line among the lines that the keys hold, cache keys that change with each line of a fragment, each step setting, the deck header, the netlist, `.spiceinit`, the version and the executable, a second run of the CI sample that simulates nothing, one run alone against its batch within 0.01%, an abort once, an abort twice, a crash, missing and garbled results with a stand-in simulator, logs with an error, a foreign, repeated or extra result or a slew out of order, garbled cache entries, the Elmore bound on every sink of the CI sample, the three second sources, the ideal source's `Rd`, `tr` and trigger, and garbled cases and case lists |
 | `table.test` | the lookup on a 3 by 4 table whose entries all differ, on the grid, off it in both axes, in the last intervals, on each edge and just past it, past two edges at once, every garbled table and query, and nine points against OpenSTA's `report_dcalc` on a Liberty written for the test |
 | `driver.test` | the waveform integral and crossings against closed forms, each effective capacitance of a plain capacitor within 0.1% from an exponential and a step, a π load behind a strong and a weak driver against hand calculations, the source fit and its clipping just past `Rd C ln 4`, each rule's `Rd` on a synthetic table and of `inv_1` against three table entries, `Rd` across grid loads, a table that falls, the fixed point at a grid load and across a jump, the step count just reached, extrapolation named, a refused cell, and garbled edges, slews and models |
 | `playback.test` | the class error just past the 40 ps floor, the worst of unequal errors in both orders, the choice of rule and model by share and by worst in both orders, the bench outside `signoff run`, the model fitted on a lumped load of `inv_1` and `inv_8` at both edges against the tables within 0.5% or 0.5 ps in ngspice, and the fitted `inv_1` into 1,000 um of `met1` against the transistor within 2% at the far sink, with `Rd` doubled missing it |
+| `stage.test` | a ramp's slews, a single RC whose slew columns give `RC ln 9` and `RC ln 4`, a net without wire, the quadrature rule's far-sink 10-90 slew against a hand calculation and the transistor run at both edges, a committed case's nets, left-out tie net and stage sums, a net computed again alone, each error of the design's nets, the topological order in both orders of the input and a loop, the senses, the worst slew and largest interconnect of unequal arcs in both orders, the SPEF's pin names, and the SDF writer's values, units, escapes, digits just past their limits, missing nets and edges, and a failed write that leaves the earlier file |
+| `sta.test` | every command in `sta` from the global namespace with `help` and `>`, on a committed case and on the comparator, `read_sdf` of each SDF without a warning, every arc of the comparator annotated, the arrival at `greater` against Jetra's sums along its path, the ports in the per-sink tables, each error with no SDF left behind, a write that fails keeping the earlier SDF, and the transitions and loads read from OpenSTA |
 | `peer.test` | the Liberty reader `jetra/liberty.tcl` on both libraries' forms, input capacitances by edge or plain, and missing, garbled, repeated and cut tables and units, the comparison's median and worst against a hand calculation, the worst of unequal values in both orders and signs, a missing or extra arc, a slew index taken as the Liberty's, a point just inside and just past the grid's tolerance, the report's list just past and just inside 5%, and garbled logs and times |
 
 ## Sign-off
 
 `signoff/jetra.toml` includes the locked `signoff/jetra.limits.toml`, gives the tt corner its Liberty, and names the cells, their netlists and their committed Verilog models in `[library]`. With `[[rebuilt]]` it holds the committed sample `lib/jetra_sky130_tt_025C_1v80.lib` to the rebuilt one within 1% or 0.5 ps, and each model in `lib/verilog/` to the rebuilt one text for text. The committed sample, its side table and the models are written by the characteriser and say so in their header comments. After a change that moves the tables, you copy the built files from `build/lib/` and `build/verilog/` over them. `[[rebuilt]]` does not name the side table, and `side-rebuilt` in `tests/side.test` holds it to the Liberty's bound.
 
-Six planted faults are patches in `tests/faults/`, each applied by `signoff` to a copy of the project. Three are in the characteriser and its netlists. The `arcs` check sees a table only at the points that it draws, within 5% or 2 ps, so a fault that moves a table by a few percent can pass it. The two faults that move tables therefore name `rebuilt`, which compares every entry of the committed sample. The wrong timing sense leaves every table as it was, and signoff's `liberty` check finds a sense that does not fit the function.
+Seven planted faults are patches in `tests/faults/`, each applied by `signoff` to a copy of the project. Three are in the characteriser and its netlists. The `arcs` check sees a table only at the points that it draws, within 5% or 2 ps, so a fault that moves a table by a few percent can pass it. The two faults that move tables therefore name `rebuilt`, which compares every entry of the committed sample. The wrong timing sense leaves every table as it was, and signoff's `liberty` check finds a sense that does not fit the function.
 
 | fault | patch touches | build in the copy | caught by |
 |---|---|---|---|
@@ -659,13 +734,14 @@ Six planted faults are patches in `tests/faults/`, each applied by `signoff` to 
 | `inv_4_length_doubled` | the `inv_4` pull-down nfet at l = 0.30 | `tclsh char/characterise.tcl`, which simulates `inv_4` alone | `rebuilt` |
 | `a21oi_timing_sense` | the Liberty writer gives the AOI21's B1 arc `positive_unate` | `tclsh char/characterise.tcl -cached-only` | `liberty` |
 
-The other three are in the calculator's numerical core. Each runs only the test file that must catch it, `tclsh tests/all.tcl FILE`, and signoff requires that the file fails in the copy and prints the failure line of the named test.
+The other four are in the calculator. Each runs only the test file that must catch it, `tclsh tests/all.tcl FILE`, and signoff requires that the file fails in the copy and prints the failure line of the named test.
 
 | fault | patch touches | command | must print |
 |---|---|---|---|
 | `cnear_cfar_swapped` | the π model gives `Cnear` for `Cfar` and `Cfar` for `Cnear` | `tclsh tests/all.tcl moments.test` | `==== moments-pi-invariant FAILED` |
 | `branch_dropped` | a split keeps its first branch and drops the others | `tclsh tests/all.tcl moments.test` | `==== moments-y1-downstream FAILED` |
 | `spef_capacitance_scaled` | the reader takes PF and FF as 1000 times their size | `tclsh tests/all.tcl spef.test` | `==== spef-units-units_ns_pf_ohm.spef FAILED` |
+| `sdf_rise_fall_swapped` | the SDF writer puts each `IOPATH`'s fall delay in place of its rise delay and the other way round | `tclsh tests/all.tcl sta.test` | `==== sta-comparator-arrival FAILED` |
 
 Six benches, `playback_CELL`, play back the driver model of each driving cell on the CI sample, as described under [The gates](#the-gates). Each prints its cell's class figure for each workload, and the rows `accuracy_playback_met1_delay_CELL` and `accuracy_playback_thesis018_delay_CELL` hold it to 5%. The rows of the refused `inv_8` are printed and gate nothing.
 
@@ -682,8 +758,8 @@ Six benches, `playback_CELL`, play back the driver model of each driving cell on
 | `cells/` | the cell netlists |
 | `char/` | the characteriser, its deck templates, and the Liberty and Verilog writers |
 | `lib/` | the committed Liberty sample, its 10-90 side table and the Verilog models in `verilog/` |
-| `designs/` | the comparator's RTL, its Yosys script and mapped netlist, and `mapping.tcl` with the checks of a mapped netlist |
-| `jetra/` | the calculator's package: `spef.tcl`, `tree.tcl`, `moments.tcl`, the Liberty reader `liberty.tcl`, the side table reader `side.tcl`, the lookup `table.tcl`, the exponential delay metric's `response.tcl`, `reduce.tcl`, `crossing.tcl` and `edm.tcl`, the driver model `driver.tcl`, and `pkgIndex.tcl` |
+| `designs/` | the comparator's RTL, its Yosys script, its mapped netlist with the generated SPEF and SDC, the flow set-up of the routed fixture in `flow/`, and `mapping.tcl` with the checks of a mapped netlist |
+| `jetra/` | the calculator's package: `spef.tcl`, `tree.tcl`, `moments.tcl`, the Liberty reader `liberty.tcl`, the side table reader `side.tcl`, the lookup `table.tcl`, the exponential delay metric's `response.tcl`, `reduce.tcl`, `crossing.tcl` and `edm.tcl`, the driver model `driver.tcl`, the stages `stage.tcl` and `design.tcl`, the SDF writer `sdf.tcl`, the commands in `sta` `sta.tcl`, and `pkgIndex.tcl` |
 | `study/` | the case generator `generate.tcl` with its seed lists `seeds.txt` and `fit_seeds.txt`, the CI sample `ci_cases.txt`, the reference runner `reference.tcl` with its deck templates in `templates/`, the ideal-source study `ideal.tcl`, the driver-model playback and sign-off bench `playback.tcl`, and `bench.tcl`, the benchmark of the numerical core |
 | `peer/` | the CharLib launcher, the comparison, the measured causes of differences and the CPU timer |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
