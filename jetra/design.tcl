@@ -74,7 +74,7 @@ proc ::jetra::design::inputs {design} {
 }
 
 # Give the nets in topological order, each after every net that feeds its
-# driver, and ties by name. A loop fails with its nets.
+# driver, and ties by name. A loop fails with its nets and those after it.
 proc ::jetra::design::order {design nets} {
     set inputs_of [inputs $design]
     set waiting [dict create]
@@ -115,7 +115,7 @@ proc ::jetra::design::order {design nets} {
     }
     if {[llength $order] < [dict size $nets]} {
         set loop [lmap net [dict keys $nets] {expr {$net in $order ? [continue] : $net}}]
-        error "the nets [join [lsort -dictionary $loop] {, }] form a loop"
+        error "the nets [join [lsort -dictionary $loop] {, }] lie on a loop or after one"
     }
     return $order
 }
@@ -123,10 +123,15 @@ proc ::jetra::design::order {design nets} {
 ################################################################
 # Parasitics
 
+# Give a SPEF name without its escapes
+proc ::jetra::design::unescape {name} {
+    return [regsub -all {\\(.)} $name {\1}]
+}
+
 # Give a SPEF pin's name as the netlist writes it: an instance pin with
 # the divider in place of the delimiter, and escapes dropped
 proc ::jetra::design::pin_name {spef pin record} {
-    set name [regsub -all {\\(.)} $pin {\1}]
+    set name [unescape $pin]
     if {[dict get $record kind] eq "I"} {
         set delimiter [dict get $spef delimiter]
         set at [string last $delimiter $name]
@@ -141,7 +146,6 @@ proc ::jetra::design::rename {spef net} {
     dict for {pin record} [dict get $net pins] {
         dict set names $pin [pin_name $spef $pin $record]
     }
-    set map {}
     set renamed [dict create]
     foreach key {pins capacitance} {
         set values [dict create]
@@ -172,7 +176,8 @@ proc ::jetra::design::parasitics {spef design nets} {
     if {$spef eq ""} {
         return $found
     }
-    dict for {net record} [dict get $spef nets] {
+    dict for {written_net record} [dict get $spef nets] {
+        set net [unescape $written_net]
         if {![dict exists $design nets $net]} {
             error "$net: the SPEF net is not a net of the netlist"
         }

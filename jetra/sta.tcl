@@ -49,8 +49,8 @@ proc ::jetra::sta::design {} {
 # seconds and farads. OpenSTA holds them in single precision, so each is
 # rounded to seven digits. It gives a transition that was never set as
 # zero, so a zero transition is left out and counts as none. A
-# set_driving_cell or set_drive fails, since Jetra drives an input port as
-# an ideal ramp of its transition.
+# set_driving_cell or set_drive in what write_sdc gives back fails, since
+# Jetra drives an input port as an ideal ramp of its transition.
 proc ::jetra::sta::constraints {} {
     set file [file tempfile path jetra.sdc]
     close $file
@@ -113,8 +113,8 @@ proc ::jetra::sta::library {} {
 ################################################################
 # Reports
 
-# Give a time in the Liberty's unit
-proc ::jetra::sta::time {seconds unit digits} {
+# Give a time in the Liberty's unit, as the report shows it
+proc ::jetra::sta::shown {seconds unit digits} {
     return [format %.${digits}f [expr {$seconds / $unit}]]
 }
 
@@ -143,7 +143,7 @@ proc ::jetra::sta::report_net {net digits} {
     ::sta::report_line "Net $net"
     if {[dict get $result kind] eq "port"} {
         ::sta::report_line [format "Driver %s (input port, ideal ramp of transition %s rise, %s fall), %s" $driver \
-            {*}[lmap edge {rise fall} {time [dict get $design transitions $driver $edge] $unit $digits}] $where]
+            {*}[lmap edge {rise fall} {shown [dict get $design transitions $driver $edge] $unit $digits}] $where]
     } else {
         ::sta::report_line "Driver $driver ([dict get $result cell]), $where"
     }
@@ -155,7 +155,7 @@ proc ::jetra::sta::report_net {net digits} {
         lassign $key from edge
         set stage [dict get $result stages $key]
         set pin [dict get $stage pin]
-        set input [time [dict get $stage input_slew] $unit $digits]
+        set input [shown [dict get $stage input_slew] $unit $digits]
         ::sta::report_line ""
         if {[dict get $result kind] eq "port"} {
             ::sta::report_line "From $from, output $edge, transition $input"
@@ -163,7 +163,7 @@ proc ::jetra::sta::report_net {net digits} {
             set fit [dict get $stage fit]
             ::sta::report_line "Arc $from to [lindex [dict get $stage arc] 1], output $edge, input slew $input"
             ::sta::report_line [format "Source Rd %.1f ohm, tr %s, t0 %s, %s pin model" [dict get $fit rd] \
-                [time [dict get $fit tr] $unit $digits] [time [dict get $fit t0] $unit $digits] [dict get $fit model]]
+                [shown [dict get $fit tr] $unit $digits] [shown [dict get $fit t0] $unit $digits] [dict get $fit model]]
             ::sta::report_line [format "Effective capacitance for the delay %s, the 20-80 slew %s, the 10-90 slew %s" \
                 {*}[lmap key {ceff_delay ceff_slew_20_80 ceff_slew_10_90} {format %.${digits}f [expr {[dict get $fit $key] / $farads}]}]]
         }
@@ -171,8 +171,8 @@ proc ::jetra::sta::report_net {net digits} {
             ::sta::report_line "Tables extrapolated: [join [dict get $stage outside] {; }]"
         }
         ::sta::report_line [format $columns pin load interconnect stage "slew 20-80" "slew 10-90" "EDM 20-80" "EDM 10-90"]
-        ::sta::report_line [format $columns $driver driver "" [time [dict get $pin delay] $unit $digits] \
-            {*}[lmap key {slew_20_80 slew_10_90 edm_slew_20_80 edm_slew_10_90} {time [dict get $pin $key] $unit $digits}]]
+        ::sta::report_line [format $columns $driver driver "" [shown [dict get $pin delay] $unit $digits] \
+            {*}[lmap key {slew_20_80 slew_10_90 edm_slew_20_80 edm_slew_10_90} {shown [dict get $pin $key] $unit $digits}]]
         foreach sink [dict get $result sinks] {
             set values [dict get $stage sinks $sink]
             set load [format %.${digits}f [expr {[dict get $result loads $sink $edge] / $farads}]]
@@ -181,7 +181,7 @@ proc ::jetra::sta::report_net {net digits} {
             }
             ::sta::report_line [format $columns $sink $load \
                 {*}[lmap key {interconnect stage slew_20_80 slew_10_90 edm_slew_20_80 edm_slew_10_90} {
-                    time [dict get $values $key] $unit $digits
+                    shown [dict get $values $key] $unit $digits
                 }]]
         }
     }

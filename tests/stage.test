@@ -360,10 +360,10 @@ namespace eval ::test::stage {
         ::jetra::design::order $design [dict get [::jetra::design::classify $design] nets]
     } {a n1 n2 n3 z}
 
-    test design-loop {nets that feed each other fail with their names} -body {
-        set design [small {{u/Y cell p output} {v/A cell p input} {v/Y cell q output} {u/A cell q input}}]
+    test design-loop {nets that feed each other fail with their names and those of the nets after them} -body {
+        set design [small {{u/Y cell p output} {v/A cell p input} {v/Y cell q output} {u/A cell q input} {w/A cell q input} {w/Y cell r output} {r port r output}}]
         ::jetra::design::order $design [dict get [::jetra::design::classify $design] nets]
-    } -returnCodes error -result {the nets p, q form a loop}
+    } -returnCodes error -result {the nets p, q, r lie on a loop or after one}
 
     test design-in-edge {a negative unate arc turns the edge, a positive unate arc keeps it} {
         set senses [dict create senses {{c Y A} negative_unate {c Y B} positive_unate}]
@@ -406,6 +406,14 @@ namespace eval ::test::stage {
         ::char::write $path [string replace $text $at [expr {$at + 31}] {timing_sense : "sideways";}]
         ::jetra::liberty::library $path
     } -returnCodes error -match glob -result {*sense.lib: sky130_fd_sc_hd__inv_1 A to Y has the timing_sense 'sideways'}
+
+    test design-spef-escaped-net {a SPEF net whose name is escaped is the netlist's net of the name without escapes} {
+        set spef [case_spef met1/s03_907919_light_fast]
+        dict set spef nets {n\et} [dict get $spef nets net]
+        dict unset spef nets net
+        set results [::jetra::design::calculate [case_design met1/s03_907919_light_fast] $::test::stage::library $spef]
+        dict get $results unwired
+    } in
 
     test design-pin-name {a SPEF instance pin takes the divider in place of the delimiter, and escapes are dropped} {
         set spef [dict create delimiter :]

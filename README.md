@@ -152,6 +152,73 @@ Jetra computes every net of a linked design in `sta`. You read the Liberty, the 
 
 The commands are declared as OpenSTA declares its own, so `help jetra_calc` prints the usage and `jetra_report_net NET > FILE` writes into a file. They are defined in `::sta` and imported into the global namespace when the package loads, since OpenSTA imports its own commands at start-up, before any package.
 
+The session below reads the comparator with the library that `make` builds, computes it and reads the SDF back. A script gave `sta` the commands one by one, printed each after a `%`, and printed below it what the command printed and returned.
+
+```
+% lappend auto_path .
+% package require jetra
+0.1
+% read_liberty build/lib/jetra_sky130_tt_025C_1v80.lib
+1
+% read_verilog designs/comparator/comparator.mapped.v
+1
+% link_design comparator
+1
+% read_sdc designs/comparator/comparator.sdc
+% jetra_read_spef designs/comparator/comparator.spef
+jetra_read_spef: 44 nets from designs/comparator/comparator.spef
+% time {jetra_calc}
+jetra_calc: 44 nets of 168 nodes computed
+7087087 microseconds per iteration
+% jetra_write_sdf build/comparator.sdf
+% read_sdf build/comparator.sdf
+1
+% report_annotated_delay
+                                                          Not   
+Delay type                        Total    Annotated   Annotated
+----------------------------------------------------------------
+cell arcs                            59          59           0
+internal net arcs                    42          42           0
+net arcs from primary inputs         17          17           0
+net arcs to primary outputs           3           3           0
+----------------------------------------------------------------
+                                    121         121           0
+% jetra_report_net greater
+Net greater
+Driver _68_/Y (sky130_fd_sc_hd__nand2_1), wire from the SPEF
+Times in 1e-09 s, capacitances in 1e-12 F
+
+Arc A to Y, output fall, input slew 0.2485
+Source Rd 3361.3 ohm, tr 0.0744, t0 0.0682, two_segment pin model
+Effective capacitance for the delay 0.0120, the 20-80 slew 0.0121, the 10-90 slew 0.0121
+pin                  load         interconnect      stage  slew 20-80  slew 10-90   EDM 20-80   EDM 10-90
+_68_/Y               driver                        0.1627      0.1265      0.1923      0.1266      0.1976
+greater              0.0086 port        0.0004     0.1631      0.1265      0.1923      0.1266      0.1976
+
+Arc A to Y, output rise, input slew 0.2544
+Source Rd 4168.1 ohm, tr 0.0799, t0 0.0701, two_segment pin model
+Effective capacitance for the delay 0.0120, the 20-80 slew 0.0121, the 10-90 slew 0.0121
+pin                  load         interconnect      stage  slew 20-80  slew 10-90   EDM 20-80   EDM 10-90
+_68_/Y               driver                        0.1780      0.1424      0.2206      0.1425      0.2217
+greater              0.0086 port        0.0004     0.1784      0.1424      0.2206      0.1425      0.2217
+
+Arc B to Y, output fall, input slew 0.3095
+Source Rd 3357.5 ohm, tr 0.0725, t0 0.0770, two_segment pin model
+Effective capacitance for the delay 0.0120, the 20-80 slew 0.0121, the 10-90 slew 0.0121
+pin                  load         interconnect      stage  slew 20-80  slew 10-90   EDM 20-80   EDM 10-90
+_68_/Y               driver                        0.1700      0.1243      0.1882      0.1243      0.1939
+greater              0.0086 port        0.0004     0.1704      0.1243      0.1882      0.1243      0.1939
+
+Arc B to Y, output rise, input slew 0.1496
+Source Rd 4676.2 ohm, tr 0.0589, t0 0.0511, two_segment pin model
+Effective capacitance for the delay 0.0120, the 20-80 slew 0.0121, the 10-90 slew 0.0121
+pin                  load         interconnect      stage  slew 20-80  slew 10-90   EDM 20-80   EDM 10-90
+_68_/Y               driver                        0.1478      0.1253      0.1953      0.1254      0.1940
+greater              0.0086 port        0.0004     0.1481      0.1253      0.1953      0.1254      0.1940
+```
+
+In that run, on a clean clone of commit `b2d1a1c` with `sta` pinned to one core while a CI run of the same commit used two others, `jetra_calc` computed the comparator's 44 nets of 168 nodes, 134 stages of an arc and an edge, in 7.09 s. Two more runs of the same session took 7.61 s and 7.94 s. It is a measured figure, not a test.
+
 ### Inputs
 
 Jetra reads every Liberty that `sta` has read, with the side table that the characteriser wrote beside it, `NAME.slew_10_90.tcl` beside `NAME.lib`. A Liberty without its side table, or with one written for another Liberty, is an error.
@@ -179,6 +246,7 @@ Every fault below is an error that names the net, and `jetra_calc` then keeps no
 | a net whose driver's input has no computed slew, after `jetra_calc -nets` | the net, the pin and the net that feeds it |
 | a `set_driving_cell` or `set_drive` | the command, since Jetra drives an input port as an ideal ramp |
 | an arc that is `non_unate` or has no `timing_sense` | the net, the cell and its pins |
+| nets that feed each other through their cells | the nets of the loop and those after it |
 
 ### Results
 
