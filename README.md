@@ -231,7 +231,7 @@ Jetra reads every Liberty that `sta` has read, with the side table that the char
 | a tie net, or one whose pins the constants fix | left out, as OpenSTA leaves it out, and named by `jetra_calc` |
 | in the netlist and not in the SPEF | computed without wire, with every sink at the driver pin, and named by `jetra_calc` |
 
-OpenSTA holds the transitions and loads in single precision, and Jetra rounds each to seven digits. OpenSTA gives a transition that was never set as zero, so a zero transition counts as none. `jetra_calc -nets` computes the nets given and takes the slews at their drivers' inputs from an earlier `jetra_calc` of the same design, and a `jetra_read_spef` drops the earlier results.
+Jetra reads the nets of the top level only, so the netlist must be flat, as a mapped netlist is. A hierarchical netlist has not been tried. OpenSTA holds the transitions and loads in single precision, and Jetra rounds each to seven digits. OpenSTA gives a transition that was never set as zero, so a zero transition counts as none. `jetra_calc -nets` computes the nets given and takes the slews at their drivers' inputs from an earlier `jetra_calc` of the same design, and a `jetra_read_spef` drops the earlier results.
 
 Every fault below is an error that names the net, and `jetra_calc` then keeps no results, so `jetra_write_sdf` writes nothing.
 
@@ -574,6 +574,8 @@ Run again alone on the same core, the one-worker stage deck took 207.4 s of user
 The whole `.ci/run` of that clean clone of `bc7c8d2` on two cores took 1,201 s and ended in `SIGNOFF PASS`, with 340 tests passed and none failed. Its characterisation took 769.7 s. The `.ci/run` of `d85025e` on two cores took 1,712 s and ended in `SIGNOFF PASS`, with 458 tests passed and none failed. Its characterisation took 942.4 s, and its ideal-source study of the CI sample 31.5 s. On eight cores the same commit took 1,173 s.
 
 The `.ci/run` of `aa1459a`, which adds the fit set's cases to three invariant tests and the six playback benches to `signoff run`, took 1,530 s on eight cores and ended in `SIGNOFF PASS`, with 587 tests passed and none failed. Its `spec` check, which runs the six benches, took 76 s, and the benches' transistor decks took 18 s to 73 s each with one worker. The `.ci/run` of `3b303d2`, which changes only documents, took 2,012 s on two cores (`taskset -c 0,1`) and 1,454 s on the other six, both ending in `SIGNOFF PASS` with 587 tests passed and the same bench figures. On two cores its characterisation took 1,044.3 s, the CI sample's reference runs 173.3 s, the ideal-source study 34.1 s, the `spec` check 160 s and the `faults` check 207 s.
+
+The `.ci/run` of `d086c32`, which adds the `sta` commands with `stage.test`, `sta.test` and the SDF fault, took 2,961 s on two cores (`taskset -c 0,1`) with nothing else running on the machine, and ended in `SIGNOFF PASS` with 659 tests passed and none failed. Its characterisation took 1,414.6 s, the CI sample's reference runs 427.7 s, the `spec` check 234 s and the `faults` check 287 s. Both the characteriser and the reference runner are the same code as in the run of `3b303d2`, which took 1,044.3 s and 173.3 s for them, and the cause of that difference was not found. On the other six cores the same commit took 2,255 s, its first half beside a two-core run of `b2d1a1c`, which took 3,166 s.
 
 ## Ideal-source study
 
