@@ -56,9 +56,11 @@ cases:
 	tclsh study/generate.tcl -seeds study/fit_seeds.txt -out tests/cases/fit
 	tclsh study/generate.tcl -design designs/comparator/comparator.mapped.v -top comparator -seed 4181 -out designs/comparator
 
-# Time the SPEF reader, trees, moments and EDM on the routed fixture
-bench:
-	tclsh study/bench.tcl tests/fixtures/comparator_registered/comparator_registered.spef
+# Time EDM against ngspice on the routed fixture's nets and every committed
+# case, and write doc/bench.md. The ngspice runs go one at a time, not over
+# JOBS, so that no run shares the machine with another or with Jetra's.
+bench: build/setup
+	tclsh study/bench.tcl
 
 # Characterise the cells with CharLib and with Jetra from an empty cache,
 # and compare the two libraries

@@ -409,6 +409,65 @@ Findings of the later rounds
        edge, and ``liberty-resistance-hand`` holds that rule to a hand
        calculation. ``edm-stale-source`` (``tests/edm.test``) fails a
        study whose reference runs used another source.
+   * - 35
+     - A chain test held EDM to 0.5% of ngspice
+     - Ten-element chains from a step with the π model put the pin's 50%
+       crossing 11.9% to 50.2% late, and the thesis's own Table 2.2 gives
+       3.95, as a fraction, at the first element.
+     - high
+     - The tests hold what the repair changes, and EDM's error on such
+       chains is reported as a measured figure.
+     - ``chain-pin-ngspice-pi`` and ``chain-pin-ngspice-two-segment``
+       (``tests/chain_pin.test``) hold the pin's exact response, before any
+       reduction, to ngspice on the same pin-model network from the same
+       step at the 10%, 50% and 90% crossings within 0.5%.
+       ``chain-edm-figure`` prints EDM's error on the same chains against
+       ngspice by depth and holds only that the runs parsed.
+       ``edm-chains-fit`` (``tests/edm.test``) requires every node of such
+       chains to fit with each pin model, and ``reduce-floor-least``,
+       ``reduce-floor-off``, ``reduce-bound-wins`` and ``reduce-hard-cases``
+       (``tests/reduce.test``) that each fit take the least ``E`` of its
+       candidates, not above the least on a fine grid.
+   * - 36
+     - A step limit breaks the invariant of positive time constants
+     - A two-segment pin fit with ``y2`` at 0.00042 of the largest time
+       constant would, as drafted, have been fitted with ``y2 = 0``.
+     - medium
+     - ``y2`` has a floor of 1e-10 of the largest time constant, and the
+       constrained minimum there is a fit at the floor.
+     - ``edm-invariant`` (``tests/edm.test``) runs every committed and fit
+       case from a step behind ``Rd`` with each pin model as well, and
+       ``edm-chains-fit`` the chains, and both require positive time
+       constants with ``y2`` at or above the floor at every node.
+       ``reduce-floor-least`` fits a step part at the floor, and
+       ``reduce-floor-crossings`` and ``edm-floor-chain`` hold the crossings
+       of floor fits to those with a floor of 1e-13 within 1e-6.
+   * - 37
+     - OpenSTA's 20-80 slews were to be binned against ngspice's 10-90 slew
+     - On ``met1/s03_907919_light_fast`` falling, ``report_dcalc`` gives
+       52.1 ps, the table's 20-80 slew, where the sink's 10-90 slew is
+       74.7 ps.
+     - medium
+     - OpenSTA's slews are compared with ngspice's 20-80 slew, and every
+       slew column names its thresholds.
+     - ``stage-single-rc-columns`` (``tests/stage.test``) holds a single RC's slew
+       columns to ``RC ln 9`` and ``RC ln 4``. The study's columns are step
+       11.
+   * - 38
+     - A net beyond the driver model's band still gets SDF values
+     - ``inv_4`` passes its gates, but the fit set measured it at -14.86% on
+       a net at 15 times ``Rd``.
+     - medium
+     - A net beyond its driver's band is refused as a refused driver is.
+     - The repair of the driver model after step 11.
+   * - 39
+     - Three lists of refused cells are tied by no check
+     - A refusal is written in ``jetra/driver.tcl``, as a
+       ``calc:driver:CELL`` row and as ``refused_`` rows, and nothing ties
+       them.
+     - medium
+     - A test fails unless the three lists name the same cells.
+     - Step 11.
 
 Cases from the second review of the plan
 ----------------------------------------

@@ -1,8 +1,6 @@
 # Exponential delay metric pass
 
-namespace eval ::jetra::edm {
-    variable levels {delay 0.5 slew_10_90 {0.1 0.9} slew_20_80 {0.2 0.8}}
-}
+namespace eval ::jetra::edm {}
 
 # Give the response at the driver pin of a source behind rd, with the pi
 # model of the pin's moments or with the two-segment model. Gives a dict
@@ -33,16 +31,9 @@ proc ::jetra::edm::branch {input ohms moments where} {
 # Give a reduced waveform's crossings as a dict of t50, estimate (the
 # thesis's quadratic at 50%) and the 10-90 and 20-80 slews
 proc ::jetra::edm::crossings {waveform where} {
-    variable levels
-    set found [::jetra::crossing::find $waveform [dict get $levels delay] $where]
-    set result [dict create t50 [dict get $found time] estimate [dict get $found estimate]]
-    foreach quantity {slew_10_90 slew_20_80} {
-        lassign [dict get $levels $quantity] low high
-        set begin [dict get [::jetra::crossing::find $waveform $low $where] time]
-        set end [dict get [::jetra::crossing::find $waveform $high $where] time]
-        dict set result $quantity [expr {$end - $begin}]
-    }
-    return $result
+    lassign [::jetra::crossing::levels $waveform {0.5 0.1 0.9 0.2 0.8} $where] middle low high lower upper
+    return [dict create t50 [lindex $middle 0] estimate [lindex $middle 1] \
+        slew_10_90 [expr {[lindex $high 0] - [lindex $low 0]}] slew_20_80 [expr {[lindex $upper 0] - [lindex $lower 0]}]]
 }
 
 # Run the exponential delay metric over a tree from a source 1 - exp(-t/tr)
@@ -53,13 +44,19 @@ proc ::jetra::edm::crossings {waveform where} {
 # used), reason (why the pi model stood in, or empty) and nodes, a dict
 # from each node to its waveform, fit, t50, delay (from the source's 50%
 # crossing at tr ln 2), estimate (the quadratic's delay), slew_10_90 and
-# slew_20_80.
-proc ::jetra::edm::pass {tree moments rd tr model} {
-    set name [dict get $tree net]
+# slew_20_80. A context, such as the edge and input slew, goes into every
+# error between the net and the node. Where only lists nodes, the others
+# get their fit and waveform but no crossings, as a stage needs none at an
+# inner node.
+proc ::jetra::edm::pass {tree moments rd tr model {context ""} {only {}}} {
+    set place [dict get $tree net]
+    if {$context ne ""} {
+        set place "$place, $context"
+    }
     set root [dict get $tree root]
     foreach {label value} [list rd $rd tr $tr] {
         if {![string is double -strict $value] || $value < 0.0} {
-            error "$name: the source's $label '$value' is no number at or above zero"
+            error "$place: the source's $label '$value' is no number at or above zero"
         }
     }
     set input [list [list 0.5 $tr 0] [list 0.5 $tr 0]]
@@ -67,7 +64,7 @@ proc ::jetra::edm::pass {tree moments rd tr model} {
     set nodes [dict create]
 
     # Driver pin
-    set where "$name, node $root"
+    set where "$place, node $root"
     if {$model ni {pi two_segment}} {
         error "$where: the driver-pin model '$model' is neither pi nor two_segment"
     }
@@ -85,19 +82,23 @@ proc ::jetra::edm::pass {tree moments rd tr model} {
 
     # Every other node from its parent's reduced waveform
     foreach node [lrange [dict get $tree order] 1 end] {
-        set where "$name, node $node"
+        set where "$place, node $node"
         set parent [dict get $tree parent $node]
         set response [branch [dict get $nodes $parent fit waveform] [dict get $tree ohms $node] [dict get $moments $node] $where]
         dict set nodes $node [dict create fit [::jetra::reduce::fit $response $where]]
     }
 
-    # Crossings of every node
+    # Crossings of every node, or of those asked for
     dict for {node values} $nodes {
         set waveform [dict get $values fit waveform]
+        if {[llength $only] && $node ni $only} {
+            dict set nodes $node waveform $waveform
+            continue
+        }
         if {$tr == 0.0 && $rd == 0.0 && $node eq $root} {
             set found [dict create t50 0.0 estimate 0.0 slew_10_90 0.0 slew_20_80 0.0]
         } else {
-            set found [crossings $waveform "$name, node $node"]
+            set found [crossings $waveform "$place, node $node"]
         }
         dict set nodes $node [dict merge $values $found [dict create waveform $waveform \
             delay [expr {[dict get $found t50] - $origin}] \

@@ -1,56 +1,40 @@
 # Two-exponential reduction of a waveform
 
-# Settings: the least y1 / y2, the counts of Newton steps and of steps in
-# each bisection loop, the share of E that a Newton step may add, the
-# rounding floor as a share of the size of E's sums, the share of each
-# unknown within which Newton has settled, the share within which a
-# bisection's end must be stationary, the bisection's width in log y and
-# the floor to which the inner loop may halve on, the widening of the time
-# constants' range and its grid factor for the bisection, the grid steps
-# each side of the inner loop's hint that it scans, and the share of the
-# norm of u below which a term leaves the start scan's range. Tests change
-# the counts, the floor and the window and set them back.
+# Settings: the least y1 / y2, the least y2 as a share of the largest time
+# constant, the count of Newton steps of one run or descent, the count of
+# halvings of one line search, the share of each time constant below which
+# Newton takes its last step, the rounding share of the size of E's sums,
+# the share of E that a Newton step may add, the share of the norm of u
+# below which a term leaves the fallback's grid, the points a decade of
+# that grid, the widest y1 as a share of the largest time constant, and
+# E below which a fit is exact. Tests change them and set them back.
 #
-# The width of 1e-7 puts each time constant within 5e-8 of itself, a
-# thousandth of a femtosecond at 20 ps, far below what a delay can show.
-# Over 3000 seeded two-segment responses and the 6280 fallback fits of the
-# committed cases, E at the end stayed within 0.26 of the growth rule's
-# allowance, with its rounding floor, of E at the end with a width of
-# 1e-9. The floor of 1e-12 bounds the inner loop's halving on to 17 steps
-# below the width.
+# A floor of 1e-10 moves a crossing above an instant jump by about 1e-10
+# of the largest time constant, below 1e-6 of any delay above 1e-4 of it. A fit with E below 1e-13 of the largest time constant leaves
+# the waveform within about 3e-7 of the response in the root mean square
+# over that time, far below what a crossing shows.
 namespace eval ::jetra::reduce {
     variable ratio 1.01
+    variable floor 1e-10
     variable newton_limit 50
-    variable bisection_limit 200
+    variable halving_limit 60
+    variable settled 1e-7
+    variable rounding 1e-15
     variable growth 1e-9
-    variable rounding 1e-14
-    variable settled 1e-10
-    variable stationary 1e-3
-    variable width 1e-7
-    variable floor 1e-12
-    variable widening 100.0
-    variable grid [expr {10.0 ** 0.125}]
-    variable window 3
     variable share 1e-3
+    variable grid 4
+    variable widest 1e6
+    variable negligible 1e-13
 }
 
-# Read a waveform into the shape that the fit works on. Times are scaled by
-# the largest time constant, so the shape's time constants are at most 1.
-# Each term of u = f - 1 is {c power rate}, the value c t^power exp(-rate t).
-# Step terms drop out of u, and so do terms with a zero coefficient. The
-# shape is single where the waveform is 1 - exp(-t/tau) with no step.
-proc ::jetra::reduce::parse {waveform where} {
+# Check a waveform term by term, and fail with the first fault found
+proc ::jetra::reduce::check {waveform where} {
     if {[catch {llength $waveform} count]} {
         error "$where: the waveform \"$waveform\" is not a list"
     }
     if {$count == 0} {
         error "$where: the waveform has no terms"
     }
-
-    # Check each term
-    set final 0.0
-    set step 0.0
-    set kept {}
     foreach term $waveform {
         if {[catch {llength $term} size] || $size != 3} {
             error "$where: the term \"$term\" is not {a tau power}"
@@ -70,15 +54,60 @@ proc ::jetra::reduce::parse {waveform where} {
         if {$power == 1 && $tau == 0.0} {
             error "$where: the term \"$term\" has the power 1 and no time constant"
         }
-        if {$power == 0} {
-            set final [expr {$final + $a}]
+    }
+    error "$where: the waveform \"$waveform\" cannot be read"
+}
+
+# Give the index of the coefficient of a rate in a list of {c rate}
+# pairs, or -1
+proc ::jetra::reduce::same {pairs rate} {
+    set index 0
+    foreach {c other} $pairs {
+        if {$other == $rate} {
+            return $index
         }
-        if {$tau == 0.0} {
-            set step [expr {$step + abs($a)}]
+        incr index 2
+    }
+    return -1
+}
+
+# Read a waveform into the shape that the fit works on. Times are scaled by
+# the largest time constant, so the shape's time constants are at most 1.
+# The terms of u = f - 1 are merged by rate and power into plain, {c rate}
+# pairs of c exp(-rate t), and ramps, pairs of c t exp(-rate t). Step terms
+# drop out of u, and so do terms with a zero coefficient. The shape is
+# single where the waveform is 1 - exp(-t/tau) with no step.
+proc ::jetra::reduce::parse {waveform where} {
+    # Read the terms, and check them one by one for the message where any
+    # is garbled
+    set final 0.0
+    set step 0.0
+    set scale 0.0
+    set kept {}
+    if {[catch {
+        if {[llength $waveform] == 0} {
+            error empty
         }
-        if {$a != 0.0 && $tau > 0.0} {
-            lappend kept [list [expr {double($a)}] [expr {double($tau)}] $power]
+        foreach term $waveform {
+            if {[llength $term] != 3} {
+                error short
+            }
+            lassign $term a tau power
+            if {!($tau >= 0.0 && $tau * 0.0 == 0.0 && $a * 0.0 == 0.0) || ($power ne "0" && ($power ne "1" || $tau == 0.0))} {
+                error garbled
+            }
+            if {$power eq "0"} {
+                set final [expr {$final + $a}]
+            }
+            if {$tau == 0.0} {
+                set step [expr {$step + abs($a)}]
+            } elseif {$a != 0.0} {
+                lappend kept $a $tau $power
+                set scale [expr {$tau > $scale ? double($tau) : $scale}]
+            }
         }
+    }]} {
+        check $waveform $where
     }
     if {abs($final - 1.0) > 1e-6} {
         error "$where: the final value is $final, not 1"
@@ -87,254 +116,263 @@ proc ::jetra::reduce::parse {waveform where} {
         error "$where: the waveform has no time constant to fit"
     }
 
-    # Scale the times and write the terms of u
-    set scale [tcl::mathfunc::max {*}[lmap term $kept {lindex $term 1}]]
-    set terms {}
-    set taus {}
-    foreach term $kept {
-        lassign $term a tau power
-        set rate [expr {$scale / $tau}]
-        lappend taus [expr {$tau / $scale}]
-        if {$power == 0} {
-            lappend terms [list [expr {-$a}] 0 $rate]
-        } else {
-            lappend terms [list [expr {$a * $rate}] 1 $rate]
-        }
-    }
-
-    # Integrate u squared
-    set self 0.0
-    foreach first $terms {
-        lassign $first c p r
-        foreach second $terms {
-            lassign $second d q s
-            set power [expr {$p + $q}]
-            set self [expr {$self + $c * $d * [factorial $power] / pow($r + $s, $power + 1)}]
-        }
-    }
-
-    # Merge the terms of one rate and power for the bisection's sums, as
-    # {c rate} pairs of power 0 and of power 1
-    set merged [dict create]
-    foreach term $terms {
-        lassign $term c p r
-        dict lappend merged [list $p $r] $c
-    }
+    # Scale the times and merge the terms of u
+    set least 1.0
     set plain {}
     set ramps {}
-    dict for {key parts} $merged {
-        lassign $key p r
-        set c [tcl::mathop::+ {*}$parts]
-        if {$c == 0.0} {
-            continue
+    foreach {a tau power} $kept {
+        set rate [expr {$scale / $tau}]
+        if {1.0 / $rate < $least} {
+            set least [expr {1.0 / $rate}]
         }
-        if {$p == 0} {
-            lappend plain $c $r
+        if {$power eq "0"} {
+            set index [same $plain $rate]
+            if {$index >= 0} {
+                lset plain $index [expr {[lindex $plain $index] - $a}]
+            } else {
+                lappend plain [expr {-$a}] $rate
+            }
         } else {
-            lappend ramps $c $r
+            set index [same $ramps $rate]
+            if {$index >= 0} {
+                lset ramps $index [expr {[lindex $ramps $index] + $a * $rate}]
+            } else {
+                lappend ramps [expr {$a * $rate}] $rate
+            }
+        }
+    }
+    set ramped [llength $ramps]
+    if {[lsearch -exact -real $plain 0.0] >= 0 || [lsearch -exact -real $ramps 0.0] >= 0} {
+        set plain [concat {*}[lmap {c rate} $plain {expr {$c == 0.0 ? [continue] : [list $c $rate]}}]]
+        set ramps [concat {*}[lmap {c rate} $ramps {expr {$c == 0.0 ? [continue] : [list $c $rate]}}]]
+    }
+
+    # Integrate u squared, each pair of terms once
+    set self 0.0
+    set count [llength $plain]
+    for {set i 0} {$i < $count} {incr i 2} {
+        set c [lindex $plain $i]
+        set r [lindex $plain $i+1]
+        set self [expr {$self + $c * $c / (2.0 * $r)}]
+        for {set j [expr {$i + 2}]} {$j < $count} {incr j 2} {
+            set self [expr {$self + 2.0 * $c * [lindex $plain $j] / ($r + [lindex $plain $j+1])}]
+        }
+        foreach {d s} $ramps {
+            set self [expr {$self + 2.0 * $c * $d / (($r + $s) * ($r + $s))}]
+        }
+    }
+    foreach {c r} $ramps {
+        foreach {d s} $ramps {
+            set self [expr {$self + 2.0 * $c * $d / (($r + $s) * ($r + $s) * ($r + $s))}]
         }
     }
 
     # Tell a single exponential
-    set single [expr {$step == 0.0 && [llength [lsort -unique -real $taus]] == 1
-        && [lsearch -index 1 -exact $terms 1] < 0}]
-    return [dict create scale $scale terms $terms plain $plain ramps $ramps taus [lsort -real $taus] \
-        self $self single $single]
+    set single [expr {$step == 0.0 && !$ramped && $least == 1.0}]
+    return [dict create scale $scale plain $plain ramps $ramps least $least self $self single $single]
 }
 
-# Give n! for the powers that the integrals need
-proc ::jetra::reduce::factorial {n} {
-    return [lindex {1.0 1.0 2.0 6.0 24.0} $n]
-}
-
-# Give the integrals of u exp(-b t) times 1, -t and t^2 over t from 0 to
-# infinity, which are U(b) and its first two derivatives in b, and U(b)
-# with every coefficient taken positive, for the rounding bound
-proc ::jetra::reduce::transform {terms b} {
-    set value 0.0
-    set first 0.0
-    set second 0.0
+# Give the sums over the terms that E needs at the rates b1 = 1/y1 and
+# b2 = 1/y2, as a list of V = U(b2), its size and D. With w = exp(-b1 t) -
+# exp(-b2 t) and h = u + exp(-b2 t), f - g = h + x1 w, so E = P + 2 x1 Q +
+# x1^2 R with P the integral of h^2, Q of h w and R of w^2. P = self + 2 V
+# + 1 / (2 b2), and Q = (b2 - b1) D with D free of the difference that
+# would lose digits where y1 and y2 lie close.
+proc ::jetra::reduce::sums {shape b1 b2} {
+    set v 0.0
     set size 0.0
-    foreach term $terms {
-        lassign $term c p r
-        set d [expr {1.0 / ($r + $b)}]
-        if {$p == 0} {
-            set value [expr {$value + $c * $d}]
-            set first [expr {$first - $c * $d * $d}]
-            set second [expr {$second + 2.0 * $c * $d * $d * $d}]
-            set size [expr {$size + abs($c) * $d}]
-        } else {
-            set value [expr {$value + $c * $d * $d}]
-            set first [expr {$first - 2.0 * $c * $d * $d * $d}]
-            set second [expr {$second + 6.0 * $c * $d * $d * $d * $d}]
-            set size [expr {$size + abs($c) * $d * $d}]
-        }
+    set d [expr {0.5 / ($b2 * ($b1 + $b2))}]
+    foreach {c r} [dict get $shape plain] {
+        set part [expr {$c / ($r + $b2)}]
+        set v [expr {$v + $part}]
+        set size [expr {$size + abs($part)}]
+        set d [expr {$d + $part / ($r + $b1)}]
     }
-    return [list $value $first $second $size]
+    foreach {c r} [dict get $shape ramps] {
+        set p [expr {1.0 / ($r + $b1)}]
+        set q [expr {1.0 / ($r + $b2)}]
+        set part [expr {$c * $q * $q}]
+        set v [expr {$v + $part}]
+        set size [expr {$size + abs($part)}]
+        set d [expr {$d + $c * $p * $q * ($p + $q)}]
+    }
+    return [list $v $size $d]
 }
 
-# Give (U(b1) - U(b2)) / (b2 - b1) + 1 / (2 b2 (b1 + b2)), so that
-# Q = (b2 - b1) times it. The plain difference would lose two digits where
-# y1 and y2 lie within a percent of each other, and x1 of order 100 there
-# magnifies the loss.
-proc ::jetra::reduce::difference {terms b1 b2} {
-    set quotient [expr {1.0 / (2.0 * $b2 * ($b1 + $b2))}]
-    foreach term $terms {
-        lassign $term c p r
-        set d1 [expr {1.0 / ($r + $b1)}]
-        set d2 [expr {1.0 / ($r + $b2)}]
-        if {$p == 0} {
-            set quotient [expr {$quotient + $c * $d1 * $d2}]
-        } else {
-            set quotient [expr {$quotient + $c * (2.0 * $r + $b1 + $b2) * $d1 * $d1 * $d2 * $d2}]
-        }
-    }
-    return $quotient
+# Give E at the best x1 = -Q / R at a = ln y1 and z = ln y2, where E = P
+# - 2 K D^2 with K = b1 b2 (b1 + b2), as a list of E, its size and x1.
+# The size bounds the rounding of a difference of two values of E.
+proc ::jetra::reduce::value {shape a z} {
+    set b1 [expr {exp(-$a)}]
+    set b2 [expr {exp(-$z)}]
+    lassign [sums $shape $b1 $b2] v size d
+    set k [expr {$b1 * $b2 * ($b1 + $b2)}]
+    set g [expr {$k * $d * $d}]
+    return [list [expr {[dict get $shape self] + 2.0 * $v + 0.5 / $b2 - 2.0 * $g}] \
+        [expr {2.0 * $size + 0.5 / $b2 + 6.0 * $g}] [expr {2.0 * $k * $d / ($b1 - $b2)}]]
 }
 
-# Give the parts of E that do not depend on x1, in the rates b1 = 1/y1 and
-# b2 = 1/y2. With w = exp(-b1 t) - exp(-b2 t) and h = u + exp(-b2 t),
-# f - g = h + x1 w, so E = P + 2 x1 Q + x1^2 R with P the integral of h^2,
-# Q of h w and R of w^2. Every pair of exponentials integrates to
-# 1 / (alpha + beta), and t exp(-alpha t) exp(-beta t) to 1 / (alpha + beta)^2.
-proc ::jetra::reduce::parts {shape y1 y2} {
-    set terms [dict get $shape terms]
-    set b1 [expr {1.0 / $y1}]
-    set b2 [expr {1.0 / $y2}]
+# Give the sums over the terms that state needs, V and its first two
+# derivatives in b2, the size of V's terms, and D with its first and
+# second derivatives in b1 and b2
+proc ::jetra::reduce::terms {shape b1 b2} {
+    lassign {0.0 0.0 0.0 0.0 0.0 0.0 0.0 0.0 0.0 0.0} v size v2 v22 d d1 d2 d11 d12 d22
+    foreach {c r} [dict get $shape plain] {
+        set p [expr {1.0 / ($r + $b1)}]
+        set q [expr {1.0 / ($r + $b2)}]
+        set cq [expr {$c * $q}]
+        set cpq [expr {$cq * $p}]
+        set v [expr {$v + $cq}]
+        set size [expr {$size + abs($cq)}]
+        set v2 [expr {$v2 - $cq * $q}]
+        set v22 [expr {$v22 + 2.0 * $cq * $q * $q}]
+        set d [expr {$d + $cpq}]
+        set d1 [expr {$d1 - $cpq * $p}]
+        set d2 [expr {$d2 - $cpq * $q}]
+        set d11 [expr {$d11 + 2.0 * $cpq * $p * $p}]
+        set d12 [expr {$d12 + $cpq * $p * $q}]
+        set d22 [expr {$d22 + 2.0 * $cpq * $q * $q}]
+    }
+    foreach {c r} [dict get $shape ramps] {
+        set p [expr {1.0 / ($r + $b1)}]
+        set q [expr {1.0 / ($r + $b2)}]
+        set cq [expr {$c * $q * $q}]
+        set cpq [expr {$c * $p * $q}]
+        set v [expr {$v + $cq}]
+        set size [expr {$size + abs($cq)}]
+        set v2 [expr {$v2 - 2.0 * $cq * $q}]
+        set v22 [expr {$v22 + 6.0 * $cq * $q * $q}]
+        set d [expr {$d + $cpq * ($p + $q)}]
+        set d1 [expr {$d1 - $cpq * $p * ($q + 2.0 * $p)}]
+        set d2 [expr {$d2 - $cpq * $q * ($p + 2.0 * $q)}]
+        set d11 [expr {$d11 + $cpq * $p * $p * (2.0 * $q + 6.0 * $p)}]
+        set d12 [expr {$d12 + 2.0 * $cpq * $p * $q * ($p + $q)}]
+        set d22 [expr {$d22 + $cpq * $q * $q * (2.0 * $p + 6.0 * $q)}]
+    }
+    return [list $v $size $v2 $v22 $d $d1 $d2 $d11 $d12 $d22]
+}
+
+# Give E at the best x1 with its gradient and Hessian in a = ln y1 and
+# z = ln y2, as a list of E, dE/da, dE/dz, the three second derivatives
+# (aa, az, zz), x1 and the size. By the envelope theorem the derivatives
+# at the best x1 are those of E = P - 2 K D^2 in the rates.
+proc ::jetra::reduce::state {shape a z} {
+    set b1 [expr {exp(-$a)}]
+    set b2 [expr {exp(-$z)}]
+    set plain [dict get $shape plain]
+    set ramps [dict get $shape ramps]
+
+    # Sum four or three plain terms written out, which the many calls of
+    # Newton's steps repay
+    if {[llength $ramps] == 0 && [llength $plain] in {6 8}} {
+        lassign $plain c1 r1 c2 r2 c3 r3 c4 r4
+        if {[llength $plain] == 6} {
+            set c4 0.0
+            set r4 1.0
+        }
+        set p1 [expr {1.0 / ($r1 + $b1)}]
+        set p2 [expr {1.0 / ($r2 + $b1)}]
+        set p3 [expr {1.0 / ($r3 + $b1)}]
+        set p4 [expr {1.0 / ($r4 + $b1)}]
+        set q1 [expr {1.0 / ($r1 + $b2)}]
+        set q2 [expr {1.0 / ($r2 + $b2)}]
+        set q3 [expr {1.0 / ($r3 + $b2)}]
+        set q4 [expr {1.0 / ($r4 + $b2)}]
+        set e1 [expr {$c1 * $q1}]
+        set e2 [expr {$c2 * $q2}]
+        set e3 [expr {$c3 * $q3}]
+        set e4 [expr {$c4 * $q4}]
+        set f1 [expr {$e1 * $p1}]
+        set f2 [expr {$e2 * $p2}]
+        set f3 [expr {$e3 * $p3}]
+        set f4 [expr {$e4 * $p4}]
+        set v [expr {$e1 + $e2 + $e3 + $e4}]
+        set size [expr {abs($e1) + abs($e2) + abs($e3) + abs($e4)}]
+        set v2 [expr {-($e1 * $q1 + $e2 * $q2 + $e3 * $q3 + $e4 * $q4)}]
+        set v22 [expr {2.0 * ($e1 * $q1 * $q1 + $e2 * $q2 * $q2 + $e3 * $q3 * $q3 + $e4 * $q4 * $q4)}]
+        set d [expr {$f1 + $f2 + $f3 + $f4}]
+        set d1 [expr {-($f1 * $p1 + $f2 * $p2 + $f3 * $p3 + $f4 * $p4)}]
+        set d2 [expr {-($f1 * $q1 + $f2 * $q2 + $f3 * $q3 + $f4 * $q4)}]
+        set d11 [expr {2.0 * ($f1 * $p1 * $p1 + $f2 * $p2 * $p2 + $f3 * $p3 * $p3 + $f4 * $p4 * $p4)}]
+        set d12 [expr {$f1 * $p1 * $q1 + $f2 * $p2 * $q2 + $f3 * $p3 * $q3 + $f4 * $p4 * $q4}]
+        set d22 [expr {2.0 * ($f1 * $q1 * $q1 + $f2 * $q2 * $q2 + $f3 * $q3 * $q3 + $f4 * $q4 * $q4)}]
+    } else {
+        lassign [terms $shape $b1 $b2] v size v2 v22 d d1 d2 d11 d12 d22
+    }
+
+    # Add 1 / (2 m) with m = b2 (b1 + b2) to D
     set s [expr {$b1 + $b2}]
-    lassign [transform $terms $b1] -> first1 second1
-    lassign [transform $terms $b2] value2 first2 second2 size2
-    set quotient [difference $terms $b1 $b2]
+    set m [expr {$b2 * $s}]
+    set m2 [expr {$b1 + 2.0 * $b2}]
+    set mm [expr {$m * $m}]
+    set mmm [expr {$mm * $m}]
+    set d [expr {$d + 0.5 / $m}]
+    set d1 [expr {$d1 - 0.5 * $b2 / $mm}]
+    set d2 [expr {$d2 - 0.5 * $m2 / $mm}]
+    set d11 [expr {$d11 + $b2 * $b2 / $mmm}]
+    set d12 [expr {$d12 + $b2 * $m2 / $mmm - 0.5 / $mm}]
+    set d22 [expr {$d22 + $m2 * $m2 / $mmm - 1.0 / $mm}]
 
-    # Combine the integrals
-    set s2 [expr {$s * $s}]
-    set s3 [expr {$s2 * $s}]
-    set c1 [expr {$b1 * $b1 * $b1}]
-    set c2 [expr {$b2 * $b2 * $b2}]
-    return [dict create b1 $b1 b2 $b2 \
-        P [expr {[dict get $shape self] + 2.0 * $value2 + 0.5 / $b2}] \
-        P2 [expr {2.0 * $first2 - 0.5 / ($b2 * $b2)}] \
-        P22 [expr {2.0 * $second2 + 1.0 / $c2}] \
-        Q [expr {($b2 - $b1) * $quotient}] \
-        Q1 [expr {$first1 - 1.0 / $s2}] \
-        Q2 [expr {-$first2 - 1.0 / $s2 + 0.5 / ($b2 * $b2)}] \
-        Q11 [expr {$second1 + 2.0 / $s3}] \
-        Q22 [expr {-$second2 + 2.0 / $s3 - 1.0 / $c2}] \
-        Q12 [expr {2.0 / $s3}] \
-        R [expr {($b1 - $b2) * ($b1 - $b2) / (2.0 * $b1 * $b2 * $s)}] \
-        R1 [expr {($b1 - $b2) * (3.0 * $b1 + $b2) / (2.0 * $b1 * $b1 * $s2)}] \
-        R2 [expr {($b2 - $b1) * (3.0 * $b2 + $b1) / (2.0 * $b2 * $b2 * $s2)}] \
-        R11 [expr {1.0 / $c1 - 4.0 / $s3}] \
-        R22 [expr {1.0 / $c2 - 4.0 / $s3}] \
-        R12 [expr {-4.0 / $s3}] \
-        size [expr {2.0 * $size2 + 0.5 / $b2}]]
-}
+    # Differentiate G = K D^2 in the rates
+    set k [expr {$b1 * $b2 * $s}]
+    set k1 [expr {$b2 * (2.0 * $b1 + $b2)}]
+    set k2 [expr {$b1 * ($b1 + 2.0 * $b2)}]
+    set dd [expr {$d * $d}]
+    set kd [expr {2.0 * $k * $d}]
+    set g [expr {$k * $dd}]
+    set g1 [expr {$k1 * $dd + $kd * $d1}]
+    set g2 [expr {$k2 * $dd + $kd * $d2}]
+    set g11 [expr {2.0 * $b2 * $dd + 4.0 * $k1 * $d * $d1 + 2.0 * $k * $d1 * $d1 + $kd * $d11}]
+    set g12 [expr {2.0 * $s * $dd + 2.0 * $d * ($k1 * $d2 + $k2 * $d1) + 2.0 * $k * $d1 * $d2 + $kd * $d12}]
+    set g22 [expr {2.0 * $b1 * $dd + 4.0 * $k2 * $d * $d2 + 2.0 * $k * $d2 * $d2 + $kd * $d22}]
 
-# Give x1 where dE/dx1 = 0 for fixed y1 and y2, -Q / R
-proc ::jetra::reduce::best {shape y1 y2} {
-    set parts [parts $shape $y1 $y2]
-    return [expr {-[dict get $parts Q] / [dict get $parts R]}]
-}
-
-# Give E, its gradient and its Hessian in (x1, y1, y2), and the size of
-# the sums in E that change with the point, which bounds the rounding of a
-# difference of two values of E. The integral of u^2 is left out of the
-# size, since both values hold the same rounded number for it.
-proc ::jetra::reduce::evaluate {shape x y1 y2} {
-    set parts [parts $shape $y1 $y2]
-    dict with parts {}
-
-    # Differentiate in x1 and the rates
-    set e [expr {$P + 2.0 * $x * $Q + $x * $x * $R}]
-    set ex [expr {2.0 * $Q + 2.0 * $x * $R}]
-    set exx [expr {2.0 * $R}]
-    set e1 [expr {2.0 * $x * $Q1 + $x * $x * $R1}]
-    set e2 [expr {$P2 + 2.0 * $x * $Q2 + $x * $x * $R2}]
-    set ex1 [expr {2.0 * $Q1 + 2.0 * $x * $R1}]
-    set ex2 [expr {2.0 * $Q2 + 2.0 * $x * $R2}]
-    set e11 [expr {2.0 * $x * $Q11 + $x * $x * $R11}]
-    set e22 [expr {$P22 + 2.0 * $x * $Q22 + $x * $x * $R22}]
-    set e12 [expr {2.0 * $x * $Q12 + $x * $x * $R12}]
-
-    # Change the rates to time constants, with d/dy = -b^2 d/db
-    set q1 [expr {$b1 * $b1}]
-    set q2 [expr {$b2 * $b2}]
-    set gradient [list $ex [expr {-$q1 * $e1}] [expr {-$q2 * $e2}]]
-    set h11 [expr {$q1 * $q1 * $e11 + 2.0 * $q1 * $b1 * $e1}]
-    set h22 [expr {$q2 * $q2 * $e22 + 2.0 * $q2 * $b2 * $e2}]
-    set h12 [expr {$q1 * $q2 * $e12}]
-    set hx1 [expr {-$q1 * $ex1}]
-    set hx2 [expr {-$q2 * $ex2}]
-    set hessian [list [list $exx $hx1 $hx2] [list $hx1 $h11 $h12] [list $hx2 $h12 $h22]]
-    set size [expr {$size + 2.0 * abs($x * $Q) + $x * $x * $R}]
-    return [dict create error $e gradient $gradient hessian $hessian size $size]
+    # Change the rates to logarithms of time constants, d/da = -b1 d/db1
+    set e1 [expr {-2.0 * $g1}]
+    set e2 [expr {2.0 * $v2 - 0.5 / ($b2 * $b2) - 2.0 * $g2}]
+    return [list [expr {[dict get $shape self] + 2.0 * $v + 0.5 / $b2 - 2.0 * $g}] \
+        [expr {-$b1 * $e1}] [expr {-$b2 * $e2}] \
+        [expr {-2.0 * $b1 * $b1 * $g11 + $b1 * $e1}] \
+        [expr {-2.0 * $b1 * $b2 * $g12}] \
+        [expr {$b2 * $b2 * (2.0 * $v22 + 1.0 / ($b2 * $b2 * $b2) - 2.0 * $g22) + $b2 * $e2}] \
+        [expr {$kd / ($b1 - $b2)}] \
+        [expr {2.0 * $size + 0.5 / $b2 + 6.0 * $g}]]
 }
 
 # Give E of a two-exponential fit x1, y1, y2 (seconds) to a waveform, in
-# seconds
+# seconds, at any x1
 proc ::jetra::reduce::misfit {waveform x1 y1 y2 where} {
     set shape [parse $waveform $where]
     set scale [dict get $shape scale]
-    set state [evaluate $shape $x1 [expr {$y1 / $scale}] [expr {$y2 / $scale}]]
-    return [expr {[dict get $state error] * $scale}]
+    set b1 [expr {$scale / $y1}]
+    set b2 [expr {$scale / $y2}]
+    lassign [sums $shape $b1 $b2] v -> d
+    set p [expr {[dict get $shape self] + 2.0 * $v + 0.5 / $b2}]
+    set q [expr {($b2 - $b1) * $d}]
+    set r [expr {($b1 - $b2) * ($b1 - $b2) / (2.0 * $b1 * $b2 * ($b1 + $b2))}]
+    return [expr {($p + 2.0 * $x1 * $q + $x1 * $x1 * $r) * $scale}]
 }
 
-# Tell whether E grows from old to new by more than its share of growth
-# plus the rounding floor. Rounding near convergence raises E by about an
-# ulp, which the share of 1e-9 lets through. The floor is for an E down at
-# the rounding of the sums it is formed from, as for a fit that is exact,
-# where the rounding is far more than an ulp of E itself.
-proc ::jetra::reduce::grows {old new {floor 0.0}} {
-    variable growth
-    return [expr {$new - $old > $growth * abs($old) + $floor}]
-}
-
-# Tell whether E grows from the first state to the second by the growth
-# rule, with the rounding floor of the two
-proc ::jetra::reduce::higher {first second} {
-    variable rounding
-    set size [dict get $first size]
-    set other [dict get $second size]
-    return [grows [dict get $first error] [dict get $second error] [expr {$rounding * ($size > $other ? $size : $other)}]]
-}
-
-# Give the rounding floor of a comparison between two states, the rounding
-# share of the larger size
-proc ::jetra::reduce::slack {first second} {
-    variable rounding
-    return [expr {$rounding * max([dict get $first size], [dict get $second size])}]
-}
-
-# Tell whether E at a state is down at the rounding of the sums it is
-# formed from. E is never below zero, so such a point is a least-squares
-# minimum to working precision, where the Hessian and the Newton step are
-# rounding noise and cannot judge it.
-proc ::jetra::reduce::exact {state} {
-    variable rounding
-    return [expr {[dict get $state error] <= $rounding * [dict get $state size]}]
-}
-
-# Give the thesis's initial guess {x1 y1 y2}: y1 the largest and y2 the
-# smallest time constant, x1 where dE/dx1 = 0. Where the time constants lie
-# within the ratio of each other, the guess is put on the bound instead,
-# y1 = ratio y2 centred on the geometric mean of the two.
+# Give the thesis's initial guess {a z}: y1 the largest and y2 the
+# smallest time constant of the response. Where they lie within the ratio
+# of each other, the guess is put on the bound, centred on their geometric
+# mean, and a guess below the floor is raised to it.
 proc ::jetra::reduce::guess {shape} {
     variable ratio
-    set taus [dict get $shape taus]
-    set y1 [lindex $taus end]
-    set y2 [lindex $taus 0]
+    variable floor
+    set y1 1.0
+    set y2 [dict get $shape least]
     if {$y1 < $ratio * $y2} {
         set centre [expr {sqrt($y1 * $y2)}]
         set y1 [expr {$centre * sqrt($ratio)}]
         set y2 [expr {$y1 / $ratio}]
     }
-    return [list [best $shape $y1 $y2] $y1 $y2]
+    return [list [expr {log($y1)}] [expr {log($y2 > $floor ? $y2 : $floor)}]]
 }
 
-# Give the response's two leading terms as a start {x1 y1 y2}: the two
-# time constants of power 0 that carry the most area, |c| times the time
-# constant, with x1 where dE/dx1 = 0. Gives the empty list where fewer than
-# two remain or they lie within the ratio of each other.
+# Give the response's two leading terms as a start {a z}: the two time
+# constants of power 0 that carry the most area, |c| times the time
+# constant. Gives the empty list where fewer than two remain or they lie
+# within the ratio of each other.
 proc ::jetra::reduce::leading {shape} {
     variable ratio
     set weighted {}
@@ -345,292 +383,395 @@ proc ::jetra::reduce::leading {shape} {
         return {}
     }
     set weighted [lsort -real -decreasing -index 0 $weighted]
-    set taus [lsort -real -decreasing [list [lindex $weighted 0 1] [lindex $weighted 1 1]]]
-    lassign $taus y1 y2
+    lassign [lsort -real -decreasing [list [lindex $weighted 0 1] [lindex $weighted 1 1]]] y1 y2
     if {$y1 < $ratio * $y2} {
         return {}
     }
-    return [list [best $shape $y1 $y2] $y1 $y2]
+    return [list [expr {log($y1)}] [expr {log($y2)}]]
 }
 
-# Start from the response's leading terms. Gives a dict of point and state
-# where the start is already exact, or where Newton from it converges to a
-# minimum not above E at the guess, and the empty list otherwise.
-proc ::jetra::reduce::leading_start {shape first} {
-    set start [leading $shape]
-    if {$start eq ""} {
-        return {}
+# Give the Newton direction in the free unknowns, as {da dz newton}, with
+# newton 1 where the Hessian there is positive definite and the step is
+# Newton's own. Elsewhere each curvature is taken by its size, so that the
+# direction still leads downhill. On the bound a and z move together, and
+# on the floor only a moves.
+proc ::jetra::reduce::direction {state bound held} {
+    lassign $state -> ea ez eaa eaz ezz
+    if {$bound && $held} {
+        return {0.0 0.0 1}
+    }
+    if {$bound || $held} {
+        set g [expr {$bound ? $ea + $ez : $ea}]
+        set h [expr {$bound ? $eaa + 2.0 * $eaz + $ezz : $eaa}]
+        if {$h > 0.0} {
+            set step [expr {-$g / $h}]
+            set newton 1
+        } else {
+            set step [expr {$h < 0.0 ? $g / $h : ($g > 0.0 ? -1.0 : 1.0)}]
+            set newton 0
+        }
+        return [list $step [expr {$bound ? $step : 0.0}] $newton]
+    }
+    set determinant [expr {$eaa * $ezz - $eaz * $eaz}]
+    if {$eaa > 0.0 && $determinant > 0.0} {
+        return [list [expr {-($ezz * $ea - $eaz * $ez) / $determinant}] [expr {-($eaa * $ez - $eaz * $ea) / $determinant}] 1]
     }
 
-    # Take a start that is already exact, since a Newton step from it only
-    # moves along the valley that rounding leaves flat
-    set state [evaluate $shape {*}$start]
-    if {[feasible {*}$start] && [exact $state]} {
-        return [dict create point $start state $state]
+    # Take each eigenvalue by its size
+    set mean [expr {0.5 * ($eaa + $ezz)}]
+    set radius [expr {hypot(0.5 * ($eaa - $ezz), $eaz)}]
+    set high [expr {$mean + $radius}]
+    set low [expr {$mean - $radius}]
+    set least [expr {1e-12 * max(abs($high), abs($low))}]
+    if {$least == 0.0} {
+        return [list [expr {$ea > 0.0 ? -1.0 : 1.0}] [expr {$ez > 0.0 ? -1.0 : 1.0}] 0]
     }
-    set run [newton $shape $start]
-    set point [dict get $run point]
-    set state [dict get $run state]
-    if {[dict get $run outcome] ne "converged" || ![feasible {*}$point] || !([minimum $state 0] || [exact $state])
-            || [grows [dict get $first error] [dict get $state error] [slack $first $state]]} {
-        return {}
+    if {abs($eaz) > 0.0} {
+        set u [list [expr {$high - $ezz}] $eaz]
+    } else {
+        set u [expr {$eaa >= $ezz ? {1.0 0.0} : {0.0 1.0}}]
     }
-    return [dict create point $point state $state]
+    set length [expr {hypot([lindex $u 0], [lindex $u 1])}]
+    lassign [list [expr {[lindex $u 0] / $length}] [expr {[lindex $u 1] / $length}]] ua uz
+    set along [expr {($ua * $ea + $uz * $ez) / max(abs($high), $least)}]
+    set across [expr {(-$uz * $ea + $ua * $ez) / max(abs($low), $least)}]
+    return [list [expr {-($ua * $along - $uz * $across)}] [expr {-($uz * $along + $ua * $across)}] 0]
 }
 
-# Tell whether a point lies in the feasible region. A point placed on the
-# bound as y2 = y1 / ratio may miss it by an ulp, which is let through.
-proc ::jetra::reduce::feasible {x y1 y2} {
-    variable ratio
-    return [expr {$y2 > 0.0 && $y1 > 0.0 && $y1 * (1.0 + 1e-15) >= $ratio * $y2}]
-}
-
-# Solve a small linear system by elimination with partial pivoting. Gives
-# the empty list where a pivot is zero.
-proc ::jetra::reduce::solve {matrix vector} {
-    set n [llength $vector]
-    set rows [lmap row $matrix value $vector {concat $row $value}]
-    for {set k 0} {$k < $n} {incr k} {
-        set pivot $k
-        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
-            if {abs([lindex $rows $i $k]) > abs([lindex $rows $pivot $k])} {
-                set pivot $i
-            }
-        }
-        if {[lindex $rows $pivot $k] == 0.0} {
-            return {}
-        }
-        set swap [lindex $rows $k]
-        lset rows $k [lindex $rows $pivot]
-        lset rows $pivot $swap
-        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
-            set factor [expr {[lindex $rows $i $k] / [lindex $rows $k $k]}]
-            for {set j $k} {$j <= $n} {incr j} {
-                lset rows $i $j [expr {[lindex $rows $i $j] - $factor * [lindex $rows $k $j]}]
-            }
-        }
-    }
-    set result [lrepeat $n 0.0]
-    for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} {
-        set sum [lindex $rows $i $n]
-        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
-            set sum [expr {$sum - [lindex $rows $i $j] * [lindex $result $j]}]
-        }
-        lset result $i [expr {$sum / [lindex $rows $i $i]}]
-    }
-    return $result
-}
-
-# Tell whether a symmetric matrix is positive definite, by Cholesky
-proc ::jetra::reduce::definite {matrix} {
-    set n [llength $matrix]
-    set lower [lrepeat $n [lrepeat $n 0.0]]
-    for {set j 0} {$j < $n} {incr j} {
-        set sum [lindex $matrix $j $j]
-        for {set k 0} {$k < $j} {incr k} {
-            set sum [expr {$sum - [lindex $lower $j $k] ** 2}]
-        }
-        if {!($sum > 0.0)} {
-            return 0
-        }
-        set diagonal [expr {sqrt($sum)}]
-        lset lower $j $j $diagonal
-        for {set i [expr {$j + 1}]} {$i < $n} {incr i} {
-            set sum [lindex $matrix $i $j]
-            for {set k 0} {$k < $j} {incr k} {
-                set sum [expr {$sum - [lindex $lower $i $k] * [lindex $lower $j $k]}]
-            }
-            lset lower $i $j [expr {$sum / $diagonal}]
-        }
-    }
-    return 1
-}
-
-# Give the gradient and Hessian in the unknowns that are free: x1, y1 and
-# y2 off the bound, and x1 and the common scale s (y2 = s, y1 = ratio s)
-# on it
-proc ::jetra::reduce::free {state bound} {
-    variable ratio
-    set g [dict get $state gradient]
-    set h [dict get $state hessian]
-    if {!$bound} {
-        return [list $g $h]
-    }
-    set k $ratio
-    set xs [expr {$k * [lindex $h 0 1] + [lindex $h 0 2]}]
-    set ss [expr {$k * $k * [lindex $h 1 1] + 2.0 * $k * [lindex $h 1 2] + [lindex $h 2 2]}]
-    set gs [expr {$k * [lindex $g 1] + [lindex $g 2]}]
-    return [list [list [lindex $g 0] $gs] [list [list [lindex $h 0 0] $xs] [list $xs $ss]]]
-}
-
-# Tell whether a state is a minimum: the Hessian in the free unknowns must
-# be positive definite, and on the bound, the bound must hold E back, so
-# that dE/dy2 < 0 there
-proc ::jetra::reduce::minimum {state bound} {
-    lassign [free $state $bound] -> h
-    if {!$bound} {
-        return [definite $h]
-    }
-    return [expr {[definite $h] && [lindex [dict get $state gradient] 2] < 0.0}]
-}
-
-# Tell whether the Newton step in the free unknowns from a point is within
-# the stationary share of x1 (or of 1, where x1 is smaller) and of each
-# time constant, or would lower E by less than the stationary share of E,
-# which tells a stationary point from a kink that a bisection can end at.
-# The second holds where two time constants near the bound make the
-# Hessian so ill-conditioned that a long step in x1 along its valley
-# changes E by nothing.
-proc ::jetra::reduce::stationary {state point bound} {
-    variable stationary
-    variable rounding
-    lassign [free $state $bound] g h
-    set step [solve $h [lmap value $g {expr {-$value}}]]
-    if {[llength $step] == 0} {
-        return 0
-    }
-    set predicted [expr {-0.5 * [tcl::mathop::+ {*}[lmap value $g delta $step {expr {$value * $delta}}]]}]
-    if {abs($predicted) <= $stationary * abs([dict get $state error]) + $rounding * [dict get $state size]} {
+# Tell whether a state is a minimum in the free unknowns: the Hessian
+# there is positive definite, or positive semidefinite within a slack, the
+# rounding of E. A response that is one exponential but for terms of 1e-6
+# has E flat to its rounding in y2, and its minimum is no less a minimum.
+proc ::jetra::reduce::curved {state bound held {slack 0.0}} {
+    lassign $state -> -> -> eaa eaz ezz
+    if {$bound && $held} {
         return 1
     }
-    lassign $point x y1 y2
-    set scales [expr {$bound ? [list $y2] : [list $y1 $y2]}]
-    set settled [expr {abs([lindex $step 0]) <= $stationary * max(1.0, abs($x))}]
-    foreach delta [lrange $step 1 end] y $scales {
-        set settled [expr {$settled && abs($delta) <= $stationary * $y}]
+    if {$bound} {
+        return [expr {$eaa + 2.0 * $eaz + $ezz > -$slack}]
     }
-    return $settled
+    if {$held} {
+        return [expr {$eaa > -$slack}]
+    }
+    if {$slack == 0.0} {
+        return [expr {$eaa > 0.0 && $eaa * $ezz - $eaz * $eaz > 0.0}]
+    }
+    return [expr {$eaa > -$slack && $ezz > -$slack && $eaa * $ezz - $eaz * $eaz > -$slack * (abs($eaa) + abs($ezz))}]
 }
 
-# Run Newton-Raphson on the gradient of E from a point. It has converged
-# after a step within the settled share of each unknown, or one whose
-# predicted decrease of E, half the Newton decrement, is within the
-# rounding of E. The second ends the runs where the Hessian is so
-# ill-conditioned that rounding in the gradient keeps the steps from
-# settling, as where x2 is small. Gives a dict of outcome (converged,
-# count, singular, left or grew), point and state (the last accepted),
-# steps (every step solved for, the refused one included) and errors (E
-# at the start and after each accepted step).
-proc ::jetra::reduce::newton {shape point} {
+# Give the constraint to release at a point stationary in its free
+# unknowns, bound or floor, or the empty list where each one that holds
+# also holds E back. The bound's multiplier is dE/da, the floor's dE/dz,
+# and at the corner the floor's is dE/da + dE/dz.
+proc ::jetra::reduce::release {state bound held} {
+    lassign $state -> ea ez
+    if {$bound && $held} {
+        set floor_multiplier [expr {$ea + $ez}]
+        if {$ea < 0.0 && $ea <= $floor_multiplier} {
+            return bound
+        }
+        if {$floor_multiplier < 0.0} {
+            return floor
+        }
+        return {}
+    }
+    if {$bound && $ea < 0.0} {
+        return bound
+    }
+    if {$held && $ez < 0.0} {
+        return floor
+    }
+    return {}
+}
+
+# Run Newton-Raphson in the two time constants y1 and y2 from a start {a
+# z}, with x1 at its best at every step. It fails where a step leaves the
+# region or makes E grow by more than the growth share and the rounding of
+# its sums. It has converged after a last step within the settled share of
+# each time constant, which leaves each within about the square of that
+# share of the minimum, or where its predicted decrease of E is within that
+# rounding and its steps no longer halve. E and x1 after the last step come
+# from value, with the derivatives from before it. Gives a dict of outcome
+# (converged, left, grew, singular or count), a, z, bound and held (0),
+# state and steps.
+proc ::jetra::reduce::newton {shape start} {
+    variable ratio
+    variable floor
+    variable widest
     variable newton_limit
     variable settled
     variable rounding
-    lassign $point x y1 y2
-    set state [evaluate $shape $x $y1 $y2]
-    set errors [list [dict get $state error]]
+    variable growth
+    set gap [expr {log($ratio)}]
+    set low [expr {log($floor)}]
+    set ceiling [expr {log($widest)}]
+    lassign $start a z
+    set state [state $shape $a $z]
     set steps 0
+    set previous Inf
     while 1 {
-        set result [dict create point [list $x $y1 $y2] state $state steps $steps errors $errors]
+        lassign $state e ea ez eaa eaz ezz -> size
+        set slack [expr {$rounding * $size}]
+
+        # Solve for the step in y1 and y2
+        set y1 [expr {exp($a)}]
+        set y2 [expr {exp($z)}]
+        set g1 [expr {$ea / $y1}]
+        set g2 [expr {$ez / $y2}]
+        set h11 [expr {($eaa - $ea) / ($y1 * $y1)}]
+        set h12 [expr {$eaz / ($y1 * $y2)}]
+        set h22 [expr {($ezz - $ez) / ($y2 * $y2)}]
+        set determinant [expr {$h11 * $h22 - $h12 * $h12}]
+        set outcome ""
+        if {$determinant == 0.0} {
+            set outcome singular
+        } else {
+            set d1 [expr {-($h22 * $g1 - $h12 * $g2) / $determinant}]
+            set d2 [expr {-($h11 * $g2 - $h12 * $g1) / $determinant}]
+            set length [expr {abs($d1) / $y1 > abs($d2) / $y2 ? abs($d1) / $y1 : abs($d2) / $y2}]
+            set curved [expr {$h11 > 0.0 && $determinant > 0.0}]
+            if {abs(0.5 * ($g1 * $d1 + $g2 * $d2)) <= $slack && !($curved && $length > $settled && $length < 0.5 * $previous)} {
+                set outcome converged
+            } elseif {$length <= $settled && $curved} {
+                set last_a [expr {log($y1 + $d1)}]
+                set last_z [expr {log($y2 + $d2)}]
+                if {$last_z >= $low && $last_a - $last_z >= $gap} {
+                    lassign [value $shape $last_a $last_z] last last_size x
+                    if {$last <= $e + $slack} {
+                        set a $last_a
+                        set z $last_z
+                        set state [list $last $ea $ez $eaa $eaz $ezz $x $last_size]
+                    }
+                }
+                set outcome converged
+            } elseif {$steps >= $newton_limit} {
+                set outcome count
+            }
+        }
+        if {$outcome ne ""} {
+            return [dict create outcome $outcome a $a z $z bound 0 held 0 state $state steps $steps]
+        }
+
+        # Take the step where it stays in the region and E does not grow
+        incr steps
+        set previous $length
+        if {$y1 + $d1 <= 0.0 || $y2 + $d2 <= 0.0} {
+            return [dict create outcome left a $a z $z bound 0 held 0 state $state steps $steps]
+        }
+        set next_a [expr {log($y1 + $d1)}]
+        set next_z [expr {log($y2 + $d2)}]
+        if {$next_z < $low || $next_a - $next_z < $gap * (1.0 - 1e-12) || $next_a > $ceiling} {
+            return [dict create outcome left a $a z $z bound 0 held 0 state $state steps $steps]
+        }
+        set next [state $shape $next_a $next_z]
+        set larger [expr {$size > [lindex $next end] ? $size : [lindex $next end]}]
+        if {[lindex $next 0] - $e > $growth * abs($e) + $rounding * $larger} {
+            return [dict create outcome grew a $a z $z bound 0 held 0 state $state steps $steps]
+        }
+        set a $next_a
+        set z $next_z
+        set state $next
+    }
+}
+
+# Descend from a start {a z} by projected Newton with a line search, on
+# the region y1 >= ratio y2 and y2 >= floor, to a point where the free
+# unknowns are stationary and each constraint that holds holds E back. A
+# point within the snap of a constraint is put on it. known holds {a z E}
+# of minima already found, and a descent that comes within the join of one
+# of them with E not below it ends there. Gives a dict of outcome
+# (converged, stalled where no step along the direction lowers E, joined,
+# or count), a, z, bound and held (1 where y1 = ratio y2 and where y2 is
+# at the floor), state, steps and halvings (the most of one line search).
+proc ::jetra::reduce::descend {shape start {known {}}} {
+    variable ratio
+    variable floor
+    variable newton_limit
+    variable halving_limit
+    variable settled
+    variable rounding
+    set gap [expr {log($ratio)}]
+    set low [expr {log($floor)}]
+    set reach [expr {log(10.0)}]
+    set snap 1e-9
+    set join 1e-2
+    lassign $start a z
+    set z [expr {$z > $low ? $z : $low}]
+    set a [expr {$a > $z + $gap ? $a : $z + $gap}]
+    set bound 0
+    set held 0
+    set state ""
+    set released ""
+    set steps 0
+    set halvings 0
+    set previous Inf
+    while 1 {
+        # Put the point on each constraint it lies at, but one just released
+        if {!$held && $released ne "floor" && $z - $low <= $snap} {
+            set held 1
+            set z $low
+            set a [expr {$a > $z + $gap ? $a : $z + $gap}]
+            set state ""
+        }
+        if {!$bound && $released ne "bound" && $a - $z - $gap <= $snap} {
+            set bound 1
+            set a [expr {$z + $gap}]
+            set state ""
+        }
+        if {[llength $state] == 0} {
+            set state [state $shape $a $z]
+        }
+        set result [dict create a $a z $z bound $bound held $held state $state steps $steps halvings $halvings]
+        lassign $state e ea ez
+        set slack [expr {$rounding * [lindex $state end]}]
+        lassign [direction $state $bound $held] da dz newton
+        set slope [expr {$ea * $da + $ez * $dz}]
+
+        # Stop where the free unknowns have settled, taking the last
+        # Newton step as Newton does, and release a constraint that does
+        # not hold E back
+        set length [expr {abs($da) > abs($dz) ? abs($da) : abs($dz)}]
+        if {($newton && $length <= $settled) || (-0.5 * $slope <= $slack && !($newton && $length < 0.5 * $previous))} {
+            set last_a [expr {$a + $da}]
+            set last_z [expr {$z + $dz}]
+            if {$newton && $length <= $settled && $last_z >= $low && $last_a - $last_z >= $gap} {
+                lassign [value $shape $last_a $last_z] last last_size x
+                if {$last <= $e + $slack} {
+                    set a $last_a
+                    set z $last_z
+                    set state [lreplace $state 0 0 $last]
+                    set state [lreplace $state end-1 end $x $last_size]
+                    dict set result a $a
+                    dict set result z $z
+                    dict set result state $state
+                }
+            }
+            set free [release $state $bound $held]
+            if {$free eq "" || $free eq $released} {
+                return [dict set result outcome converged]
+            }
+            set released $free
+            if {$free eq "bound"} {
+                set bound 0
+            } else {
+                set held 0
+            }
+            set state ""
+            continue
+        }
         if {$steps >= $newton_limit} {
             return [dict set result outcome count]
         }
         incr steps
-        dict set result steps $steps
+        set previous $length
 
-        # Solve for the step
-        set step [solve [dict get $state hessian] [lmap g [dict get $state gradient] {expr {-$g}}]]
-        if {[llength $step] == 0} {
-            return [dict set result outcome singular]
+        # Find the longest step that stays in the region, at most a decade
+        # in each time constant
+        set longest [expr {$length > $reach ? $reach / $length : 1.0}]
+        set hits ""
+        if {!$bound && $da - $dz < 0.0} {
+            set limit [expr {($a - $z - $gap) / ($dz - $da)}]
+            if {$limit < $longest} {
+                set longest $limit
+                set hits bound
+            }
         }
-        lassign $step dx d1 d2
-        set predicted [expr {-0.5 * [tcl::mathop::+ {*}[lmap g [dict get $state gradient] d $step {expr {$g * $d}}]]}]
-        set next [list [expr {$x + $dx}] [expr {$y1 + $d1}] [expr {$y2 + $d2}]]
-        if {![feasible {*}$next]} {
-            return [dict set result outcome left]
+        if {!$held && $dz < 0.0} {
+            set limit [expr {($z - $low) / -$dz}]
+            if {$limit < $longest} {
+                set longest $limit
+                set hits floor
+            }
         }
 
-        # Refuse a step that makes E grow
-        set following [evaluate $shape {*}$next]
-        if {[grows [dict get $state error] [dict get $following error] [slack $state $following]]} {
-            return [dict set result outcome grew]
+        # Hold a released constraint again where the direction leads out
+        # of the region at once
+        if {$hits ne "" && $hits eq $released && $longest * $length <= $snap} {
+            dict set result [expr {$hits eq "bound" ? "bound" : "held"}] 1
+            return [dict set result outcome converged]
         }
-        lassign $next x y1 y2
-        set state $following
-        lappend errors [dict get $state error]
-        if {(abs($dx) <= $settled * max(1.0, abs($x)) && abs($d1) <= $settled * $y1 && abs($d2) <= $settled * $y2)
-                || abs($predicted) <= $rounding * [dict get $state size]} {
-            return [dict create outcome converged point $next state $state steps $steps errors $errors]
+
+        # Halve the step until E falls by a share of its slope, within the
+        # rounding of its sums. The whole step, which Newton takes near its
+        # end, is evaluated in full at once, so that its state serves the
+        # next step, but for a descent that may join a known minimum.
+        set t $longest
+        set moved 0
+        for {set halving 0} {$halving < $halving_limit} {incr halving} {
+            set next_z [expr {$hits eq "floor" && $t == $longest ? $low : $z + $t * $dz}]
+            set next_a [expr {$hits eq "bound" && $t == $longest ? $next_z + $gap : $a + $t * $da}]
+            if {$halving == 0 && ![near $known $next_a $next_z [expr {10.0 * $join}]]} {
+                set trial [state $shape $next_a $next_z]
+                set next [lindex $trial 0]
+            } else {
+                set trial ""
+                lassign [value $shape $next_a $next_z] next
+            }
+            if {$next <= $e + 1e-4 * $t * $slope + $slack} {
+                set moved 1
+                break
+            }
+            set t [expr {0.5 * $t}]
+        }
+        if {!$moved} {
+            return [dict set result outcome stalled]
+        }
+        if {$halving > $halvings} {
+            set halvings $halving
+        }
+        set a $next_a
+        set z $next_z
+        set state $trial
+        set released ""
+
+        # Stop where the descent has come within the join of a minimum
+        # already found, with E not below it, since it ends there too
+        foreach {ka kz ke} $known {
+            if {abs($a - $ka) <= $join && abs($z - $kz) <= $join && $next >= $ke - $slack} {
+                return [dict create a $a z $z bound $bound held $held state [list $next] steps $steps halvings $halvings outcome joined]
+            }
         }
     }
 }
 
-# Give E, its slopes dE/dy1 and dE/dy2 and its size at y1, y2 and the best
-# x1 there, in one pass over the merged terms, as the bisection's many
-# calls need. Gives a dict of y2, x (the best x1), error, g1, g2, slope
-# (dE/dy2 again, the slope that walk and halve follow), size (that of
-# evaluate) and steps (none). The points near, which walk and halve pass
-# on, do not matter here.
-proc ::jetra::reduce::across {shape y1 y2 near} {
-    set b1 [expr {1.0 / $y1}]
-    set b2 [expr {1.0 / $y2}]
-    set s [expr {$b1 + $b2}]
-    set value2 0.0
-    set size2 0.0
-    set first1 0.0
-    set first2 0.0
-    set quotient [expr {0.5 / ($b2 * $s)}]
-    foreach {c r} [dict get $shape plain] {
-        set d1 [expr {1.0 / ($r + $b1)}]
-        set d2 [expr {1.0 / ($r + $b2)}]
-        set part [expr {$c * $d2}]
-        set value2 [expr {$value2 + $part}]
-        set size2 [expr {$part < 0.0 ? $size2 - $part : $size2 + $part}]
-        set first1 [expr {$first1 - $c * $d1 * $d1}]
-        set first2 [expr {$first2 - $part * $d2}]
-        set quotient [expr {$quotient + $part * $d1}]
+# Tell whether a point lies within a distance of a minimum already found,
+# in both logarithms of the time constants
+proc ::jetra::reduce::near {known a z distance} {
+    foreach {ka kz ke} $known {
+        if {abs($a - $ka) <= $distance && abs($z - $kz) <= $distance} {
+            return 1
+        }
     }
-    foreach {c r} [dict get $shape ramps] {
-        set d1 [expr {1.0 / ($r + $b1)}]
-        set d2 [expr {1.0 / ($r + $b2)}]
-        set part [expr {$c * $d2 * $d2}]
-        set value2 [expr {$value2 + $part}]
-        set size2 [expr {$part < 0.0 ? $size2 - $part : $size2 + $part}]
-        set first1 [expr {$first1 - 2.0 * $c * $d1 * $d1 * $d1}]
-        set first2 [expr {$first2 - 2.0 * $part * $d2}]
-        set quotient [expr {$quotient + $c * (2.0 * $r + $b1 + $b2) * $d1 * $d1 * $d2 * $d2}]
-    }
-
-    # Combine the sums
-    set t [expr {1.0 / ($s * $s)}]
-    set h [expr {0.5 / ($b2 * $b2)}]
-    set q [expr {($b2 - $b1) * $quotient}]
-    set r [expr {($b1 - $b2) * ($b1 - $b2) / (2.0 * $b1 * $b2 * $s)}]
-    set x [expr {-$q / $r}]
-    set xq [expr {$x * $q}]
-    set e1 [expr {2.0 * $x * ($first1 - $t) + $x * $x * ($b1 - $b2) * (3.0 * $b1 + $b2) * $t / (2.0 * $b1 * $b1)}]
-    set e2 [expr {2.0 * $first2 - $h + 2.0 * $x * ($h - $first2 - $t) + $x * $x * ($b2 - $b1) * (3.0 * $b2 + $b1) * $t * $h}]
-    set g2 [expr {-$b2 * $b2 * $e2}]
-    return [dict create y2 $y2 x $x error [expr {[dict get $shape self] + 2.0 * $value2 + 0.5 / $b2 + $xq}] \
-        g1 [expr {-$b1 * $b1 * $e1}] g2 $g2 slope $g2 \
-        size [expr {2.0 * $size2 + 0.5 / $b2 + ($xq < 0.0 ? -2.0 * $xq : 2.0 * $xq) + $x * $x * $r}] steps 0]
+    return 0
 }
 
-# Give E at y1 and the best x1 for each y2 of a list, as the scans need
-# it. With x1 = -Q / R, E = P - Q^2 / R, and Q^2 / R is 2 b1 b2 (b1 + b2)
-# times the square of the quotient that difference gives.
-proc ::jetra::reduce::sweep {shape y1 points} {
-    set self [dict get $shape self]
-    set plain [dict get $shape plain]
-    set ramps [dict get $shape ramps]
-    set b1 [expr {1.0 / $y1}]
-    lmap y2 $points {
-        set b2 [expr {1.0 / $y2}]
-        set s [expr {$b1 + $b2}]
-        set value2 0.0
-        set quotient [expr {0.5 / ($b2 * $s)}]
-        foreach {c r} $plain {
-            set part [expr {$c / ($r + $b2)}]
-            set value2 [expr {$value2 + $part}]
-            set quotient [expr {$quotient + $part / ($r + $b1)}]
+# Tell whether a descent's end is a minimum: E at the rounding of its
+# sums, or the Hessian in the free unknowns positive definite
+proc ::jetra::reduce::accepted {run} {
+    variable rounding
+    variable negligible
+    set state [dict get $run state]
+    set exact [expr {[lindex $state 0] <= $rounding * [lindex $state end] || [lindex $state 0] <= $negligible}]
+    switch [dict get $run outcome] {
+        converged {
+            return [expr {$exact || [curved $state [dict get $run bound] [dict get $run held] [expr {$rounding * [lindex $state end]}]]}]
         }
-        foreach {c r} $ramps {
-            set d1 [expr {1.0 / ($r + $b1)}]
-            set d2 [expr {1.0 / ($r + $b2)}]
-            set value2 [expr {$value2 + $c * $d2 * $d2}]
-            set quotient [expr {$quotient + $c * (2.0 * $r + $b1 + $b2) * $d1 * $d1 * $d2 * $d2}]
+        stalled {
+            return $exact
         }
-        expr {$self + 2.0 * $value2 + 0.5 / $b2 - 2.0 * $b1 * $b2 * $s * $quotient * $quotient}
     }
+    return 0
+}
+
+# Tell whether E at the first state lies below E at the second by more
+# than the growth share and the rounding of their sums, so that two ends in
+# one minimum, which differ by rounding, keep the first found
+proc ::jetra::reduce::lower {first second} {
+    variable growth
+    variable rounding
+    set e [lindex $second 0]
+    set larger [expr {[lindex $first end] > [lindex $second end] ? [lindex $first end] : [lindex $second end]}]
+    return [expr {[lindex $first 0] < $e - $growth * abs($e) - $rounding * $larger}]
 }
 
 # Give the least and the greatest time constant of the terms that matter
@@ -640,499 +781,150 @@ proc ::jetra::reduce::sweep {shape y1 points} {
 # negligible coefficient can widen the range by decades.
 proc ::jetra::reduce::span {shape} {
     variable share
-    set floor [expr {$share * $share * [dict get $shape self]}]
+    set least [expr {$share * $share * [dict get $shape self]}]
     set taus {}
     foreach {c r} [dict get $shape plain] {
-        if {$c * $c / (2.0 * $r) >= $floor} {
+        if {$c * $c / (2.0 * $r) >= $least} {
             lappend taus [expr {1.0 / $r}]
         }
     }
     foreach {c r} [dict get $shape ramps] {
-        if {$c * $c / (4.0 * $r * $r * $r) >= $floor} {
+        if {$c * $c / (4.0 * $r * $r * $r) >= $least} {
             lappend taus [expr {1.0 / $r}]
         }
     }
     return [list [tcl::mathfunc::min {*}$taus] [tcl::mathfunc::max {*}$taus]]
 }
 
-# Give the grid of time constants, stepping down from high by the grid
-# factor while at least low, in rising order
-proc ::jetra::reduce::ladder {low high} {
-    variable grid
-    set values {}
-    for {set j 0} {$high / $grid ** $j >= $low} {incr j} {
-        set values [linsert $values 0 [expr {$high / $grid ** $j}]]
-    }
-    return $values
-}
-
-# Give every eighth value of a grid, one a decade, counted down from its
-# highest
-proc ::jetra::reduce::decades {values} {
-    set count [llength $values]
-    set result {}
-    for {set i [expr {($count - 1) % 8}]} {$i < $count} {incr i 8} {
-        lappend result [lindex $values $i]
-    }
-    return $result
-}
-
-# Walk downhill in log y from a start within [low, high] until the slope
-# changes sign or E grows. The first step is the given length in log y,
-# and each next step is twice the one before, up to the grid factor. The
-# command is called with a point and the list of its dicts at the points
-# walked to before, the latest first and at most two, and gives a dict
-# with error (E), size, slope and steps. Gives a dict of kind, left,
-# right, anchor, near and steps. The kind is low or high where the walk
-# reaches that end with the slope still leading out, and left and right
-# are then that end. The kind is bracket where a minimum lies between left
-# and right with E below its value at the anchor, the end (left or right)
-# whose slope leads in, and near then holds the command's dicts at the
-# anchor, at the other end and at the point walked to before, if any. E
-# counts as grown by the growth rule with the rounding floor, since near
-# the bound it carries rounding of 1e-6 of its value and more. Each point
-# walked to counts as a step, against the bisection limit, and so do the
-# steps that the command reports.
-proc ::jetra::reduce::walk {command start step low high name where} {
-    variable grid
-    variable bisection_limit
-    set longest [expr {log($grid)}]
-    set y [expr {min(max($start, $low), $high)}]
-    set at [{*}$command $y {}]
-    set near [list $at]
-    set steps [dict get $at steps]
-    set direction [expr {[dict get $at slope] < 0.0 ? 1.0 : -1.0}]
-    set walked 0
-    while 1 {
-        if {($direction > 0 && $y >= $high) || ($direction < 0 && $y <= $low)} {
-            set kind [expr {$direction > 0 ? "high" : "low"}]
-            return [dict create kind $kind left $y right $y steps $steps]
-        }
-        if {$walked >= $bisection_limit} {
-            error [format "%s: the walk for %s reached its count of %d steps at %.6g of the largest time constant" \
-                $where $name $bisection_limit $y]
-        }
-        incr walked
-        incr steps
-        set next [expr {min(max($y * exp($direction * $step), $low), $high)}]
-        set there [{*}$command $next $near]
-        incr steps [dict get $there steps]
-
-        # Bracket where E grows or the slope turns
-        set grown [higher $at $there]
-        if {$grown || $direction * [dict get $there slope] > 0.0} {
-            set anchor [expr {$grown ? $y : $next}]
-            set state [expr {$grown ? $at : $there}]
-            set other [expr {$grown ? $there : $at}]
-            lassign [lsort -real [list $y $next]] left right
-            set side [expr {$anchor == $left ? "left" : "right"}]
-            return [dict create kind bracket left $left right $right anchor $side \
-                near [list $state $other {*}[lrange $near 1 1]] steps $steps]
-        }
-        set y $next
-        set at $there
-        set near [list $at {*}[lrange $near 0 0]]
-        set step [expr {min(2.0 * $step, $longest)}]
-    }
-}
-
-# Bisect in log y between left and right, as walk or an earlier call gives
-# them, until they are within the width, keeping the anchor at the lowest
-# E found. A middle point becomes the anchor where its slope leads on in
-# the anchor's direction and E there has not grown, and becomes the other
-# end otherwise, so a minimum with E below the anchor's always lies
-# between the ends. The command is called with the middle point and near,
-# the command's dicts at the anchor, at the other end and at the end left
-# behind last. Gives a dict of y (the middle), left, right, anchor, near
-# and halvings, which a later call carries on from, and steps, the
-# halvings of this call and the steps that the command reports. The
-# halvings count against the bisection limit over all calls on a bracket.
-proc ::jetra::reduce::halve {command bracket width name where} {
-    variable bisection_limit
-    set left [expr {log([dict get $bracket left])}]
-    set right [expr {log([dict get $bracket right])}]
-    set anchor [dict get $bracket anchor]
-    set near [dict get $bracket near]
-    set halvings 0
-    if {[dict exists $bracket halvings]} {
-        set halvings [dict get $bracket halvings]
-    }
-    set steps 0
-    while {$right - $left > $width} {
-        if {$halvings >= $bisection_limit} {
-            error [format "%s: the bisection for %s reached its count of %d steps between %.6g and %.6g of the largest time constant" \
-                $where $name $bisection_limit [expr {exp($left)}] [expr {exp($right)}]]
-        }
-        incr halvings
-        incr steps
-        set middle [expr {0.5 * ($left + $right)}]
-        set at [{*}$command [expr {exp($middle)}] $near]
-        lassign $near state other
-        incr steps [dict get $at steps]
-        set leads [expr {$anchor eq "left" ? [dict get $at slope] < 0.0 : [dict get $at slope] > 0.0}]
-        set moves [expr {$leads && ![higher $state $at]}]
-        if {$moves} {
-            set near [list $at $other $state]
-        } else {
-            set near [list $state $at $other]
-        }
-        if {($anchor eq "left") == $moves} {
-            set left $middle
-        } else {
-            set right $middle
-        }
-    }
-    return [dict create y [expr {exp(0.5 * ($left + $right))}] left [expr {exp($left)}] right [expr {exp($right)}] \
-        anchor $anchor near $near halvings $halvings steps $steps]
-}
-
-# Find the best y2 for a fixed y1, with x1 at its best throughout. Scan E
-# at a hint and at the grid's steps from it, as many each side as the
-# window, at the given points and at the bound point y2 = y1 / ratio,
-# keeping to the range from low to the bound. Walk downhill from the
-# least to a change of sign of dE/dy2 and bisect there. A walk from the
-# hint itself starts with a step of reach in log y2, so that its bracket,
-# and with it the bisection, is short where the hint is close. Gives
-# across's dict at the end, with bound (y2 on the bound), edge (y2 held
-# at low) and steps.
-proc ::jetra::reduce::inner {shape y1 low points hint reach spread where} {
+# Give the fallback's grid starts {a z}: the points of least E on a grid
+# of both time constants from a tenth of the span of the terms that matter
+# to ten times it, at the grid's points a decade, one off the constraints,
+# one on the bound and one on the floor
+proc ::jetra::reduce::starts {shape} {
     variable ratio
-    variable grid
-    variable window
-    variable width
     variable floor
-    set top [expr {$y1 / $ratio}]
-    if {$low > $top} {
-        set low $top
-    }
-
-    # Scan the window, the points and the bound
-    lappend points $hint
-    for {set j 1} {$j <= $window} {incr j} {
-        lappend points [expr {$hint / $grid ** $j}] [expr {$hint * $grid ** $j}]
-    }
-    set points [lmap y2 $points {if {$y2 >= $low && $y2 < $top} {set y2} continue}]
-    lappend points $top
-    set errors [sweep $shape $y1 $points]
-    set start [lindex $points [lsearch -exact -real $errors [tcl::mathfunc::min {*}$errors]]]
-
-    # Walk and bisect in y2, in steps of the reach from the hint
-    set step [expr {log($grid)}]
-    if {$start == $hint && $reach < $step} {
-        set step [expr {$reach > $width ? $reach : $width}]
-    }
-    set command [list [namespace current]::across $shape $y1]
-    set found [walk $command $start $step $low $top y2 $where]
-    set steps [dict get $found steps]
-    switch -- [dict get $found kind] {
-        low { return [settle $shape $y1 $low 0 1 $steps] }
-        high { return [settle $shape $y1 $top 1 0 $steps] }
-    }
-    set found [halve $command $found $width y2 $where]
-    incr steps [dict get $found steps]
-
-    # Halve on while dE/dy1 differs in sign at the two ends by more than
-    # the spread, down to the floor. Where y1 and y2 trade off along a
-    # narrow valley, dE/dy1 changes by much across the width, and its sign
-    # at the anchor would steer the outer loop away from the minimum.
-    while 1 {
-        lassign [dict get $found near] state other
-        set g1 [dict get $state g1]
-        set far [dict get $other g1]
-        set span [expr {log([dict get $found right] / [dict get $found left])}]
-        if {$g1 * $far >= 0.0 || abs($g1 - $far) <= $spread || $span <= $floor} {
-            break
-        }
-        set found [halve $command $found [expr {0.5 * $span}] y2 $where]
-        incr steps [dict get $found steps]
-    }
-    return [dict merge $state [dict create bound 0 edge 0 steps $steps]]
-}
-
-# Give inner's dict for y2 on the bound or held at the grid's end
-proc ::jetra::reduce::settle {shape y1 y2 bound edge steps} {
-    return [dict merge [across $shape $y1 $y2 {}] [dict create bound $bound edge $edge steps $steps]]
-}
-
-# Give the least E over x1 and y2 at y1 as inner gives it, with y1 and its
-# slope in y1. By the envelope theorem the slope is dE/dy1 where y2 is
-# free or held at the grid's end, and dE/dy1 + dE/dy2 / ratio where y2
-# follows the bound. Inner scans the whole grid at the first point, from
-# the start's y2, and the decade values elsewhere, from a hint that
-# interpolates log y2 in log y1 over the points near. One point gives its
-# own y2, which is off by about the step in log y1, the reach. Two give a
-# line, off by about a quarter of the square of their distance where log
-# y2 curves by 2 in log y1. Three give a parabola, whose own error is of
-# the next order, and the reach is a sixteenth of its bend from the line.
-# Where the slopes at the first two points rise with y1, the spread is the
-# change of dE/dy1 that moves the minimum by no more than makes E grow by a
-# tenth of the growth rule with the rounding floor.
-proc ::jetra::reduce::outer {shape values decades start where y1 near} {
-    variable ratio
     variable grid
-    variable growth
-    variable rounding
-    set low [lindex $values 0]
-
-    # Find the spread
-    set spread 0.0
-    if {[llength $near] >= 2} {
-        lassign $near first second
-        set curve [expr {([dict get $second slope] - [dict get $first slope]) / ([dict get $second y1] - [dict get $first y1])}]
-        if {$curve > 0.0} {
-            set allowed [expr {0.1 * ($growth * abs([dict get $first error]) + $rounding * [dict get $first size])}]
-            set spread [expr {sqrt(2.0 * $curve * $allowed)}]
-        }
-    }
-
-    # Give inner its hint
-    set x [expr {log($y1)}]
-    lassign [lmap point $near {expr {log([dict get $point y1])}}] x0 x1 x2
-    lassign [lmap point $near {expr {log([dict get $point y2])}}] z0 z1 z2
-    switch [llength $near] {
-        0 {
-            set inner [inner $shape $y1 $low $values $start [expr {log($grid)}] $spread $where]
-        }
-        1 {
-            set inner [inner $shape $y1 $low $decades [expr {exp($z0)}] [expr {abs($x - $x0)}] $spread $where]
-        }
-        2 {
-            set line [expr {$z0 + ($x - $x0) * ($z1 - $z0) / ($x1 - $x0)}]
-            set inner [inner $shape $y1 $low $decades [expr {exp($line)}] [expr {0.25 * ($x1 - $x0) ** 2}] $spread $where]
-        }
-        default {
-            set line [expr {$z0 + ($x - $x0) * ($z1 - $z0) / ($x1 - $x0)}]
-            set bend [expr {($x - $x0) * ($x - $x1) * (($z2 - $z0) / ($x2 - $x0) - ($z1 - $z0) / ($x1 - $x0)) / ($x2 - $x1)}]
-            set inner [inner $shape $y1 $low $decades [expr {exp($line + $bend)}] [expr {abs($bend) / 16.0}] $spread $where]
-        }
-    }
-    set slope [dict get $inner g1]
-    if {[dict get $inner bound]} {
-        set slope [expr {$slope + [dict get $inner g2] / $ratio}]
-    }
-    dict set inner y1 $y1
-    dict set inner slope $slope
-    return $inner
-}
-
-# Give the start {y1 y2} of least E on a coarse grid of both time
-# constants, over the span of the terms that matter and the decade values
-# below it. E has more than one basin where the response's time constants
-# lie close, and a walk from the guess's y1 can end in the wrong one, on
-# the bound.
-proc ::jetra::reduce::scan {shape decades} {
-    variable ratio
     lassign [span $shape] least greatest
-    set coarse [ladder [expr {$least / 3.0}] [expr {$greatest * 3.0}]]
-    set below [lmap y2 $decades {if {$y2 < [lindex $coarse 0]} {set y2} continue}]
-    set lowest ""
-    foreach y1 $coarse {
-        set top [expr {$y1 / $ratio}]
-        set points [list {*}$below {*}[lmap y2 $coarse {if {$y2 < $top} {set y2} continue}] $top]
-        foreach y2 $points error [sweep $shape $y1 $points] {
-            if {$lowest eq "" || $error < $lowest} {
-                set lowest $error
-                set start [list $y1 $y2]
+    set bottom [expr {log($least / 10.0 > $floor ? $least / 10.0 : $floor)}]
+    set top [expr {log(10.0 * $greatest)}]
+    set step [expr {log(10.0) / $grid}]
+    set gap [expr {log($ratio)}]
+    set low [expr {log($floor)}]
+
+    # Scan the grid, the bound and the floor
+    set best [dict create]
+    for {set a $bottom} {$a <= $top + 1e-9} {set a [expr {$a + $step}]} {
+        set points [list [list bound [expr {$a - $gap}]] [list floor $low]]
+        for {set z $bottom} {$z < $a - $gap} {set z [expr {$z + $step}]} {
+            lappend points [list inside $z]
+        }
+        foreach point $points {
+            lassign $point kind z
+            if {$z < $low || $a - $z < $gap * (1.0 - 1e-12)} {
+                continue
+            }
+            set e [lindex [value $shape $a $z] 0]
+            if {![dict exists $best $kind] || $e < [lindex [dict get $best $kind] 0]} {
+                dict set best $kind [list $e $a $z]
             }
         }
     }
-    return $start
-}
-
-# Give across's dict on the bound y2 = y1 / ratio, with y1 and the slope
-# along the bound, dE/dy1 + dE/dy2 / ratio, as walk and halve call it
-proc ::jetra::reduce::along {shape y1 near} {
-    variable ratio
-    set at [across $shape $y1 [expr {$y1 / $ratio}] {}]
-    dict set at y1 $y1
-    dict set at slope [expr {[dict get $at g1] + [dict get $at g2] / $ratio}]
-    return $at
-}
-
-# Walk and bisect in y1 from a start {y1 y2}, and find the best y2 at the
-# end. Gives a dict of y1, end (outer's dict there) and steps.
-proc ::jetra::reduce::descend {shape values decades start where} {
-    variable ratio
-    variable grid
-    variable width
-    lassign $start y1 y2
-    set command [list [namespace current]::outer $shape $values $decades $y2 $where]
-    set found [walk $command $y1 [expr {log($grid)}] [expr {$ratio * [lindex $values 0]}] [lindex $values end] y1 $where]
-    if {[dict get $found kind] ne "bracket"} {
-        error [format "%s: the bisection's walk for y1 ends at %.6g of the largest time constant, the end of its range, after %d steps" \
-            $where [dict get $found left] [dict get $found steps]]
-    }
-    set steps [dict get $found steps]
-    set found [halve $command $found $width y1 $where]
-    set y1 [dict get $found y]
-    set end [{*}$command $y1 [dict get $found near]]
-    return [dict create y1 $y1 end $end steps [expr {$steps + [dict get $found steps] + [dict get $end steps]}]]
-}
-
-# Run the bisection fallback. Both time constants range over a grid from
-# the smallest time constant of the response over the widening factor to
-# the largest times it, in steps of the grid factor, with y1 >= ratio y2.
-# The outer loop walks downhill in y1 from the point of least E on a
-# coarse grid of both, and bisects on the derivative of the least E over
-# x1 and y2 in log y1. At each of its points the inner loop scans E over a
-# window of y2 around a hint from the points before, over the decades and
-# at the bound, and walks and bisects in the same way from the least.
-# Steps counts every point walked to and every halving, in all loops, and
-# each loop is held to the bisection limit.
-proc ::jetra::reduce::bisect {shape where} {
-    variable ratio
-    variable widening
-    variable grid
-    variable window
-    variable width
-    set taus [dict get $shape taus]
-    set values [ladder [expr {[lindex $taus 0] / $widening}] [expr {[lindex $taus end] * $widening}]]
-
-    # Start from the least E on a coarse grid
-    lassign [span $shape] least
-    set decades [lmap y2 [decades $values] {if {$y2 >= $least / $widening} {set y2} continue}]
-    set start [scan $shape $decades]
-    set run [descend $shape $values $decades $start $where]
-    set steps [dict get $run steps]
-
-    # Start again from the guess where E at the end has grown from it. A
-    # response close to one exponential can have its best fit in a basin at
-    # y1 near that time constant, narrower than a grid step and with y2 far
-    # below the smallest time constant, which a walk from the grid misses.
-    lassign [guess $shape] -> y1 y2
-    set end [dict get $run end]
-    if {[grows [lindex [sweep $shape $y1 [list $y2]] 0] [dict get $end error]]} {
-        set run [descend $shape $values $decades [list $y1 $y2] $where]
-        incr steps [dict get $run steps]
-        set end [dict get $run end]
-    }
-    set y1 [dict get $run y1]
-    set y2 [dict get $end y2]
-    set bound [dict get $end bound]
-
-    # Follow the bound where the end lies off it within the window and is
-    # not stationary. Of that bisection's last points where the bound holds
-    # E back, take the one of least E where it has not grown from the end's
-    # by the growth rule with the rounding floor. Along a valley close to
-    # the bound, E is flat to its rounding over a span in y1 where the
-    # Hessian off the bound cannot tell a stationary point, and the bound
-    # holds E back on one side of the least E along it and not the other.
-    if {!$bound && ![dict get $end edge] && $y2 * $grid ** $window >= $y1 / $ratio} {
-        set point [list [best $shape $y1 $y2] $y1 $y2]
-        set state [evaluate $shape {*}$point]
-        if {![exact $state] && ![stationary $state $point 0]} {
-            set command [list [namespace current]::along $shape]
-            set found [walk $command $y1 $width [expr {$ratio * [lindex $values 0]}] [lindex $values end] y1 $where]
-            incr steps [dict get $found steps]
-            if {[dict get $found kind] eq "bracket"} {
-                set found [halve $command $found $width y1 $where]
-                incr steps [dict get $found steps]
-                set held ""
-                foreach at [dict get $found near] {
-                    if {[dict get $at g2] < 0.0 && ($held eq "" || [dict get $at error] < [dict get $held error])} {
-                        set held $at
-                    }
-                }
-                if {$held ne "" && ![higher $end $held]} {
-                    set y1 [dict get $held y1]
-                    set y2 [dict get $held y2]
-                    set bound 1
-                }
-            }
+    set starts {}
+    foreach kind {inside bound floor} {
+        if {[dict exists $best $kind]} {
+            lappend starts [lrange [dict get $best $kind] 1 2]
         }
     }
-    if {[dict get $end edge]} {
-        error [format "%s: the bisection ends after %d steps with y2 held at %.6g of the largest time constant, the end of its range" \
-            $where $steps $y2]
-    }
-    return [dict create point [list [best $shape $y1 $y2] $y1 $y2] bound $bound steps $steps]
+    return $starts
 }
 
 # Fit x1 (1 - exp(-t/y1)) + x2 (1 - exp(-t/y2)), x1 + x2 = 1, to a waveform
-# by least squares over t from 0 to infinity. Gives a dict of waveform, x1,
-# y1, x2, y2 (seconds), error and guess_error (E at the result and at the
-# guess, seconds), method (newton, bisection, terms where Newton from the
-# response's two leading terms stood in for a failed bisection, or exact
-# for a single exponential), bound (1 where y1 is held at ratio y2), newton_steps and
-# bisection_steps.
+# by least squares over t from 0 to infinity, with y1 >= ratio y2 and y2
+# at or above the floor. Newton runs from the thesis's guess with x1 taken
+# at its best at every step, and a descent from the response's leading
+# terms stands beside it. Of the ends that are minima, the least E is
+# taken. Gives a dict of waveform, x1, y1, x2, y2 (seconds), error and
+# guess_error (E at the result and at the guess, seconds), method (newton,
+# leading, fallback, or exact for a single exponential), bound (1 where
+# y1 = ratio y2), floor (1 where y2 is at the floor), newton_steps and
+# fallback_steps.
 proc ::jetra::reduce::fit {waveform where} {
-    variable newton_limit
     variable ratio
     set shape [parse $waveform $where]
     set scale [dict get $shape scale]
 
     # Give a single exponential as its own fit. Every x1 = 1, y1 = tau fit
-    # with any y2 has E = 0, so the minimum is not isolated, and Newton and
-    # the bisection would fail the minimum test on it.
+    # with any y2 has E = 0, so the minimum is not isolated.
     if {[dict get $shape single]} {
-        set error [expr {[dict get [evaluate $shape 1.0 1.0 [expr {1.0 / $ratio}]] error] * $scale}]
-        return [dict create waveform [list [list 1.0 $scale 0] [list 0.0 [expr {$scale / $ratio}] 0]] \
-            x1 1.0 y1 $scale x2 0.0 y2 [expr {$scale / $ratio}] error $error guess_error $error \
-            method exact bound 0 newton_steps 0 bisection_steps 0]
+        set y2 [expr {1.0 / $ratio}]
+        set error [expr {[lindex [value $shape 0.0 [expr {-log($ratio)}]] 0] * $scale}]
+        return [dict create waveform [list [list 1.0 $scale 0] [list 0.0 [expr {$scale * $y2}] 0]] \
+            x1 1.0 y1 $scale x2 0.0 y2 [expr {$scale * $y2}] error $error guess_error $error \
+            method exact bound 0 floor 0 newton_steps 0 fallback_steps 0]
     }
 
-    # Run Newton from the guess
+    # Run Newton from the guess, and descend from the leading terms
     set start [guess $shape]
-    set first [evaluate $shape {*}$start]
+    set guess_error [lindex [value $shape {*}$start] 0]
     set run [newton $shape $start]
-    set outcome [dict get $run outcome]
-    if {$outcome eq "count"} {
-        error "$where: Newton reached its count of $newton_limit steps without settling"
+    set newton [dict get $run steps]
+    set fallback 0
+    set found ""
+    set method ""
+    if {[accepted $run]} {
+        set found $run
+        set method newton
     }
-    set method newton
-    set bound 0
-    set bisections 0
-    set point [dict get $run point]
-    set state [dict get $run state]
+    set tries {}
+    set leading [leading $shape]
+    if {[llength $leading]} {
+        lappend tries $leading
+    }
 
-    # Fall back where Newton failed or ended at a poor point
-    if {$outcome ne "converged" || !([minimum $state 0] || [exact $state])
-            || [grows [dict get $first error] [dict get $state error] [slack $first $state]]} {
-        set method bisection
-        set failure [catch {
-            set fallback [bisect $shape $where]
-            set point [dict get $fallback point]
-            set bound [dict get $fallback bound]
-            set bisections [dict get $fallback steps]
-            set state [evaluate $shape {*}$point]
-            if {![feasible {*}$point]} {
-                error [format "%s: the bisection ends outside the feasible region at x1 %.6g, y1 %.6g s, y2 %.6g s after %d steps" \
-                    $where [lindex $point 0] [expr {[lindex $point 1] * $scale}] [expr {[lindex $point 2] * $scale}] $bisections]
+    # Descend also from the guess and from the bound above it where Newton
+    # from the guess failed. Descend from the grid's least points where
+    # none of those ends at a minimum or the least E found is held by the
+    # bound or the floor. A minimum held by a constraint tells of no
+    # interior minimum near it, which may lie elsewhere.
+    if {[llength $found] == 0} {
+        lappend tries $start [list [lindex $start 0] [expr {[lindex $start 0] - log($ratio)}]]
+    }
+    foreach group [list $tries grid] {
+        if {$group eq "grid"} {
+            if {[llength $found] && ![dict get $found bound] && ![dict get $found held]} {
+                break
             }
-            if {![exact $state] && (![minimum $state $bound] || ![stationary $state $point $bound])} {
-                error [format "%s: the bisection ends at x1 %.6g, y1 %.6g s, y2 %.6g s after %d steps, which is not a minimum" \
-                    $where [lindex $point 0] [expr {[lindex $point 1] * $scale}] [expr {[lindex $point 2] * $scale}] $bisections]
+            set group [starts $shape]
+        }
+        foreach point $group {
+            set known [expr {[llength $found] == 0 ? {} : [list [dict get $found a] [dict get $found z] [lindex [dict get $found state] 0]]}]
+            set other [descend $shape $point $known]
+            incr fallback [dict get $other steps]
+            if {[accepted $other] && ([llength $found] == 0 || [lower [dict get $other state] [dict get $found state]])} {
+                set found $other
+                set method [expr {$point eq $leading ? "leading" : "fallback"}]
             }
-            if {[grows [dict get $first error] [dict get $state error] [slack $first $state]]} {
-                error [format "%s: the bisection ends after %d steps with E %.6g s, above %.6g s at the guess" \
-                    $where $bisections [expr {[dict get $state error] * $scale}] [expr {[dict get $first error] * $scale}]]
-            }
-        } message]
-
-        # Where the bisection fails, start Newton again from the response's
-        # own two leading terms. Two poles a percent or two apart with
-        # opposite coefficients near 65, as a source close to the pin's own
-        # pole gives, are nearly an exact fit there, while E is flat to its
-        # rounding along the valley on which the bisection ends.
-        if {$failure} {
-            set second [leading_start $shape $first]
-            if {$second eq ""} {
-                error $message
-            }
-            set method terms
-            set bound 0
-            set point [dict get $second point]
-            set state [dict get $second state]
         }
     }
+    if {[llength $found] == 0} {
+        lassign [dict get $run state] e -> -> -> -> -> x
+        error [format "%s: no fit ends at a minimum, and Newton from the guess ends %s after %d steps at x1 %.6g, y1 %.6g s, y2 %.6g s with E %.6g s" \
+            $where [dict get $run outcome] [dict get $run steps] $x [expr {exp([dict get $run a]) * $scale}] \
+            [expr {exp([dict get $run z]) * $scale}] [expr {$e * $scale}]]
+    }
+    set run $found
 
     # Give the result in seconds
-    lassign $point x1 y1 y2
+    lassign [dict get $run state] e -> -> -> -> -> x1
     set x2 [expr {1.0 - $x1}]
-    set y1 [expr {$y1 * $scale}]
-    set y2 [expr {$y2 * $scale}]
+    set y1 [expr {exp([dict get $run a]) * $scale}]
+    set y2 [expr {exp([dict get $run z]) * $scale}]
+    if {[dict get $run bound]} {
+        set y1 [expr {$y2 * $ratio}]
+    }
     return [dict create waveform [list [list $x1 $y1 0] [list $x2 $y2 0]] \
         x1 $x1 y1 $y1 x2 $x2 y2 $y2 \
-        error [expr {[dict get $state error] * $scale}] guess_error [expr {[dict get $first error] * $scale}] \
-        method $method bound $bound newton_steps [dict get $run steps] bisection_steps $bisections]
+        error [expr {$e * $scale}] guess_error [expr {$guess_error * $scale}] \
+        method $method bound [dict get $run bound] floor [dict get $run held] \
+        newton_steps $newton fallback_steps $fallback]
 }

@@ -211,12 +211,74 @@ proc ::jetra::response::join_terms {owns merged share halve} {
     return $waveform
 }
 
+# Give the response of the usual case at once, term for term as parts and
+# join_terms give it: two input exponentials into two network poles, or
+# into the leaf's one pole (r2 and c2 zero), with every element finite and
+# positive and no two time constants within closeness. Gives the empty
+# list for any other case, which the general path then checks and takes.
+proc ::jetra::response::usual {waveform r1 c1 r2 c2} {
+    variable closeness
+    variable balance
+    if {[catch {
+        lassign $waveform first second
+        lassign $first a1 b1 p1
+        lassign $second a2 b2 p2
+        set plain [expr {[llength $waveform] == 2 && [llength $first] == 3 && [llength $second] == 3
+            && $p1 eq "0" && $p2 eq "0" && $b1 > 0.0 && $b2 > 0.0 && $b1 < Inf && $b2 < Inf
+            && abs($a1 + $a2 - 1.0) <= $balance && abs($a1) < Inf && abs($a2) < Inf
+            && $r1 > 0.0 && $c1 > 0.0 && $r1 * $c1 > 0.0 && $r1 < Inf && $c1 < Inf
+            && $r2 >= 0.0 && $c2 >= 0.0 && $r2 < Inf && $c2 < Inf}]
+    }] || !$plain} {
+        return {}
+    }
+    set a1 [expr {double($a1)}]
+    set a2 [expr {double($a2)}]
+    set b1 [expr {double($b1)}]
+    set b2 [expr {double($b2)}]
+
+    # Leaf
+    if {$r2 == 0.0 && $c2 == 0.0} {
+        set m [expr {$r1 * $c1}]
+        if {abs($b1 - $m) <= $closeness * ($b1 > $m ? $b1 : $m) || abs($b2 - $m) <= $closeness * ($b2 > $m ? $b2 : $m)} {
+            return {}
+        }
+        set c [expr {$a1 * ($m / ($m - $b1)) + $a2 * ($m / ($m - $b2))}]
+        set half [expr {0.5 * $c}]
+        return [list [list [expr {$a1 * ($b1 / ($b1 - $m))}] $b1 0] [list [expr {$a2 * ($b2 / ($b2 - $m))}] $b2 0] \
+            [list $half $m 0] [list $half $m 0]]
+    }
+    if {!($r2 > 0.0 && $c2 > 0.0)} {
+        return {}
+    }
+
+    # Two network poles
+    lassign [network $r1 $c1 $r2 $c2] poles zero halve
+    if {$halve} {
+        return {}
+    }
+    lassign $poles slow fast
+    if {abs($b1 - $slow) <= $closeness * ($b1 > $slow ? $b1 : $slow) || abs($b1 - $fast) <= $closeness * ($b1 > $fast ? $b1 : $fast)
+            || abs($b2 - $slow) <= $closeness * ($b2 > $slow ? $b2 : $slow) || abs($b2 - $fast) <= $closeness * ($b2 > $fast ? $b2 : $fast)
+            || $slow - $fast <= $closeness * $slow} {
+        return {}
+    }
+    set own1 [expr {$a1 * (($b1 - $zero) * $b1 / ($b1 - $slow) / ($b1 - $fast))}]
+    set own2 [expr {$a2 * (($b2 - $zero) * $b2 / ($b2 - $slow) / ($b2 - $fast))}]
+    set high [expr {$a1 * (($slow - $zero) * $slow / ($slow - $b1) / ($slow - $fast)) + $a2 * (($slow - $zero) * $slow / ($slow - $b2) / ($slow - $fast))}]
+    set low [expr {$a1 * (($fast - $zero) * $fast / ($fast - $b1) / ($fast - $slow)) + $a2 * (($fast - $zero) * $fast / ($fast - $b2) / ($fast - $slow))}]
+    return [list [list $own1 $b1 0] [list $own2 $b2 0] [list $high $slow 0] [list $low $fast 0]]
+}
+
 # Give the waveform at node x (at C1) of the two-segment network driven by
 # input: R1 from the input to x, C1 from x to ground, R2 from x to a node
 # with C2 to ground. C1 = 0 exactly is the one-pole limit, whose response
 # jumps at t = 0 for a step input. The terms are each input term's own
 # term in input order, then the network poles' terms, the slower first.
 proc ::jetra::response::segment {waveform r1 c1 r2 c2 where} {
+    set usual [usual $waveform $r1 $c1 $r2 $c2]
+    if {[llength $usual]} {
+        return $usual
+    }
     set r1 [element $r1 R1 ohm positive $where]
     set c1 [element $c1 C1 F zero $where]
     set r2 [element $r2 R2 ohm positive $where]
@@ -229,6 +291,10 @@ proc ::jetra::response::segment {waveform r1 c1 r2 c2 where} {
 
 # Give the waveform at C1 of one segment, R1 from the input to C1
 proc ::jetra::response::leaf {waveform r1 c1 where} {
+    set usual [usual $waveform $r1 $c1 0.0 0.0]
+    if {[llength $usual]} {
+        return $usual
+    }
     set r1 [element $r1 R1 ohm positive $where]
     set c1 [element $c1 C1 F positive $where]
     set pairs [input $waveform $where]

@@ -31,7 +31,16 @@ proc ::jetra::stage::node {tree sink} {
 # Run EDM from a step at the driver pin, which gives the wire's own slew at
 # every node
 proc ::jetra::stage::step {tree moments} {
-    return [::jetra::edm::pass $tree $moments 0.0 0.0 pi]
+    return [::jetra::edm::pass $tree $moments 0.0 0.0 pi "[dict get $tree edge] step" [measured $tree]]
+}
+
+# Give a slew in seconds as picoseconds for a message, or quoted as it came
+# where it is no number
+proc ::jetra::stage::picoseconds {slew} {
+    if {[catch {format %.4g [expr {$slew * 1e12}]} value]} {
+        return '$slew'
+    }
+    return "$value ps"
 }
 
 # Give the slews of a linear ramp whose slew between the library's
@@ -44,6 +53,12 @@ proc ::jetra::stage::ramp {slew share} {
         dict set result $name [expr {$slew * ($high - $low) / $share}]
     }
     return $result
+}
+
+# Give the nodes whose crossings a stage reads, the driver pin and the
+# node of every sink
+proc ::jetra::stage::measured {tree} {
+    return [lsort -unique [concat [list [dict get $tree root]] [lmap sink [dict get $tree sinks] {node $tree $sink}]]]
 }
 
 # Give every sink's results from the pass of the driving source and the
@@ -79,11 +94,11 @@ proc ::jetra::stage::sinks {tree pass step pin} {
 # the source's start t0 after the input's 50% crossing plus the pin's own
 # 50% crossing. step is the tree's step pass.
 proc ::jetra::stage::cell {tables arc edge slew tree moments step model rule} {
-    set name [dict get $tree net]
-    set where "$name, [lindex $arc 0] [lindex $arc 2] to [lindex $arc 1] $edge"
+    set context "[lindex $arc 0] [lindex $arc 2] to [lindex $arc 1] $edge, input slew [picoseconds $slew]"
+    set where "[dict get $tree net], $context"
     set root [dict get $tree root]
     set fit [::jetra::driver::fit $tables $arc $edge $slew [dict get $moments $root] $model $rule $where]
-    set pass [::jetra::edm::pass $tree $moments [dict get $fit rd] [dict get $fit tr] $model]
+    set pass [::jetra::edm::pass $tree $moments [dict get $fit rd] [dict get $fit tr] $model $context [measured $tree]]
     set pin_values [dict get $pass nodes $root]
     set pin [dict create delay [expr {[dict get $fit t0] + [dict get $pin_values t50]}] \
         table_delay [dict get $fit delay] \
@@ -106,7 +121,7 @@ proc ::jetra::stage::port {port edge slew share tree moments step model} {
         error "[dict get $tree net]: the input port $port has the slew '$slew'"
     }
     set tr [expr {$slew / log(4.0)}]
-    set pass [::jetra::edm::pass $tree $moments 0.0 $tr $model]
+    set pass [::jetra::edm::pass $tree $moments 0.0 $tr $model "port $port $edge, input slew [picoseconds $slew]" [measured $tree]]
     set root [dict get $tree root]
     set pin [dict merge [dict create delay 0.0 table_delay 0.0] [ramp $slew $share] \
         [dict create edm_slew_20_80 [dict get $pass nodes $root slew_20_80] \

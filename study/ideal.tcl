@@ -94,7 +94,7 @@ proc ::study::ideal::calculate {folder case source} {
             }
             dict set found $edge nodes [string map {: _} $node] $values
         }
-        set fits [dict create newton 0 bisection 0 bound 0 nodes 0]
+        set fits [dict create newton 0 leading 0 fallback 0 exact 0 bound 0 floor 0 nodes 0]
         foreach pass [concat [dict values $passes] [list $step]] {
             dict for {node values} [dict get $pass nodes] {
                 set method [dict get $values fit method]
@@ -104,6 +104,7 @@ proc ::study::ideal::calculate {folder case source} {
                 dict incr fits nodes
                 dict incr fits $method
                 dict incr fits bound [dict get $values fit bound]
+                dict incr fits floor [dict get $values fit floor]
             }
         }
         dict set found $edge fits $fits
@@ -241,10 +242,10 @@ proc ::study::ideal::report {records totals run} {
     lappend lines "Each committed case is driven at its driver pin by an exponential source behind a resistor, for each output edge, in the exponential delay metric (EDM) and in ngspice. Rd is the slope of the edge's 20-80 transition table against load at the table's slew nearest the case's input slew, over ln 4, and tr is the case's input slew over ln 4. The sinks are loaded by their pin capacitances for the edge. A cell gives the median magnitude and the worst signed value of the relative error against ngspice, in percent. Elmore and EDM from a step at the driver pin are compared with the step runs." ""
 
     # Counts
-    lappend lines "## Runs" "" "| workload | cases | nodes compared | fits | Newton | bisection | at the 1.01 bound | pi model for the two-segment model |" "|---|---|---|---|---|---|---|---|"
+    lappend lines "## Runs" "" "A fit is Newton's from the thesis's guess, a descent's from the response's two leading terms where that ends lower, or the fallback's where Newton from the guess fails. A fit at the bound has y1 = 1.01 y2, and one at the floor has y2 at 1e-10 of the response's largest time constant." "" "| workload | cases | nodes compared | fits | Newton | leading terms | fallback | at the 1.01 bound | at the floor | pi model for the two-segment model |" "|---|---|---|---|---|---|---|---|---|---|"
     dict for {workload total} $totals {
         set count [llength [lmap record $records {expr {[dict get $record workload] eq $workload ? 1 : [continue]}}]]
-        lappend lines "| $workload | [dict get $total cases] | $count | [dict get $total nodes] | [dict get $total newton] | [dict get $total bisection] | [dict get $total bound] | [dict get $total pi_instead] |"
+        lappend lines "| $workload | [dict get $total cases] | $count | [dict get $total nodes] | [dict get $total newton] | [dict get $total leading] | [dict get $total fallback] | [dict get $total bound] | [dict get $total floor] | [dict get $total pi_instead] |"
     }
     lappend lines ""
 
@@ -272,7 +273,7 @@ proc ::study::ideal::report {records totals run} {
 
     # Thesis figures
     lappend lines "## The thesis's figures" ""
-    lappend lines "The exponential delay model thesis measured EDM against HSPICE on random RC trees driven by an ideal exponential source (Section 2.3). Its Table 2.2 gives the mean magnitude of the relative error at each element of ten-element chains, averaged over ten chains, in percent." ""
+    lappend lines "The exponential delay model thesis measured EDM against HSPICE on random RC trees driven by an ideal exponential source (Section 2.3). Its Table 2.2 gives the mean magnitude of the relative error at each element of ten-element chains, averaged over ten chains, as fractions, so that Elmore's 0.313 at the tenth element is 31.3%, as Elmore gives at the far end of a distributed line." ""
     lappend lines "| element | Elmore | EDM |" "|---|---|---|"
     foreach {element elmore edm} {1 36.49 3.95 2 9.800 0.805 3 3.266 0.158 4 1.542 0.025 5 0.810 0.005 10 0.313 0.007} {
         lappend lines "| $element | $elmore | $edm |"
@@ -347,12 +348,12 @@ proc ::study::ideal::main {arguments} {
         set calculation [expr {$calculation + ([clock microseconds] - $begin) / 1e6}]
         lappend records {*}[compare $case $calculated $reference]
         if {![dict exists $totals $workload]} {
-            dict set totals $workload [dict create cases 0 nodes 0 newton 0 bisection 0 bound 0 pi_instead 0]
+            dict set totals $workload [dict create cases 0 nodes 0 newton 0 leading 0 fallback 0 bound 0 floor 0 pi_instead 0]
         }
         dict update totals $workload total {
             dict incr total cases
             foreach edge {rise fall} {
-                foreach key {nodes newton bisection bound} {
+                foreach key {nodes newton leading fallback bound floor} {
                     dict incr total $key [dict get $calculated $edge fits $key]
                 }
                 if {[dict get $calculated $edge models two_segment] ne "two_segment"} {

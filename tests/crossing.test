@@ -13,6 +13,39 @@ namespace eval ::test::crossing {
         return [dict get [::jetra::crossing::find $waveform $level "net7, node sink3:A"] time]
     }
 
+    # Give a waveform's value at time t
+    proc value {waveform t} {
+        set sum 0.0
+        foreach term $waveform {
+            lassign $term a tau
+            set sum [expr {$sum + $a * (1.0 - exp(-$t / $tau))}]
+        }
+        return $sum
+    }
+
+    # Give the time at which a waveform that is monotonic from low to high
+    # crosses a level, by 200 halvings
+    proc bisect {waveform level low high} {
+        set below [expr {[value $waveform $low] < $level}]
+        for {set k 0} {$k < 200} {incr k} {
+            set middle [expr {($low + $high) / 2.0}]
+            if {([value $waveform $middle] < $level) == $below} {
+                set low $middle
+            } else {
+                set high $middle
+            }
+        }
+        return $low
+    }
+
+    # Give the time at which two terms of opposite sign turn
+    proc turn {waveform} {
+        lassign $waveform first second
+        lassign $first a1 tau1
+        lassign $second a2 tau2
+        return [expr {log(-($a2 * $tau1) / ($a1 * $tau2)) / (1.0 / $tau2 - 1.0 / $tau1)}]
+    }
+
     puts "crossing: one exponential at 50%, 10% and 90%"
 
     test crossing-one-exponential {one exponential crosses 50%, 10% and 90% at tr ln 2, tr ln(10/9) and tr ln 10} {
@@ -89,6 +122,89 @@ namespace eval ::test::crossing {
         set value [expr {1.5 * (1.0 - exp(-$time / 100e-12)) - 0.5 * (1.0 - exp(-$time / 10e-12))}]
         list [expr {abs($value - 0.5) < 1e-12}] [expr {$time > 0.0}]
     } {1 1}
+
+    puts "crossing: a waveform that overshoots, and close time constants of opposite sign"
+
+    # The slow term is negative, so the waveform passes 0.5 near 1.7 ns,
+    # rises past 1 and turns back only near 253 ns, where it is flat at 1
+    # to the rounding.
+    test crossing-overshoot {a waveform that overshoots crosses on its rising piece, where a bisection up to its turn puts it} {
+        set waveform {{-0.5732877216800024 2.4834444386022635e-9 0} {1.5732877216800025 2.4588558798042214e-9 0}}
+        set turn [turn $waveform]
+        set misses {}
+        foreach level {0.1 0.2 0.5 0.8 0.9} {
+            set reference [bisect $waveform $level 0.0 $turn]
+            set time [crossing $waveform $level]
+            if {[relative $time $reference] > 1e-9} {
+                lappend misses "$level: $time against $reference"
+            }
+        }
+        list [expr {[relative [crossing $waveform 0.5] 1.695e-9] < 1e-3}] $misses
+    } {1 {}}
+
+    # Poles 1.6% apart with coefficients of +66 and -65 dip below zero
+    # first where the fast term is negative, and overshoot 1 where the
+    # slow term is. Each crosses the levels on its rising piece.
+    test crossing-close-opposite {two close time constants with opposite coefficients cross where a bisection puts it, whether the waveform dips or overshoots} {
+        set shapes {}
+        set misses {}
+        foreach waveform {{{66.0 51.0e-12 0} {-65.0 50.2e-12 0}} {{-65.0 51.0e-12 0} {66.0 50.2e-12 0}}} {
+            set turn [turn $waveform]
+            set peak [value $waveform $turn]
+            if {$peak < 0.0} {
+                lappend shapes dips
+                set low $turn
+                set high 5e-9
+            } else {
+                lappend shapes [expr {$peak > 1.0 ? "overshoots" : "stays below 1"}]
+                set low 0.0
+                set high $turn
+            }
+            foreach level {0.1 0.2 0.5 0.8 0.9} {
+                set reference [bisect $waveform $level $low $high]
+                set time [crossing $waveform $level]
+                if {[relative $time $reference] > 1e-9} {
+                    lappend misses "$waveform at $level: $time against $reference"
+                }
+            }
+        }
+        list $shapes $misses
+    } {{dips overshoots} {}}
+
+    puts "crossing: the step limit"
+
+    test crossing-step-limit {a limit of one step fails on a crossing that needs more, with the node named} -setup {
+        set saved $::jetra::crossing::steps
+        set ::jetra::crossing::steps 1
+    } -body {
+        crossing {{0.7 100e-12 0} {0.3 20e-12 0}} 0.1
+    } -cleanup {
+        set ::jetra::crossing::steps $saved
+    } -returnCodes error -result {net7, node sink3:A: the crossing of 0.1 did not settle in the step limit of 1}
+
+    # Find the least limit at which the 50% crossing settles by trying
+    # limits from 1 up. That crossing needs more than one step and no more
+    # than eight. One step short of the least limit it must fail, and at
+    # that limit it must give the time found under the full limit.
+    test crossing-step-limit-exact {a crossing fails one step short of the steps it needs and passes with just enough} -setup {
+        set saved $::jetra::crossing::steps
+    } -body {
+        set waveform {{0.7 100e-12 0} {0.3 20e-12 0}}
+        set free [crossing $waveform 0.5]
+        set least 1
+        set ::jetra::crossing::steps $least
+        while {[catch {crossing $waveform 0.5}] && $least < $saved} {
+            set ::jetra::crossing::steps [incr least]
+        }
+        set ::jetra::crossing::steps [expr {$least - 1}]
+        set failed [catch {crossing $waveform 0.5} message]
+        set named [expr {$message eq "net7, node sink3:A: the crossing of 0.5 did not settle in the step limit of [expr {$least - 1}]"}]
+        set ::jetra::crossing::steps $least
+        set time [crossing $waveform 0.5]
+        list [expr {$least > 1 && $least <= 8}] $failed $named [expr {$time == $free}]
+    } -cleanup {
+        set ::jetra::crossing::steps $saved
+    } -result {1 1 1 1}
 
     puts "crossing: the quadratic estimate"
 

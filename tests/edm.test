@@ -2,6 +2,7 @@
 
 source [file join $::root study ideal.tcl]
 source [file join $::root tests segment.tcl]
+source [file join $::root tests rc_chain.tcl]
 
 namespace eval ::test::edm {
     namespace import ::tcltest::test
@@ -9,6 +10,145 @@ namespace eval ::test::edm {
     variable header [::char::header::read [file join $::env(PDK_ROOT) [::char::setting kit_lib]]]
     variable seconds [::char::header::seconds $header]
     variable context [dict create liberty [::jetra::liberty::library [file join $::root [::study::reference::setting library]]]]
+
+    # The fit's constraints: y1 at least ratio y2, and y2 at least floor
+    # times the response's largest time constant
+    variable ratio 1.01
+    variable floor 1e-10
+    variable methods {newton leading fallback exact}
+
+    # Chains of the EDM tests, drawn apart from those of chain_pin.test
+    variable seed 104729
+    variable chain_count 10
+    variable chains [::test::rc_chain::chains $seed $chain_count]
+    variable models {pi two_segment}
+
+    # Give the fault of a fit against the invariant, or the empty string.
+    # The pass's result does not hold the response's largest time
+    # constant, so y1 / ratio stands in for it in the floor.
+    proc unsound {fit} {
+        variable ratio
+        variable floor
+        variable methods
+        lassign [dict get $fit waveform] first second
+        lassign $first x1 y1
+        lassign $second x2 y2
+        set found {}
+        if {[dict get $fit method] ni $methods} {
+            lappend found "method [dict get $fit method]"
+        }
+        if {abs($x1 + $x2 - 1.0) > 1e-12} {
+            lappend found "x1 + x2 - 1 = [expr {$x1 + $x2 - 1.0}]"
+        }
+        if {!($y2 > 0.0)} {
+            lappend found "y2 not positive"
+        } else {
+            if {$y1 < $ratio * $y2 * (1.0 - 1e-12)} {
+                lappend found "y1 / y2 = [expr {$y1 / $y2}]"
+            }
+            if {$y2 < $floor * $y1 / $ratio * (1.0 - 1e-12)} {
+                lappend found "y2 / y1 = [expr {$y2 / $y1}] below the floor"
+            }
+        }
+        if {[llength $found] == 0} {
+            return ""
+        }
+        return "[join $found {, }]: x1 $x1 y1 $y1 x2 $x2 y2 $y2"
+    }
+
+    # Count a fit by its method, and where it is at the bound and the floor
+    proc tally {countsName fit} {
+        upvar 1 $countsName counts
+        dict incr counts fits
+        dict incr counts [dict get $fit method]
+        dict incr counts bound [dict get $fit bound]
+        dict incr counts floor [dict get $fit floor]
+    }
+
+    # Give the counts of fits as a line
+    proc counted {counts} {
+        variable methods
+        set parts [list "[dict get $counts fits] fits"]
+        foreach method $methods {
+            lappend parts "[dict get $counts $method] $method"
+        }
+        lappend parts "[dict get $counts bound] at the bound" "[dict get $counts floor] at the floor"
+        return [join $parts {, }]
+    }
+
+    # Give empty counts of fits
+    proc zero {} {
+        variable methods
+        set counts [dict create fits 0 bound 0 floor 0]
+        foreach method $methods {
+            dict set counts $method 0
+        }
+        return $counts
+    }
+
+    # Give a committed case with its tree and moments at an edge
+    proc prepare {name edge} {
+        variable cases
+        variable seconds
+        set case [::study::reference::case $cases $name $seconds]
+        lassign [::study::ideal::net $cases $case] net record pins
+        set tree [::jetra::tree::build $net $record $pins $edge]
+        return [dict create case $case tree $tree moments [::jetra::moments::compute $tree]]
+    }
+
+    # Give the time at which a two-exponential waveform reaches a level, by
+    # bisection from 0 and a bracket doubled from its smaller time constant.
+    # Such a waveform from 0 to 1 turns at most once, below 0 or above 1,
+    # so it crosses a level between them once.
+    proc bisection {waveform level} {
+        lassign $waveform first second
+        lassign $first x1 y1
+        lassign $second x2 y2
+        set low 0.0
+        set high [expr {min($y1, $y2)}]
+        for {set k 0} {$x1 * (1.0 - exp(-$high / $y1)) + $x2 * (1.0 - exp(-$high / $y2)) < $level} {incr k} {
+            if {$k >= 2000} {
+                error "the waveform $waveform does not reach $level"
+            }
+            set high [expr {2.0 * $high}]
+        }
+        for {set k 0} {$k < 400 && $high - $low > 1e-15 * $high} {incr k} {
+            set middle [expr {0.5 * ($low + $high)}]
+            if {$x1 * (1.0 - exp(-$middle / $y1)) + $x2 * (1.0 - exp(-$middle / $y2)) < $level} {
+                set low $middle
+            } else {
+                set high $middle
+            }
+        }
+        return [expr {0.5 * ($low + $high)}]
+    }
+
+    # Give the faults of every fit of a pass but the source's, each with
+    # its place
+    proc faults {title pass} {
+        set found {}
+        dict for {node values} [dict get $pass nodes] {
+            set fit [dict get $values fit]
+            if {[dict get $fit method] eq "source"} {
+                continue
+            }
+            set fault [unsound $fit]
+            if {$fault ne ""} {
+                lappend found "$title $node: $fault"
+            }
+        }
+        return $found
+    }
+
+    # Give the median of a list of numbers
+    proc median {values} {
+        set sorted [lsort -real $values]
+        set middle [expr {[llength $sorted] / 2}]
+        if {[llength $sorted] % 2} {
+            return [lindex $sorted $middle]
+        }
+        return [expr {0.5 * ([lindex $sorted $middle-1] + [lindex $sorted $middle])}]
+    }
 
     # Give a one-net SPEF tree from its text, with each sink at its load
     proc tree {text loads} {
@@ -97,12 +237,13 @@ namespace eval ::test::edm {
 
     puts "edm: the invariant on every committed and fit case"
 
-    test edm-invariant {every node of every committed and fit case, at each edge and with each pin model and the step, fits x1 + x2 = 1 with y1 at least 1.01 y2 and both positive} -body {
+    test edm-invariant {every node of every committed and fit case, at each edge, from the ideal source and from a step behind its Rd with each pin model and from the step at the pin, fits x1 + x2 = 1 with y1 at least 1.01 y2, y2 positive and y2 at the floor or above} -body {
         variable cases
         variable seconds
         variable context
         set misses {}
-        set counts [dict create cases 0 nodes 0 bisection 0 bound 0]
+        set counts [zero]
+        set case_count 0
         set started [clock milliseconds]
         set places {}
         foreach top [list $cases [file join $cases fit]] {
@@ -121,33 +262,281 @@ namespace eval ::test::edm {
             foreach edge {rise fall} {
                 set tree [::jetra::tree::build $net $record $pins $edge]
                 set moments [::jetra::moments::compute $tree]
-                foreach {rd tr model} [list [dict get $source $edge rd] [dict get $source $edge tr] pi \
-                        [dict get $source $edge rd] [dict get $source $edge tr] two_segment 0.0 0.0 pi] {
-                    set pass [::jetra::edm::pass $tree $moments $rd $tr $model]
+                set rd [dict get $source $edge rd]
+                set tr [dict get $source $edge tr]
+                foreach {label source_rd source_tr model} [list ideal $rd $tr pi ideal $rd $tr two_segment \
+                        "step behind Rd" $rd 0.0 pi "step behind Rd" $rd 0.0 two_segment "step" 0.0 0.0 pi] {
+                    set pass [::jetra::edm::pass $tree $moments $source_rd $source_tr $model]
                     dict for {node values} [dict get $pass nodes] {
                         set fit [dict get $values fit]
                         if {[dict get $fit method] eq "source"} {
                             continue
                         }
-                        dict incr counts nodes
-                        if {[dict get $fit method] eq "bisection"} {
-                            dict incr counts bisection
-                        }
-                        dict incr counts bound [dict get $fit bound]
-                        lassign [dict get $fit waveform] first second
-                        lassign $first x1 y1
-                        lassign $second x2 y2
-                        if {abs($x1 + $x2 - 1.0) > 1e-12 || $y2 <= 0.0 || $y1 < 1.01 * $y2 * (1.0 - 1e-12)} {
-                            lappend misses "$title $edge $model $node: $x1 $y1 $x2 $y2"
+                        tally counts $fit
+                        set fault [unsound $fit]
+                        if {$fault ne ""} {
+                            lappend misses "$title $edge, $label, $model, $node: $fault"
                         }
                     }
                 }
             }
-            dict incr counts cases
+            incr case_count
         }
-        puts "    [dict get $counts cases] cases, [dict get $counts nodes] fits, [dict get $counts bisection] by bisection, [dict get $counts bound] at the 1.01 bound, in [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
-        list [expr {[dict get $counts cases] > 100}] $misses
+        puts "    $case_count cases, [counted $counts], in [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
+        foreach miss $misses {
+            puts "    miss: $miss"
+        }
+        list [expr {$case_count > 100}] $misses
     } -result {1 {}}
+
+    puts "edm: random RC chains from a step behind Rd"
+    foreach chain $chains {
+        puts [format "    %s, Rd %.2f ohm, %.3f pF in all" [dict get $chain name] [dict get $chain rd] \
+            [expr {[lindex [dict get $chain moments n1 moments] 0] * 1e12}]]
+    }
+
+    test edm-chains-fit "$chain_count chains from the seed $seed, each from a step behind Rd with each pin model, fit every node with the invariant" -body {
+        variable chains
+        variable models
+        set misses {}
+        set started [clock milliseconds]
+        foreach model $models {
+            set counts [zero]
+            foreach chain $chains {
+                set name [dict get $chain name]
+                if {[catch {::jetra::edm::pass [dict get $chain tree] [dict get $chain moments] [dict get $chain rd] 0.0 $model} pass]} {
+                    lappend misses "$name $model: $pass"
+                    continue
+                }
+                foreach node [dict get $chain nodes] {
+                    set fit [dict get $pass nodes $node fit]
+                    tally counts $fit
+                    set fault [unsound $fit]
+                    if {$fault ne ""} {
+                        lappend misses "$name $model $node: $fault"
+                    }
+                }
+            }
+            puts "    $model pin: [counted $counts]"
+        }
+        puts [format "    %d chains in %.1f s" [llength $chains] [expr {([clock milliseconds] - $started) / 1000.0}]]
+        foreach miss $misses {
+            puts "    miss: $miss"
+        }
+        set misses
+    } -result {}
+
+    # Compare each chain's crossings with the floor at 1e-10 and at 1e-13.
+    # A node whose delay is at most 1e-3 of the far node's is decided by
+    # the pin's instant jump, and the floor moves it by its own share.
+    test edm-floor-chain {a floor of 1e-13 instead of 1e-10 moves the delay and both slews of every chain node not decided by the pin's jump by less than 1e-6, from a step behind Rd with the two-segment model} -setup {
+        set saved $::jetra::reduce::floor
+    } -body {
+        variable chains
+        set misses {}
+        set worst 0.0
+        set worst_place ""
+        set compared 0
+        set skipped 0
+        set started [clock milliseconds]
+        foreach chain $chains {
+            set name [dict get $chain name]
+            set tree [dict get $chain tree]
+            set moments [dict get $chain moments]
+
+            # Run the pass at each floor
+            set ::jetra::reduce::floor 1e-10
+            set upper [::jetra::edm::pass $tree $moments [dict get $chain rd] 0.0 two_segment]
+            set ::jetra::reduce::floor 1e-13
+            set lower [::jetra::edm::pass $tree $moments [dict get $chain rd] 0.0 two_segment]
+            set ::jetra::reduce::floor $saved
+
+            # Compare the nodes that the jump does not decide
+            set far [dict get $upper nodes [lindex [dict get $chain nodes] end] delay]
+            foreach node [dict get $chain nodes] {
+                if {[dict get $upper nodes $node delay] <= 1e-3 * $far} {
+                    incr skipped
+                    continue
+                }
+                incr compared
+                foreach quantity {delay slew_10_90 slew_20_80} {
+                    set first [dict get $upper nodes $node $quantity]
+                    set second [dict get $lower nodes $node $quantity]
+                    set change [expr {$second / $first - 1.0}]
+                    if {abs($change) > $worst} {
+                        set worst [expr {abs($change)}]
+                        set worst_place "$name $node $quantity"
+                    }
+                    if {abs($change) > 1e-6} {
+                        lappend misses [format "%s %s %s: %.10g s at 1e-10, %.10g s at 1e-13, %+.3g" $name $node $quantity $first $second $change]
+                    }
+                }
+            }
+        }
+        puts [format "    %d nodes compared, %d decided by the jump, worst change %.3g at %s, in %.1f s" $compared $skipped $worst $worst_place \
+            [expr {([clock milliseconds] - $started) / 1000.0}]]
+        foreach miss $misses {
+            puts "    miss: $miss"
+        }
+        set misses
+    } -cleanup {
+        set ::jetra::reduce::floor $saved
+    } -result {}
+
+    puts "edm: the source's pole swept across the pin's"
+
+    # Sweep tr across Rd times the pin's capacitance, the lumped time
+    # constant of the pin behind Rd, near which the source's time constant
+    # meets one of the pin network's and the response's terms merge
+    test edm-pole-sweep {on a light, a shielded and a heavy case, with each pin model at the rise edge, every node fits for tr from 0.95 to 1.05 of Rd times the pin's capacitance, and no sink's delay steps by more than ten times its median step} -body {
+        variable context
+        variable models
+        set misses {}
+        set started [clock milliseconds]
+        foreach name {met1/s03_907919_light_fast met1/s05_1272193_shielded_fast met1/s12_955433_heavy_fast} {
+            set prepared [prepare $name rise]
+            set tree [dict get $prepared tree]
+            set moments [dict get $prepared moments]
+            set rd [dict get [::study::reference::ideal_source [dict get $prepared case] rise $context] rd]
+            set pin [lindex [dict get $moments [dict get $tree root] moments] 0]
+            set sinks [lsort [dict get $tree sinks]]
+            puts [format "    %s, Rd %.1f ohm, pin %.4g pF, %d sinks" $name $rd [expr {$pin * 1e12}] [llength $sinks]]
+            foreach model $models {
+                set times {}
+                set delays [dict create]
+                set complete 1
+                for {set k 0} {$k <= 50} {incr k} {
+                    set tr [expr {(0.95 + 0.002 * $k) * $rd * $pin}]
+                    lappend times $tr
+                    if {[catch {::jetra::edm::pass $tree $moments $rd $tr $model} pass]} {
+                        lappend misses [format "%s %s tr %.6g s: %s" $name $model $tr $pass]
+                        set complete 0
+                        continue
+                    }
+                    foreach sink $sinks {
+                        dict lappend delays $sink [dict get $pass nodes $sink delay]
+                    }
+                }
+                if {!$complete} {
+                    continue
+                }
+
+                # Find each sink's largest step against its median
+                set worst ""
+                foreach sink $sinks {
+                    set series [dict get $delays $sink]
+                    set steps {}
+                    for {set k 1} {$k < [llength $series]} {incr k} {
+                        lappend steps [expr {abs([lindex $series $k] - [lindex $series $k-1])}]
+                    }
+                    set largest [tcl::mathfunc::max {*}$steps]
+                    set middle [median $steps]
+                    set at [lsearch -exact -real $steps $largest]
+                    set ratio_found [expr {$middle > 0.0 ? $largest / $middle : ($largest > 0.0 ? Inf : 1.0)}]
+                    if {$worst eq "" || $ratio_found > [lindex $worst 1]} {
+                        set worst [list $sink $ratio_found $largest $middle]
+                    }
+                    if {$largest > 10.0 * $middle} {
+                        lappend misses [format "%s %s %s: the delay steps %.4g s from tr %.6g s to %.6g s, where the median step is %.4g s" \
+                            $name $model $sink $largest [lindex $times $at] [lindex $times $at+1] $middle]
+                    }
+                }
+                lassign $worst sink ratio_found largest middle
+                puts [format "    %s %s: largest step %.4g s at %s, median step %.4g s, ratio %.3f" $name $model $largest $sink $middle $ratio_found]
+            }
+        }
+        puts [format "    swept in %.1f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
+        foreach miss $misses {
+            puts "    miss: $miss"
+        }
+        set misses
+    } -result {}
+
+    puts "edm: the failing cases of the former reduction"
+
+    test edm-issue-cases {the committed cases where the former reduction failed, ended above its guess, crossed far late or ended far from the least E, fit soundly and cross where their waveforms do} -body {
+        set misses {}
+        set started [clock milliseconds]
+
+        # Fit the driver pin and the whole net from a step behind 3 kohm
+        set name met1/s15_773115
+        set prepared [prepare $name rise]
+        set driver [dict get $prepared tree root]
+        foreach model {two_segment pi} {
+            if {[catch {::jetra::edm::pass [dict get $prepared tree] [dict get $prepared moments] 3000.0 0.0 $model} pass]} {
+                lappend misses "$name $model: $pass"
+                continue
+            }
+            lappend misses {*}[faults "$name $model" $pass]
+            set fit [dict get $pass nodes $driver fit]
+            puts [format "    %s %s, %s: %s, floor %d, y1 %.6g s, y2 %.6g s, E %.6g s" $name $model $driver \
+                [dict get $fit method] [dict get $fit floor] [dict get $fit y1] [dict get $fit y2] [dict get $fit error]]
+        }
+
+        # Fit net:1 from a step behind 3 kohm. The two-segment response there
+        # holds a minimum of E near 2.23e-20 s. The pi model gives another
+        # response, whose fit must end at its guess's E or below.
+        set name thesis018/s12_1169246_heavy_fast
+        set prepared [prepare $name rise]
+        foreach model {two_segment pi} {
+            if {[catch {::jetra::edm::pass [dict get $prepared tree] [dict get $prepared moments] 3000.0 0.0 $model} pass]} {
+                lappend misses "$name $model: $pass"
+                continue
+            }
+            lappend misses {*}[faults "$name $model" $pass]
+            set fit [dict get $pass nodes net:1 fit]
+            set error [dict get $fit error]
+            puts [format "    %s %s, net:1: %s, E %.6g s, at the guess %.6g s" $name $model [dict get $fit method] $error [dict get $fit guess_error]]
+            if {$model eq "two_segment" && $error > 2.24e-20} {
+                lappend misses [format "%s %s net:1: E %.6g s above 2.24e-20 s" $name $model $error]
+            }
+            if {$error > [dict get $fit guess_error]} {
+                lappend misses [format "%s %s net:1: E %.6g s above %.6g s at the guess" $name $model $error [dict get $fit guess_error]]
+            }
+        }
+
+        # Cross each sink where its own waveform does
+        foreach {name node model} {met1/s17_836467 sink6:A pi thesis018/s10_250461 net:2 two_segment} {
+            set prepared [prepare $name rise]
+            if {[catch {::jetra::edm::pass [dict get $prepared tree] [dict get $prepared moments] 3000.0 0.0 $model} pass]} {
+                lappend misses "$name $model: $pass"
+                continue
+            }
+            lappend misses {*}[faults "$name $model" $pass]
+            set values [dict get $pass nodes $node]
+            set delay [dict get $values delay]
+            set expected [bisection [dict get $values waveform] 0.5]
+            set error [expr {[dict get $values t50] / $expected - 1.0}]
+            puts [format "    %s %s, %s: delay %.6g s, against the bisection %+.3g, %s" $name $model $node $delay $error [dict get $values fit method]]
+            if {!($delay > 0.0 && $delay < 10e-9)} {
+                lappend misses [format "%s %s %s: delay %.6g s, not below 10 ns" $name $model $node $delay]
+            }
+            if {abs($error) > 1e-9} {
+                lappend misses [format "%s %s %s: t50 %.12g s against the bisection's %.12g s" $name $model $node [dict get $values t50] $expected]
+            }
+        }
+
+        # Fit sink4:A2 from an exponential of 20 ps behind 3 kohm
+        set name met1/s04_1232598_shielded_slow
+        set model two_segment
+        set prepared [prepare $name rise]
+        if {[catch {::jetra::edm::pass [dict get $prepared tree] [dict get $prepared moments] 3000.0 20e-12 $model} pass]} {
+            lappend misses "$name $model: $pass"
+        } else {
+            lappend misses {*}[faults "$name $model" $pass]
+            set fit [dict get $pass nodes sink4:A2 fit]
+            set error [dict get $fit error]
+            puts [format "    %s %s, sink4:A2: %s, E %.6g s, at the guess %.6g s" $name $model [dict get $fit method] $error [dict get $fit guess_error]]
+            if {$error > 7.3e-17} {
+                lappend misses [format "%s %s sink4:A2: E %.6g s above 7.3e-17 s" $name $model $error]
+            }
+        }
+        puts [format "    in %.1f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
+        foreach miss $misses {
+            puts "    miss: $miss"
+        }
+        set misses
+    } -result {}
 
     puts "edm: garbled sources and models"
 

@@ -370,6 +370,47 @@ namespace eval ::test::response {
         } -result 1
     }
 
+    # Give the general path's response, each input term's own terms and
+    # the network's, as segment and leaf give it outside the usual case
+    proc general {input r1 c1 r2 c2} {
+        set pairs [::jetra::response::input $input test]
+        if {$r2 == 0.0} {
+            lassign [::jetra::response::parts $pairs [list [expr {$r1 * $c1}]] 0.0 test] owns merged
+            return [::jetra::response::join_terms $owns $merged 1.0 1]
+        }
+        lassign [::jetra::response::network $r1 $c1 $r2 $c2] poles zero halve
+        lassign [::jetra::response::parts $pairs $poles $zero test] owns merged
+        return [::jetra::response::join_terms $owns $merged 1.0 $halve]
+    }
+
+    test response-usual {the usual case's response, written out, equals the general path term for term within 1e-14, for segments and leaves, and gives way to it where a pole lies within the closeness of another} -body {
+        set misses {}
+        set usual_inputs {{{0.5 20e-12 0} {0.5 20e-12 0}} {{1.02 3.4e-9 0} {-0.02 7.3e-11 0}} {{0.7 5e-12 0} {0.3 1e-13 0}}}
+        set usual_networks {{50.0 3e-15 40.0 20e-15} {500.0 30e-15 4.0 2e-15} {1000.0 1e-15 0.0 0.0} {20.0 40e-15 0.0 0.0}}
+        foreach usual_input $usual_inputs {
+            foreach usual_network $usual_networks {
+                lassign $usual_network r1 c1 r2 c2
+                set usual [::jetra::response::usual $usual_input $r1 $c1 $r2 $c2]
+                set other [general $usual_input $r1 $c1 $r2 $c2]
+                if {[llength $usual] != [llength $other]} {
+                    lappend misses [list $usual_input $usual_network [llength $usual] [llength $other]]
+                    continue
+                }
+                foreach one $usual two $other {
+                    foreach a $one b $two {
+                        if {abs($a - $b) > 1e-14 * max(abs($a), abs($b))} {
+                            lappend misses [list $usual_input $usual_network $one $two]
+                        }
+                    }
+                }
+            }
+        }
+
+        # Put the input's time constant on the leaf's pole
+        lappend misses [::jetra::response::usual {{0.5 20e-12 0} {0.5 20e-12 0}} 1000.0 20e-15 0.0 0.0]
+        set misses
+    } -result {{}}
+
     test response-limit-edge {just inside the closeness the pair is a limit, just outside it the exact formula, and the two agree within 1e-9} -body {
         set times [point_times tau1]
         set found {}

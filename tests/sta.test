@@ -290,7 +290,7 @@ namespace eval ::test::sta {
         set refused [file join $::root tests cases met1 s05_1002947_light_fast]
         set found [failing refused [list {*}[reading [file join $refused net.v] case_s05_1002947_light_fast] \
             "read_sdc [list [file join $refused net.sdc]]" "jetra_read_spef [list [file join $refused net.spef]]"]]
-        list [string match {Error 9103: net, sky130_fd_sc_hd__inv_8 A to Y rise: sky130_fd_sc_hd__inv_8 is refused as a driver*} [lindex $found 0]] \
+        list [string match {Error 9103: net, sky130_fd_sc_hd__inv_8 A to Y rise, input slew 15.35 ps: sky130_fd_sc_hd__inv_8 is refused as a driver*} [lindex $found 0]] \
             {*}[lrange $found 1 end]
     } {1 {Error 9104: no net has been computed; run jetra_calc first.} 0 0}
 

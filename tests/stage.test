@@ -244,6 +244,79 @@ namespace eval ::test::stage {
             [within [dict get $rise jetra] [dict get $fall transistor] 0.1]
     } {1 1 0 0 0 0}
 
+    puts "stage: the pass's errors name the net, edge, input slew and node"
+
+    # Give a committed case's tree at an edge, its moments and its step pass
+    proc case_net {name edge} {
+        variable library
+        set spef [case_spef $name]
+        set renamed [::jetra::design::rename $spef [dict get $spef nets net]]
+        set design [case_design $name]
+        set sinks [lsort [lrange [dict get $design nets net pins] 1 end]]
+        set tree [::jetra::tree::build net $renamed [::jetra::design::loads $design $library net $sinks] $edge]
+        set moments [::jetra::moments::compute $tree]
+        return [dict create tree $tree moments $moments step [::jetra::stage::step $tree $moments]]
+    }
+
+    test stage-picoseconds {a slew is given in ps to four digits, and one that is no number is quoted} {
+        set found [list [::jetra::stage::picoseconds 1.53532e-11] [::jetra::stage::picoseconds 50e-12] \
+            [::jetra::stage::picoseconds x] [::jetra::stage::picoseconds NaN]]
+        puts "stage: slews in messages: [join $found {, }]"
+        set found
+    } {{15.35 ps} {50 ps} 'x' 'NaN'}
+
+    # Each test below sets the crossing's step limit to 0, so that the first
+    # crossing of the pass fails, and puts the limit back in its cleanup.
+    test stage-pass-error-cell {a crossing that fails in the pass of a cell arc names the net, the arc and its edge, the input slew in ps and the node} -setup {
+        set kept_steps $::jetra::crossing::steps
+    } -body {
+        set built [case_net met1/s03_907919_light_fast rise]
+        set ::jetra::crossing::steps 0
+        set code [catch {::jetra::stage::cell [dict get $::test::stage::library tables] {sky130_fd_sc_hd__inv_1 Y A} rise \
+            [dict get [description met1/s03_907919_light_fast] input_slew] \
+            [dict get $built tree] [dict get $built moments] [dict get $built step] two_segment tail} message]
+        puts "stage: cell arc: $message"
+        list $code $message
+    } -cleanup {
+        set ::jetra::crossing::steps $kept_steps
+    } -result {1 {net, sky130_fd_sc_hd__inv_1 A to Y rise, input slew 13.39 ps, node driver/Y: the crossing of 0.5 did not settle in the step limit of 0}}
+
+    test stage-pass-error-port {a crossing that fails in the pass of an input port names the net, the port and its edge, the ramp's slew in ps and the node} -setup {
+        set kept_steps $::jetra::crossing::steps
+    } -body {
+        set ::jetra::crossing::steps 0
+        set code [catch {::jetra::design::calculate [case_design met1/s03_907919_light_fast] $::test::stage::library \
+            [case_spef met1/s03_907919_light_fast]} message]
+        puts "stage: input port: $message"
+        list $code $message
+    } -cleanup {
+        set ::jetra::crossing::steps $kept_steps
+    } -result {1 {in, port in rise, input slew 13.39 ps, node in: the crossing of 0.5 did not settle in the step limit of 0}}
+
+    test stage-pass-error-step {a crossing that fails in the step pass names the net, the edge, the step and the node} -setup {
+        set kept_steps $::jetra::crossing::steps
+    } -body {
+        set built [case_net met1/s03_907919_light_fast fall]
+        set ::jetra::crossing::steps 0
+        set code [catch {::jetra::stage::step [dict get $built tree] [dict get $built moments]} message]
+        puts "stage: step pass: $message"
+        list $code $message
+    } -cleanup {
+        set ::jetra::crossing::steps $kept_steps
+    } -result {1 {net, fall step, node sink1/A: the crossing of 0.5 did not settle in the step limit of 0}}
+
+    test stage-pass-error-no-context {the pass without a context names the net and node alone, as before} -setup {
+        set kept_steps $::jetra::crossing::steps
+    } -body {
+        set built [case_net met1/s03_907919_light_fast rise]
+        set ::jetra::crossing::steps 0
+        set code [catch {::jetra::edm::pass [dict get $built tree] [dict get $built moments] 0.0 10e-12 pi} message]
+        puts "stage: pass without context: $message"
+        list $code $message
+    } -cleanup {
+        set ::jetra::crossing::steps $kept_steps
+    } -result {1 {net, node driver/Y: the crossing of 0.5 did not settle in the step limit of 0}}
+
     puts "stage: the design's nets"
 
     test design-case {a committed case computes its input net without wire and its net from the SPEF, and leaves its tie nets out as constant} {
@@ -291,10 +364,10 @@ namespace eval ::test::stage {
         ::jetra::design::calculate $design $::test::stage::library [case_spef met1/s03_907919_light_fast]
     } -returnCodes error -result {in: the input port in has no fall input transition}
 
-    test design-refused-driver {a net driven by a refused cell fails with the net and cell} -body {
+    test design-refused-driver {a net driven by a refused cell fails with the net, the arc and its edge, the input slew and the cell} -body {
         ::jetra::design::calculate [case_design met1/s05_1002947_light_fast] $::test::stage::library \
             [case_spef met1/s05_1002947_light_fast]
-    } -returnCodes error -match glob -result {net, sky130_fd_sc_hd__inv_8 A to Y rise: sky130_fd_sc_hd__inv_8 is refused as a driver*}
+    } -returnCodes error -match glob -result {net, sky130_fd_sc_hd__inv_8 A to Y rise, input slew 15.35 ps: sky130_fd_sc_hd__inv_8 is refused as a driver*}
 
     test design-no-capacitance {a sink pin without capacitance in the Liberty fails with the net and pin} -body {
         set reduced $::test::stage::library

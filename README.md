@@ -29,7 +29,7 @@ You set up and run everything with two commands from the project's root.
 | `make` | checks the tools and characterises the library and its side table into `build/lib/` |
 | `make test` | builds the library if needed, runs the CI sample's reference runs and its ideal-source study, then runs `tests/all.tcl`, which ends with `N passed, N failed` |
 
-`make signoff` runs `signoff run signoff/jetra.toml` on the built library. `make cases` writes the committed test cases, the fit set and the comparator's parasitics again, as described under [Test cases](#test-cases) and [Mapping a design](#mapping-a-design). `make study` runs every committed case and the fit set in ngspice, as described under [Reference runs](#reference-runs), and writes the reports of the [ideal-source study](#ideal-source-study) and the [driver-model playback](#driver-model-playback). `make bench` times the calculator's numerical core and its EDM pass on the routed fixture, as described under [The calculator's numerical core](#the-calculators-numerical-core). `make peer` characterises the cells with CharLib as well and compares the two libraries, as described under [Peer characterisation](#peer-characterisation). `make map` maps the comparator again onto the committed Liberty, as described under [Mapping a design](#mapping-a-design). `make JOBS=N` sets the number of ngspice processes that run at once. It defaults to the number of cores. The Makefile sets `PDK_ROOT` to `/opt/pdk` where you have not set it.
+`make signoff` runs `signoff run signoff/jetra.toml` on the built library. `make cases` writes the committed test cases, the fit set and the comparator's parasitics again, as described under [Test cases](#test-cases) and [Mapping a design](#mapping-a-design). `make study` runs every committed case and the fit set in ngspice, as described under [Reference runs](#reference-runs), and writes the reports of the [ideal-source study](#ideal-source-study) and the [driver-model playback](#driver-model-playback). `make bench` times the EDM pass against ngspice on the routed fixture and every committed case and writes `doc/bench.md`, as described under [Speed](#speed). `make peer` characterises the cells with CharLib as well and compares the two libraries, as described under [Peer characterisation](#peer-characterisation). `make map` maps the comparator again onto the committed Liberty, as described under [Mapping a design](#mapping-a-design). `make JOBS=N` sets the number of ngspice processes that run at once. It defaults to the number of cores. The Makefile sets `PDK_ROOT` to `/opt/pdk` where you have not set it.
 
 A second `make` on an unchanged tree simulates nothing. Every point's measurements are kept under `build/cache/char/`, so the characteriser finds each of them again, and `make` itself sees the library as up to date.
 
@@ -338,33 +338,43 @@ The two-segment network of the thesis's Figure 2.4 is `R1` from the input to nod
 | the driver pin with the two-segment model | `::jetra::response::tap INPUT RD MODEL WHERE` | four, the tap `(R1 v_source + Rd v_C1) / (Rd + R1)` |
 | any of them from a step | an input of time constant 0 | the step response |
 
-`C1 = 0`, a `Cnear` taken as zero, is the limit with one pole `(R1 + R2) C2` and the zero `R2 C2`, and its step response jumps by `R2 / (R1 + R2)`. An input time constant equal to a pole of the network, or two poles of the network within the same distance, is a removable singularity, at which the two coefficients grow without bound and cancel. Within a relative distance of 1e-5 the pair is therefore taken as the derivative of its divided difference at the midpoint of the two poles, a power-0 and a power-1 term, whose error is of the order of the squared distance. At the distance of 1e-5 the exact formula and the midpoint form differ by at most 1.7e-11 of the swing. An input time constant that meets both poles of the network is an error that names the node. A resistance or `C2` of zero or less, a `C1` below zero, input coefficients whose sum is more than 1e-6 from 1, and a negative time constant are errors that name the net and node.
+`C1 = 0`, a `Cnear` taken as zero, is the limit with one pole `(R1 + R2) C2` and the zero `R2 C2`, and its step response jumps by `R2 / (R1 + R2)`. An input time constant equal to a pole of the network, or two poles of the network within the same distance, is a removable singularity, at which the two coefficients grow without bound and cancel. Within a relative distance of 1e-5 the pair is therefore taken as the derivative of its divided difference at the midpoint of the two poles, a power-0 and a power-1 term, whose error is of the order of the squared distance. At the distance of 1e-5 the exact formula and the midpoint form differ by at most 1.7e-11 of the swing. An input time constant that meets both poles of the network is an error that names the node. The usual case, two input exponentials into two poles or a leaf with no two time constants within that distance, is written out once in `::jetra::response::usual`, term for term as the general path gives it, since the pass meets it at almost every node. A resistance or `C2` of zero or less, a `C1` below zero, input coefficients whose sum is more than 1e-6 from 1, and a negative time constant are errors that name the net and node.
 
 #### Reduction
 
-`::jetra::reduce::fit` fits `x1 (1 - exp(-t/y1)) + x2 (1 - exp(-t/y2))` with `x1 + x2 = 1` to a response by least squares over t from 0 to infinity (thesis Section 2.2.3). The error integral `E` is in closed form, since every product of two terms integrates to a power of `1 / (1/a + 1/b)`.
+`::jetra::reduce::fit` fits `x1 (1 - exp(-t/y1)) + x2 (1 - exp(-t/y2))` with `x1 + x2 = 1` to a response by least squares over t from 0 to infinity (thesis Section 2.2.3). The error integral `E` is in closed form, since every product of two terms integrates to a power of `1 / (1/a + 1/b)`. `E` is quadratic in `x1`, so the fit takes `x1` at its best at every point, and only the two time constants remain.
 
 | rule | value |
 |---|---|
-| initial guess | `y1` the largest and `y2` the smallest time constant of the response, `x1` where `dE/dx1 = 0` |
-| Newton-Raphson on the three stationarity equations | at most 50 steps |
-| a Newton step that sends the fit to the fallback | one that leaves the feasible region, or makes `E` grow by more than 1e-9 of its value plus the rounding of its sums |
-| Newton's end point accepted | where the Hessian of `E` is positive definite, or `E` is down at the rounding of its sums, and `E` is not above its value at the guess |
-| the least ratio `y1 / y2` | 1.01, where the constrained minimum is accepted and the Hessian is checked in `x1` and the common scale |
-| the fallback | bisection on the stationarity conditions, each loop at most 200 steps |
-| where the fallback fails | Newton from the response's two leading terms, the two time constants that carry the most area, accepted where it starts at `E` down at the rounding or converges to a minimum, with the method `terms` |
+| initial guess | `y1` the largest and `y2` the smallest time constant of the response, the thesis's guess |
+| Newton-Raphson | on the gradient of `E` in `y1` and `y2`, with the Hessian in closed form, at most 50 steps |
+| a step that ends Newton as failed | one that leaves the region, or makes `E` grow by more than 1e-9 of its value plus the rounding of its sums |
+| Newton's end accepted | where the Hessian is positive definite, or `E` is below 1e-13 of the largest time constant or its rounding |
+| the region | `y1` at least 1.01 `y2`, the bound, and `y2` at least 1e-10 of the largest time constant, the floor |
+| a second start | a descent from the response's two leading terms, the two time constants that carry the most area, taken where it ends lower |
+| the fallback, where Newton from the guess fails | descents also from the guess and from the bound above it |
+| the grid | the least `E` on a grid of both time constants, four points a decade, where no start ends at a minimum or the least `E` lies on the bound or the floor |
+| the rounding of `E` | 1e-15 of the sums it is formed from |
 
-The fallback eliminates `x1`, which is closed form for fixed `y1` and `y2`. It starts from the least `E` on a grid of both time constants, a factor of 1.33 apart from a third of the smallest time constant of the response to three times the largest, because `E` has more than one basin where the response's time constants lie close. From there it walks downhill in `y1` and bisects on the slope of the least `E` over `y2`, and at each `y1` it walks and bisects on `dE/dy2` in the same way. The rounding floor is 1e-14 of the sums in `E`. A response that is one exponential is its own fit, with the method `exact`. A fit that ends outside the feasible region, at the edge of its range, not at a minimum, or above its count, is an error that names the net, the node and the count, unless the start from the leading terms stands in.
+A descent is Newton's method with a line search, projected onto the region. On the bound `y1` and `y2` move together, and on the floor only `y1` moves. A descent releases a constraint where it no longer holds `E` back, so the end is the least `E` along the bound or the floor where the minimum lies there. Where the Hessian is not positive definite, each eigenvalue is taken by its size, so that the step still leads downhill. A descent that comes within 0.01 of a minimum already found, in the logarithm of each time constant, ends there, since it would end in that minimum. Of all the ends that are minima, the fit takes the least `E`, and an end replaces an earlier one only where its `E` is lower by more than 1e-9 of itself and the rounding.
 
-That start is for a source whose `tr` lies close to the pin's own time constant. On the comparator's net `_21_`, the `nand2_1` driver's source came within 1.6% of its pin's pole. The pin's response was then two poles 1.6% apart with coefficients of about +65 and -64, which is nearly a two-exponential fit already, and the bisection ended on the flat valley beside it at a point that is no minimum. From the leading terms the fit is exact to the rounding of `E`, and `reduce-close-poles` in `tests/reduce.test` holds it and the sink after it to the response's 10%, 50% and 90% crossings within 1e-6. The start runs only where the fallback fails, so no fit that succeeded before has changed.
+A step source behind `Rd` with the two-segment pin model passes `R1 / (Rd + R1)` of the step at once, so the pin's response jumps, and its best fit has `y2` tending to 0. The floor holds `y2` at 1e-10 of the largest time constant, which moves a crossing above the jump by about 1e-10 of that time constant, below 1e-6 of any delay above 1e-4 of it. A floor of 1e-7 moved the delay of the node after the pin of one chain of `edm-floor-chain` by 3.1e-6 of itself, a delay of 0.04 of the pin's largest time constant, and the floor of 1e-10 moves it by 3.1e-9. Such a fit has `floor` 1, as a fit on the bound has `bound` 1. A response that is one exponential is its own fit, with the method `exact`. Where no start ends at a minimum, the fit is an error that names the net, the edge, the input slew and the node, with Newton's end from the guess.
+
+The fit gives a dict of `waveform`, `x1`, `y1`, `x2`, `y2`, `error` and `guess_error` (E at the fit and at the guess), `method` (`newton` from the guess, `leading` where the descent from the leading terms ended lower, `fallback` or `exact`), `bound`, `floor`, `newton_steps` and `fallback_steps`.
+
+#### Changes of the fits
+
+The reduction of commit `2ba2ea2` fitted with a bisection fallback and no floor. `study/refit.tcl` fits every node of every committed case and of the fit set with today's reduction, and fits the same response again with that commit's, from the ideal-source study's sources with each pin model, a step at the pin, and an exponential of 20 ps and a step behind 3 kΩ with each pin model, at both edges. `study/refit.py` evaluates `E` of both fits again in 50-digit arithmetic and writes `doc/refit.md`, which lists every fit whose 50% crossing or slews moved by more than 1e-6, with both values of `E`.
+
+The run of `study/refit.tcl` in six parts on the working tree that this repair was committed from, against commit `2ba2ea2`, compared 73,408 fits. Of them, 73,093 stayed within 1e-6 and 277 moved. Today's `E` is the lower in 276 of those, and in the other, `net:15` of `met1/s16_804791` rising from a step behind 3 kΩ with the two-segment model, the fit moved by 2.0e-6 with `E` of 7.6e-22 s against 1.9e-22 s, 1.4e-12 and 3.6e-13 of the response's largest time constant, on a response that is one exponential but for terms of 1e-4 and less. The earlier reduction failed on 38 fits that today's fits, the fits with the jump of a step behind 3 kΩ among them. Where both passes ran, 1,032 of 73,128 nodes moved by more than 1e-6, each below a changed fit. `doc/refit.md` lists every changed fit with both values of `E`.
 
 #### Crossings
 
-`::jetra::crossing::find` gives the time at which a two-exponential waveform crosses a level, as a dict of `time` and `estimate`. The estimate is the thesis's quadratic around the area point `x1 y1 + x2 y2` (Appendix, delay computation). The search starts from it, brackets the crossing on a piece of time where the waveform is monotonic, narrows the bracket by golden-section search on `|v - level|` for 100 steps, and ends with one Newton step. A level that the waveform never crosses, such as one at or above its final value, is an error that names the node.
+`::jetra::crossing::find` gives the time at which a two-exponential waveform crosses a level, as a dict of `time` and `estimate`, and `::jetra::crossing::levels` gives the crossings of several levels at once. The estimate is the thesis's quadratic around the area point `x1 y1 + x2 y2` (Appendix, delay computation), kept and reported. A waveform of two exponentials turns at most once, below 0 or above 1, so a level between 0 and 1 is crossed once. Newton steps start where the slow term alone crosses the level, where the fast term has died away there, and end once a step is below 1e-12 of the time. Where they do not settle within eight steps, a bracketed search takes the crossing on the monotonic piece that holds it. The search starts at the estimate, doubles its steps until the crossing is bracketed, and takes Newton steps with a bisection wherever Newton would leave the bracket, at most 100 steps. A level that the waveform never crosses, such as one at or above its final value, is an error that names the node.
 
 #### The pass
 
-`::jetra::edm::pass TREE MOMENTS RD TR MODEL` drives the driver pin from the source `1 - exp(-t/TR)` behind `RD`, written as two terms of 0.5, with the pin's downstream as its π model (`pi`) or its two-segment model (`two_segment`). Where the two-segment fit gives an element of zero or less, the π model stands in, and the result's `model` and `reason` say so. `RD` of 0 puts the source at the pin, and `TR` of 0 makes it a step. Each node's reduced waveform then drives the network of each child, from the driver pin to every sink in one pass. For every node the pass gives its reduced waveform and fit, its 50% crossing `t50`, its `delay` from the source's 50% crossing at `TR ln 2`, the quadratic `estimate` of that delay, and its `slew_10_90` and `slew_20_80`.
+`::jetra::edm::pass TREE MOMENTS RD TR MODEL ?CONTEXT? ?ONLY?` drives the driver pin from the source `1 - exp(-t/TR)` behind `RD`, written as two terms of 0.5, with the pin's downstream as its π model (`pi`) or its two-segment model (`two_segment`). Where the two-segment fit gives an element of zero or less, the π model stands in, and the result's `model` and `reason` say so. `RD` of 0 puts the source at the pin, and `TR` of 0 makes it a step. Each node's reduced waveform then drives the network of each child, from the driver pin to every sink in one pass. For every node the pass gives its reduced waveform and fit, its 50% crossing `t50`, its `delay` from the source's 50% crossing at `TR ln 2`, the quadratic `estimate` of that delay, and its `slew_10_90` and `slew_20_80`. `CONTEXT`, such as the arc, the edge and the input slew, goes into every error between the net and the node. Where `ONLY` lists nodes, the others get their fit and waveform but no crossings. A stage asks for the driver pin and the sinks.
 
 ### Table lookup
 
@@ -389,9 +399,11 @@ On a plain capacitor every effective capacitance is the capacitor itself. `::jet
 
 `tests/fixtures/comparator_registered/` holds the comparator with registered outputs, placed, routed and extracted on the `sky130hd` platform by the machine's OpenROAD flow, which maps it onto the kit's own cells. Its `README.md` gives the command that wrote it. The fixture has 47 nets with parasitics and 143 nodes. `spef-fixture-openroad-sta` in `tests/spef.test` reads the same SPEF with OpenSTA's `read_spef` and compares each net's wire capacitance, as `report_net` prints it, with the sum of Jetra's capacitors. In the run of `.ci/run` on a clean clone of commit `6159564`, all 47 nets agreed within 0.1%, so none is listed as a miss.
 
-`make bench` reads the fixture once and computes every net's tree, moments, π models, Elmore delays and two-segment model 100 times in one `tclsh`, and prints the nodes computed per second. It is a benchmark, not a timed test. Three runs of its script on a clean clone of commit `6159564`, each pinned to one core while other runs shared the machine, read the 47 nets in 0.058 s and computed 38,183 to 43,581 nodes per second. Of the 47 nets, 32 gave a two-segment model and 15 a failed fit. Each of the 15 has one resistor between two capacitors, a π model already, and its fit gives `R1` within rounding of zero but below it. The fixture has 26 such nets, so for the other 11 rounding left `R1` just above zero, and their two-segment models keep it as a tiny resistor in front of the same π model.
+### Speed
 
-`make bench` then runs the EDM pass once over every net of the fixture with each driver-pin model, from a source of 20 ps behind 3 kΩ with each sink at 1.5 fF, and prints the time a node. Two runs on 2026-12-20 of the working tree committed with the EDM pass, pinned to one core with nothing else running, took 4.6 to 5.4 ms a node with the π model and 4.3 to 4.7 ms with the two-segment model. Most of that is the reduction's bisection fallback, which 111 of the 143 nodes take at about 5 ms each, where a fit that Newton accepts takes about 1 ms.
+`make bench` runs `study/bench.tcl`, which times the EDM pass against ngspice on the same nets in one run and writes `doc/bench.md`. The nets are the routed fixture's, each sink at 1.5 fF, and every committed case of each workload, each sink at its receiver's rise capacitance. Each net is driven by an exponential of 20 ps behind 3 kΩ in both. ngspice runs one deck a net with `.option acct`, in steps of 1 ps to 2.5 times the slowest sink's Elmore delay from the source, past every sink's 90% crossing, and its analysis time is the `Transient analysis time` that it reports. The pass is timed as a stage runs it, fitting every node and giving the crossings of the driver pin and the sinks. The ratio is ngspice's analysis time over the pass's time. It is a benchmark, not a timed test. The design requires the pass to be at least three times faster than ngspice on `met1/s23_1018785_heavy_fast`, 47 nodes with each sink at 2 fF, which the benchmark runs as its own row.
+
+The benchmark also reads the fixture once and computes every net's tree, moments, π models, Elmore delays and two-segment model 100 times, and gives the nodes computed per second. Of the fixture's 47 nets, 32 give a two-segment model and 15 a failed fit. Each of the 15 has one resistor between two capacitors, a π model already, and its fit gives `R1` within rounding of zero but below it. The fixture has 26 such nets, so for the other 11 rounding left `R1` just above zero, and their two-segment models keep it as a tiny resistor in front of the same π model.
 
 ## Test cases
 
@@ -586,26 +598,31 @@ The ideal-source study measures the exponential delay metric's own share of the 
 | `make study` | every committed case | `doc/ideal_source.md`, committed |
 | `make test` | the CI sample | `build/study/ideal_ci.md` |
 
-`doc/ideal_source.md` was written by `make study` on the working tree committed with the study, on this machine. Its report gives each workload's errors by node depth and class beside the thesis's Tables 2.2 to 2.4. The table below is its summary over every depth. Each cell is the median magnitude and the worst signed value of the relative error in percent, and a node counts once at each edge. The driver pin is the class `pin`, and the near sink of a net is the one with the smallest path resistance from the driver pin.
+`doc/ideal_source.md` was written by `study/ideal.tcl` on every committed case, on the working tree committed with the repair of the reduction, after `study/reference.tcl` had run every committed case again on this machine. Its report gives each workload's errors by node depth and class beside the thesis's Tables 2.2 to 2.4. The table below is its summary over every depth. Each cell is the median magnitude and the worst signed value of the relative error in percent, and a node counts once at each edge. The driver pin is the class `pin`, and the near sink of a net is the one with the smallest path resistance from the driver pin.
 
 | workload | class | nodes | EDM π, 50% | EDM two-segment, 50% | EDM π, 10-90 | Elmore from a step, 50% | EDM from a step, 50% |
 |---|---|---:|---|---|---|---|---|
-| `met1` | pin | 198 | 0.001 / -12.317 | 0.001 / -6.339 | 0.000 / +1.947 | | |
-| `met1` | near | 198 | 0.001 / -6.169 | 0.001 / +7.109 | 0.000 / +3.762 | 65.481 / +657.182 | 1.141 / +30.798 |
-| `met1` | far | 1916 | 0.001 / +7.031 | 0.001 / +8.753 | 0.000 / +3.660 | 43.117 / +677.035 | 0.751 / +40.637 |
+| `met1` | pin | 198 | 0.001 / -12.317 | 0.001 / -6.339 | 0.000 / -5.662 | | |
+| `met1` | near | 198 | 0.001 / -6.169 | 0.001 / +7.109 | 0.000 / -5.490 | 65.442 / +656.600 | 1.145 / +30.796 |
+| `met1` | far | 1916 | 0.001 / +7.031 | 0.001 / +8.753 | 0.000 / -5.215 | 43.123 / +676.937 | 0.791 / +40.619 |
 | `thesis018` | pin | 144 | 0.000 / -0.250 | 0.000 / +0.201 | 0.000 / +0.437 | | |
-| `thesis018` | near | 144 | 0.000 / -0.303 | 0.000 / -0.225 | 0.000 / +0.481 | 84.050 / +844.370 | 1.463 / +45.075 |
-| `thesis018` | far | 1384 | 0.000 / -0.262 | 0.000 / +0.166 | 0.000 / +0.327 | 41.641 / +676.097 | 0.882 / +28.499 |
+| `thesis018` | near | 144 | 0.000 / -0.303 | 0.000 / -0.225 | 0.000 / +0.481 | 84.088 / +844.359 | 1.507 / +45.075 |
+| `thesis018` | far | 1384 | 0.000 / -0.262 | 0.000 / +0.166 | 0.000 / +0.327 | 41.662 / +675.771 | 0.883 / +28.445 |
 
-Most nodes agree with ngspice to a few thousandths of a percent, since most of the committed nets are light against their driver's `Rd`. The worst errors are on the heavy and shielded `met1` nets of `inv_8`, whose path resistance reaches 4 to 12 times its falling `Rd`. There the driver pin of `met1/s23_1018785_heavy_fast` is 12.3% early with the π model and 6.3% early with the two-segment model, the near-end error that the thesis reports, and the sinks of `met1/s13_741439` are up to 7.0% late. A probe of that net's falling edge, which is not committed, found the exact four-exponential response at the pin 7.9% early and its two-exponential fit 0.7% late, and each later fit on the path to `sink11` 3.7% late against its own exact response, so the error comes from the reduction of responses that two exponentials follow poorly. The thesis's own figures are of the same kind. Its Table 2.2 gives a mean error of 3.95% at the first element of its chains and 0.007% at the tenth, and its Table 2.4 a worst error of 0.047 to 2.09, as a fraction, always at the driver node. The two-segment model halves the driver pin's worst error on `met1` but moves the far sinks' worst from 7.0% to 8.8%.
+Most nodes agree with ngspice to a few thousandths of a percent, since most of the committed nets are light against their driver's `Rd`. The worst errors are on the heavy and shielded `met1` nets of `inv_8`, whose path resistance reaches 4 to 12 times its falling `Rd`. There the driver pin of `met1/s23_1018785_heavy_fast` is 12.3% early with the π model and 6.3% early with the two-segment model, the near-end error that the thesis reports, and the sinks of `met1/s13_741439` are up to 7.0% late. A probe of that net's falling edge, which is not committed, found the exact four-exponential response at the pin 7.9% early and its two-exponential fit 0.7% late, and each later fit on the path to `sink11` 3.7% late against its own exact response, so the error comes from the reduction of responses that two exponentials follow poorly. The thesis's own figures are of the same kind. Its Table 2.2 gives the mean error as a fraction, 3.95 at the first element of its chains and 0.007 at the tenth, which are 395% and 0.7%, and its Table 2.4 a worst error of 0.047 to 2.09, also as a fraction, always at the driver node. The two-segment model halves the driver pin's worst error on `met1` but moves the far sinks' worst from 7.0% to 8.8%.
+
+The repair of the reduction moved one case much. On `met1/s05_1280112_shielded_slow` falling with the π model, the driver pin's fit now ends at `E` of 8.7e-13 s, where the former bisection ended at 1.16e-12 s, and its crossings moved by 7.5%. The lower `E` does not give better crossings there. The pin's 10-90 slew error against ngspice went from +1.9% to -5.7% and its sinks' worst from +2.9% to -5.5%, and the worst 10-90 errors of `met1` in the table above are that case's. Run on the same reference results, the former reduction gave +1.947, +2.862 and +2.771 in that case, and the table's former worst of +3.76 and +3.66 at the near and far sinks came from other cases.
 
 Elmore's delay stays above the step run's at every sink, as `reference-elmore-bound` requires, and it is 42% to 84% above it at the median. EDM from a step is within about 1.5% at the median. Its worst errors, up to 45%, are on stubs whose step delay is 14 to 21 fs, where the step run's 1 fs edge is no longer short. Of the 176 results beyond 5%, counting each sink once at each edge, 48 have a step delay above 1 ps, and the worst of those is the near sink of `met1/s17_836467`, 31% late at 11 ps.
 
 | figure | value |
 |---|---|
 | fits in the study, `met1` and `thesis018` | 13,080 and 9,456 |
-| fits that took the bisection fallback | 3,161 and 3,123 |
-| fits held at the 1.01 bound | 99 and 63 |
+| fits by Newton from the guess | 11,837 and 8,655 |
+| fits from the leading terms | 1,174 and 779 |
+| fits from the fallback | 69 and 22 |
+| fits held at the 1.01 bound | 71 and 96 |
+| fits held at the floor | 0 and 0 |
 | nets where the π model stood in for the two-segment model | 0 and 0 |
 | largest difference of the responses from ngspice, `response.test` | 1.6e-5% at a crossing, 2.3e-8 of the swing at a sampled time |
 | largest difference of the responses near and at a singular point from the Radau IIA integration | 5.9e-12 of the swing |
@@ -779,16 +796,18 @@ CharLib spends about 120 times Jetra's CPU on each simulation, because every poi
 | `spef.test` | hand-written SPEF in NS and PS, PF and FF, OHM and KOHM, and unit multipliers of 2 and 10, against values written in the test, the coupling factor, a connection's attributes, every bad input of the reader with its file and line, a total just inside and just past 0.1%, and every net of the routed fixture against OpenSTA's `report_net` |
 | `tree.test` | parents before children and depths on a split, the same tree from the resistors in the other order, sink capacitances by edge, a missing or garbled sink capacitance, an input port as the driver and an output port as a sink |
 | `moments.test` | `y1` against the downstream capacitance, the π model against its moments with the zero-`Cnear` rule, and Elmore against the path sums, at every node of every tree of `tests/cases/` and of the fixture, parallel branches added in both orders, the three-node tree by hand, the two-segment model against its own four moments, a downstream that is one π model already, the committed zero-`Cnear` case, and refused π models |
-| `response.test` | every node of every committed case from 0 to 1 with coefficients summing to 1, the response near and at each singular point against a Radau IIA integration within 1e-7 of the swing and moving in proportion to the distance, the limit's closeness from both sides, the two-segment case, the leaf, the `C1 = 0` limit and the driver pin with each model against ngspice within 0.5%, a case worked from the nodal equations, and garbled elements and inputs with a sum just past and just inside 1e-6 |
-| `reduce.test` | the closed-form error against Gauss-Legendre quadrature within 1e-6, two equal time constants and three within 1e-3 at the 1.01 bound, a saddle that Newton converges to and the fallback leaves, exact two-exponential fits in both orders, two close poles of the comparator's net `_21_` fitted from their leading terms, the leading terms of unequal areas and none for one time constant or two within the ratio, the growth rule just past and just inside 1e-9 and its rounding floor, the Newton and bisection counts just reached, and garbled waveforms |
-| `crossing.test` | one exponential at 50%, 10% and 90% against `tr ln 2`, `tr ln(10/9)` and `tr ln 10`, a level just below the final value and one just above it, a level never crossed, two exponentials in both orders and against a bisection, a waveform that dips first, the quadratic estimate worked for one waveform, and garbled waveforms with a sum just past and just inside 1e-6 |
-| `edm.test` | one segment from an ideal source against its response worked from the circuit, with the π model standing in for the two-segment model, a step at the pin, the committed zero-`Cnear` case, the fit's invariant at every node of every committed case, garbled sources and models, and the study's near sink, worst, median and stale reference runs |
+| `response.test` | every node of every committed case from 0 to 1 with coefficients summing to 1, the usual case of two inputs into two poles or a leaf, written out, against the general path term for term and giving way to it near a singular point, the response near and at each singular point against a Radau IIA integration within 1e-7 of the swing and moving in proportion to the distance, the limit's closeness from both sides, the two-segment case, the leaf, the `C1 = 0` limit and the driver pin with each model against ngspice within 0.5%, a case worked from the nodal equations, and garbled elements and inputs with a sum just past and just inside 1e-6 |
+| `reduce.test` | the closed-form error against Gauss-Legendre quadrature within 1e-6, `E` at the best `x1` below its neighbours, the gradient and Hessian against central differences, the sums written out for three and four terms against the loop, two equal time constants and three within 1e-3 at the 1.01 bound, a step part at the floor, a fast term just above the floor inside the region, the bound winning, each not above the least `E` on a fine grid, a floor of 1e-13 moving the crossings by less than 1e-6, a saddle that Newton converges to and the fit below it, exact two-exponential fits in both orders, network responses in both orders, two basins, a response close to one exponential and two narrow valleys, the join of a descent and the margin by which one end replaces another in both orders, two close poles of the comparator's net `_21_`, the leading terms of unequal areas and none for one time constant or two within the ratio, the growth rule, the Newton and halving counts just reached and one short, a count of one step for every run failing with the place, and garbled waveforms |
+| `crossing.test` | one exponential at 50%, 10% and 90% against `tr ln 2`, `tr ln(10/9)` and `tr ln 10`, a level just below the final value and one just above it, a level never crossed, two exponentials in both orders and against a bisection, a waveform that dips first, a waveform that overshoots crossed at 1.695 ns, not on its flat tail, two close time constants with opposite coefficients at five levels, the step count just reached and one short, the quadratic estimate worked for one waveform, and garbled waveforms with a sum just past and just inside 1e-6 |
+| `chain_pin.test` | ten-element RC chains drawn from a seed alone, the pin's exact response to a step behind `Rd` with each pin model against ngspice on the same pin-model network at 10%, 50% and 90% within 0.5%, garbled and missing measures failing, and EDM's error on the whole chains against ngspice printed by depth |
+| `bench.test` | the benchmark's analysis time read from a captured ngspice report, a missing, garbled or repeated time, missing and failed measures, the median and worst ratio of unequal values in both orders, a workload's figures, the 47-node case's deck, its deck at 2 fF and cut at 3 ns, and the fixture's decks |
+| `edm.test` | one segment from an ideal source against its response worked from the circuit, with the π model standing in for the two-segment model, a step at the pin, the committed zero-`Cnear` case, the fit's invariant with the floor at every node of every committed and fit case from the ideal source, from a step behind its `Rd` with each pin model and from the step at the pin, ten RC chains from a step behind `Rd` fitting every node with each pin model, a floor of 1e-13 moving the chains' delays and slews by less than 1e-6, a sweep of `tr` across the pin's pole on three cases with each model without a failed fit or a step in any sink's delay, the failing fits and crossings of the former reduction fitted and crossed, garbled sources and models, and the study's near sink, worst, median and stale reference runs |
 | `generate.test` | every committed case and every fit case written again byte for byte and none without a seed, the fit set disjoint from the committed cases and covering every driver, band and input with the path sweep of `inv_4` and `inv_8`, a multiple of `Rd` that is garbled, zero, negative or on a light or heavy line, a case for every seed, the CI sample's coverage, each case's wire capacitance through Jetra's reader and through OpenSTA within 0.1% with OpenSTA reading it without an error or warning, the AOI21 drawn first for 23 sinks and drawn again, a stratum that no draw fits, the lightest load, every shielded case's path against its target, the shielded draw just at and just past `max_capacitance` and on `thesis018`, a `met1` and a `thesis018` segment by hand, a garbled seed list, an unknown workload and the kit `nokit`, and the comparator's SPEF and SDC written again byte for byte, every net of its netlist in the SPEF, OpenSTA reading it with every net annotated and each wire capacitance within 0.1%, and a garbled netlist, an unknown cell, two drivers and an overloaded port net |
 | `reference.test` | the slowest side state of unequal values in both orders, alone and in each case's results, the fragments of the AOI21's `B1` arc, the ramp, the 1 fs step, each receiver's capacitance by edge, the measures under a header with unequal thresholds, every deck line among the lines that the keys hold, cache keys that change with each line of a fragment, each step setting, the deck header, the netlist, `.spiceinit`, the version and the executable, a second run of the CI sample that simulates nothing, one run alone against its batch within 0.01%, an abort once, an abort twice, a crash, missing and garbled results with a stand-in simulator, logs with an error, a foreign, repeated or extra result or a slew out of order, garbled cache entries, the Elmore bound on every sink of the CI sample, the three second sources, the ideal source's `Rd`, `tr` and trigger, and garbled cases and case lists |
 | `table.test` | the lookup on a 3 by 4 table whose entries all differ, on the grid, off it in both axes, in the last intervals, on each edge and just past it, past two edges at once, every garbled table and query, and nine points against OpenSTA's `report_dcalc` on a Liberty written for the test |
 | `driver.test` | the waveform integral and crossings against closed forms, each effective capacitance of a plain capacitor within 0.1% from an exponential and a step, a π load behind a strong and a weak driver against hand calculations, the source fit and its clipping just past `Rd C ln 4`, each rule's `Rd` on a synthetic table and of `inv_1` against three table entries, `Rd` across grid loads, a table that falls, the fixed point at a grid load and across a jump, the step count just reached, extrapolation named, a refused cell, and garbled edges, slews and models |
 | `playback.test` | the class error just past the 40 ps floor, the worst of unequal errors in both orders, the choice of rule and model by share and by worst in both orders, the bench outside `signoff run`, the model fitted on a lumped load of `inv_1` and `inv_8` at both edges against the tables within 0.5% or 0.5 ps in ngspice, and the fitted `inv_1` into 1,000 um of `met1` against the transistor within 2% at the far sink, with `Rd` doubled missing it |
-| `stage.test` | a ramp's slews, a single RC whose slew columns give `RC ln 9` and `RC ln 4`, a net without wire, the quadrature rule's far-sink 10-90 slew against a hand calculation and the transistor run at both edges, a committed case's nets, left-out tie net and stage sums, a net computed again alone, each error of the design's nets, the topological order in both orders of the input and a loop, the senses, the worst slew and largest interconnect of unequal arcs in both orders, the SPEF's pin names, and the SDF writer's values, units, escapes, digits just past their limits, missing nets and edges, and a failed write that leaves the earlier file |
+| `stage.test` | a ramp's slews, a single RC whose slew columns give `RC ln 9` and `RC ln 4`, a net without wire, the quadrature rule's far-sink 10-90 slew against a hand calculation and the transistor run at both edges, a committed case's nets, left-out tie net and stage sums, a net computed again alone, each error of the design's nets, the topological order in both orders of the input and a loop, the senses, the worst slew and largest interconnect of unequal arcs in both orders, the SPEF's pin names, each error of a pass naming the net, the arc or port, the edge, the input slew and the node, and the SDF writer's values, units, escapes, digits just past their limits, missing nets and edges, and a failed write that leaves the earlier file |
 | `sta.test` | every command in `sta` from the global namespace with `help` and `>`, on a committed case and on the comparator, `read_sdf` of each SDF without a warning, every arc of the comparator annotated, the arrival at `greater` against Jetra's sums along its path, the ports in the per-sink tables, each error with no SDF left behind, a write that fails keeping the earlier SDF, and the transitions and loads read from OpenSTA |
 | `peer.test` | the Liberty reader `jetra/liberty.tcl` on both libraries' forms, input capacitances by edge or plain, and missing, garbled, repeated and cut tables and units, the comparison's median and worst against a hand calculation, the worst of unequal values in both orders and signs, a missing or extra arc, a slew index taken as the Liberty's, a point just inside and just past the grid's tolerance, the report's list just past and just inside 5%, and garbled logs and times |
 
@@ -830,12 +849,14 @@ Six benches, `playback_CELL`, play back the driver model of each driving cell on
 | `lib/` | the committed Liberty sample, its 10-90 side table and the Verilog models in `verilog/` |
 | `designs/` | the comparator's RTL, its Yosys script, its mapped netlist with the generated SPEF and SDC, the flow set-up of the routed fixture in `flow/`, and `mapping.tcl` with the checks of a mapped netlist |
 | `jetra/` | the calculator's package: `spef.tcl`, `tree.tcl`, `moments.tcl`, the Liberty reader `liberty.tcl`, the side table reader `side.tcl`, the lookup `table.tcl`, the exponential delay metric's `response.tcl`, `reduce.tcl`, `crossing.tcl` and `edm.tcl`, the driver model `driver.tcl`, the stages `stage.tcl` and `design.tcl`, the SDF writer `sdf.tcl`, the commands in `sta` `sta.tcl`, and `pkgIndex.tcl` |
-| `study/` | the case generator `generate.tcl` with its seed lists `seeds.txt` and `fit_seeds.txt`, the CI sample `ci_cases.txt`, the reference runner `reference.tcl` with its deck templates in `templates/`, the ideal-source study `ideal.tcl`, the driver-model playback and sign-off bench `playback.tcl`, and `bench.tcl`, the benchmark of the numerical core |
+| `study/` | the case generator `generate.tcl` with its seed lists `seeds.txt` and `fit_seeds.txt`, the CI sample `ci_cases.txt`, the reference runner `reference.tcl` with its deck templates in `templates/`, the ideal-source study `ideal.tcl`, the driver-model playback and sign-off bench `playback.tcl`, `bench.tcl`, the benchmark of EDM against ngspice, and `refit.tcl` with `refit.py`, which compare the reduction's fits with those of an earlier commit |
 | `peer/` | the CharLib launcher, the comparison, the measured causes of differences and the CPU timer |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `tests/` | the tests, the stand-in simulators of the characteriser and the reference runner, `cases/` with the test capacitor, the hand-written SPEF cases, the RC segments of the reference runner's second sources, the Liberty of the lookup's OpenSTA test in `liberty/`, the generated cases in `thesis018/` and `met1/` and the fit set in `fit/`, `fixtures/` with the routed comparator, and `faults/` with the planted faults |
+| `tests/` | the tests, the RC chains `rc_chain.tcl`, the stand-in simulators of the characteriser and the reference runner, `cases/` with the test capacitor, the hand-written SPEF cases, the RC segments of the reference runner's second sources, the Liberty of the lookup's OpenSTA test in `liberty/`, a captured ngspice report of the benchmark in `bench/`, the generated cases in `thesis018/` and `met1/` and the fit set in `fit/`, `fixtures/` with the routed comparator, and `faults/` with the planted faults |
 | `doc/design_review.rst` | each finding of the design review with the test or run that covers it |
 | `doc/peer.md` | a copy of `build/peer/peer.md`, the report of the last full peer run, written by `make peer` |
 | `doc/ideal_source.md` | the ideal-source study's report on every committed case, written by `make study` |
 | `doc/playback.md` | the driver-model playback's report on the fit set and every committed case, written by `make study` |
+| `doc/bench.md` | the benchmark of EDM against ngspice, written by `make bench` |
+| `doc/refit.md` | the reduction's fits against those of commit `2ba2ea2`, written by `study/refit.tcl` and `study/refit.py` |
 | `.ci/run` | the CI script |
