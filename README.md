@@ -403,6 +403,19 @@ On a plain capacitor every effective capacitance is the capacitor itself. `::jet
 
 `make bench` runs `study/bench.tcl`, which times the EDM pass against ngspice on the same nets in one run and writes `doc/bench.md`. The nets are the routed fixture's, each sink at 1.5 fF, and every committed case of each workload, each sink at its receiver's rise capacitance. Each net is driven by an exponential of 20 ps behind 3 kΩ in both. ngspice runs one deck a net with `.option acct`, in steps of 1 ps to 2.5 times the slowest sink's Elmore delay from the source, past every sink's 90% crossing, and its analysis time is the `Transient analysis time` that it reports. The pass is timed as a stage runs it, fitting every node and giving the crossings of the driver pin and the sinks. The ratio is ngspice's analysis time over the pass's time. It is a benchmark, not a timed test. The design requires the pass to be at least three times faster than ngspice on `met1/s23_1018785_heavy_fast`, 47 nodes with each sink at 2 fF, which the benchmark runs as its own row.
 
+The run of `make bench` on commit `d0738f8`, pinned to one core of this machine, gave the figures below. `doc/bench.md` holds them per net. A ratio below 1 means that ngspice was the faster.
+
+| workload | pin model | nets | median ratio | worst ratio | EDM's time a node | ngspice's time a node |
+|---|---|---|---|---|---|---|
+| fixture | two-segment | 47 | 0.33 | 0.02 | 965 µs | 208 µs |
+| `met1` | two-segment | 99 | 0.87 | 0.21 | 701 µs | 1,091 µs |
+| `thesis018` | two-segment | 72 | 0.80 | 0.17 | 657 µs | 1,293 µs |
+| fixture | π | 47 | 0.32 | 0.01 | 988 µs | 208 µs |
+| `met1` | π | 99 | 0.89 | 0.24 | 689 µs | 1,091 µs |
+| `thesis018` | π | 72 | 0.84 | 0.15 | 660 µs | 1,293 µs |
+
+On `met1/s23_1018785_heavy_fast` at 2 fF the pass took 39.4 ms with the two-segment model and 37.0 ms with the π model, where ngspice's analysis to 8.9 ns took 172.8 ms, ratios of 4.39 and 4.68. Cut at 3 ns, the transient took 61.1 ms, ratios of 1.61 and 1.65. A run of 3 ns gives the sinks' 50% delays but not all of their 90% crossings, the latest of which EDM puts at 8.0 ns, so the pass is at least three times faster than the ngspice run that gives what it gives, and not than one that gives the delays alone. The pass's time on this machine varied from run to run by a factor of up to 2, as ngspice's did, and the ratios of each run are of one moment.
+
 The benchmark also reads the fixture once and computes every net's tree, moments, π models, Elmore delays and two-segment model 100 times, and gives the nodes computed per second. Of the fixture's 47 nets, 32 give a two-segment model and 15 a failed fit. Each of the 15 has one resistor between two capacitors, a π model already, and its fit gives `R1` within rounding of zero but below it. The fixture has 26 such nets, so for the other 11 rounding left `R1` just above zero, and their two-segment models keep it as a tiny resistor in front of the same π model.
 
 ## Test cases
@@ -626,7 +639,7 @@ Elmore's delay stays above the step run's at every sink, as `reference-elmore-bo
 | nets where the π model stood in for the two-segment model | 0 and 0 |
 | largest difference of the responses from ngspice, `response.test` | 1.6e-5% at a crossing, 2.3e-8 of the swing at a sampled time |
 | largest difference of the responses near and at a singular point from the Radau IIA integration | 5.9e-12 of the swing |
-| EDM's time a node, `make bench` | 4.3 to 5.4 ms |
+| EDM's time a node, `make bench` on `d0738f8` | 657 to 988 µs |
 
 ## Driver-model playback
 
