@@ -364,7 +364,13 @@ The fit gives a dict of `waveform`, `x1`, `y1`, `x2`, `y2`, `error` and `guess_e
 
 #### Changes of the fits
 
-The reduction of commit `2ba2ea2` fitted with a bisection fallback and no floor. `study/refit.tcl` fits every node of every committed case and of the fit set with today's reduction, and fits the same response again with that commit's, from the ideal-source study's sources with each pin model, a step at the pin, and an exponential of 20 ps and a step behind 3 kΩ with each pin model, at both edges. `study/refit.py` evaluates `E` of both fits again in 50-digit arithmetic and writes `doc/refit.md`, which lists every fit whose 50% crossing or slews moved by more than 1e-6, with both values of `E`.
+The reduction of commit `2ba2ea2` fitted with a bisection fallback and no floor. `study/refit.tcl` fits every node of every committed case and of the fit set with today's reduction, and fits the same response again with that commit's, from the ideal-source study's sources with each pin model, a step at the pin, and an exponential of 20 ps and a step behind 3 kΩ with each pin model, at both edges. `study/refit.py` evaluates `E` of both fits again in 50-digit arithmetic with the Python module `mpmath` and writes `doc/refit.md`, which lists every fit whose 50% crossing or slews moved by more than 1e-6, with both values of `E`.
+
+| step | command |
+|---|---|
+| check out the earlier commit | `git worktree add /tmp/earlier 2ba2ea2` |
+| fit in N parts, K from 0 to N - 1 | `tclsh study/refit.tcl -old /tmp/earlier -part K -parts N -out build/refit/changed.K.txt` |
+| write the report | `python3 study/refit.py doc/refit.md 2ba2ea2 COMMIT DATE build/refit/changed.*.txt` |
 
 The run of `study/refit.tcl` in six parts on the working tree that this repair was committed from, against commit `2ba2ea2`, compared 73,408 fits. Of them, 73,093 stayed within 1e-6 and 277 moved. Today's `E` is the lower in 276 of those, and in the other, `net:15` of `met1/s16_804791` rising from a step behind 3 kΩ with the two-segment model, the fit moved by 2.0e-6 with `E` of 7.6e-22 s against 1.9e-22 s, 1.4e-12 and 3.6e-13 of the response's largest time constant, on a response that is one exponential but for terms of 1e-4 and less. The earlier reduction failed on 38 fits that today's fits, the fits with the jump of a step behind 3 kΩ among them. Where both passes ran, 1,032 of 73,128 nodes moved by more than 1e-6, each below a changed fit. `doc/refit.md` lists every changed fit with both values of `E`.
 
