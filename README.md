@@ -632,6 +632,8 @@ Most nodes agree with ngspice to a few thousandths of a percent, since most of t
 
 The repair of the reduction moved one case much. On `met1/s05_1280112_shielded_slow` falling with the π model, the driver pin's fit now ends at `E` of 8.7e-13 s, where the former bisection ended at 1.16e-12 s, and its crossings moved by 7.5%. The lower `E` does not give better crossings there. The pin's 10-90 slew error against ngspice went from +1.9% to -5.7% and its sinks' worst from +2.9% to -5.5%, and the worst 10-90 errors of `met1` in the table above are that case's. Run on the same reference results, the former reduction gave +1.947, +2.862 and +2.771 in that case, and the table's former worst of +3.76 and +3.66 at the near and far sinks came from other cases.
 
+EDM's error on the thesis's kind of chain is large near the driver, and `chain-edm-figure` in `tests/chain_pin.test` prints it on four ten-element chains of its seed, each R from 10 to 1,000 Ω and each C from 10 to 500 fF, driven by a step behind an `Rd` equal to the first R, against ngspice on the whole chain. It is a measured figure and holds no bound. In its run on `60d82dd`, the driver pin's 50% delay was 9% to 148% late with the π model, and from 100% early, where the two-segment model's instant jump passes 50% at once, to 7% late with the two-segment model. From the sixth element on, every node was within 1.4% with either model, and the far node's 10% crossing was 3.5% to 9.7% early. The pin's exact response before any reduction agreed with ngspice on the same pin-model network within 0.008% at 10%, 50% and 90%.
+
 Elmore's delay stays above the step run's at every sink, as `reference-elmore-bound` requires, and it is 42% to 84% above it at the median. EDM from a step is within about 1.5% at the median. Its worst errors, up to 45%, are on stubs whose step delay is 14 to 21 fs, where the step run's 1 fs edge is no longer short. Of the 176 results beyond 5%, counting each sink once at each edge, 48 have a step delay above 1 ps, and the worst of those is the near sink of `met1/s17_836467`, 31% late at 11 ps.
 
 | figure | value |
