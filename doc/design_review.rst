@@ -181,13 +181,13 @@ Findings of the design review
      - low
      - The fallback starts only when the error grows by more than 1e-9 of its
        value.
-     - ``reduce-growth-share`` (``tests/reduce.test``) sends a growth of
-       2e-9 of the error to the fallback and lets 5e-10 through, and
-       ``reduce-growth-ulp`` fits a smooth response whose error grows by
-       about an ulp in Newton's last step with Newton alone.
-       ``reduce-growth-floor`` and ``reduce-growth-rounding`` cover the
-       rounding floor that an error down at the rounding of its sums
-       needs.
+     - ``reduce-growth-share`` (``tests/reduce.test``) counts a growth of
+       2e-9 of the error and lets 5e-10 through, ``reduce-growth-floor``
+       covers the rounding floor that an error down at the rounding of its
+       sums needs, and ``reduce-growth`` has Newton refuse a step only past
+       both. ``reduce-smooth`` fits with Newton alone the two responses
+       whose error grew by an ulp and within the rounding floor under the
+       earlier Newton in three unknowns.
    * - 14
      - Driver-pin slews from one effective capacitance miss on shielded nets
      - ``inv_1`` into 1,000 um of met1 gives a far-sink 10-90 slew 11.4% low.

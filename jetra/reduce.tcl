@@ -493,7 +493,7 @@ proc ::jetra::reduce::release {state bound held} {
 # rounding and its steps no longer halve. E and x1 after the last step come
 # from value, with the derivatives from before it. Gives a dict of outcome
 # (converged, left, grew, singular or count), a, z, bound and held (0),
-# state and steps.
+# state, steps and errors (E at the start and after each step taken).
 proc ::jetra::reduce::newton {shape start} {
     variable ratio
     variable floor
@@ -507,6 +507,7 @@ proc ::jetra::reduce::newton {shape start} {
     set ceiling [expr {log($widest)}]
     lassign $start a z
     set state [state $shape $a $z]
+    set errors [list [lindex $state 0]]
     set steps 0
     set previous Inf
     while 1 {
@@ -549,28 +550,29 @@ proc ::jetra::reduce::newton {shape start} {
             }
         }
         if {$outcome ne ""} {
-            return [dict create outcome $outcome a $a z $z bound 0 held 0 state $state steps $steps]
+            return [dict create outcome $outcome a $a z $z bound 0 held 0 state $state steps $steps errors $errors]
         }
 
         # Take the step where it stays in the region and E does not grow
         incr steps
         set previous $length
         if {$y1 + $d1 <= 0.0 || $y2 + $d2 <= 0.0} {
-            return [dict create outcome left a $a z $z bound 0 held 0 state $state steps $steps]
+            return [dict create outcome left a $a z $z bound 0 held 0 state $state steps $steps errors $errors]
         }
         set next_a [expr {log($y1 + $d1)}]
         set next_z [expr {log($y2 + $d2)}]
         if {$next_z < $low || $next_a - $next_z < $gap * (1.0 - 1e-12) || $next_a > $ceiling} {
-            return [dict create outcome left a $a z $z bound 0 held 0 state $state steps $steps]
+            return [dict create outcome left a $a z $z bound 0 held 0 state $state steps $steps errors $errors]
         }
         set next [state $shape $next_a $next_z]
         set larger [expr {$size > [lindex $next end] ? $size : [lindex $next end]}]
-        if {[lindex $next 0] - $e > $growth * abs($e) + $rounding * $larger} {
-            return [dict create outcome grew a $a z $z bound 0 held 0 state $state steps $steps]
+        if {[grows $e [lindex $next 0] [expr {$rounding * $larger}]]} {
+            return [dict create outcome grew a $a z $z bound 0 held 0 state $state steps $steps errors $errors]
         }
         set a $next_a
         set z $next_z
         set state $next
+        lappend errors [lindex $next 0]
     }
 }
 
@@ -761,6 +763,15 @@ proc ::jetra::reduce::accepted {run} {
         }
     }
     return 0
+}
+
+# Tell whether E grows from old to new by more than the growth share of
+# itself plus a rounding floor. Rounding near convergence raises E by about
+# an ulp, which the share lets through, and an E down at the rounding of
+# its sums needs the floor.
+proc ::jetra::reduce::grows {old new floor} {
+    variable growth
+    return [expr {$new - $old > $growth * abs($old) + $floor}]
 }
 
 # Tell whether E at the first state lies below E at the second by more

@@ -609,13 +609,30 @@ namespace eval ::test::reduce {
         {0.058673133431581696 1.840679968592642e-12 0} {0.00010473172596141496 1.086084037132566e-13 0}
     }
 
-    test reduce-smooth {the smooth case and the case with E small both fit by Newton from the guess} {
+    # Under the earlier Newton in x1, y1 and y2, E of the first grew by an
+    # ulp in its last step and E of the second by more than 1e-9 of itself
+    # within the rounding floor. Newton in the two time constants lowers E
+    # at every step of both.
+    test reduce-smooth {the smooth case and the case with E small both fit by Newton from the guess, with E falling at every step} {
         lmap waveform [list $smooth $small] {
             set fit [::jetra::reduce::fit $waveform "test net, node n1"]
+            set shape [::jetra::reduce::parse $waveform "test net, node n1"]
+            set errors [dict get [::jetra::reduce::newton $shape [::jetra::reduce::guess $shape]] errors]
+            set falling [expr {[lsort -real -decreasing $errors] eq $errors}]
             puts [format "reduce:   %s after %d steps, E %.6g s" [dict get $fit method] [dict get $fit newton_steps] [dict get $fit error]]
-            list [dict get $fit method] [sound $fit]
+            list [dict get $fit method] [sound $fit] $falling
         }
-    } {{newton {}} {newton {}}}
+    } {{newton {} 1} {newton {} 1}}
+
+    test reduce-growth-share {E that grows by 2e-9 of itself is growth, and by 5e-10 is not} {
+        list [::jetra::reduce::grows 1.0 1.000000002 0.0] [::jetra::reduce::grows 1.0 1.0000000005 0.0] \
+            [::jetra::reduce::grows 3e-5 [expr {3e-5 * 1.000000002}] 0.0] [::jetra::reduce::grows 3e-5 [expr {3e-5 * 1.0000000005}] 0.0] \
+            [::jetra::reduce::grows 1.0 0.5 0.0]
+    } {1 0 1 0 0}
+
+    test reduce-growth-floor {the rounding floor lets through growth below it and no more} {
+        list [::jetra::reduce::grows 1e-14 3e-14 5e-14] [::jetra::reduce::grows 1e-14 7e-14 5e-14]
+    } {0 1}
 
     test reduce-growth {a Newton step whose E grows by 2e-9 of E is refused, and one whose E grows within the rounding of the sums is taken} -body {
         set shape [::jetra::reduce::parse $smooth "test net, node n1"]

@@ -349,7 +349,7 @@ The two-segment network of the thesis's Figure 2.4 is `R1` from the input to nod
 | initial guess | `y1` the largest and `y2` the smallest time constant of the response, the thesis's guess |
 | Newton-Raphson | on the gradient of `E` in `y1` and `y2`, with the Hessian in closed form, at most 50 steps |
 | a step that ends Newton as failed | one that leaves the region, or makes `E` grow by more than 1e-9 of its value plus the rounding of its sums |
-| Newton's end accepted | where the Hessian is positive definite, or `E` is below 1e-13 of the largest time constant or its rounding |
+| Newton's end accepted | where the Hessian is positive definite, or positive semidefinite within the rounding of `E`, or `E` is below 1e-13 of the largest time constant or its rounding |
 | the region | `y1` at least 1.01 `y2`, the bound, and `y2` at least 1e-10 of the largest time constant, the floor |
 | a second start | a descent from the response's two leading terms, the two time constants that carry the most area, taken where it ends lower |
 | the fallback, where Newton from the guess fails | descents also from the guess and from the bound above it |
@@ -818,7 +818,7 @@ CharLib spends about 120 times Jetra's CPU on each simulation, because every poi
 | `tree.test` | parents before children and depths on a split, the same tree from the resistors in the other order, sink capacitances by edge, a missing or garbled sink capacitance, an input port as the driver and an output port as a sink |
 | `moments.test` | `y1` against the downstream capacitance, the π model against its moments with the zero-`Cnear` rule, and Elmore against the path sums, at every node of every tree of `tests/cases/` and of the fixture, parallel branches added in both orders, the three-node tree by hand, the two-segment model against its own four moments, a downstream that is one π model already, the committed zero-`Cnear` case, and refused π models |
 | `response.test` | every node of every committed case from 0 to 1 with coefficients summing to 1, the usual case of two inputs into two poles or a leaf, written out, against the general path term for term and giving way to it near a singular point, the response near and at each singular point against a Radau IIA integration within 1e-7 of the swing and moving in proportion to the distance, the limit's closeness from both sides, the two-segment case, the leaf, the `C1 = 0` limit and the driver pin with each model against ngspice within 0.5%, a case worked from the nodal equations, and garbled elements and inputs with a sum just past and just inside 1e-6 |
-| `reduce.test` | the closed-form error against Gauss-Legendre quadrature within 1e-6, `E` at the best `x1` below its neighbours, the gradient and Hessian against central differences, the sums written out for three and four terms against the loop, two equal time constants and three within 1e-3 at the 1.01 bound, a step part at the floor, a fast term just above the floor inside the region, the bound winning, each not above the least `E` on a fine grid, a floor of 1e-13 moving the crossings by less than 1e-6, a saddle that Newton converges to and the fit below it, exact two-exponential fits in both orders, network responses in both orders, two basins, a response close to one exponential and two narrow valleys, the join of a descent and the margin by which one end replaces another in both orders, two close poles of the comparator's net `_21_`, the leading terms of unequal areas and none for one time constant or two within the ratio, the growth rule, the Newton and halving counts just reached and one short, a count of one step for every run failing with the place, and garbled waveforms |
+| `reduce.test` | the closed-form error against Gauss-Legendre quadrature within 1e-6, `E` at the best `x1` below its neighbours, the gradient and Hessian against central differences, the sums written out for three and four terms against the loop, two equal time constants and three within 1e-3 at the 1.01 bound, a step part at the floor, a fast term just above the floor inside the region, the bound winning, each not above the least `E` on a fine grid, a floor of 1e-13 moving the crossings by less than 1e-6, a saddle that Newton converges to and the fit below it, exact two-exponential fits in both orders, network responses in both orders, two basins, a response close to one exponential and two narrow valleys, the join of a descent and the margin by which one end replaces another in both orders, two close poles of the comparator's net `_21_`, the leading terms of unequal areas and none for one time constant or two within the ratio, the growth rule just past and just inside 1e-9 and its rounding floor, Newton from the guess lowering `E` at every step, the Newton and halving counts just reached and one short, a count of one step for every run failing with the place, and garbled waveforms |
 | `crossing.test` | one exponential at 50%, 10% and 90% against `tr ln 2`, `tr ln(10/9)` and `tr ln 10`, a level just below the final value and one just above it, a level never crossed, two exponentials in both orders and against a bisection, a waveform that dips first, a waveform that overshoots crossed at 1.695 ns, not on its flat tail, two close time constants with opposite coefficients at five levels, the step count just reached and one short, the quadratic estimate worked for one waveform, and garbled waveforms with a sum just past and just inside 1e-6 |
 | `chain_pin.test` | ten-element RC chains drawn from a seed alone, the pin's exact response to a step behind `Rd` with each pin model against ngspice on the same pin-model network at 10%, 50% and 90% within 0.5%, garbled and missing measures failing, and EDM's error on the whole chains against ngspice printed by depth |
 | `bench.test` | the benchmark's analysis time read from a captured ngspice report, a missing, garbled or repeated time, missing and failed measures, the median and worst ratio of unequal values in both orders, a workload's figures, the 47-node case's deck, its deck at 2 fF and cut at 3 ns, and the fixture's decks |
