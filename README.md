@@ -608,6 +608,8 @@ The `.ci/run` of `aa1459a`, which adds the fit set's cases to three invariant te
 
 The `.ci/run` of `d086c32`, which adds the `sta` commands with `stage.test`, `sta.test` and the SDF fault, took 2,961 s on two cores (`taskset -c 0,1`) with nothing else running on the machine, and ended in `SIGNOFF PASS` with 659 tests passed and none failed. Its characterisation took 1,414.6 s, the CI sample's reference runs 427.7 s, the `spec` check 234 s and the `faults` check 287 s. Both the characteriser and the reference runner are the same code as in the run of `3b303d2`, which took 1,044.3 s and 173.3 s for them, and the cause of that difference was not found. On the other six cores the same commit took 2,255 s, its first half beside a two-core run of `b2d1a1c`, which took 3,166 s.
 
+The `.ci/run` of `2f4767f`, which repairs the reduction and the crossings and adds `chain_pin.test` and `bench.test`, took 2,562 s on two cores (`taskset -c 0,1`) beside a run on the other six, which took 1,779 s. Both ended in `SIGNOFF PASS` with 706 tests passed and none failed. On two cores its characterisation took 1,347.4 s, the CI sample's reference runs 380.1 s, `edm-invariant` 36.0 s, the `spec` check 221 s and the `faults` check 263 s.
+
 ## Ideal-source study
 
 The ideal-source study measures the exponential delay metric's own share of the error, as the thesis measured it, apart from the driver model. `study/ideal.tcl` drives each case's tree from the same source as its ideal-source reference run, `1 - exp(-t/tr)` behind `Rd` at the driver pin, in EDM with the π model and with the two-segment model at the pin, and compares every driver pin and sink with ngspice. Elmore's delay and EDM from a step at the pin are compared with the step runs. A case whose reference run used another source than the committed Liberty now gives is an error that asks for the reference runs again. The study does not gate. Its share of the stage's 5% is judged by the stage's classes of a later release.
