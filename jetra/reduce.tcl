@@ -774,15 +774,13 @@ proc ::jetra::reduce::grows {old new floor} {
     return [expr {$new - $old > $growth * abs($old) + $floor}]
 }
 
-# Tell whether E at the first state lies below E at the second by more
-# than the growth share and the rounding of their sums, so that two ends in
-# one minimum, which differ by rounding, keep the first found
+# Tell whether E at the first state lies below E at the second by the
+# growth rule with the rounding of their sums, so that two ends in one
+# minimum, which differ by rounding, keep the first found
 proc ::jetra::reduce::lower {first second} {
-    variable growth
     variable rounding
-    set e [lindex $second 0]
     set larger [expr {[lindex $first end] > [lindex $second end] ? [lindex $first end] : [lindex $second end]}]
-    return [expr {[lindex $first 0] < $e - $growth * abs($e) - $rounding * $larger}]
+    return [grows [lindex $first 0] [lindex $second 0] [expr {$rounding * $larger}]]
 }
 
 # Give the least and the greatest time constant of the terms that matter
